@@ -1,0 +1,226 @@
+# ----------------------------------------------------------------------
+# extract.py  Cell extraction from kit layout with Magic
+# ----------------------------------------------------------------------
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from coxtalk.kit import Kit, KitError
+
+SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract_cell.tcl"
+OUT_DIR = Path("build/extracted")
+TIMEOUT = 600
+
+
+class ExtractError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Netlist and LEF reading
+# ----------------------------------------------------------------------
+
+def subckt_header(path, cell):
+    """Return (first line index, last line index, ports) of .subckt cell."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"netlist {path} not found")
+    lines = path.read_text().splitlines()
+    for first, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            last = first
+            while last + 1 < len(lines) and lines[last + 1].startswith("+"):
+                last += 1
+                words += lines[last][1:].split()
+            ports = [word for word in words[2:] if "=" not in word]
+            return first, last, ports
+    raise ExtractError(f"netlist {path} has no .subckt {cell}")
+
+
+def netlist_ports(path, cell):
+    return subckt_header(path, cell)[2]
+
+
+def kit_ports(cell, kit=None):
+    kit = kit or Kit()
+    return netlist_ports(kit.spice, kit.cell_name(cell))
+
+
+def element_counts(path, cell):
+    """Return (devices, capacitors) inside .subckt cell of a flat netlist."""
+    first, _, _ = subckt_header(path, cell)
+    devices = capacitors = 0
+    for line in Path(path).read_text().splitlines()[first + 1:]:
+        letter = line[:1].upper()
+        if line.lower().startswith(".ends"):
+            break
+        if letter in ("X", "M"):
+            devices += 1
+        elif letter == "C":
+            capacitors += 1
+    return devices, capacitors
+
+
+def macro_area_um2(lef, cell):
+    lef = Path(lef)
+    if not lef.is_file():
+        raise ExtractError(f"LEF {lef} not found")
+    macro = None
+    for line in lef.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1] if len(words) > 1 else None
+        elif words[:1] == ["END"] and macro is not None and words[1:2] == [macro]:
+            if macro == cell:
+                break
+            macro = None
+        elif macro == cell and words[:1] == ["SIZE"]:
+            match = re.fullmatch(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", line.strip())
+            if not match:
+                raise ExtractError(f"{lef}: garbled SIZE of {cell}: {line.strip()}")
+            try:
+                width, height = float(match[1]), float(match[2])
+            except ValueError:
+                raise ExtractError(f"{lef}: garbled SIZE of {cell}: {line.strip()}")
+            if width <= 0 or height <= 0:
+                raise ExtractError(f"{lef}: SIZE of {cell} is not positive: {line.strip()}")
+            return width * height
+    if macro == cell:
+        raise ExtractError(f"{lef}: MACRO {cell} has no SIZE")
+    raise ExtractError(f"{lef}: no MACRO {cell}")
+
+
+def cell_area_um2(cell, kit=None):
+    kit = kit or Kit()
+    return macro_area_um2(kit.lef, kit.cell_name(cell))
+
+
+# ----------------------------------------------------------------------
+# Port order
+# ----------------------------------------------------------------------
+
+def match_ports(path, cell, ports):
+    """Put the .subckt ports of path in the order given, if the set agrees."""
+    first, last, found = subckt_header(path, cell)
+    if found == ports:
+        return
+    if sorted(found) != sorted(ports) or len(set(found)) != len(found):
+        raise ExtractError(f"{path}: ports of {cell} differ from the kit "
+                           f"(netlist: {' '.join(found)}; kit: {' '.join(ports)})")
+
+    lines = Path(path).read_text().splitlines()
+    lines[first:last + 1] = [f".subckt {cell} {' '.join(ports)}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+    found = netlist_ports(path, cell)
+    if found != ports:
+        raise ExtractError(f"{path}: ports of {cell} are {' '.join(found)} after "
+                           f"reordering, kit order is {' '.join(ports)}")
+
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
+def magic_program():
+    program = shutil.which("magic")
+    if program is None:
+        raise ExtractError("magic not found on PATH")
+    return program
+
+
+def extract_cell(cell, out_dir=OUT_DIR, kit=None):
+    kit = kit or Kit()
+    cell = kit.cell_name(cell)
+    program = magic_program()
+    gds, spice, magicrc = kit.gds, kit.spice, kit.magicrc
+    ports = kit_ports(cell, kit)
+
+    out_dir = Path(out_dir).resolve()
+    work = out_dir / "work" / cell
+    netlist = out_dir / f"{cell}.spice"
+    work.mkdir(parents=True, exist_ok=True)
+    netlist.unlink(missing_ok=True)
+
+    environment = dict(os.environ,
+                       PDK_ROOT=str(kit.pdk.parent),
+                       CELL=cell,
+                       GDS=str(gds),
+                       SPICE=str(spice),
+                       OUT=str(out_dir))
+    command = [program, "-dnull", "-noconsole", "-rcfile", str(magicrc), str(SCRIPT)]
+    log = work / "magic.log"
+    try:
+        with open(log, "w") as output:
+            result = subprocess.run(command, cwd=work, env=environment,
+                                    stdin=subprocess.DEVNULL, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ExtractError(f"magic took over {TIMEOUT} s on {cell} (log {log})")
+
+    messages = [line for line in log.read_text(errors="replace").splitlines()
+                if line.startswith("extract_cell:")]
+    if result.returncode != 0:
+        detail = "; ".join(messages) or f"exit status {result.returncode}"
+        raise ExtractError(f"magic failed on {cell}: {detail} (log {log})")
+    if not netlist.is_file():
+        raise ExtractError(f"magic wrote no netlist for {cell} (log {log})")
+
+    match_ports(netlist, cell, ports)
+    return netlist
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coxtalk.extract",
+                                     description="Extract kit cells with Magic.")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    parser.add_argument("--out", type=Path, default=OUT_DIR)
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--kit", default="sky130hd")
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error(f"--jobs must be at least 1, not {arguments.jobs}")
+
+    try:
+        kit = Kit(arguments.kit)
+        magic_program()
+    except (KitError, ExtractError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    def run(cell):
+        start = time.monotonic()
+        netlist = extract_cell(cell, arguments.out, kit)
+        return netlist, time.monotonic() - start
+
+    failures = 0
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        jobs = [(cell, pool.submit(run, cell)) for cell in arguments.cells]
+        for cell, job in jobs:
+            try:
+                netlist, seconds = job.result()
+            except (KitError, ExtractError) as error:
+                print(f"error: {error}", file=sys.stderr)
+                failures += 1
+                continue
+            name = kit.cell_name(cell)
+            devices, capacitors = element_counts(netlist, name)
+            print(f"{name:40s} {devices:5d} devices {capacitors:6d} capacitors "
+                  f"{seconds:6.1f} s  {netlist}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

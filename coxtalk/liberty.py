@@ -1,0 +1,213 @@
+# ----------------------------------------------------------------------
+# liberty.py  Liberty writer for characterised cells
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+PG_VOLTAGE = {"primary_power": "nom", "nwell": "nom", "primary_ground": "zero", "pwell": "zero"}
+
+
+class LibertyWriteError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------
+
+@dataclass
+class InputPin:
+    name:             str
+    rise_capacitance: float
+    fall_capacitance: float
+    max_transition:   float
+
+    @property
+    def capacitance(self):
+        return 0.5 * (self.rise_capacitance + self.fall_capacitance)
+
+
+@dataclass
+class Timing:
+    related:     str
+    sense:       str
+    timing_type: str = "combinational"
+    when:        str = ""
+    tables:      dict = field(default_factory=dict)    # kind -> (index_1, index_2, values)
+
+
+@dataclass
+class OutputPin:
+    name:            str
+    function:        str
+    max_capacitance: float
+    max_transition:  float
+    timings:         list = field(default_factory=list)
+
+
+@dataclass
+class CellResult:
+    name:    str
+    area:    float
+    pg_pins: list                                      # [(name, pg_type)]
+    inputs:  list
+    outputs: list
+
+
+# ----------------------------------------------------------------------
+# Formatting
+# ----------------------------------------------------------------------
+
+def number(value):
+    if value != value or value in (float("inf"), float("-inf")):
+        raise LibertyWriteError(f"value {value} cannot be written")
+    return f"{value:.6f}"
+
+
+def vector(values):
+    return '"' + ", ".join(number(v) for v in values) + '"'
+
+
+def template_name(index_1, index_2):
+    return f"coxtalk_delay_{len(index_1)}x{len(index_2)}"
+
+
+def header_text(library, header, pg_pins):
+    conditions = header.operating_conditions
+    cap_value, cap_unit = header.capacitive_load_unit
+    lines = [
+        f'library ("{library}") {{',
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        f'    time_unit : "{header.time_unit}";',
+        f'    voltage_unit : "{header.voltage_unit}";',
+        f'    current_unit : "{header.current_unit}";',
+        f'    pulling_resistance_unit : "{header.pulling_resistance_unit}";',
+        f'    leakage_power_unit : "{header.leakage_power_unit}";',
+        f'    capacitive_load_unit ({cap_value:g}, "{cap_unit}");',
+    ]
+    for name in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                 "output_threshold_pct_rise", "output_threshold_pct_fall",
+                 "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                 "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        lines.append(f"    {name} : {getattr(header, name):g};")
+    lines += [
+        f"    slew_derate_from_library : {header.slew_derate_from_library:g};",
+        f"    nom_process : {header.nom_process:g};",
+        f"    nom_voltage : {header.nom_voltage:g};",
+        f"    nom_temperature : {header.nom_temperature:g};",
+        f'    default_operating_conditions : "{conditions.name}";',
+        f'    operating_conditions ("{conditions.name}") {{',
+        f"        process : {conditions.process:g};",
+        f"        voltage : {conditions.voltage:g};",
+        f"        temperature : {conditions.temperature:g};",
+        f'        tree_type : "{conditions.tree_type}";',
+        "    }",
+    ]
+    for name, pg_type in pg_pins:
+        level = conditions.voltage if PG_VOLTAGE[pg_type] == "nom" else 0.0
+        lines.append(f'    voltage_map ("{name}", {level:g});')
+    return lines
+
+
+def templates_text(cells):
+    sizes = sorted({(len(t[0]), len(t[1])) for cell in cells for pin in cell.outputs
+                    for timing in pin.timings for t in timing.tables.values()})
+    lines = []
+    for rows, columns in sizes:
+        lines += [
+            f'    lu_table_template ("coxtalk_delay_{rows}x{columns}") {{',
+            '        variable_1 : "input_net_transition";',
+            '        variable_2 : "total_output_net_capacitance";',
+            '        index_1 ("' + ", ".join(str(k + 1) for k in range(rows)) + '");',
+            '        index_2 ("' + ", ".join(str(k + 1) for k in range(columns)) + '");',
+            "    }",
+        ]
+    return lines
+
+
+def table_text(kind, index_1, index_2, values, indent):
+    pad = " " * indent
+    if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+        raise LibertyWriteError(f"{kind}: values do not fit a {len(index_1)} x {len(index_2)} table")
+    rows = [vector(row) for row in values]
+    lines = [f'{pad}{kind} ("{template_name(index_1, index_2)}") {{',
+             f"{pad}    index_1 ({vector(index_1)});",
+             f"{pad}    index_2 ({vector(index_2)});",
+             f"{pad}    values ({rows[0]}" + (", \\" if len(rows) > 1 else ");")]
+    for position, row in enumerate(rows[1:], start=2):
+        lines.append(f"{pad}            {row}" + (", \\" if position < len(rows) else ");"))
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def cell_text(cell):
+    power = next((n for n, t in cell.pg_pins if t == "primary_power"), None)
+    ground = next((n for n, t in cell.pg_pins if t == "primary_ground"), None)
+    if power is None or ground is None:
+        raise LibertyWriteError(f"{cell.name}: primary power or ground pin missing")
+    lines = [f'    cell ("{cell.name}") {{', f"        area : {cell.area:.6f};"]
+    for name, pg_type in cell.pg_pins:
+        lines += [f'        pg_pin ("{name}") {{',
+                  f'            pg_type : "{pg_type}";',
+                  f'            voltage_name : "{name}";',
+                  "        }"]
+    for pin in cell.inputs:
+        lines += [f'        pin ("{pin.name}") {{',
+                  '            direction : "input";',
+                  f"            capacitance : {number(pin.capacitance)};",
+                  f"            rise_capacitance : {number(pin.rise_capacitance)};",
+                  f"            fall_capacitance : {number(pin.fall_capacitance)};",
+                  f"            max_transition : {number(pin.max_transition)};",
+                  f'            related_power_pin : "{power}";',
+                  f'            related_ground_pin : "{ground}";',
+                  "        }"]
+    for pin in cell.outputs:
+        lines += [f'        pin ("{pin.name}") {{',
+                  '            direction : "output";',
+                  f'            function : "{pin.function}";',
+                  f"            max_capacitance : {number(pin.max_capacitance)};",
+                  f"            max_transition : {number(pin.max_transition)};",
+                  f'            related_power_pin : "{power}";',
+                  f'            related_ground_pin : "{ground}";']
+        for timing in pin.timings:
+            lines += ["            timing () {",
+                      f'                related_pin : "{timing.related}";',
+                      f'                timing_sense : "{timing.sense}";',
+                      f'                timing_type : "{timing.timing_type}";']
+            if timing.when:
+                lines.append(f'                when : "{timing.when}";')
+            for kind in TABLE_KINDS:
+                if kind in timing.tables:
+                    lines += table_text(kind, *timing.tables[kind], indent=16)
+            lines.append("            }")
+        lines.append("        }")
+    lines.append("    }")
+    return lines
+
+
+def library_text(library, header, cells):
+    if not cells:
+        raise LibertyWriteError(f"library {library} has no cell")
+    pg_pins = {}
+    for cell in cells:
+        pg_pins.update(dict(cell.pg_pins))
+    lines = header_text(library, header, sorted(pg_pins.items()))
+    lines += templates_text(cells)
+    for cell in cells:
+        lines += cell_text(cell)
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+def write_library(path, library, header, cells, banner=""):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = library_text(library, header, cells)
+    temporary = path.with_suffix(path.suffix + ".tmp")
+    temporary.write_text((banner + "\n" if banner else "") + text)
+    temporary.replace(path)
+    return path

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------
+# measure.py  Crossings, delay, transition and charge from waveforms
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class ArcPoint:
+    delay:       float
+    transition:  float
+    crossings:   int
+    charge:      float
+
+
+# ----------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: waveform file missing")
+    with open(path) as stream:
+        names = stream.readline().split()
+        try:
+            data = np.loadtxt(stream, ndmin=2)
+        except ValueError as error:
+            raise MeasureError(f"{path}: unreadable waveform ({error})") from None
+    if not names or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: garbled waveform ({len(names)} names, shape {data.shape})")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: waveform holds non-finite values or a time step backwards")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# ----------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------
+
+def crossings(time, value, level, direction=None):
+    """Times where value crosses level, linearly interpolated; direction 'rise', 'fall' or None."""
+    time = np.asarray(time, dtype=float)
+    above = np.asarray(value, dtype=float) >= level
+    change = np.nonzero(above[1:] != above[:-1])[0]
+    result = []
+    for index in change:
+        rising = bool(above[index + 1])
+        if direction == "rise" and not rising:
+            continue
+        if direction == "fall" and rising:
+            continue
+        v0, v1 = value[index], value[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        result.append(float(t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
+    return result
+
+
+def last_crossing(time, value, level, direction, what):
+    found = crossings(time, value, level, direction)
+    if not found:
+        raise MeasureError(f"no {direction} crossing of {level:.4g} V on {what}")
+    return found[-1], len(found)
+
+
+# ----------------------------------------------------------------------
+# Arc figures
+# ----------------------------------------------------------------------
+
+def arc_point(wave, input_name, output_name, source_name, vdd, input_edge, output_edge,
+              thresholds, settle=0.02):
+    """Delay at the delay thresholds and transition between the slew thresholds, last crossings.
+
+    thresholds holds fractions: input, output, slew_lower, slew_upper (each for the edge concerned).
+    """
+    time = wave["time"]
+    vin, vout = wave[input_name], wave[output_name]
+    target = vdd if output_edge == "rise" else 0.0
+    if abs(vout[-1] - target) > settle * vdd:
+        raise MeasureError(f"{output_name} ends at {vout[-1]:.4g} V, not settled at {target:.4g} V")
+
+    t_in, _ = last_crossing(time, vin, thresholds["input"] * vdd, input_edge, input_name)
+    t_out, count = last_crossing(time, vout, thresholds["output"] * vdd, output_edge, output_name)
+    low, _ = last_crossing(time, vout, thresholds["slew_lower"] * vdd, output_edge, output_name)
+    high, _ = last_crossing(time, vout, thresholds["slew_upper"] * vdd, output_edge, output_name)
+    transition = (high - low) if output_edge == "rise" else (low - high)
+    if transition <= 0:
+        raise MeasureError(f"{output_name}: slew thresholds crossed out of order")
+
+    current = wave[source_name]
+    charge = float(np.trapezoid(current, time))
+    return ArcPoint(delay=t_out - t_in, transition=transition, crossings=count, charge=charge)
+
+
+def pin_capacitance(charge, swing):
+    """Input capacitance as charge delivered by the source over the swing."""
+    if swing <= 0:
+        raise MeasureError(f"swing {swing} V is not positive")
+    return abs(charge) / swing
