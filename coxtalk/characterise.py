@@ -13,7 +13,7 @@ from pathlib import Path
 from string import Template
 
 from . import grid as gridmod
-from .measure import MeasureError, arc_point, read_wrdata
+from .measure import ArcPoint, MeasureError, arc_point, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -89,7 +89,7 @@ class Job:
 @dataclass
 class JobResult:
     key:       ArcKey
-    points:    dict              # (tin, cl) -> ArcPoint
+    points:    dict              # (tin, cl) -> ArcPoint in ns and pC
     seconds:   float
     run_dir:   str
     failed:    list = field(default_factory=list)   # (tin, cl, reason)
@@ -197,9 +197,13 @@ def run_job(job):
             wave = read_wrdata(wave_path)
             wave = {name.lower(): values for name, values in wave.items()}
             wave.setdefault("time", wave.get("time"))
-            result.points[(tin, cl)] = arc_point(
+            point = arc_point(
                 wave, f"v({key.related.lower()})", f"v({key.output.lower()})", "i(vin)",
                 job.condition.vdd, key.input_edge, key.output_edge, limits, SETTLE)
+            result.points[(tin, cl)] = ArcPoint(delay=point.delay * 1e9,
+                                                transition=point.transition * 1e9,
+                                                crossings=point.crossings,
+                                                charge=point.charge * 1e12)
         except MeasureError as error:
             result.failed.append((tin, cl, f"{error} (deck {deck}, log {log})"))
         if not job.keep and wave_path.exists():
