@@ -196,7 +196,6 @@ def run_job(job):
         try:
             wave = read_wrdata(wave_path)
             wave = {name.lower(): values for name, values in wave.items()}
-            wave.setdefault("time", wave.get("time"))
             point = arc_point(
                 wave, f"v({key.related.lower()})", f"v({key.output.lower()})", "i(vin)",
                 job.condition.vdd, key.input_edge, key.output_edge, limits, SETTLE)
@@ -217,7 +216,7 @@ def sizing_points(index_1, index_2):
             (index_1[0], index_2[-1], SIZING_NS, SIZING_STEP_NS)]
 
 
-def window(tin, cl, sizing, index_2):
+def window(tin, cl, sizing):
     """Stop time and maximum step of a point from the sizing run of its job."""
     (c_low, low), (c_high, high) = sizing
     share = 0.0 if c_high == c_low else (cl - c_low) / (c_high - c_low)
@@ -390,7 +389,7 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
                 stretch = 2.0 ** attempt
                 timed = []
                 for tin, cl in points:
-                    tstop, tmax = window(tin, cl, group.sizing[state], group.index_2)
+                    tstop, tmax = window(tin, cl, group.sizing[state])
                     timed.append((tin, cl, T0_NS + (tstop - T0_NS) * stretch, tmax))
                 jobs.append(make_job(group, state, timed, f"p{pass_no}" + (f"r{attempt}" if attempt else "")))
             results = execute(jobs, f"pass {pass_no}" + (f" retry {attempt}" if attempt else ""))
