@@ -8,12 +8,12 @@ import shutil
 import subprocess
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
 from . import grid as gridmod
-from .measure import ArcPoint, MeasureError, arc_point, read_wrdata
+from .measure import ArcPoint, MeasureError, arc_point, check_log, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -28,6 +28,7 @@ SIZING_NS      = 40.0
 SIZING_STEP_NS = 0.005
 SETTLE         = 0.02
 MAX_RETRIES    = 3
+MIN_JOB_POINTS = 20
 
 POWER_LEVEL = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 
@@ -84,6 +85,7 @@ class Job:
     points:    list              # [(tin_ns, cl_pf, tstop_ns, tmax_ns)]
     run_dir:   str
     keep:      bool = False
+    owner:     int = -1          # index of the (group, state) that the points belong to
 
 
 @dataclass
@@ -93,6 +95,7 @@ class JobResult:
     seconds:   float
     run_dir:   str
     failed:    list = field(default_factory=list)   # (tin, cl, reason)
+    owner:     int = -1
 
 
 def thresholds(header):
@@ -115,8 +118,18 @@ def thresholds(header):
 # Deck writing
 # ----------------------------------------------------------------------
 
-def full_swing(tin_ns):
-    return tin_ns / 0.6
+def slew_span(condition, edge):
+    """Share of the swing between the slew thresholds of an edge."""
+    limits = dict(dict(condition.thresholds)[edge])
+    span = limits["slew_upper"] - limits["slew_lower"]
+    if not 0.0 < span <= 1.0:
+        raise CharacteriseError(f"slew thresholds of the {edge} edge span {span:g} of the swing")
+    return span
+
+
+def full_swing(transition_ns, span):
+    """Time of a straight ramp whose span between the slew thresholds takes transition_ns."""
+    return transition_ns / span
 
 
 def deck_text(job):
@@ -150,7 +163,7 @@ def deck_text(job):
         "models": condition.models, "process": condition.process,
         "netlist": job.netlist, "temp": f"{condition.temp:g}",
         "vdd": f"{condition.vdd:g}", "tin": f"{first_tin:.9g}n", "cl": f"{first_cl:.9g}p",
-        "t0": f"{T0_NS:g}n",
+        "t0": f"{T0_NS:g}n", "slew_span": f"{slew_span(condition, key.input_edge):.9g}",
         "supplies": "\n".join(supplies), "sides": "\n".join(sides) or "* none",
         "related_node": key.related.lower(), "output_node": key.output.lower(),
         "v_start": "0" if rising else "{vdd}", "v_end": "{vdd}" if rising else "0",
@@ -183,14 +196,17 @@ def run_job(job):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=stream,
                                 stderr=subprocess.STDOUT, env=env).returncode
     seconds = time.monotonic() - start
-    text = log.read_text(errors="replace")
-    if status != 0 or "fatal" in text.lower() or "error" in text.lower():
+    if status != 0:
         raise CharacteriseError(f"ngspice failed (exit {status}): deck {deck}, log {log}")
+    try:
+        check_log(log)
+    except MeasureError as error:
+        raise CharacteriseError(f"ngspice failed: {error} (deck {deck})") from None
 
     key = job.key
     limits = dict(dict(job.condition.thresholds)[key.output_edge])
     limits["input"] = dict(dict(job.condition.thresholds)[key.input_edge])["input"]
-    result = JobResult(key=key, points={}, seconds=seconds, run_dir=str(run_dir))
+    result = JobResult(key=key, points={}, seconds=seconds, run_dir=str(run_dir), owner=job.owner)
     for index, (tin, cl, _, _) in enumerate(job.points):
         wave_path = run_dir / f"point_{index:03d}.txt"
         try:
@@ -216,16 +232,50 @@ def sizing_points(index_1, index_2):
             (index_1[0], index_2[-1], SIZING_NS, SIZING_STEP_NS)]
 
 
-def window(tin, cl, sizing):
+def window(tin, cl, sizing, input_span, output_span):
     """Stop time and maximum step of a point from the sizing run of its job."""
     (c_low, low), (c_high, high) = sizing
     share = 0.0 if c_high == c_low else (cl - c_low) / (c_high - c_low)
-    duration = low.delay + low.transition / 0.6 + share * (
-        (high.delay + high.transition / 0.6) - (low.delay + low.transition / 0.6))
-    out_full = (low.transition + share * (high.transition - low.transition)) / 0.6
-    tstop = T0_NS + full_swing(tin) + 4.0 * max(duration, 0.01)
-    tmax = min(full_swing(tin), out_full) / STEPS_PER_EDGE
+    low_end = low.delay + full_swing(low.transition, output_span)
+    high_end = high.delay + full_swing(high.transition, output_span)
+    duration = low_end + share * (high_end - low_end)
+    out_full = full_swing(low.transition + share * (high.transition - low.transition), output_span)
+    tstop = T0_NS + full_swing(tin, input_span) + 4.0 * max(duration, 0.01)
+    tmax = min(full_swing(tin, input_span), out_full) / STEPS_PER_EDGE
     return tstop, tmax
+
+
+def split_jobs(jobs, workers, least=MIN_JOB_POINTS):
+    """Deal the points of long jobs into several, by expected simulated time.
+
+    A point costs its stop time over its maximum step.  A job above the pass's
+    total over twice the workers is cut into as many parts as that needs, each
+    of at least `least` points, and its points are dealt out in snake order of
+    cost so that the parts come out even.  The list is returned longest first.
+    """
+    if workers < 1:
+        raise CharacteriseError(f"workers must be at least 1, not {workers}")
+
+    def cost(point):
+        return point[2] / point[3]
+
+    total = sum(cost(point) for job in jobs for point in job.points)
+    share = total / (2 * workers)
+    result = []
+    for job in jobs:
+        weight = sum(cost(point) for point in job.points)
+        parts = min(math.ceil(weight / share) if share > 0 else 1, len(job.points) // least)
+        if parts <= 1:
+            result.append(job)
+            continue
+        ranked = sorted(job.points, key=cost, reverse=True)
+        dealt = [[] for _ in range(parts)]
+        for position, point in enumerate(ranked):
+            lap, place = divmod(position, parts)
+            dealt[place if lap % 2 == 0 else parts - 1 - place].append(point)
+        for part, points in enumerate(dealt):
+            result.append(replace(job, points=points, run_dir=f"{job.run_dir}_j{part}"))
+    return sorted(result, key=lambda job: -sum(cost(point) for point in job.points))
 
 
 # ----------------------------------------------------------------------
@@ -247,6 +297,7 @@ class Group:
     passes:      int = 0
     status:      str = "run"
     misses:      list = field(default_factory=list)
+    dropped:     str = ""
 
     def key(self, entry):
         sense, state = entry
@@ -283,19 +334,25 @@ class Group:
 
     def check(self, last_pass):
         tables = {"delay": self.table("delay"), "transition": self.table("transition")}
-        new_1, new_2, misses = gridmod.refine_axes(self.index_1, self.index_2, tables)
-        self.misses = misses
-        if not misses:
+        refined = gridmod.refine_axes(self.index_1, self.index_2, tables)
+        self.misses = refined.misses
+        self.dropped = refined.dropped
+        if not refined.misses:
             self.status = "done"
-        elif last_pass or (new_1 == list(self.index_1) and new_2 == list(self.index_2)):
+        elif refined.dropped or last_pass or (refined.index_1 == list(self.index_1)
+                                              and refined.index_2 == list(self.index_2)):
             self.status = "over"
         else:
-            self.index_1, self.index_2 = new_1, new_2
+            self.index_1, self.index_2 = refined.index_1, refined.index_2
 
     def worst_miss(self):
         name, point, error, limit = max(self.misses, key=lambda miss: abs(miss[2]) / miss[3])
-        return (f"{self.name} {name} at tin {point[0]:.4g} ns, load {point[1]:.4g} pF: "
-                f"interpolation off by {1000 * error:+.2f} ps, limit {1000 * limit:.2f} ps")
+        text = (f"{self.name} {name} at tin {point[0]:.4g} ns, load {point[1]:.4g} pF: "
+                f"interpolation off by {1000 * error:+.2f} ps, limit {1000 * limit:.2f} ps "
+                f"after {self.passes} passes on a {len(self.index_1)}x{len(self.index_2)} grid")
+        if self.dropped:
+            text += f", dropped: {self.dropped}"
+        return text
 
 
 @dataclass
@@ -340,21 +397,22 @@ def run_pool(jobs, workers):
 
 
 def characterise(setups, condition, run_root, workers=None, keep=False, log=print):
-    """Simulate every group of every cell through sizing and up to three refinement passes."""
+    """Simulate every group of every cell through sizing and the refinement passes."""
     workers = workers or os.cpu_count() or 1
     stats = RunStats(workers=workers)
     start = time.monotonic()
     run_root = Path(run_root)
     setup_of = {setup.cell: setup for setup in setups}
     groups = [group for setup in setups for group in setup.groups]
+    spans = {edge: slew_span(condition, edge) for edge in EDGES}
 
-    def make_job(group, state, points, tag):
+    def make_job(group, state, points, tag, owner):
         setup = setup_of[group.cell]
         key = group.key(state)
         return Job(key=key, netlist=setup.netlist, ports=setup.ports, pg_types=setup.pg_types,
                    condition=condition, points=points,
                    run_dir=str(run_root / condition.corner / group.cell / f"{key.name}_{tag}"),
-                   keep=keep)
+                   keep=keep, owner=owner)
 
     def execute(jobs, what):
         log(f"{what}: {len(jobs)} ngspice runs, {sum(len(job.points) for job in jobs)} points")
@@ -367,9 +425,11 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
     jobs, owners = [], []
     for group in groups:
         for state in group.entries:
-            jobs.append(make_job(group, state, sizing_points(group.index_1, group.index_2), "size"))
+            jobs.append(make_job(group, state, sizing_points(group.index_1, group.index_2),
+                                 "size", len(owners)))
             owners.append((group, state))
-    for (group, state), result in zip(owners, execute(jobs, "sizing")):
+    for result in execute(jobs, "sizing"):
+        group, state = owners[result.owner]
         if result.failed:
             raise CharacteriseError(f"{group.name}: sizing failed: {result.failed[0][2]}")
         low = result.points[(group.index_1[0], group.index_2[0])]
@@ -385,23 +445,30 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
                 for state, points in group.needed().items()]
         for attempt in range(MAX_RETRIES):
             jobs = []
-            for group, state, points in todo:
+            for owner, (group, state, points) in enumerate(todo):
                 stretch = 2.0 ** attempt
+                key = group.key(state)
                 timed = []
                 for tin, cl in points:
-                    tstop, tmax = window(tin, cl, group.sizing[state])
+                    tstop, tmax = window(tin, cl, group.sizing[state],
+                                         spans[key.input_edge], spans[key.output_edge])
                     timed.append((tin, cl, T0_NS + (tstop - T0_NS) * stretch, tmax))
-                jobs.append(make_job(group, state, timed, f"p{pass_no}" + (f"r{attempt}" if attempt else "")))
+                tag = f"p{pass_no}" + (f"r{attempt}" if attempt else "")
+                jobs.append(make_job(group, state, timed, tag, owner))
+            jobs = split_jobs(jobs, workers)
             results = execute(jobs, f"pass {pass_no}" + (f" retry {attempt}" if attempt else ""))
-            retry = []
-            for (group, state, _), result in zip(todo, results):
+            failed = {}
+            for result in results:
+                group, state, _ = todo[result.owner]
                 group.values.setdefault(state, {}).update(result.points)
                 if result.failed:
-                    retry.append((group, state, [(tin, cl) for tin, cl, _ in result.failed]))
-                    last_failure = result.failed[0][2]
-            todo = retry
-            if not todo:
+                    failed.setdefault(result.owner, []).extend(result.failed)
+            if not failed:
+                todo = []
                 break
+            last_failure = next(iter(failed.values()))[0][2]
+            todo = [(todo[owner][0], todo[owner][1], [(tin, cl) for tin, cl, _ in misses])
+                    for owner, misses in sorted(failed.items())]
         if todo:
             raise CharacteriseError(f"{len(todo)} runs still fail after {MAX_RETRIES} attempts, "
                                     f"first: {last_failure}")
@@ -447,6 +514,11 @@ def setup_cell(kit_cell, netlist, ports):
     pg_types = tuple((pg.name, pg.pg_type) for pg in kit_cell.pg_pins)
     return CellSetup(cell=kit_cell.name, netlist=str(netlist), ports=tuple(ports),
                      pg_types=pg_types, groups=groups)
+
+
+def pending_row(cell, corner, reasons):
+    """The signoff/pending row that a cell left out of a corner's library must have."""
+    return f"coxtalk:liberty:{cell}/{corner}/present  left out: {'; '.join(reasons)}"
 
 
 def capacitance_point(group):

@@ -52,6 +52,7 @@ def characterise_main(args):
             left_out.append(setup.cell)
             report.append(f"{setup.cell}: left out, {len(reasons)} tables over the refinement limit")
             report += [f"  {reason}" for reason in reasons]
+            report.append(f"  pending row: {ch.pending_row(setup.cell, args.corner, reasons)}")
             stale = out / f"{setup.cell}.lib"
             if stale.exists():
                 stale.unlink()

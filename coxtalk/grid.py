@@ -3,13 +3,14 @@
 # ----------------------------------------------------------------------
 
 from bisect import bisect_right
+from dataclasses import dataclass, field
 
 import numpy as np
 
 REFINE_PCT     = 2.5
 REFINE_ABS_NS  = 0.001
-MAX_PASSES     = 3
-MAX_AXIS       = 13
+MAX_PASSES     = 4
+MAX_AXIS       = 25
 
 
 class GridError(Exception):
@@ -61,29 +62,73 @@ def grid_points(index_1, index_2):
     return [(x, y) for x in index_1 for y in index_2]
 
 
+@dataclass
+class Refinement:
+    index_1: list
+    index_2: list
+    misses:  list = field(default_factory=list)    # (name, point, error, limit)
+    dropped: str = ""
+
+
+def misses_of(index_1, index_2, tables):
+    """Check points over the limit, as (name, point, error, limit, axes)."""
+    misses = []
+    for name, table in tables.items():
+        try:
+            values = np.array([[table[(a, b)] for b in index_2] for a in index_1])
+        except KeyError as error:
+            raise GridError(f"{name}: grid point {error.args[0]} was not simulated") from None
+        for point, axes in check_points(index_1, index_2):
+            if point not in table:
+                raise GridError(f"{name}: check point {point} was not simulated")
+            interpolated = bilinear(index_1, index_2, values, *point)
+            simulated = table[point]
+            if over_limit(interpolated, simulated):
+                limit = max(REFINE_PCT / 100 * abs(simulated), REFINE_ABS_NS)
+                misses.append((name, point, interpolated - simulated, limit, axes))
+    return misses
+
+
 def refine_axes(index_1, index_2, tables, max_axis=MAX_AXIS):
     """One refinement check over every table sharing the axes.
 
     tables maps a name to a dict {(x, y): value} holding the grid and check points.
-    Returns (new_index_1, new_index_2, misses) where misses lists (name, point, error, limit).
+    An edge midpoint can be mended only through its own axis, a cell centre
+    through either.  Where an axis has no room for all of its midpoints, the
+    edge midpoints go first and then the centres with the largest error.  Where
+    the edge midpoints alone outnumber the room, the table is dropped at once.
     """
-    add_1, add_2, misses = set(), set(), []
-    for (x, y), axes in check_points(index_1, index_2):
-        for name, table in tables.items():
-            grid = np.array([[table[(a, b)] for b in index_2] for a in index_1])
-            interpolated = bilinear(index_1, index_2, grid, x, y)
-            simulated = table[(x, y)]
-            if over_limit(interpolated, simulated):
-                limit = max(REFINE_PCT / 100 * abs(simulated), REFINE_ABS_NS)
-                misses.append((name, (x, y), interpolated - simulated, limit))
-                if 1 in axes:
-                    add_1.add(x)
-                if 2 in axes:
-                    add_2.add(y)
-    new_1 = sorted(set(index_1) | add_1)
-    new_2 = sorted(set(index_2) | add_2)
-    if len(new_1) > max_axis:
-        new_1 = list(index_1)
-    if len(new_2) > max_axis:
-        new_2 = list(index_2)
-    return new_1, new_2, misses
+    misses = misses_of(index_1, index_2, tables)
+    axes = [list(index_1), list(index_2)]
+    result = Refinement(index_1=axes[0], index_2=axes[1],
+                        misses=[miss[:4] for miss in misses])
+    if not misses:
+        return result
+
+    # failing intervals per axis
+    wanted = ({}, {})
+    needed = (set(), set())
+    for _, (x, y), error, limit, marked in misses:
+        for axis, value in ((1, x), (2, y)):
+            if axis in marked:
+                share = abs(error) / limit
+                wanted[axis - 1][value] = max(share, wanted[axis - 1].get(value, 0.0))
+                if len(marked) == 1:
+                    needed[axis - 1].add(value)
+
+    # early drop
+    for axis in (0, 1):
+        room = max_axis - len(axes[axis])
+        if len(needed[axis]) > room:
+            result.dropped = (f"{len(needed[axis])} failing intervals on index_{axis + 1}, "
+                              f"room for {max(room, 0)} under the cap of {max_axis}")
+            return result
+
+    # edge midpoints, then the worst centres, up to the cap
+    for axis in (0, 1):
+        room = max_axis - len(axes[axis])
+        ranked = sorted(wanted[axis], key=lambda value: (value not in needed[axis],
+                                                          -wanted[axis][value], value))
+        axes[axis] = sorted(set(axes[axis]) | set(ranked[:room]))
+    result.index_1, result.index_2 = axes
+    return result

@@ -2,6 +2,7 @@
 # measure.py  Crossings, delay, transition and charge from waveforms
 # ----------------------------------------------------------------------
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -40,6 +41,27 @@ def read_wrdata(path):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: waveform holds non-finite values or a time step backwards")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# ngspice exits 0 after a failed measure or an aborted analysis, so the log
+# itself is searched for the ways a run can go wrong.
+LOG_FAILURES = re.compile(
+    r"\berror\b|\bfatal\b|\bfailed\b|timestep too small|singular matrix|"
+    r"not available|aborted|could not|can't find|unknown (subckt|model|parameter)",
+    re.IGNORECASE)
+
+
+def check_log(path):
+    """Raise on the first line of an ngspice log that tells of a failure."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: ngspice log missing")
+    text = path.read_text(errors="replace")
+    if "ngspice" not in text:
+        raise MeasureError(f"{path}: not an ngspice log")
+    for number, line in enumerate(text.splitlines(), start=1):
+        if LOG_FAILURES.search(line):
+            raise MeasureError(f"{path}:{number}: {line.strip()}")
 
 
 # ----------------------------------------------------------------------

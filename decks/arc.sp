@@ -18,8 +18,8 @@ $supplies
 * side inputs
 $sides
 
-* input ramp, 20 to 80 percent in tin
-VIN $related_node 0 PWL(0 $v_start {t0} $v_start {t0+tin/0.6} $v_end)
+* input ramp, slew thresholds crossed tin apart
+VIN $related_node 0 PWL(0 $v_start {t0} $v_start {t0+tin/$slew_span} $v_end)
 
 CLOAD $output_node 0 {cl}
 
