@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 from .kit import CORNERS, Kit, KitError
@@ -15,6 +16,7 @@ def characterise_main(args):
     from .libread import LibertyError, read_cell, read_header
     from .liberty import write_library
 
+    start = time.monotonic()
     kit = Kit(args.kit)
     corner = CORNERS[args.corner]
     kit_lib = kit.liberty(args.corner)
@@ -66,6 +68,11 @@ def characterise_main(args):
     out.mkdir(parents=True, exist_ok=True)
     (out / "report.txt").write_text("\n".join(report) + "\n")
     print("\n".join(report))
+    if args.budget:
+        from .budget import record
+        record("characterise", stats.processes, stats.ngspice_s, "split", args.budget)
+        record("lib-setup", 1, max(time.monotonic() - start - stats.wall_s, 0.0), "serial",
+               args.budget)
     return 0
 
 
@@ -74,6 +81,8 @@ def extract_main(args):
     argv = list(args.cells) + ["--out", args.out, "--kit", args.kit]
     if args.jobs:
         argv += ["--jobs", str(args.jobs)]
+    if args.budget:
+        argv += ["--budget", str(args.budget)]
     return main(argv)
 
 
@@ -86,6 +95,7 @@ def main(argv=None):
     extract.add_argument("--out", default="build/extracted")
     extract.add_argument("--kit", default="sky130hd")
     extract.add_argument("--jobs", type=int, default=0)
+    extract.add_argument("--budget", type=Path, default=None, help="append the stage to this file")
     extract.set_defaults(run=extract_main)
 
     characterise = commands.add_parser("characterise", help="characterise cells into Liberty")
@@ -97,6 +107,8 @@ def main(argv=None):
     characterise.add_argument("--runs", default="build/runs")
     characterise.add_argument("--workers", type=int, default=None)
     characterise.add_argument("--keep", action="store_true", help="keep waveform files")
+    characterise.add_argument("--budget", type=Path, default=None,
+                              help="append the stages to this file")
     characterise.set_defaults(run=characterise_main)
 
     args = parser.parse_args(argv)
@@ -110,7 +122,7 @@ def main(argv=None):
     except Exception as error:
         known = type(error).__name__ in ("CharacteriseError", "LibertyError", "ExtractError",
                                          "MeasureError", "GridError", "LibertyWriteError",
-                                         "FunctionError")
+                                         "FunctionError", "BudgetError")
         if not known:
             raise
         print(f"coxtalk: {error}", file=sys.stderr)

@@ -189,6 +189,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT_DIR)
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--kit", default="sky130hd")
+    parser.add_argument("--budget", type=Path, default=None)
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {arguments.jobs}")
@@ -205,7 +206,7 @@ def main(argv=None):
         netlist = extract_cell(cell, arguments.out, kit)
         return netlist, time.monotonic() - start
 
-    failures = 0
+    failures, spent = 0, 0.0
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         jobs = [(cell, pool.submit(run, cell)) for cell in arguments.cells]
         for cell, job in jobs:
@@ -215,11 +216,17 @@ def main(argv=None):
                 print(f"error: {error}", file=sys.stderr)
                 failures += 1
                 continue
+            spent += seconds
             name = kit.cell_name(cell)
             devices, capacitors = element_counts(netlist, name)
             print(f"{name:40s} {devices:5d} devices {capacitors:6d} capacitors "
                   f"{seconds:6.1f} s  {netlist}")
-    return 1 if failures else 0
+    if failures:
+        return 1
+    if arguments.budget:
+        from coxtalk.budget import record
+        record("extract", len(arguments.cells), spent, "split", arguments.budget)
+    return 0
 
 
 if __name__ == "__main__":
