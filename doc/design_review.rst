@@ -1,0 +1,258 @@
+=======================
+coxtalk design review
+=======================
+
+1. Scope
+========
+
+This table follows the findings of the *Design review of the architecture*
+(sections 2 and 4) and the cases of the second review of the plan, which are
+the findings R1 to R5. Each row gives the failing case in one line, its
+severity, the fix that the plan or the code now carries (or the reason for
+none), and the test or run that covers it. Where the part is not built yet,
+the row names the step of the plan (*coxtalk architecture*, section 13) that
+will cover it, and the part stands in signoff/pending until then.
+
+Severity is graded as follows.
+
+============  ================================================================
+severity      meaning
+============  ================================================================
+high          a written view or a gate would be wrong while CI stays green
+medium        a run stops, or a figure is weaker than the specification asks
+low           cost or clarity only
+============  ================================================================
+
+The review gives the label B5 to two findings, the holder modelled as one
+resistance and the drivers outside their table range. Both rows are kept
+below, each under its own finding.
+
+2. Findings
+===========
+
+The findings are listed in the table below. Figures quoted as a run were
+made by the project on this machine, at tt_025C_1v80 unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - O1, B5
+     - nand3_1 holding low on 200 um met3 beside buf_8: one holding
+       resistance leaves out the output node capacitance and the stack's
+       nonlinearity, tens of mV of a 15 mV budget.
+     - high
+     - Holder as DC current against output voltage swept past both rails,
+       with the output node capacitance, joined to the line in a
+       time-stepping solve (architecture, section 5.3).
+     - Step 5, not built. Pending row xtalk:glitch_side_states.
+   * - O2, L2
+     - ebufn_2 three_state_disable under a capacitive load has no 50%
+       crossing, so every disable entry stops the run.
+     - medium
+     - Pull to the opposite rail and a small-swing threshold, as signoff's
+       own ebufn_2 deck applies it, read before the arc is written
+       (section 3.3).
+     - Step 2, not built. Pending row for ebufn_2 at tt.
+   * - O3
+     - Partial inductance of an isolated met5 bar gives an even mode 2.4
+       times slower than light at 4000 um, in model and reference alike.
+     - high
+     - Loop inductance from the capacitance matrix, L = mu0 eps0 epsr C^-1,
+       with a hand check of each mode's LC product (section 4).
+     - Step 3, not built. Pending row wires:parameters.
+   * - O4, B2
+     - 86 runs a validation point at every corner with faults rerunning
+       their benches come to tens of core-hours against 45 minutes.
+     - high
+     - Counted CI sample, full set outside CI, one count over every stage
+       held under 45 minutes on 2 cores (sections 9.4 and 11).
+     - The count is printed by .ci/run and fails CI over 45 minutes
+       (tests/test_budget.py, limit cases at 44.99 and 45.01 minutes).
+       Benches and faults join the count in step 5.
+   * - O5
+     - write_path_spice refuses the Magic netlists (Error 1605), and
+       report_dcalc prints no wire delay.
+     - medium
+     - Stub subcircuits for write_path_spice, the extracted netlists
+       swapped in, empty report_dcalc output a failure, and a 'tool:' row
+       for the wire delay (section 12).
+     - Step 5, not built. Pending rows xtalk:victim_path_deck and
+       tool:sta:report_dcalc_wire.
+   * - L1
+     - Constraint probes that leave Q unswitched stop the run, and a range
+       sized at tt converges on its own end at ss.
+     - high
+     - Pass or fail per probe, bracket check with at most three widenings,
+       an error after that, 0.5 ps within 16 steps, pulse width from the
+       ramp's full swing (section 3.3).
+     - Step 2, not built. Pending row for sdfxtp_1 at tt.
+   * - L3
+     - The SDF maximum taken from the opposite direction alone, and an
+       a221oi_1 victim pulled back across 50% timed at its first crossing.
+     - high
+     - Last 50% crossing with the crossing count recorded, and least and
+       greatest taken over every skew of both directions and the quiet
+       case (sections 6.3 and 7).
+     - The arc measurement already takes the last crossing
+       (tests/test_measure.py, test_last_crossing_is_taken). The coupled
+       figures come in step 5, pending row xtalk:worst_case_selection.
+   * - L4
+     - A 2 to 3 mV glitch width sits inside ngspice's default slack, and
+       disagreeing reference points were dropped.
+     - medium
+     - Explicit tolerances and maximum step in every deck, a measured noise
+       floor per bench, and a failed convergence check fails the bench
+       (sections 3.5, 6.2, 6.3).
+     - Deck settings: tests/test_characterise.py
+       (test_every_deck_sets_its_tolerances,
+       test_arc_deck_gives_every_tran_a_maximum_step). A log with a failed
+       measure fails (tests/test_measure.py). Noise floor in step 5.
+   * - L5
+     - A model or table that misses has nowhere to go: its binding row
+       fails CI and removing it removes the record.
+     - high
+     - Parts that miss are left out of the views and listed by name with
+       their error, tables over the limit through CELL/CORNER/present rows
+       (sections 3.4, 8.1, 9.1).
+     - Liberty tables: tests/test_characterise.py
+       (test_table_over_after_last_pass_is_left_out_and_listed) and
+       tests/test_pending.py (every cell left out has its row and no other
+       is listed). Miss list from report.json in step 5.
+   * - B1
+     - ngspice's CPL element stops at 20 um and disagrees with converged
+       ladders at 200 and 4000 um.
+     - medium
+     - RLC ladder with mutual inductors as the reference, convergence shown
+       by doubling sections and halving the step (section 6.2).
+     - Step 5, not built. Pending row xtalk:victim_path_deck.
+   * - B3
+     - One buf_8 job of 169 points ran 215 s of a 468 s build, and CI
+       could not rebuild the libraries at all.
+     - high
+     - Jobs split by arc, state and edge, long jobs dealt by expected
+       simulated time into jobs of at least 20 points, committed libraries
+       held to a CI rebuild by [[rebuilt]] (sections 3.5, 9.4).
+     - tests/test_characterise.py (split and run summary). Run of
+       lib/tt_025C_1v80/report.txt: 65 ngspice runs, longest 73.3 s of a
+       290.5 s wall time on 8 workers, 83% of worker time in ngspice.
+       [[rebuilt]] passes in the signoff run of CI.
+   * - B4
+     - nand3_1 rise_transition cell (4, 4) passes at both edge midpoints
+       and misses at its centre (reviewer's estimate).
+     - medium
+     - Cell centres are simulated and compared, and refine both axes
+       (section 3.4).
+     - tests/test_grid.py (test_error_only_at_centre_refines_both_axes).
+   * - B5
+     - The met5 line at 4000 um is 3 to 9 times the max_capacitance of
+       every driver but buf_8, so their fits extrapolate.
+     - medium
+     - A driver is used only within its table range, the others listed as
+       not applicable at 4000 um with the reason (section 5.3).
+     - Step 5, not built.
+   * - R1
+     - nand3_1 holding high with A, B and C low has three PMOS on, with
+       one input low only one, so a holder and reference taken all low give
+       the small glitch.
+     - high
+     - Holder of the weakest state per output level, found by comparing
+       holding currents at half the supply, glitch aggressors in their
+       fastest side state, the reference in the same states
+       (section 5.3).
+     - The case held. tests/test_review.py at half the supply: 109.2 uA
+       in each one-low state against 327.7 uA all low (0.333). The holder
+       itself comes in step 5, pending row xtalk:glitch_side_states.
+   * - R2
+     - A skew window that starts at zero or is centred on zero misses a
+       200 ps buf_8 aggressor against a 60 ps victim, and every run gives
+       the quiet delay.
+     - high
+     - Window centred on the victim's stage delay less the aggressor's, as
+       wide as both output swings, moved when the worst lies at an end,
+       the model searching its own window (section 6.3).
+     - Step 5, not built. Pending row xtalk:skew_window. Run owed: one
+       200 um point with the window's centre and ends reported.
+   * - R3
+     - A 30 mV miss seen only by the full validation set writes a build
+       file, and no row, no CI failure and no omission follow.
+     - high
+     - Committed table of the full set's errors with a hash of its inputs,
+       CI failing on a stale hash or on a miss of a part a view carries,
+       misses and omissions generated from it (sections 6.2, 9.1).
+     - Step 5, not built. Pending row xtalk:full_set_table.
+   * - R4
+     - With the aggressor directions swapped, least and greatest over
+       directions still agree, so the planted fault passes.
+     - high
+     - Model and reference compared for each victim edge and aggressor
+       direction, least and greatest taken for the views only
+       (section 6.3).
+     - Step 5, not built. Pending row fault:aggressor_edge_reversed.
+   * - R5
+     - A negative least net delay becomes zero as a Verilog specify delay,
+       so a minimum-delay simulation can hide a hold violation.
+     - medium
+     - Coupled-net module from the victim driver's input to the
+       receiver's input, so its delays are whole stage delays (section 7).
+     - Step 6, not built. Pending row views:verilog_specify. Run owed: one
+       least delay in Icarus Verilog.
+   * - R6
+     - buf_8 A to X rise delay at 5 ns and 0.0955 pF stayed 6.18 ps off
+       against 5.63 ps with the axes capped at 13 points.
+     - high
+     - Four passes, 25 points per axis, edge midpoints and then the worst
+       centres first at the cap (section 3.4).
+     - Fixed. Run of lib/tt_025C_1v80/report.txt: buf_8 written after 3
+       passes on 10x12 and 13x18 grids. signoff arcs 36 of 36 at tt.
+       tests/test_grid.py (cap cases).
+   * - R7
+     - 7 skews and 5 golden-section steps over a 532 ps window leave a
+       16 ps bracket against an 8 ps limit at the last-crossing cliff.
+     - high
+     - Refine until the bracket is under a quarter of the limit, at most 12
+       steps, bisect on the crossing count, and an unresolved search is an
+       error (section 6.3).
+     - Step 3 (search function) and step 5. Test owed: a made-up curve
+       with a cliff.
+   * - R8
+     - Keeping one extremum per direction loses a -15 ps same-direction
+       change at 4000 um, so the SDF least is 15 ps slow.
+     - high
+     - Both the least and the greatest refined for each edge and direction
+       (section 6.3).
+     - Step 3 (search function) and step 5. Test owed: the case in both
+       orders of the directions.
+   * - R9
+     - Cutting the reference ladder to 64 sections leaves the validation
+       hash unchanged, so a stale table reads as fresh.
+     - medium
+     - The hash covers every file that the validation reads or runs and
+       the tool versions (section 6.2).
+     - Step 5, not built. Test owed: a deck change makes the hash stale.
+   * - R10
+     - A 25 by 25 table with its last checks costs up to 6,100 s, and the
+       CI count left out the characterisation sample.
+     - high
+     - One CI count over every stage, a table dropped at once when its
+       edge midpoints outnumber the room under the cap, worst-first fill
+       (sections 3.4, 9.4, 11).
+     - tests/test_grid.py (early drop, worst first in both orders) and
+       tests/test_budget.py. The count of the first CI that runs signoff
+       is in the README.
+
+3. Reading of the early drop
+============================
+
+Section 3.4 of the plan asks both for a worst-first fill at the cap and for
+a table to be dropped at once when its failing intervals outnumber the room
+left. Counted over every failing check point, the second rule would always
+apply before the first. An edge midpoint can be mended only through its own
+axis, while a cell centre can be mended through either, so the drop counts
+the edge midpoints of each axis against that axis's room, and the fill takes
+the edge midpoints first and then the centres with the largest error.

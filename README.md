@@ -1,28 +1,49 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only), and its combinational arcs are characterised in ngspice into NLDM Liberty on the kit's index grids, with midpoints and cell centres checked and added where bilinear interpolation misses by more than 2.5% or 1 ps. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and its combinational arcs are characterised in ngspice into NLDM Liberty on the kit's index grids. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
 
 ## 1. Set-up
 
-The two commands below work on a fresh machine with the tools of the sky130 flow.
+The two commands below do all set-up on a fresh machine with the tools of the sky130 flow (ngspice, Magic, OpenSTA, Yosys and the sky130A kit in $PDK_ROOT).
 
 | command | what it does |
 |---|---|
-| `make` | builds the environment, extracts nand3_1 and buf_8 and characterises them at tt_025C_1v80 into build/lib/ |
-| `make test` | builds the environment and runs the tests |
+| `make` | builds the Python environment, extracts nand3_1 and buf_8, and characterises them at tt_025C_1v80 into build/lib/ |
+| `make test` | builds the Python environment and runs the tests |
 
-The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason.
 
-## 2. Results
+## 2. Results at tt_025C_1v80
 
-The table below gives the run of `make` that made lib/tt_025C_1v80/ (its report.txt holds the run's own lines).
+The committed library lib/tt_025C_1v80/ was made by `make` on 8 workers on 2026-12-22, and its report.txt holds the run's own lines. The table below gives that run and the signoff run that followed it.
 
 | figure | value |
 |---|---|
-| ngspice runs | 25 (3692 points) |
-| wall time | 468 s on 8 workers |
-| time inside ngspice | 1170 s, 31% of worker time |
-| nand3_1 | written, 2 refinement passes |
-| buf_8 | left out, A to X rise delay 6.18 ps off against a 5.63 ps limit after 3 passes |
+| ngspice runs | 65 (4042 points) |
+| wall time | 290.5 s on 8 workers |
+| time inside ngspice | 1928.0 s, 83% of worker time |
+| longest run | 73.3 s (buf_8 A to X rise, first pass) |
+| nand3_1 | written after 2 passes |
+| buf_8 | written after 3 passes, grids 10x12 (fall) and 13x18 (rise) |
+| signoff arcs | 36 of 36 passed |
+| kit median error (extracted) | 8.99%, limit 10% |
 
-The kit median and the signoff figures have not been measured yet.
+The CI run on a clean clone of commit 16c68a0 rebuilt both cells to the same files (84% of worker time in ngspice, 284.0 s wall on 8 workers), and its signoff run gave the same kit median and SIGNOFF OPEN.
+
+## 3. Continuous integration
+
+.ci/run builds the environment, runs `make test`, re-extracts and re-characterises nand3_1 and buf_8 afresh into build/lib/, and runs `signoff run signoff/coxtalk.toml` whole. [[rebuilt]] holds the committed libraries equal to that rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run above is given below.
+
+| stage | runs | s/run | workers | minutes |
+|---|---|---|---|---|
+| setup | 1 | 18.50 | 1 | 0.3 |
+| tests | 1 | 39.78 | 1 | 0.7 |
+| extract | 2 | 2.67 | 2 | 0.0 |
+| characterise | 65 | 29.20 | 2 | 15.8 |
+| lib-setup | 1 | 5.70 | 1 | 0.1 |
+| signoff | 1 | 4.21 | 1 | 0.1 |
+| total | | | 2 | 17.0 |
+
+Both cells of step 1 fit, so the CI sample is nand3_1 and buf_8.
