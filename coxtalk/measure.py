@@ -32,6 +32,8 @@ def read_wrdata(path):
         raise MeasureError(f"{path}: waveform file missing")
     with open(path) as stream:
         names = stream.readline().split()
+        if not names:
+            raise MeasureError(f"{path}: waveform has no column names")
         try:
             data = np.loadtxt(stream, ndmin=2)
         except ValueError as error:

@@ -144,7 +144,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        [[rebuilt]] passes in the signoff run of CI.
    * - B4
      - nand3_1 rise_transition cell (4, 4) passes at both edge midpoints
-       and misses at its centre (reviewer's estimate).
+       and misses at its centre (an estimate of the review).
      - medium
      - Cell centres are simulated and compared, and refine both axes
        (section 3.4).

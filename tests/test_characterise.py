@@ -177,3 +177,36 @@ def test_table_over_before_last_pass_is_refined():
     group = over_group()
     group.check(last_pass=False)
     assert group.status == "run" and group.index_1 == [0.0, 0.5, 1.0]
+
+
+# ----------------------------------------------------------------------
+# Picks of the slowest state, the worst miss and the longest run
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.3), (0.3, 0.2)])
+def test_table_holds_slowest_state(first, second):
+    group = ch.Group(cell="sky130_fd_sc_hd__a221oi_1", output="Y", related="C1", output_edge="fall",
+                     entries=[("negative_unate", (("A1", False),)), ("negative_unate", (("A1", True),))],
+                     index_1=[0.01], index_2=[0.001])
+    for entry, delay in zip(group.entries, (first, second)):
+        group.values[entry] = {(0.01, 0.001): ArcPoint(delay=delay, transition=delay / 2,
+                                                       crossings=1, charge=0.0)}
+    assert group.table("delay") == {(0.01, 0.001): 0.3}
+    assert group.table("transition") == {(0.01, 0.001): 0.15}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_miss_is_largest_share_of_limit(order):
+    group = over_group()
+    misses = [("delay", (0.5, 0.5), 0.004, 0.002), ("transition", (0.0, 0.5), 0.003, 0.001)]
+    group.misses = [misses[k] for k in order]
+    assert "transition at tin 0 ns, load 0.5 pF: interpolation off by +3.00 ps" in group.worst_miss()
+
+
+@pytest.mark.parametrize("seconds", [(30.0, 50.0), (50.0, 30.0)])
+def test_longest_run_in_both_orders(seconds):
+    stats = ch.RunStats(workers=2)
+    for value, name in zip(seconds, ("runs/a", "runs/b")):
+        stats.add(ch.JobResult(key=KEY, points={}, seconds=value, run_dir=name), 20)
+    assert stats.longest_s == 50.0
+    assert stats.longest == ("runs/b" if seconds[1] == 50.0 else "runs/a")
