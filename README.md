@@ -28,7 +28,7 @@ The committed library lib/tt_025C_1v80/ was made by `make` on 8 workers on 2026-
 | signoff arcs | 36 of 36 passed |
 | kit median error (extracted) | 8.99%, limit 10% |
 
-The CI run on a clean clone of commit 16c68a0 rebuilt both cells to the same files (84% of worker time in ngspice, 284.0 s wall on 8 workers), and its signoff run gave the same kit median and SIGNOFF OPEN.
+The CI run on a clean clone of commit f8fe5b1, with an empty HOME, rebuilt both cells to the same files (313.5 s wall on 8 workers, 84% of worker time in ngspice), and its signoff run gave the same kit median and SIGNOFF OPEN.
 
 ## 3. Continuous integration
 
@@ -38,12 +38,12 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 18.50 | 1 | 0.3 |
-| tests | 1 | 39.78 | 1 | 0.7 |
-| extract | 2 | 2.67 | 2 | 0.0 |
-| characterise | 65 | 29.20 | 2 | 15.8 |
-| lib-setup | 1 | 5.70 | 1 | 0.1 |
-| signoff | 1 | 4.21 | 1 | 0.1 |
-| total | | | 2 | 17.0 |
+| setup | 1 | 19.88 | 1 | 0.3 |
+| tests | 1 | 18.59 | 1 | 0.3 |
+| extract | 2 | 1.88 | 2 | 0.0 |
+| characterise | 65 | 32.34 | 2 | 17.5 |
+| lib-setup | 1 | 4.98 | 1 | 0.1 |
+| signoff | 1 | 3.98 | 1 | 0.1 |
+| total | | | 2 | 18.3 |
 
 Both cells of step 1 fit, so the CI sample is nand3_1 and buf_8.
