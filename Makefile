@@ -2,9 +2,12 @@
 # Makefile  coxtalk flow
 # ----------------------------------------------------------------------
 PYTHON ?= .venv/bin/python
-CELLS  ?= nand3_1 buf_8
+CELLS  ?= buf_8 nand3_1 a221oi_1 mux2i_1 inv_1 nand2_1
 CORNER ?= tt_025C_1v80
 BUDGET ?=
+
+# CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
+SAMPLE := nand3_1 mux2i_1 inv_1
 
 VENV   := .venv/installed
 
@@ -28,10 +31,35 @@ extract: $(VENV)
 lib: extract
 	$(PYTHON) -m coxtalk.cli characterise $(CELLS) --corner $(CORNER) $(budget_flag)
 
+# Every cell is extracted, because signoff simulates each cell of the libraries.
+sample: extract
+	$(PYTHON) -m coxtalk.cli characterise $(SAMPLE) --corner $(CORNER) $(budget_flag)
+
+print-sample:
+	@echo $(SAMPLE)
+
+# Extraction modes: the RC libraries and both kit comparisons, under build/study/
+study: $(VENV)
+	$(PYTHON) -m coxtalk.cli extract $(CELLS)
+	$(PYTHON) -m coxtalk.cli extract --mode rc $(CELLS)
+	$(PYTHON) -m coxtalk.cli characterise $(CELLS) --mode rc --corner $(CORNER) \
+	    --out build/lib_rc/$(CORNER) --runs build/runs_rc
+	mkdir -p build/study
+	signoff run signoff/coxtalk.toml --only reference
+	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.c.csv
+	cp build/signoff/coxtalk/report.json build/study/report.c.json
+	signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_rc -D extraction=extracted_rc
+	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.rc.csv
+	cp build/signoff/coxtalk/report.json build/study/report.rc.json
+	$(PYTHON) -m coxtalk.study --corner $(CORNER) \
+	    --mode "C only" build/study/reference.c.csv build/study/report.c.json \
+	    --mode "R and C" build/study/reference.rc.csv build/study/report.rc.json \
+	    | tee build/study/extraction-modes.md
+
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib test signoff
+.PHONY: all venv extract lib sample print-sample study test signoff

@@ -373,11 +373,13 @@ class RunStats:
     longest:   str = ""
     wall_s:    float = 0.0
     workers:   int = 1
+    by_cell:   dict = field(default_factory=dict)
 
     def add(self, result, points):
         self.processes += 1
         self.points += points
         self.ngspice_s += result.seconds
+        self.by_cell[result.key.cell] = self.by_cell.get(result.key.cell, 0.0) + result.seconds
         if result.seconds > self.longest_s:
             self.longest_s, self.longest = result.seconds, result.run_dir
 
@@ -389,6 +391,14 @@ class RunStats:
                 f"({self.longest})")
 
 
+def usable_cores():
+    """Cores this process may run on, which taskset or a batch slot can narrow."""
+    try:
+        return max(len(os.sched_getaffinity(0)), 1)
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_pool(jobs, workers):
     if workers <= 1 or len(jobs) <= 1:
         return [run_job(job) for job in jobs]
@@ -398,7 +408,7 @@ def run_pool(jobs, workers):
 
 def characterise(setups, condition, run_root, workers=None, keep=False, log=print):
     """Simulate every group of every cell through sizing and the refinement passes."""
-    workers = workers or os.cpu_count() or 1
+    workers = workers or usable_cores()
     stats = RunStats(workers=workers)
     start = time.monotonic()
     run_root = Path(run_root)

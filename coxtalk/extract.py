@@ -15,7 +15,8 @@ from pathlib import Path
 from coxtalk.kit import Kit, KitError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract_cell.tcl"
-OUT_DIR = Path("build/extracted")
+MODES = {"c": Path("build/extracted"), "rc": Path("build/extracted_rc")}
+OUT_DIR = MODES["c"]
 TIMEOUT = 600
 
 
@@ -55,9 +56,9 @@ def kit_ports(cell, kit=None):
 
 
 def element_counts(path, cell):
-    """Return (devices, capacitors) inside .subckt cell of a flat netlist."""
+    """Return (devices, capacitors, resistors) inside .subckt cell of a flat netlist."""
     first, _, _ = subckt_header(path, cell)
-    devices = capacitors = 0
+    devices = capacitors = resistors = 0
     for line in Path(path).read_text().splitlines()[first + 1:]:
         letter = line[:1].upper()
         if line.lower().startswith(".ends"):
@@ -66,7 +67,9 @@ def element_counts(path, cell):
             devices += 1
         elif letter == "C":
             capacitors += 1
-    return devices, capacitors
+        elif letter == "R":
+            resistors += 1
+    return devices, capacitors, resistors
 
 
 def macro_area_um2(lef, cell):
@@ -137,7 +140,9 @@ def magic_program():
     return program
 
 
-def extract_cell(cell, out_dir=OUT_DIR, kit=None):
+def extract_cell(cell, out_dir=OUT_DIR, kit=None, mode="c"):
+    if mode not in MODES:
+        raise ExtractError(f"extraction mode {mode!r} is neither c nor rc")
     kit = kit or Kit()
     cell = kit.cell_name(cell)
     program = magic_program()
@@ -153,6 +158,7 @@ def extract_cell(cell, out_dir=OUT_DIR, kit=None):
     environment = dict(os.environ,
                        PDK_ROOT=str(kit.pdk.parent),
                        CELL=cell,
+                       MODE=mode,
                        GDS=str(gds),
                        SPICE=str(spice),
                        OUT=str(out_dir))
@@ -186,13 +192,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m coxtalk.extract",
                                      description="Extract kit cells with Magic.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
-    parser.add_argument("--out", type=Path, default=OUT_DIR)
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--mode", choices=sorted(MODES), default="c",
+                        help="c: capacitance only; rc: with extresist networks")
+    parser.add_argument("--out", type=Path, default=None)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
     parser.add_argument("--kit", default="sky130hd")
     parser.add_argument("--budget", type=Path, default=None)
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error(f"--jobs must be at least 1, not {arguments.jobs}")
+    out = arguments.out or MODES[arguments.mode]
 
     try:
         kit = Kit(arguments.kit)
@@ -203,7 +212,7 @@ def main(argv=None):
 
     def run(cell):
         start = time.monotonic()
-        netlist = extract_cell(cell, arguments.out, kit)
+        netlist = extract_cell(cell, out, kit, arguments.mode)
         return netlist, time.monotonic() - start
 
     failures, spent = 0, 0.0
@@ -218,8 +227,8 @@ def main(argv=None):
                 continue
             spent += seconds
             name = kit.cell_name(cell)
-            devices, capacitors = element_counts(netlist, name)
-            print(f"{name:40s} {devices:5d} devices {capacitors:6d} capacitors "
+            devices, capacitors, resistors = element_counts(netlist, name)
+            print(f"{name:40s} {devices:5d} devices {capacitors:6d} capacitors {resistors:5d} resistors "
                   f"{seconds:6.1f} s  {netlist}")
     if failures:
         return 1

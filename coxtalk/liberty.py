@@ -211,3 +211,73 @@ def write_library(path, library, header, cells, banner=""):
     temporary.write_text((banner + "\n" if banner else "") + text)
     temporary.replace(path)
     return path
+
+
+# ----------------------------------------------------------------------
+# Merging written files
+# ----------------------------------------------------------------------
+
+def split_written(path):
+    """Header lines, voltage maps, templates and cells of a file this writer made."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyWriteError(f"Liberty file {path} not found")
+    lines = path.read_text().splitlines()
+    while lines and lines[0].startswith("/*"):
+        lines.pop(0)
+    if not lines or not lines[0].startswith("library (") or lines[-1] != "}":
+        raise LibertyWriteError(f"{path}: not a library group as this writer makes it")
+
+    header, maps, templates, cells = [], [], {}, []
+    block, name = None, None
+    for line in lines[1:-1]:
+        if block is None:
+            if line.startswith("    lu_table_template ("):
+                block, name = [line], ("template", line.split('"')[1])
+            elif line.startswith("    cell ("):
+                block, name = [line], ("cell", line.split('"')[1])
+            elif line.startswith("    voltage_map ("):
+                maps.append(line)
+            elif templates or cells:
+                raise LibertyWriteError(f"{path}: unexpected line after the header: {line.strip()}")
+            else:
+                header.append(line)
+            continue
+        block.append(line)
+        if line == "    }":
+            if name[0] == "template":
+                templates[name[1]] = "\n".join(block)
+            else:
+                cells.append((name[1], "\n".join(block)))
+            block = None
+    if block is not None:
+        raise LibertyWriteError(f"{path}: group {name[1]} is not closed")
+    if not cells:
+        raise LibertyWriteError(f"{path}: no cell")
+    return [lines[0]] + header, maps, templates, cells
+
+
+def merge_written(paths, library):
+    """One library of every cell of the given files, which must share their header."""
+    if not paths:
+        raise LibertyWriteError("no Liberty file to merge")
+    first_header, maps, templates, cells = None, [], {}, {}
+    for path in paths:
+        header, file_maps, file_templates, file_cells = split_written(path)
+        header = header[1:]
+        if first_header is None:
+            first_header = header
+        elif header != first_header:
+            raise LibertyWriteError(f"{path}: header differs from that of {paths[0]}")
+        maps += [line for line in file_maps if line not in maps]
+        for name, text in file_templates.items():
+            if templates.setdefault(name, text) != text:
+                raise LibertyWriteError(f"{path}: template {name} differs from an earlier one")
+        for name, text in file_cells:
+            if name in cells:
+                raise LibertyWriteError(f"{path}: cell {name} is defined twice")
+            cells[name] = text
+    lines = [f'library ("{library}") {{'] + first_header + sorted(maps)
+    lines += [templates[name] for name in sorted(templates)]
+    lines += [cells[name] for name in sorted(cells)]
+    return "\n".join(lines + ["}"]) + "\n"

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
-# extract_cell.tcl  Flat extraction of one kit cell, capacitance only
+# extract_cell.tcl  Flat extraction of one kit cell, C or RC
 # ----------------------------------------------------------------------
-# Run as CELL=name [OUT=dir GDS=file SPICE=file] magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/extract_cell.tcl
+# Run as CELL=name [MODE=c|rc OUT=dir GDS=file SPICE=file] magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/extract_cell.tcl
 
 # ----------------------------------------------------------------------
 # Arguments
@@ -27,12 +27,16 @@ proc extract_cell {} {
     set library  sky130_fd_sc_hd
     set kitref   $::PDK_ROOT/sky130A/libs.ref/$library
     set cell     [setting CELL ""]
+    set mode     [setting MODE c]
     set gds      [file normalize [setting GDS   $kitref/gds/$library.gds]]
     set spice    [file normalize [setting SPICE $kitref/spice/$library.spice]]
     set outdir   [file normalize [setting OUT   build/extracted]]
     set workdir  $outdir/work/$cell
     set netlist  $outdir/$cell.spice
 
+    if {$mode ni {c rc}} {
+        fail "extraction mode $mode is neither c nor rc"
+    }
     foreach {what path} [list "cell GDS" $gds "cell SPICE" $spice] {
         if {![file isfile $path]} {
             fail "$what not found at $path (cell $cell)"
@@ -99,16 +103,31 @@ proc extract_cell {} {
     extract do local
     extract do capacitance
     extract do coupling
-    extract no resistance
+    if {$mode eq "rc"} {
+        extract do resistance
+    } else {
+        extract no resistance
+    }
     extract all
+
+    # resistance networks
+    if {$mode eq "rc"} {
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+    }
 
     ext2spice format ngspice
     ext2spice scale off
     ext2spice hierarchy off
     ext2spice subcircuit top on
     ext2spice global off
-    ext2spice extresist off
+    ext2spice extresist [expr {$mode eq "rc" ? "on" : "off"}]
     ext2spice cthresh 0
+    if {$mode eq "rc"} {
+        ext2spice rthresh 0
+    }
     ext2spice -o $workdir/$cell.spice $cell
 
     # ------------------------------------------------------------------

@@ -210,3 +210,47 @@ def test_longest_run_in_both_orders(seconds):
         stats.add(ch.JobResult(key=KEY, points={}, seconds=value, run_dir=name), 20)
     assert stats.longest_s == 50.0
     assert stats.longest == ("runs/b" if seconds[1] == 50.0 else "runs/a")
+
+
+# ----------------------------------------------------------------------
+# Functions of the kit cell
+# ----------------------------------------------------------------------
+
+TINY = Path(__file__).parent / "cases" / "libread" / "tiny.lib"
+
+
+def tiny_with(tmp_path, old, new):
+    text = TINY.read_text()
+    assert old in text
+    path = tmp_path / "tiny.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_output_without_function_fails(tmp_path):
+    from coxtalk.libread import read_cell
+    cell = read_cell(tiny_with(tmp_path, 'function : "!(A&B)";', ""), "tiny_nand2")
+    with pytest.raises(ch.CharacteriseError, match="output Y has no function"):
+        ch.setup_cell(cell, "cell.spice", ("A", "B", "Y", "VGND", "VPWR"))
+
+
+def test_garbled_function_fails(tmp_path):
+    from coxtalk.arcs import FunctionError
+    from coxtalk.libread import read_cell
+    cell = read_cell(tiny_with(tmp_path, 'function : "!(A&B)";', 'function : "!(A&";'), "tiny_nand2")
+    with pytest.raises(FunctionError, match=r"function '!\(A&'"):
+        ch.setup_cell(cell, "cell.spice", ("A", "B", "Y", "VGND", "VPWR"))
+
+
+def test_ngspice_time_kept_by_cell():
+    stats = ch.RunStats(workers=2)
+    other = ch.ArcKey("sky130_fd_sc_hd__inv_1", "Y", "A", "negative_unate", (), "rise")
+    for key, seconds in ((KEY, 10.0), (other, 4.0), (KEY, 2.5)):
+        stats.add(ch.JobResult(key=key, points={}, seconds=seconds, run_dir="run"), 20)
+    assert stats.by_cell == {KEY.cell: 12.5, other.cell: 4.0}
+    assert stats.ngspice_s == 16.5
+
+
+def test_workers_follow_the_cores_allowed(monkeypatch):
+    monkeypatch.setattr(ch.os, "sched_getaffinity", lambda pid: {4, 5, 6})
+    assert ch.usable_cores() == 3

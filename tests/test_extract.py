@@ -63,7 +63,7 @@ def test_shuffled_ports_take_kit_order(tmp_path):
 
     match_ports(netlist, NAND3, NAND3_PORTS)
     assert netlist_ports(netlist, NAND3) == NAND3_PORTS
-    assert element_counts(netlist, NAND3) == (6, 2)
+    assert element_counts(netlist, NAND3) == (6, 2, 0)
 
 
 def test_netlist_without_subckt_raises():
@@ -149,10 +149,24 @@ def test_extract_nand3(tmp_path):
     assert netlist == tmp_path / f"{NAND3}.spice"
     assert netlist_ports(netlist, NAND3) == NAND3_PORTS
 
-    devices, capacitors = element_counts(netlist, NAND3)
+    devices, capacitors, resistors = element_counts(netlist, NAND3)
     assert devices == 6
     assert capacitors > 0
+    assert resistors == 0
 
     models = {line.split()[5] for line in netlist.read_text().splitlines() if line.startswith("X")}
     assert models == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
     assert (tmp_path / "work" / NAND3 / f"{NAND3}.ext").is_file()
+
+
+def test_extract_nand3_with_resistance(tmp_path):
+    netlist = extract_cell(NAND3, tmp_path, KIT, mode="rc")
+    assert netlist_ports(netlist, NAND3) == NAND3_PORTS
+    devices, capacitors, resistors = element_counts(netlist, NAND3)
+    assert devices == 6
+    assert capacitors > 0 and resistors > 0
+
+
+def test_unknown_mode_fails(tmp_path):
+    with pytest.raises(ExtractError, match="neither c nor rc"):
+        extract_cell(NAND3, tmp_path, KIT, mode="r")

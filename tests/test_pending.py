@@ -54,3 +54,33 @@ def test_every_listed_cell_is_left_out():
     assert listed <= left_out_in_reports()
     for cell, corner in listed:
         assert not (LIB / corner / f"{cell}.lib").exists()
+
+
+# ----------------------------------------------------------------------
+# CI sample
+# ----------------------------------------------------------------------
+
+ROOT = PENDING.parent.parent
+
+
+def sample_cells():
+    match = re.search(r"^SAMPLE\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)
+    assert match, "Makefile has no SAMPLE"
+    return match[1].split()
+
+
+def test_sample_is_rebuilt_cell_by_cell():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "coxtalk.toml").read_text())
+    pairs = {(entry["committed"], entry["built"]) for entry in config["rebuilt"]}
+    expected = {(f"lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
+                 f"build/lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib") for cell in sample_cells()}
+    assert pairs == expected
+
+
+def test_sample_holds_nand3_and_a_new_cell():
+    cells = sample_cells()
+    assert "nand3_1" in cells
+    assert {"a221oi_1", "mux2i_1", "inv_1", "nand2_1"} & set(cells)
+    for cell in cells:
+        assert (LIB / "tt_025C_1v80" / f"sky130_fd_sc_hd__{cell}.lib").is_file()

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------
+# study.py  Kit median by cell and arc class for extraction modes
+# ----------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import math
+import statistics
+import sys
+from pathlib import Path
+
+COLUMNS = ("cell", "table", "own_ps", "kit_ps")
+PREFIX = "sky130_fd_sc_hd__"
+FIGURE_TOLERANCE_PCT = 0.01
+
+
+class StudyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Reference table
+# ----------------------------------------------------------------------
+
+def read_errors(path):
+    """[(cell, arc class, error in %)] from signoff's models/reference.CORNER.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"reference table {path} not found")
+    with open(path, newline="") as stream:
+        reader = csv.DictReader(stream)
+        missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+        if missing:
+            raise StudyError(f"{path}: no column {', '.join(missing)}")
+        rows = []
+        for line, row in enumerate(reader, start=2):
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise StudyError(f"{path}:{line}: values {row['own_ps']!r}, {row['kit_ps']!r} "
+                                 f"are not numbers") from None
+            if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0.0:
+                raise StudyError(f"{path}:{line}: own {own} ps against kit {kit} ps has no error")
+            if not row["cell"] or not row["table"]:
+                raise StudyError(f"{path}:{line}: no cell or table named")
+            rows.append((row["cell"], row["table"], 100.0 * abs(own - kit) / abs(kit)))
+    if not rows:
+        raise StudyError(f"{path}: no entries")
+    return rows
+
+
+def medians(rows):
+    """Median error and count by (cell, class), by cell, by class, and over all."""
+    groups = {}
+    for cell, table, error in rows:
+        for key in ((cell, table), (cell, None), (None, table), (None, None)):
+            groups.setdefault(key, []).append(error)
+    return {key: (statistics.median(errors), len(errors)) for key, errors in groups.items()}
+
+
+def signoff_median(report, corner):
+    """The kit median that signoff printed for the corner, from its report.json."""
+    report = Path(report)
+    if not report.is_file():
+        raise StudyError(f"signoff report {report} not found")
+    try:
+        figures = json.loads(report.read_text())["figures"]
+    except (ValueError, KeyError, TypeError):
+        raise StudyError(f"{report}: no figures") from None
+    name = f"kit_median_error_{corner}_extracted_pct"
+    if name not in figures:
+        raise StudyError(f"{report}: no figure {name}")
+    return float(figures[name])
+
+
+def check_overall(table, figure, what):
+    overall = table[(None, None)][0]
+    if abs(overall - figure) > FIGURE_TOLERANCE_PCT:
+        raise StudyError(f"{what}: median over all entries {overall:.3f}% differs from "
+                         f"signoff's {figure:.3f}%")
+
+
+# ----------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------
+
+def cell_name(cell):
+    return cell[len(PREFIX):] if cell and cell.startswith(PREFIX) else cell
+
+
+def entry(table, key):
+    if key not in table:
+        return "not built"
+    median, count = table[key]
+    return f"{median:.2f} ({count})"
+
+
+def markdown(tables, labels):
+    """Three tables: by cell, by arc class, and by cell and arc class."""
+    cells = sorted({key[0] for table in tables for key in table if key[0]})
+    classes = sorted({key[1] for table in tables for key in table if key[1]})
+    head = "| {} | " + " | ".join(labels) + " |"
+    rule = "|---|" + "---|" * len(labels)
+    lines = [head.format("cell"), rule]
+    for cell in cells:
+        lines.append(f"| {cell_name(cell)} | " + " | ".join(entry(t, (cell, None)) for t in tables) + " |")
+    lines.append("| all | " + " | ".join(entry(t, (None, None)) for t in tables) + " |")
+    lines += ["", head.format("arc class"), rule]
+    for table_kind in classes:
+        lines.append(f"| {table_kind} | " + " | ".join(entry(t, (None, table_kind)) for t in tables) + " |")
+    lines += ["", "| cell | " + head.format("arc class")[2:], "|---" + rule]
+    for cell in cells:
+        for table_kind in classes:
+            lines.append(f"| {cell_name(cell)} | {table_kind} | "
+                         + " | ".join(entry(t, (cell, table_kind)) for t in tables) + " |")
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m coxtalk.study",
+                                     description="Kit median error by cell and arc class.")
+    parser.add_argument("--mode", nargs=3, action="append", required=True,
+                        metavar=("LABEL", "CSV", "REPORT"),
+                        help="a label, signoff's reference CSV and the report.json of that run")
+    parser.add_argument("--corner", default="tt_025C_1v80")
+    arguments = parser.parse_args(argv)
+
+    try:
+        tables, labels = [], []
+        for label, path, report in arguments.mode:
+            table = medians(read_errors(path))
+            check_overall(table, signoff_median(report, arguments.corner), label)
+            tables.append(table)
+            labels.append(f"{label} median % (entries)")
+        print(markdown(tables, labels), end="")
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------
+# test_study.py  Kit median by cell and arc class
+# ----------------------------------------------------------------------
+
+import json
+from pathlib import Path
+
+import pytest
+
+from coxtalk.study import (StudyError, check_overall, main, markdown, medians, read_errors,
+                           signoff_median)
+
+CASES = Path(__file__).parent / "cases" / "study"
+INV = "sky130_fd_sc_hd__inv_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+# Errors of the case, in %: inv_1 rise 10, 2, 10 and fall 5; nand2_1 rise 1 and fall 40, 4.
+def test_medians_by_hand():
+    table = medians(read_errors(CASES / "reference.csv"))
+    assert table[(INV, "cell_rise")] == pytest.approx((10.0, 3))
+    assert table[(INV, None)] == pytest.approx((7.5, 4))
+    assert table[(NAND2, "cell_fall")] == pytest.approx((22.0, 2))
+    assert table[(NAND2, None)] == pytest.approx((4.0, 3))
+    assert table[(None, "cell_rise")] == pytest.approx((6.0, 4))
+    assert table[(None, "cell_fall")] == pytest.approx((5.0, 3))
+    assert table[(None, None)] == pytest.approx((5.0, 7))
+
+
+def test_overall_against_signoff_figure():
+    table = medians(read_errors(CASES / "reference.csv"))
+    figure = signoff_median(CASES / "report.json", "tt_025C_1v80")
+    check_overall(table, figure, "case")
+    with pytest.raises(StudyError, match="differs from signoff's 5.020%"):
+        check_overall(table, figure + 0.02, "case")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_kit_column.csv", "no column kit_ps"),
+    ("garbled_value.csv", "garbled_value.csv:3: values 'fast', '200' are not numbers"),
+    ("zero_kit.csv", "has no error"),
+    ("empty.csv", "no entries"),
+    ("absent.csv", "not found"),
+])
+def test_bad_reference_tables_fail(name, message):
+    with pytest.raises(StudyError, match=message):
+        read_errors(CASES / name)
+
+
+def test_report_without_figure_fails(tmp_path):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {}}))
+    with pytest.raises(StudyError, match="no figure kit_median_error_tt_025C_1v80_extracted_pct"):
+        signoff_median(report, "tt_025C_1v80")
+    report.write_text("{")
+    with pytest.raises(StudyError, match="no figures"):
+        signoff_median(report, "tt_025C_1v80")
+
+
+def test_cell_of_one_mode_only_shows_not_built():
+    full = medians(read_errors(CASES / "reference.csv"))
+    inverter = {key: value for key, value in full.items() if key[0] in (INV, None)}
+    text = markdown([full, inverter], ["first", "second"])
+    assert "| nand2_1 | 4.00 (3) | not built |" in text
+    assert "| inv_1 | cell_fall | 5.00 (1) | 5.00 (1) |" in text
+
+
+def test_command_fails_on_mismatch(tmp_path, capsys):
+    report = tmp_path / "report.json"
+    report.write_text(json.dumps({"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": 6.0}}))
+    assert main(["--mode", "C only", str(CASES / "reference.csv"), str(report)]) == 1
+    assert "differs from signoff's 6.000%" in capsys.readouterr().err
+    assert main(["--mode", "C only", str(CASES / "reference.csv"), str(CASES / "report.json")]) == 0
