@@ -48,13 +48,17 @@ study: $(VENV)
 	signoff run signoff/coxtalk.toml --only reference
 	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.c.csv
 	cp build/signoff/coxtalk/report.json build/study/report.c.json
-	signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_rc -D extraction=extracted_rc
+	# The R and C median is reported, not gated, so a FAIL verdict (exit 1)
+	# goes on; a configuration error (exit 2) stops here.
+	signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_rc -D extraction=extracted_rc \
+	    || [ $$? -eq 1 ]
 	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.rc.csv
 	cp build/signoff/coxtalk/report.json build/study/report.rc.json
 	$(PYTHON) -m coxtalk.study --corner $(CORNER) \
 	    --mode "C only" build/study/reference.c.csv build/study/report.c.json \
 	    --mode "R and C" build/study/reference.rc.csv build/study/report.rc.json \
-	    | tee build/study/extraction-modes.md
+	    > build/study/extraction-modes.md
+	cat build/study/extraction-modes.md
 
 test: $(VENV)
 	$(PYTHON) -m pytest -q

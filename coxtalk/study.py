@@ -24,7 +24,10 @@ class StudyError(Exception):
 # ----------------------------------------------------------------------
 
 def read_errors(path):
-    """[(cell, arc class, error in %)] from signoff's models/reference.CORNER.csv."""
+    """[(cell, arc class, signed error in %)] from signoff's models/reference.CORNER.csv.
+
+    The error is positive where the own table is slower than the kit's.
+    """
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"reference table {path} not found")
@@ -44,19 +47,21 @@ def read_errors(path):
                 raise StudyError(f"{path}:{line}: own {own} ps against kit {kit} ps has no error")
             if not row["cell"] or not row["table"]:
                 raise StudyError(f"{path}:{line}: no cell or table named")
-            rows.append((row["cell"], row["table"], 100.0 * abs(own - kit) / abs(kit)))
+            rows.append((row["cell"], row["table"], 100.0 * (own - kit) / abs(kit)))
     if not rows:
         raise StudyError(f"{path}: no entries")
     return rows
 
 
 def medians(rows):
-    """Median error and count by (cell, class), by cell, by class, and over all."""
+    """(median error, median signed error, count) by (cell, class), cell, class and over all."""
     groups = {}
     for cell, table, error in rows:
         for key in ((cell, table), (cell, None), (None, table), (None, None)):
             groups.setdefault(key, []).append(error)
-    return {key: (statistics.median(errors), len(errors)) for key, errors in groups.items()}
+    return {key: (statistics.median(abs(error) for error in errors), statistics.median(errors),
+                  len(errors))
+            for key, errors in groups.items()}
 
 
 def signoff_median(report, corner):
@@ -89,15 +94,17 @@ def cell_name(cell):
     return cell[len(PREFIX):] if cell and cell.startswith(PREFIX) else cell
 
 
-def entry(table, key):
+def entry(table, key, signed=False):
     if key not in table:
         return "not built"
-    median, count = table[key]
+    median, bias, count = table[key]
+    if signed:
+        return f"{median:.2f} ({bias:+.2f}, {count})"
     return f"{median:.2f} ({count})"
 
 
 def markdown(tables, labels):
-    """Three tables: by cell, by arc class, and by cell and arc class."""
+    """Three tables: by cell, by arc class, and by cell and arc class with the signed median."""
     cells = sorted({key[0] for table in tables for key in table if key[0]})
     classes = sorted({key[1] for table in tables for key in table if key[1]})
     head = "| {} | " + " | ".join(labels) + " |"
@@ -113,7 +120,7 @@ def markdown(tables, labels):
     for cell in cells:
         for table_kind in classes:
             lines.append(f"| {cell_name(cell)} | {table_kind} | "
-                         + " | ".join(entry(t, (cell, table_kind)) for t in tables) + " |")
+                         + " | ".join(entry(t, (cell, table_kind), True) for t in tables) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -23,6 +23,8 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
+Rows P1 and P2 are the project's own findings, seen while building step 1.
+
 The review gives the label B5 to two findings, the holder modelled as one
 resistance and the drivers outside their table range. Both rows are kept
 below, each under its own finding.
@@ -245,6 +247,29 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - tests/test_grid.py (early drop, worst first in both orders) and
        tests/test_budget.py. The count of the first CI that runs signoff
        is in the README.
+   * - P1
+     - Yosys given one ``-liberty`` per written file of a corner fails to
+       map: its merged conversion fails and ABC then refuses each one-cell
+       library ("Library with only 1 cell classes cannot be used").
+     - medium
+     - The written files of a corner are merged into one library group
+       before mapping, and files whose header or templates disagree are
+       refused (coxtalk/liberty.py, merge_written).
+     - tests/test_mapping.py (the small design maps on the tt library
+       alone, and fails without inv_1 and nand2_1) and
+       tests/test_liberty.py.
+   * - P2
+     - a221oi_1 has 21 sensitizing side states. Of the 7,240 s inside
+       ngspice of the run in lib/tt_025C_1v80/report.txt (second part),
+       about 5,200 s were its own, taken from the times of its run
+       folders' files, which is 43 minutes on 2 cores by the counted
+       budget.
+     - low
+     - The CI sample is fixed by name to nand3_1, mux2i_1 and inv_1, each
+       with its own [[rebuilt]] entry. a221oi_1 and buf_8 are rebuilt by
+       ``make`` outside CI.
+     - tests/test_pending.py (sample against [[rebuilt]]); the CI count in
+       the README.
 
 3. Reading of the early drop
 ============================

@@ -15,16 +15,23 @@ INV = "sky130_fd_sc_hd__inv_1"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
 
 
-# Errors of the case, in %: inv_1 rise 10, 2, 10 and fall 5; nand2_1 rise 1 and fall 40, 4.
+# Signed errors of the case, in %: inv_1 rise +10, -2, +10 and fall -5;
+# nand2_1 rise +1 and fall +40, -4.
 def test_medians_by_hand():
     table = medians(read_errors(CASES / "reference.csv"))
-    assert table[(INV, "cell_rise")] == pytest.approx((10.0, 3))
-    assert table[(INV, None)] == pytest.approx((7.5, 4))
-    assert table[(NAND2, "cell_fall")] == pytest.approx((22.0, 2))
-    assert table[(NAND2, None)] == pytest.approx((4.0, 3))
-    assert table[(None, "cell_rise")] == pytest.approx((6.0, 4))
-    assert table[(None, "cell_fall")] == pytest.approx((5.0, 3))
-    assert table[(None, None)] == pytest.approx((5.0, 7))
+    assert table[(INV, "cell_rise")] == pytest.approx((10.0, 10.0, 3))
+    assert table[(INV, None)] == pytest.approx((7.5, 4.0, 4))
+    assert table[(NAND2, "cell_fall")] == pytest.approx((22.0, 18.0, 2))
+    assert table[(NAND2, None)] == pytest.approx((4.0, 1.0, 3))
+    assert table[(None, "cell_rise")] == pytest.approx((6.0, 5.5, 4))
+    assert table[(None, "cell_fall")] == pytest.approx((5.0, -4.0, 3))
+    assert table[(None, None)] == pytest.approx((5.0, 1.0, 7))
+
+
+def test_slower_own_table_is_positive():
+    errors = {(cell, table): error for cell, table, error in read_errors(CASES / "reference.csv")
+              if table == "cell_fall"}
+    assert errors[(INV, "cell_fall")] == pytest.approx(-5.0)
 
 
 def test_overall_against_signoff_figure():
@@ -62,7 +69,7 @@ def test_cell_of_one_mode_only_shows_not_built():
     inverter = {key: value for key, value in full.items() if key[0] in (INV, None)}
     text = markdown([full, inverter], ["first", "second"])
     assert "| nand2_1 | 4.00 (3) | not built |" in text
-    assert "| inv_1 | cell_fall | 5.00 (1) | 5.00 (1) |" in text
+    assert "| inv_1 | cell_fall | 5.00 (-5.00, 1) | 5.00 (-5.00, 1) |" in text
 
 
 def test_command_fails_on_mismatch(tmp_path, capsys):
