@@ -59,3 +59,9 @@ def test_cell_outside_the_libraries_fails(tmp_path):
 def test_missing_design_fails(tmp_path):
     with pytest.raises(MappingError, match="absent.v not found"):
         map_design(CASES / "absent.v", "absent", TT_LIBS, tmp_path)
+
+
+def test_missing_yosys_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MappingError, match="yosys not found on PATH"):
+        map_design(CASES / "small_comb.v", "small_comb", TT_LIBS, tmp_path)
