@@ -45,4 +45,4 @@ The budget is counted as runs times the measured seconds per run divided by the 
 | signoff | 1 | 14.17 | 1 | 0.2 |
 | total | | | 2 | 21.5 |
 
-The characterisation of the sample spent 670.8 s inside ngspice on nand3_1, 1443.0 s on mux2i_1 and 291.3 s on inv_1. The same sample on 4 cores (CI run of commit 24ed7d8) spent 1979.1 s inside ngspice against 2405.1 s here and counted 17.6 minutes, because each ngspice run is slower when all 8 cores are busy.
+The characterisation of the sample spent 670.8 s inside ngspice on nand3_1, 1443.0 s on mux2i_1 and 291.3 s on inv_1. The same sample on 4 cores (CI run of commit 24ed7d8) spent 1979.1 s inside ngspice against 2405.1 s here and counted 17.6 minutes. Each ngspice run took longer on average with 8 workers than with 4.
