@@ -38,7 +38,9 @@ sample: extract
 print-sample:
 	@echo $(SAMPLE)
 
-# Extraction modes: the RC libraries and both kit comparisons, under build/study/
+# Extraction modes: the RC libraries and both kit comparisons, under build/study/.
+# The R and C median is reported, not gated, so its FAIL verdict (exit 1) goes
+# on, while a configuration error (exit 2) stops the study.
 study: $(VENV)
 	$(PYTHON) -m coxtalk.cli extract $(CELLS)
 	$(PYTHON) -m coxtalk.cli extract --mode rc $(CELLS)
@@ -48,8 +50,6 @@ study: $(VENV)
 	signoff run signoff/coxtalk.toml --only reference
 	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.c.csv
 	cp build/signoff/coxtalk/report.json build/study/report.c.json
-	# The R and C median is reported, not gated, so a FAIL verdict (exit 1)
-	# goes on; a configuration error (exit 2) stops here.
 	signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_rc -D extraction=extracted_rc \
 	    || [ $$? -eq 1 ]
 	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.rc.csv

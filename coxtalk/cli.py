@@ -7,12 +7,13 @@ import sys
 import time
 from pathlib import Path
 
+from .extract import MODES
 from .kit import CORNERS, Kit, KitError
 
 
 def characterise_main(args):
     from . import characterise as ch
-    from .extract import MODES, ExtractError, cell_area_um2, netlist_ports
+    from .extract import ExtractError, cell_area_um2, netlist_ports
     from .libread import LibertyError, read_cell, read_header
     from .liberty import write_library
 
@@ -96,7 +97,7 @@ def main(argv=None):
 
     extract = commands.add_parser("extract", help="extract cells from the kit layout with Magic")
     extract.add_argument("cells", nargs="+")
-    extract.add_argument("--mode", choices=("c", "rc"), default="c")
+    extract.add_argument("--mode", choices=sorted(MODES), default="c")
     extract.add_argument("--out", default=None)
     extract.add_argument("--kit", default="sky130hd")
     extract.add_argument("--jobs", type=int, default=0)
@@ -107,7 +108,7 @@ def main(argv=None):
     characterise.add_argument("cells", nargs="+")
     characterise.add_argument("--corner", default="tt_025C_1v80", choices=sorted(CORNERS))
     characterise.add_argument("--kit", default="sky130hd")
-    characterise.add_argument("--mode", choices=("c", "rc"), default="c",
+    characterise.add_argument("--mode", choices=sorted(MODES), default="c",
                               help="extraction whose netlists are simulated")
     characterise.add_argument("--netlists", default=None, help="folder of the netlists")
     characterise.add_argument("--out", default=None)

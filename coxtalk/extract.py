@@ -12,6 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from coxtalk.characterise import usable_cores
 from coxtalk.kit import Kit, KitError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract_cell.tcl"
@@ -195,7 +196,7 @@ def main(argv=None):
     parser.add_argument("--mode", choices=sorted(MODES), default="c",
                         help="c: capacitance only; rc: with extresist networks")
     parser.add_argument("--out", type=Path, default=None)
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1)
+    parser.add_argument("--jobs", type=int, default=usable_cores())
     parser.add_argument("--kit", default="sky130hd")
     parser.add_argument("--budget", type=Path, default=None)
     arguments = parser.parse_args(argv)

@@ -4,12 +4,11 @@
 
 import json
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from .liberty import LibertyWriteError, merge_written
+from .liberty import LibertyWriteError, merge_written, split_written
 
 TIMEOUT = 300
 
@@ -22,13 +21,10 @@ def library_cells(paths):
     """Cell names defined in the given Liberty files."""
     names = set()
     for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise MappingError(f"Liberty file {path} not found")
-        found = re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", path.read_text(), re.M)
-        if not found:
-            raise MappingError(f"Liberty file {path} defines no cell")
-        names.update(found)
+        try:
+            names.update(name for name, _ in split_written(path)[3])
+        except LibertyWriteError as error:
+            raise MappingError(str(error)) from None
     return names
 
 
@@ -57,16 +53,15 @@ def map_design(verilog, top, libs, work):
     except LibertyWriteError as error:
         raise MappingError(f"libraries cannot be merged: {error}") from None
     liberty = f"-liberty {merged}"
-    script = "\n".join(
-        [f"read_liberty -lib {merged}",
-         f"read_verilog {verilog}",
-           f"synth -flatten -top {top}",
-           f"dfflibmap {liberty}",
-           f"abc {liberty}",
-           "opt_clean -purge",
-           "check -assert",
-           f"write_json {netlist}",
-           f"write_verilog -noattr {work / (top + '.v')}"]) + "\n"
+    script = "\n".join([f"read_liberty -lib {merged}",
+                        f"read_verilog {verilog}",
+                        f"synth -flatten -top {top}",
+                        f"dfflibmap {liberty}",
+                        f"abc {liberty}",
+                        "opt_clean -purge",
+                        "check -assert",
+                        f"write_json {netlist}",
+                        f"write_verilog -noattr {work / (top + '.v')}"]) + "\n"
     (work / "map.ys").write_text(script)
 
     # abc can hang where TERM is unset or TMPDIR is long

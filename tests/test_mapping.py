@@ -27,7 +27,7 @@ def test_missing_or_empty_library_fails(tmp_path):
         library_cells([tmp_path / "absent.lib"])
     empty = tmp_path / "empty.lib"
     empty.write_text('library ("empty") {\n}\n')
-    with pytest.raises(MappingError, match="defines no cell"):
+    with pytest.raises(MappingError, match="no cell"):
         library_cells([empty])
 
 
