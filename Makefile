@@ -2,12 +2,12 @@
 # Makefile  coxtalk flow
 # ----------------------------------------------------------------------
 PYTHON ?= .venv/bin/python
-CELLS  ?= buf_8 nand3_1 a221oi_1 mux2i_1 inv_1 nand2_1
+CELLS  ?= buf_8 nand3_1 a221oi_1 mux2i_1 ebufn_2 sdfxtp_1 inv_1 nand2_1 dfxtp_1
 CORNER ?= tt_025C_1v80
 BUDGET ?=
 
 # CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
-SAMPLE := nand3_1 mux2i_1 inv_1
+SAMPLE := nand3_1 mux2i_1 ebufn_2 inv_1
 
 VENV   := .venv/installed
 
@@ -60,10 +60,20 @@ study: $(VENV)
 	    > build/study/extraction-modes.md
 	cat build/study/extraction-modes.md
 
+# Kit comparison per arc class, from the last signoff run
+REFERENCE := build/signoff/coxtalk/models/reference.$(CORNER).csv
+
+histograms: $(VENV)
+	mkdir -p build/histograms
+	$(PYTHON) -m coxtalk.histogram --corner $(CORNER) --csv $(REFERENCE) \
+	    --report build/signoff/coxtalk/report.json --out build/histograms \
+	    > build/histograms/kit-comparison.md
+	cat build/histograms/kit-comparison.md
+
 test: $(VENV)
 	$(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample print-sample study test signoff
+.PHONY: all venv extract lib sample print-sample study histograms test signoff

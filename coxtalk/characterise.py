@@ -2,6 +2,7 @@
 # characterise.py  NLDM characterisation runs in ngspice
 # ----------------------------------------------------------------------
 
+import itertools
 import math
 import os
 import shutil
@@ -12,8 +13,11 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
+import numpy as np
+
 from . import grid as gridmod
-from .measure import ArcPoint, MeasureError, arc_point, check_log, read_wrdata
+from .measure import (ArcPoint, MeasureError, arc_point, check_log, disable_point, edge_charge,
+                      read_wrdata)
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -29,6 +33,19 @@ SIZING_STEP_NS = 0.005
 SETTLE         = 0.02
 MAX_RETRIES    = 3
 MIN_JOB_POINTS = 20
+
+# three-state and clocked decks
+PULL_SIEMENS    = 1e-3       # holds a disabled output at the far rail before an enable
+DISABLE_PULL_OHM = 100       # pull that overpowers the driver, so its current shows as an offset
+INIT_EDGE_NS    = 0.02       # clock and data edges that set the stored state
+CLOCKED_LEAD_NS = 0.3        # least time a stored state is given to settle
+CAPACITANCE_TAIL_NS = 0.5
+
+COMBINATIONAL = "combinational"
+ENABLE        = "three_state_enable"
+DISABLE       = "three_state_disable"
+RISING_EDGE   = "rising_edge"
+CAPACITANCE   = "capacitance"
 
 POWER_LEVEL = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 
@@ -59,9 +76,14 @@ class ArcKey:
     sense:      str              # positive_unate or negative_unate
     state:      tuple            # ((pin, bool), ...)
     input_edge: str              # rise or fall
+    timing_type: str = COMBINATIONAL
+    edge_out:   str = ""         # output edge where the sense does not give it
+    init:       tuple = ()       # ((pin, bool), ...) that store the opposite state first
 
     @property
     def output_edge(self):
+        if self.edge_out:
+            return self.edge_out
         if self.sense == "positive_unate":
             return self.input_edge
         return "fall" if self.input_edge == "rise" else "rise"
@@ -72,7 +94,8 @@ class ArcKey:
 
     @property
     def name(self):
-        return f"{self.related}_{self.output}_{self.state_text}_{self.input_edge}"
+        kind = "" if self.timing_type == COMBINATIONAL else f"{self.timing_type}_"
+        return f"{self.related}_{self.output}_{kind}{self.state_text}_{self.input_edge}"
 
 
 @dataclass
@@ -82,7 +105,7 @@ class Job:
     ports:     tuple
     pg_types:  tuple             # ((pin, pg_type), ...)
     condition: Condition
-    points:    list              # [(tin_ns, cl_pf, tstop_ns, tmax_ns)]
+    points:    list              # [(tin_ns, cl_pf, tstop_ns, tmax_ns, lead_ns)]
     run_dir:   str
     keep:      bool = False
     owner:     int = -1          # index of the (group, state) that the points belong to
@@ -132,6 +155,55 @@ def full_swing(transition_ns, span):
     return transition_ns / span
 
 
+def level(value):
+    return "{vdd}" if value else "0"
+
+
+def lead_of(point):
+    return point[4] if len(point) > 4 else T0_NS
+
+
+def stimulus_lines(key, span):
+    """Sources of the related pin and the side pins."""
+    related = key.related.lower()
+    if key.timing_type != RISING_EDGE:
+        start, end = ("0", "{vdd}") if key.input_edge == "rise" else ("{vdd}", "0")
+        sides = [f"V{pin} {pin.lower()} 0 {level(value)}" for pin, value in key.state]
+        ramp = f"VIN {related} 0 PWL(0 {start} {{t0}} {start} {{t0+tin/{span:.9g}}} {end})"
+        return sides, ramp
+
+    # A first clock edge stores the opposite state, the side pins move to
+    # their state while the clock is high, and the measured edge starts at lead.
+    if key.input_edge != "rise":
+        raise CharacteriseError(f"{key.cell} {key.name}: only rising clock edges are characterised")
+    init = dict(key.init)
+    if set(init) != {pin for pin, _ in key.state}:
+        raise CharacteriseError(f"{key.cell} {key.name}: stored state {key.init} does not cover "
+                                f"the side pins")
+    switch = "t0+0.4*(lead-t0)"
+    sides = [f"V{pin} {pin.lower()} 0 PWL(0 {level(init[pin])} {{{switch}}} {level(init[pin])} "
+             f"{{{switch}+te}} {level(value)})" for pin, value in key.state]
+    fall = "t0+0.5*(lead-t0)"
+    ramp = (f"VIN {related} 0 PWL(0 0 {{t0}} 0 {{t0+te}} {{vdd}} {{{fall}}} {{vdd}} {{{fall}+te}} 0 "
+            f"{{lead}} 0 {{lead+tin/{span:.9g}}} {{vdd}})")
+    return sides, ramp
+
+
+def load_lines(key):
+    output = key.output.lower()
+    if key.timing_type == CAPACITANCE:
+        return "* none", "* none"
+    load = f"CLOAD {output} 0 {{cl}}"
+    if key.timing_type == ENABLE:
+        far = "0" if key.output_edge == "rise" else "{vdd}"
+        return load, (f"VPULLG pullg 0 PWL(0 {PULL_SIEMENS:g} {{t0/4}} {PULL_SIEMENS:g} {{t0/2}} 0)\n"
+                      f"BPULL {output} 0 I=v(pullg)*(v({output})-{far})")
+    if key.timing_type == DISABLE:
+        rail = "{vdd}" if key.output_edge == "rise" else "0"
+        return load, f"RPULL {output} pullrail {DISABLE_PULL_OHM}\nVPULLRAIL pullrail 0 {rail}"
+    return load, "* none"
+
+
 def deck_text(job):
     key, condition = job.key, job.condition
     pg = dict(job.pg_types)
@@ -139,34 +211,37 @@ def deck_text(job):
     for pin, pg_type in job.pg_types:
         if pg_type not in POWER_LEVEL:
             raise CharacteriseError(f"{key.cell}: pg_pin {pin} of type {pg_type} has no level")
-        level = "{vdd}" if POWER_LEVEL[pg_type] == "vdd" else "0"
-        supplies.append(f"V{pin} {pin.lower()} 0 {level}")
-    sides = [f"V{pin} {pin.lower()} 0 {'{vdd}' if level else '0'}" for pin, level in key.state]
+        supply = "{vdd}" if POWER_LEVEL[pg_type] == "vdd" else "0"
+        supplies.append(f"V{pin} {pin.lower()} 0 {supply}")
     driven = {pin for pin, _ in key.state} | {key.related, key.output} | set(pg)
     loose = [port for port in job.ports if port not in driven]
     if loose:
         raise CharacteriseError(f"{key.cell} {key.name}: ports {loose} are neither driven nor loaded")
 
-    rising = key.input_edge == "rise"
+    span = slew_span(condition, key.input_edge)
+    sides, stimulus = stimulus_lines(key, span)
+    load, fixture = load_lines(key)
     points = []
-    for index, (tin, cl, tstop, tmax) in enumerate(job.points):
+    for index, point in enumerate(job.points):
+        tin, cl, tstop, tmax = point[:4]
         points += [f"alterparam tin={tin:.9g}n",
-                   f"alterparam cl={cl:.9g}p",
-                   "reset",
+                   f"alterparam cl={cl:.9g}p"]
+        if key.timing_type == RISING_EDGE:
+            points.append(f"alterparam lead={lead_of(point):.9g}n")
+        points += ["reset",
                    f"tran {tmax:.6g}n {tstop:.9g}n 0 {tmax:.6g}n",
                    f"wrdata point_{index:03d}.txt v({key.related.lower()}) v({key.output.lower()}) i(vin)",
                    "destroy all"]
-    first_tin, first_cl = job.points[0][:2]
+    first = job.points[0]
     values = {
         "cell": key.cell, "related": key.related, "output": key.output,
         "edge": key.input_edge, "state": key.state_text,
         "models": condition.models, "process": condition.process,
         "netlist": job.netlist, "temp": f"{condition.temp:g}",
-        "vdd": f"{condition.vdd:g}", "tin": f"{first_tin:.9g}n", "cl": f"{first_cl:.9g}p",
-        "t0": f"{T0_NS:g}n", "slew_span": f"{slew_span(condition, key.input_edge):.9g}",
+        "vdd": f"{condition.vdd:g}", "tin": f"{first[0]:.9g}n", "cl": f"{first[1]:.9g}p",
+        "t0": f"{T0_NS:g}n", "lead": f"{lead_of(first):.9g}n", "te": f"{INIT_EDGE_NS:g}n",
         "supplies": "\n".join(supplies), "sides": "\n".join(sides) or "* none",
-        "related_node": key.related.lower(), "output_node": key.output.lower(),
-        "v_start": "0" if rising else "{vdd}", "v_end": "{vdd}" if rising else "0",
+        "stimulus": stimulus, "load": load, "fixture": fixture,
         "ports": " ".join(port.lower() for port in job.ports),
         "points": "\n".join(points),
         **ACCURACY,
@@ -207,18 +282,18 @@ def run_job(job):
     limits = dict(dict(job.condition.thresholds)[key.output_edge])
     limits["input"] = dict(dict(job.condition.thresholds)[key.input_edge])["input"]
     result = JobResult(key=key, points={}, seconds=seconds, run_dir=str(run_dir), owner=job.owner)
-    for index, (tin, cl, _, _) in enumerate(job.points):
+    for index, point in enumerate(job.points):
+        tin, cl = point[:2]
         wave_path = run_dir / f"point_{index:03d}.txt"
         try:
             wave = read_wrdata(wave_path)
             wave = {name.lower(): values for name, values in wave.items()}
-            point = arc_point(
-                wave, f"v({key.related.lower()})", f"v({key.output.lower()})", "i(vin)",
-                job.condition.vdd, key.input_edge, key.output_edge, limits, SETTLE)
-            result.points[(tin, cl)] = ArcPoint(delay=point.delay * 1e9,
-                                                transition=point.transition * 1e9,
-                                                crossings=point.crossings,
-                                                charge=point.charge * 1e12)
+            figures = measure_point(job, wave, limits)
+            result.points[(tin, cl)] = ArcPoint(delay=figures.delay * 1e9,
+                                                transition=figures.transition * 1e9,
+                                                crossings=figures.crossings,
+                                                charge=figures.charge * 1e12,
+                                                charge_other=figures.charge_other * 1e12)
         except MeasureError as error:
             result.failed.append((tin, cl, f"{error} (deck {deck}, log {log})"))
         if not job.keep and wave_path.exists():
@@ -226,21 +301,56 @@ def run_job(job):
     return result
 
 
-def sizing_points(index_1, index_2):
+def measure_point(job, wave, limits):
+    key, vdd = job.key, job.condition.vdd
+    related, output = f"v({key.related.lower()})", f"v({key.output.lower()})"
+    if key.timing_type == CAPACITANCE:
+        charge = float(np.trapezoid(wave["i(vin)"], wave["time"]))
+        return ArcPoint(delay=float("nan"), transition=float("nan"), crossings=0, charge=charge)
+    if key.timing_type == DISABLE:
+        return disable_point(wave, related, output, vdd, key.input_edge, key.output_edge, limits,
+                             before=T0_NS * 1e-9)
+
+    point = arc_point(wave, related, output, "i(vin)", vdd, key.input_edge, key.output_edge,
+                      limits, SETTLE)
+    if key.timing_type == RISING_EDGE:
+        if point.delay <= 0:
+            raise MeasureError(f"{output} crossed {-point.delay * 1e12:.1f} ps before the clock edge")
+        rise = dict(dict(job.condition.thresholds)["rise"])["input"] * vdd
+        fall = dict(dict(job.condition.thresholds)["fall"])["input"] * vdd
+        point.charge = edge_charge(wave["time"], wave[related], wave["i(vin)"], rise, "rise")
+        point.charge_other = edge_charge(wave["time"], wave[related], wave["i(vin)"], fall, "fall")
+    return point
+
+
+def sizing_points(index_1, index_2, clocked=False):
     """Fastest input at the least and greatest load, with a long window and coarse step."""
-    return [(index_1[0], index_2[0], SIZING_NS, SIZING_STEP_NS),
-            (index_1[0], index_2[-1], SIZING_NS, SIZING_STEP_NS)]
+    lead = T0_NS + 3 * SIZING_NS / 8 if clocked else T0_NS
+    return [(index_1[0], index_2[0], lead + SIZING_NS - T0_NS, SIZING_STEP_NS, lead),
+            (index_1[0], index_2[-1], lead + SIZING_NS - T0_NS, SIZING_STEP_NS, lead)]
 
 
-def window(tin, cl, sizing, input_span, output_span):
-    """Stop time and maximum step of a point from the sizing run of its job."""
+def settle_time(cl, sizing, output_span):
+    """Delay plus full output swing at the fastest input, interpolated in load."""
     (c_low, low), (c_high, high) = sizing
     share = 0.0 if c_high == c_low else (cl - c_low) / (c_high - c_low)
     low_end = low.delay + full_swing(low.transition, output_span)
     high_end = high.delay + full_swing(high.transition, output_span)
-    duration = low_end + share * (high_end - low_end)
+    return low_end + share * (high_end - low_end)
+
+
+def clocked_lead(cl, sizing, output_span):
+    """Start of the measured clock edge, after the stored state has settled."""
+    return T0_NS + 3 * max(settle_time(cl, sizing, output_span), CLOCKED_LEAD_NS)
+
+
+def window(tin, cl, sizing, input_span, output_span, lead=T0_NS):
+    """Stop time and maximum step of a point from the sizing run of its job."""
+    (c_low, low), (c_high, high) = sizing
+    share = 0.0 if c_high == c_low else (cl - c_low) / (c_high - c_low)
+    duration = settle_time(cl, sizing, output_span)
     out_full = full_swing(low.transition + share * (high.transition - low.transition), output_span)
-    tstop = T0_NS + full_swing(tin, input_span) + 4.0 * max(duration, 0.01)
+    tstop = lead + full_swing(tin, input_span) + 4.0 * max(duration, 0.01)
     tmax = min(full_swing(tin, input_span), out_full) / STEPS_PER_EDGE
     return tstop, tmax
 
@@ -298,18 +408,29 @@ class Group:
     status:      str = "run"
     misses:      list = field(default_factory=list)
     dropped:     str = ""
+    timing_type: str = COMBINATIONAL
+    related_edge: str = ""       # input edge where the sense does not give it
+    inits:       dict = field(default_factory=dict)     # state -> stored state before it
+    figures:     tuple = ("delay", "transition")        # tables refined and written as tables
 
     def key(self, entry):
         sense, state = entry
-        if sense == "positive_unate":
+        if self.related_edge:
+            input_edge = self.related_edge
+        elif sense == "positive_unate":
             input_edge = self.output_edge
         else:
             input_edge = "fall" if self.output_edge == "rise" else "rise"
-        return ArcKey(self.cell, self.output, self.related, sense, state, input_edge)
+        if self.timing_type == COMBINATIONAL:
+            return ArcKey(self.cell, self.output, self.related, sense, state, input_edge)
+        return ArcKey(self.cell, self.output, self.related, sense, state, input_edge,
+                      timing_type=self.timing_type, edge_out=self.output_edge,
+                      init=self.inits.get(state, ()))
 
     @property
     def name(self):
-        return f"{self.cell}:{self.related}->{self.output}:{self.output_edge}"
+        kind = "" if self.timing_type == COMBINATIONAL else f"{self.timing_type}:"
+        return f"{self.cell}:{kind}{self.related}->{self.output}:{self.output_edge}"
 
     def needed(self):
         wanted = gridmod.grid_points(self.index_1, self.index_2)
@@ -333,7 +454,7 @@ class Group:
         return [[table[(x, y)] for y in self.index_2] for x in self.index_1]
 
     def check(self, last_pass):
-        tables = {"delay": self.table("delay"), "transition": self.table("transition")}
+        tables = {figure: self.table(figure) for figure in self.figures}
         refined = gridmod.refine_axes(self.index_1, self.index_2, tables)
         self.misses = refined.misses
         self.dropped = refined.dropped
@@ -362,6 +483,12 @@ class CellSetup:
     ports:    tuple
     pg_types: tuple
     groups:   list
+    probes:   list = field(default_factory=list)      # [(ArcKey, tin_ns)] of capacitance runs
+    charges:  dict = field(default_factory=dict)      # (pin, edge) -> pC from the probes
+    clock:    str = ""
+    next_state: str = ""
+    constraints: list = field(default_factory=list)   # clocked.ConstraintJob
+    constraint_timings: dict = field(default_factory=dict)   # pin -> [liberty.Timing]
 
 
 @dataclass
@@ -435,7 +562,8 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
     jobs, owners = [], []
     for group in groups:
         for state in group.entries:
-            jobs.append(make_job(group, state, sizing_points(group.index_1, group.index_2),
+            clocked = group.timing_type == RISING_EDGE
+            jobs.append(make_job(group, state, sizing_points(group.index_1, group.index_2, clocked),
                                  "size", len(owners)))
             owners.append((group, state))
     for result in execute(jobs, "sizing"):
@@ -460,9 +588,12 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
                 key = group.key(state)
                 timed = []
                 for tin, cl in points:
+                    lead = T0_NS
+                    if group.timing_type == RISING_EDGE:
+                        lead = clocked_lead(cl, group.sizing[state], spans[key.output_edge])
                     tstop, tmax = window(tin, cl, group.sizing[state],
-                                         spans[key.input_edge], spans[key.output_edge])
-                    timed.append((tin, cl, T0_NS + (tstop - T0_NS) * stretch, tmax))
+                                         spans[key.input_edge], spans[key.output_edge], lead)
+                    timed.append((tin, cl, lead + (tstop - lead) * stretch, tmax, lead))
                 tag = f"p{pass_no}" + (f"r{attempt}" if attempt else "")
                 jobs.append(make_job(group, state, timed, tag, owner))
             jobs = split_jobs(jobs, workers)
@@ -486,6 +617,31 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
             group.passes = pass_no
             group.check(last_pass=pass_no == gridmod.MAX_PASSES)
 
+    # capacitance runs
+    jobs, owners = [], []
+    for setup in setups:
+        for key, tin in setup.probes:
+            swing = full_swing(tin, spans[key.input_edge])
+            jobs.append(Job(key=key, netlist=setup.netlist, ports=setup.ports,
+                            pg_types=setup.pg_types, condition=condition,
+                            points=[(tin, 0.0, T0_NS + swing + CAPACITANCE_TAIL_NS,
+                                     swing / STEPS_PER_EDGE)],
+                            run_dir=str(run_root / condition.corner / setup.cell / f"{key.name}_cap"),
+                            keep=keep, owner=len(owners)))
+            owners.append(setup)
+    if jobs:
+        for result in execute(jobs, "capacitance"):
+            if result.failed:
+                raise CharacteriseError(f"{result.key.cell}: capacitance run failed: "
+                                        f"{result.failed[0][2]}")
+            point = next(iter(result.points.values()))
+            owners[result.owner].charges[(result.key.related, result.key.input_edge)] = point.charge
+
+    # setup, hold and pulse width
+    if any(setup.constraints for setup in setups):
+        from .clocked import run_constraints
+        run_constraints(setups, condition, run_root, workers, stats, keep=keep, log=log)
+
     stats.wall_s = time.monotonic() - start
     return stats
 
@@ -495,35 +651,172 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
 # ----------------------------------------------------------------------
 
 EDGES = ("rise", "fall")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
+
+def assignments(names):
+    for levels in itertools.product((False, True), repeat=len(names)):
+        yield tuple(zip(names, levels))
+
+
+def check_grids(kit_cell, output, related, timing_type=None):
+    from .libread import grid
+
+    index_1, index_2 = grid(kit_cell, output, related, "cell_rise", timing_type)
+    kinds = ("cell_fall",) if timing_type == DISABLE else ("cell_fall", "rise_transition",
+                                                           "fall_transition")
+    for kind in kinds:
+        if grid(kit_cell, output, related, kind, timing_type) != (index_1, index_2):
+            raise CharacteriseError(f"{kit_cell.name}: {kind} grid of {related} differs from its "
+                                    f"cell_rise grid")
+    return list(index_1), list(index_2)
+
+
+def enabling_states(kit_cell, output):
+    """Assignments of the three_state pins that enable the output."""
+    from .arcs import parse_function
+
+    pin = kit_cell.pins[output]
+    expr = parse_function(pin.three_state)
+    shared = set(expr.variables()) & set(parse_function(pin.function).variables())
+    if shared:
+        raise CharacteriseError(f"{kit_cell.name}: pins {sorted(shared)} appear in both the function "
+                                f"and three_state of {output}")
+    states = [state for state in assignments(expr.variables()) if not expr.evaluate(dict(state))]
+    if not states:
+        raise CharacteriseError(f"{kit_cell.name}: three_state '{pin.three_state}' never enables "
+                                f"{output}")
+    return expr, states
+
+
+def three_state_groups(kit_cell, output):
+    """Enable and disable groups of every three_state pin, Z capacitance probes."""
+    from .arcs import parse_function
+
+    pin = kit_cell.pins[output]
+    expr, _ = enabling_states(kit_cell, output)
+    function = parse_function(pin.function)
+    names = function.variables()
+    groups, probes = [], []
+    for related in expr.variables():
+        others = [name for name in expr.variables() if name != related]
+        if others:
+            raise CharacteriseError(f"{kit_cell.name}: three_state '{pin.three_state}' has more than "
+                                    f"one pin")
+        high, low = expr.evaluate({related: True}), expr.evaluate({related: False})
+        if high == low:
+            raise CharacteriseError(f"{kit_cell.name}: three_state does not depend on {related}")
+        enable_edge = "fall" if high else "rise"
+        disable_edge = OPPOSITE[enable_edge]
+        enable_sense = "negative_unate" if enable_edge == "fall" else "positive_unate"
+        disable_sense = "positive_unate" if disable_edge == "rise" else "negative_unate"
+        enable_grid = check_grids(kit_cell, output, related, ENABLE)
+        disable_grid = check_grids(kit_cell, output, related, DISABLE)
+        for edge in EDGES:
+            driven = [state for state in assignments(names)
+                      if function.evaluate(dict(state)) == (edge == "rise")]
+            released = [state for state in assignments(names)
+                        if function.evaluate(dict(state)) != (edge == "rise")]
+            groups.append(Group(cell=kit_cell.name, output=output, related=related, output_edge=edge,
+                                entries=[(enable_sense, state) for state in driven],
+                                index_1=enable_grid[0], index_2=enable_grid[1],
+                                timing_type=ENABLE, related_edge=enable_edge))
+            groups.append(Group(cell=kit_cell.name, output=output, related=related, output_edge=edge,
+                                entries=[(disable_sense, state) for state in released],
+                                index_1=disable_grid[0], index_2=disable_grid[1],
+                                timing_type=DISABLE, related_edge=disable_edge,
+                                figures=("delay",)))
+
+        # output capacitance with the driver off
+        off = ((related, high),) + tuple((name, False) for name in names)
+        for edge in EDGES:
+            key = ArcKey(kit_cell.name, output, output, "positive_unate", off, edge,
+                         timing_type=CAPACITANCE, edge_out=edge)
+            probes.append((key, enable_grid[0][len(enable_grid[0]) // 2]))
+    return groups, probes
+
+
+def clocked_groups(kit_cell, output):
+    """Clock to output groups of a flip-flop, each state stored from its nearest opposite."""
+    from .arcs import parse_function
+
+    ff = kit_cell.ff
+    clock = ff.clocked_on.strip()
+    if clock not in kit_cell.inputs:
+        raise CharacteriseError(f"{kit_cell.name}: clocked_on '{ff.clocked_on}' is not an input pin")
+    function = (kit_cell.pins[output].function or "").strip().strip("()")
+    if function not in ff.names:
+        raise CharacteriseError(f"{kit_cell.name}: output {output} function "
+                                f"'{kit_cell.pins[output].function}' is neither of {ff.names}")
+    inverted = function == ff.names[1]
+    next_state = parse_function(ff.next_state)
+    names = next_state.variables()
+    if clock in names:
+        raise CharacteriseError(f"{kit_cell.name}: next_state depends on the clock {clock}")
+    index_1, index_2 = check_grids(kit_cell, output, clock, RISING_EDGE)
+
+    groups = []
+    for edge in EDGES:
+        stored = (edge == "rise") != inverted
+        states = [state for state in assignments(names)
+                  if next_state.evaluate(dict(state)) == stored]
+        opposite = [state for state in assignments(names)
+                    if next_state.evaluate(dict(state)) != stored]
+        if not states or not opposite:
+            raise CharacteriseError(f"{kit_cell.name}: next_state '{ff.next_state}' is constant")
+        inits = {}
+        for state in states:
+            levels = dict(state)
+            inits[state] = min(opposite, key=lambda other: sum(levels[name] != value
+                                                               for name, value in other))
+        sense = "positive_unate" if edge == "rise" else "negative_unate"
+        groups.append(Group(cell=kit_cell.name, output=output, related=clock, output_edge=edge,
+                            entries=[(sense, state) for state in states],
+                            index_1=index_1, index_2=index_2, timing_type=RISING_EDGE,
+                            related_edge="rise", inits=inits))
+    return clock, groups
 
 
 def setup_cell(kit_cell, netlist, ports):
-    """Groups of every combinational arc of a kit cell, on the kit's index grids."""
+    """Groups of every arc of a kit cell on the kit's index grids, and its capacitance runs."""
     from .arcs import arcs_of
-    from .libread import grid
 
-    groups = []
+    if kit_cell.statetable:
+        raise CharacteriseError(f"{kit_cell.name}: cells with a statetable are not characterised")
+    pg_types = tuple((pg.name, pg.pg_type) for pg in kit_cell.pg_pins)
+    setup = CellSetup(cell=kit_cell.name, netlist=str(netlist), ports=tuple(ports),
+                      pg_types=pg_types, groups=[])
     for output in kit_cell.outputs:
         pin = kit_cell.pins[output]
-        if pin.three_state or kit_cell.ff or kit_cell.statetable:
-            raise CharacteriseError(f"{kit_cell.name}: three-state and sequential outputs "
-                                    f"are not characterised by this step")
+        if kit_cell.ff:
+            setup.clock, groups = clocked_groups(kit_cell, output)
+            setup.groups += groups
+            continue
         if not pin.function:
             raise CharacteriseError(f"{kit_cell.name}: output {output} has no function")
+        enables = [()]
+        if pin.three_state:
+            _, enables = enabling_states(kit_cell, output)
         for arc in arcs_of(pin.function, kit_cell.inputs):
-            index_1, index_2 = grid(kit_cell, output, arc.related_pin, "cell_rise")
-            for kind in ("cell_fall", "rise_transition", "fall_transition"):
-                if grid(kit_cell, output, arc.related_pin, kind) != (index_1, index_2):
-                    raise CharacteriseError(f"{kit_cell.name}: {kind} grid of {arc.related_pin} "
-                                            f"differs from its cell_rise grid")
-            entries = [(state.sense, tuple(state.values)) for state in arc.states]
+            index_1, index_2 = check_grids(kit_cell, output, arc.related_pin,
+                                           COMBINATIONAL if pin.three_state else None)
+            entries = [(state.sense, tuple(state.values) + enable)
+                       for state in arc.states for enable in enables]
             for edge in EDGES:
-                groups.append(Group(cell=kit_cell.name, output=output, related=arc.related_pin,
-                                    output_edge=edge, entries=list(entries),
-                                    index_1=list(index_1), index_2=list(index_2)))
-    pg_types = tuple((pg.name, pg.pg_type) for pg in kit_cell.pg_pins)
-    return CellSetup(cell=kit_cell.name, netlist=str(netlist), ports=tuple(ports),
-                     pg_types=pg_types, groups=groups)
+                setup.groups.append(Group(cell=kit_cell.name, output=output, related=arc.related_pin,
+                                          output_edge=edge, entries=list(entries),
+                                          index_1=list(index_1), index_2=list(index_2)))
+        if pin.three_state:
+            groups, probes = three_state_groups(kit_cell, output)
+            setup.groups += groups
+            setup.probes += probes
+
+    if kit_cell.ff:
+        from .clocked import capacitance_probes, constraint_jobs
+        setup.next_state = kit_cell.ff.next_state
+        setup.probes += capacitance_probes(kit_cell, setup.clock)
+        setup.constraints = constraint_jobs(kit_cell, setup.clock)
+    return setup
 
 
 def pending_row(cell, corner, reasons):
@@ -536,55 +829,106 @@ def capacitance_point(group):
     return group.index_1[len(group.index_1) // 2], group.index_2[0]
 
 
+def table_names(edge):
+    return ("cell_rise", "rise_transition") if edge == "rise" else ("cell_fall", "fall_transition")
+
+
+def output_timings(kit_cell, setup, output):
+    """Timing groups of one output, in the order combinational, enable, disable, clocked."""
+    from .arcs import arcs_of
+    from .liberty import Timing
+
+    pin = kit_cell.pins[output]
+    timings, largest = [], 0.0
+    plain = [] if kit_cell.ff else [(arc.related_pin, arc.timing_sense, COMBINATIONAL)
+                                    for arc in arcs_of(pin.function, kit_cell.inputs)]
+    special = []
+    for group in setup.groups:
+        if group.output == output and group.timing_type != COMBINATIONAL:
+            sense = "non_unate" if group.timing_type == RISING_EDGE else group.entries[0][0]
+            entry = (group.related, sense, group.timing_type)
+            if entry not in special:
+                special.append(entry)
+    order = {COMBINATIONAL: 0, ENABLE: 1, DISABLE: 2, RISING_EDGE: 3}
+    for related, sense, timing_type in plain + sorted(special, key=lambda item: order[item[2]]):
+        tables = {}
+        for group in setup.groups:
+            if group.output != output or group.related != related or group.timing_type != timing_type:
+                continue
+            delay, transition = table_names(group.output_edge)
+            tables[delay] = (group.index_1, group.index_2, group.values_2d("delay"))
+            if timing_type == DISABLE:
+                # scalar, the slowest release over the table
+                slowest = max(max(row) for row in group.values_2d("transition"))
+                tables[transition] = ((), (), slowest)
+                continue
+            tables[transition] = (group.index_1, group.index_2, group.values_2d("transition"))
+            largest = max(largest, max(max(row) for row in tables[transition][2]))
+        timings.append(Timing(related=related, sense=sense, timing_type=timing_type, tables=tables))
+    return timings, largest
+
+
 def assemble_cell(kit_cell, setup, area, vdd):
     """CellResult from finished groups, or the reasons the cell is left out."""
-    from .arcs import arcs_of
-    from .liberty import CellResult, InputPin, OutputPin, Timing
+    from .liberty import CellResult, InputPin, OutputPin
 
     over = [group.worst_miss() for group in setup.groups if group.status != "done"]
     if over:
         return None, over
 
-    charges = {}
+    charges = dict(setup.charges)
     for group in setup.groups:
         for entry in group.entries:
             key = group.key(entry)
             point = capacitance_point(group)
-            if (key.related, key.input_edge) not in charges and point in group.values[entry]:
+            if point not in group.values[entry]:
+                continue
+            if (key.related, key.input_edge) not in charges:
                 charges[(key.related, key.input_edge)] = group.values[entry][point].charge
+            other = (key.related, OPPOSITE[key.input_edge])
+            if group.timing_type == RISING_EDGE and other not in charges:
+                charges[other] = group.values[entry][point].charge_other
 
     inputs = []
     for name in kit_cell.inputs:
         groups = [group for group in setup.groups if group.related == name]
-        if not groups:
+        constraints = setup.constraint_timings.get(name, [])
+        if not groups and not constraints:
             continue
         missing = [edge for edge in EDGES if (name, edge) not in charges]
         if missing:
             raise CharacteriseError(f"{kit_cell.name}: no {'/'.join(missing)} charge for pin {name}")
+        limits = [group.index_1[-1] for group in groups]
+        limits += [table[1][-1] for timing in constraints for table in timing.tables.values()
+                   if name != setup.clock and table[1]]
+        limits += [table[0][-1] for timing in constraints for table in timing.tables.values()
+                   if name == setup.clock]
         inputs.append(InputPin(name=name,
                                rise_capacitance=abs(charges[(name, "rise")]) / vdd,
                                fall_capacitance=abs(charges[(name, "fall")]) / vdd,
-                               max_transition=max(group.index_1[-1] for group in groups)))
+                               max_transition=max(limits), clock=name == setup.clock,
+                               timings=list(constraints)))
 
     outputs = []
     for output in kit_cell.outputs:
         pin = kit_cell.pins[output]
-        timings, largest = [], 0.0
-        for arc in arcs_of(pin.function, kit_cell.inputs):
-            tables = {}
-            for group in setup.groups:
-                if group.output == output and group.related == arc.related_pin:
-                    delay, transition = ("cell_rise", "rise_transition") if group.output_edge == "rise" \
-                        else ("cell_fall", "fall_transition")
-                    tables[delay] = (group.index_1, group.index_2, group.values_2d("delay"))
-                    tables[transition] = (group.index_1, group.index_2, group.values_2d("transition"))
-                    largest = max(largest, max(max(row) for row in tables[transition][2]))
-            timings.append(Timing(related=arc.related_pin, sense=arc.timing_sense, tables=tables))
+        timings, largest = output_timings(kit_cell, setup, output)
         groups = [group for group in setup.groups if group.output == output]
         limit = max(group.index_1[-1] for group in groups)
+        capacitance = None
+        if pin.three_state:
+            missing = [edge for edge in EDGES if (output, edge) not in charges]
+            if missing:
+                raise CharacteriseError(f"{kit_cell.name}: no {'/'.join(missing)} charge for "
+                                        f"output {output} with the driver off")
+            capacitance = 0.5 * (abs(charges[(output, "rise")]) + abs(charges[(output, "fall")])) / vdd
         outputs.append(OutputPin(name=output, function=pin.function,
                                  max_capacitance=max(group.index_2[-1] for group in groups),
-                                 max_transition=min(limit, largest), timings=timings))
+                                 max_transition=min(limit, largest), timings=timings,
+                                 three_state=pin.three_state or "", capacitance=capacitance))
     pg_pins = [(pg.name, pg.pg_type) for pg in kit_cell.pg_pins]
+    ff = None
+    if kit_cell.ff:
+        ff = (kit_cell.ff.names, kit_cell.ff.clocked_on, kit_cell.ff.next_state)
     return CellResult(name=kit_cell.name, area=area, pg_pins=pg_pins, inputs=inputs,
-                      outputs=outputs), []
+                      outputs=outputs, ff=ff), []

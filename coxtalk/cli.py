@@ -130,7 +130,8 @@ def main(argv=None):
     except Exception as error:
         known = type(error).__name__ in ("CharacteriseError", "LibertyError", "ExtractError",
                                          "MeasureError", "GridError", "LibertyWriteError",
-                                         "FunctionError", "BudgetError")
+                                         "FunctionError", "BudgetError", "ClockedError",
+                                         "ConstraintError")
         if not known:
             raise
         print(f"coxtalk: {error}", file=sys.stderr)

@@ -5,7 +5,9 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+TABLE_KINDS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+               "rise_constraint", "fall_constraint")
+CONSTRAINT_KINDS = ("rise_constraint", "fall_constraint")
 
 PG_VOLTAGE = {"primary_power": "nom", "nwell": "nom", "primary_ground": "zero", "pwell": "zero"}
 
@@ -24,6 +26,8 @@ class InputPin:
     rise_capacitance: float
     fall_capacitance: float
     max_transition:   float
+    clock:            bool = False
+    timings:          list = field(default_factory=list)
 
     @property
     def capacitance(self):
@@ -46,6 +50,8 @@ class OutputPin:
     max_capacitance: float
     max_transition:  float
     timings:         list = field(default_factory=list)
+    three_state:     str = ""
+    capacitance:     float | None = None
 
 
 @dataclass
@@ -55,6 +61,7 @@ class CellResult:
     pg_pins: list                                      # [(name, pg_type)]
     inputs:  list
     outputs: list
+    ff:      tuple | None = None                       # (names, clocked_on, next_state)
 
 
 # ----------------------------------------------------------------------
@@ -71,7 +78,13 @@ def vector(values):
     return '"' + ", ".join(number(v) for v in values) + '"'
 
 
-def template_name(index_1, index_2):
+def template_name(kind, index_1, index_2):
+    if not index_1:
+        return "scalar"
+    if kind in CONSTRAINT_KINDS:
+        if not index_2:
+            return f"coxtalk_pulse_{len(index_1)}"
+        return f"coxtalk_constraint_{len(index_1)}x{len(index_2)}"
     return f"coxtalk_delay_{len(index_1)}x{len(index_2)}"
 
 
@@ -114,32 +127,71 @@ def header_text(library, header, pg_pins):
 
 
 def templates_text(cells):
-    sizes = sorted({(len(t[0]), len(t[1])) for cell in cells for pin in cell.outputs
-                    for timing in pin.timings for t in timing.tables.values()})
+    names = {}
+    for cell in cells:
+        for pin in cell.inputs + cell.outputs:
+            for timing in pin.timings:
+                for kind, table in timing.tables.items():
+                    name = template_name(kind, table[0], table[1])
+                    if name != "scalar":
+                        names[name] = (kind in CONSTRAINT_KINDS, len(table[0]), len(table[1]))
+
+    def order(name):
+        constraint, rows, columns = names[name]
+        return (constraint, columns == 0, rows, columns)
+
     lines = []
-    for rows, columns in sizes:
-        lines += [
-            f'    lu_table_template ("coxtalk_delay_{rows}x{columns}") {{',
-            '        variable_1 : "input_net_transition";',
-            '        variable_2 : "total_output_net_capacitance";',
-            '        index_1 ("' + ", ".join(str(k + 1) for k in range(rows)) + '");',
-            '        index_2 ("' + ", ".join(str(k + 1) for k in range(columns)) + '");',
-            "    }",
-        ]
+    for name in sorted(names, key=order):
+        constraint, rows, columns = names[name]
+        lines.append(f'    lu_table_template ("{name}") {{')
+        if constraint:
+            lines.append('        variable_1 : "related_pin_transition";')
+            if columns:
+                lines.append('        variable_2 : "constrained_pin_transition";')
+        else:
+            lines += ['        variable_1 : "input_net_transition";',
+                      '        variable_2 : "total_output_net_capacitance";']
+        lines.append('        index_1 ("' + ", ".join(str(k + 1) for k in range(rows)) + '");')
+        if columns:
+            lines.append('        index_2 ("' + ", ".join(str(k + 1) for k in range(columns)) + '");')
+        lines.append("    }")
     return lines
 
 
 def table_text(kind, index_1, index_2, values, indent):
     pad = " " * indent
+    name = template_name(kind, index_1, index_2)
+    if not index_1:
+        return [f'{pad}{kind} ("scalar") {{', f'{pad}    values ("{number(values)}");', f"{pad}}}"]
+    if not index_2:
+        if len(values) != len(index_1):
+            raise LibertyWriteError(f"{kind}: values do not fit a table of {len(index_1)}")
+        return [f'{pad}{kind} ("{name}") {{', f"{pad}    index_1 ({vector(index_1)});",
+                f"{pad}    values ({vector(values)});", f"{pad}}}"]
     if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
         raise LibertyWriteError(f"{kind}: values do not fit a {len(index_1)} x {len(index_2)} table")
     rows = [vector(row) for row in values]
-    lines = [f'{pad}{kind} ("{template_name(index_1, index_2)}") {{',
+    lines = [f'{pad}{kind} ("{name}") {{',
              f"{pad}    index_1 ({vector(index_1)});",
              f"{pad}    index_2 ({vector(index_2)});",
              f"{pad}    values ({rows[0]}" + (", \\" if len(rows) > 1 else ");")]
     for position, row in enumerate(rows[1:], start=2):
         lines.append(f"{pad}            {row}" + (", \\" if position < len(rows) else ");"))
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def timing_text(timing, indent):
+    pad = " " * indent
+    lines = [f"{pad}timing () {{", f'{pad}    related_pin : "{timing.related}";']
+    if timing.sense:
+        lines.append(f'{pad}    timing_sense : "{timing.sense}";')
+    lines.append(f'{pad}    timing_type : "{timing.timing_type}";')
+    if timing.when:
+        lines.append(f'{pad}    when : "{timing.when}";')
+    for kind in TABLE_KINDS:
+        if kind in timing.tables:
+            lines += table_text(kind, *timing.tables[kind], indent=indent + 4)
     lines.append(f"{pad}}}")
     return lines
 
@@ -155,35 +207,40 @@ def cell_text(cell):
                   f'            pg_type : "{pg_type}";',
                   f'            voltage_name : "{name}";',
                   "        }"]
+    if cell.ff:
+        names, clocked_on, next_state = cell.ff
+        lines += [f'        ff ("{names[0]}", "{names[1]}") {{',
+                  f'            clocked_on : "{clocked_on}";',
+                  f'            next_state : "{next_state}";',
+                  "        }"]
     for pin in cell.inputs:
         lines += [f'        pin ("{pin.name}") {{',
-                  '            direction : "input";',
-                  f"            capacitance : {number(pin.capacitance)};",
+                  '            direction : "input";']
+        if pin.clock:
+            lines.append('            clock : "true";')
+        lines += [f"            capacitance : {number(pin.capacitance)};",
                   f"            rise_capacitance : {number(pin.rise_capacitance)};",
                   f"            fall_capacitance : {number(pin.fall_capacitance)};",
                   f"            max_transition : {number(pin.max_transition)};",
                   f'            related_power_pin : "{power}";',
-                  f'            related_ground_pin : "{ground}";',
-                  "        }"]
+                  f'            related_ground_pin : "{ground}";']
+        for timing in pin.timings:
+            lines += timing_text(timing, 12)
+        lines.append("        }")
     for pin in cell.outputs:
         lines += [f'        pin ("{pin.name}") {{',
-                  '            direction : "output";',
-                  f'            function : "{pin.function}";',
-                  f"            max_capacitance : {number(pin.max_capacitance)};",
+                  '            direction : "output";']
+        if pin.capacitance is not None:
+            lines.append(f"            capacitance : {number(pin.capacitance)};")
+        lines.append(f'            function : "{pin.function}";')
+        if pin.three_state:
+            lines.append(f'            three_state : "{pin.three_state}";')
+        lines += [f"            max_capacitance : {number(pin.max_capacitance)};",
                   f"            max_transition : {number(pin.max_transition)};",
                   f'            related_power_pin : "{power}";',
                   f'            related_ground_pin : "{ground}";']
         for timing in pin.timings:
-            lines += ["            timing () {",
-                      f'                related_pin : "{timing.related}";',
-                      f'                timing_sense : "{timing.sense}";',
-                      f'                timing_type : "{timing.timing_type}";']
-            if timing.when:
-                lines.append(f'                when : "{timing.when}";')
-            for kind in TABLE_KINDS:
-                if kind in timing.tables:
-                    lines += table_text(kind, *timing.tables[kind], indent=16)
-            lines.append("            }")
+            lines += timing_text(timing, 12)
         lines.append("        }")
     lines.append("    }")
     return lines

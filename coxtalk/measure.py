@@ -15,10 +15,11 @@ class MeasureError(Exception):
 
 @dataclass
 class ArcPoint:
-    delay:       float
-    transition:  float
-    crossings:   int
-    charge:      float
+    delay:        float
+    transition:   float
+    crossings:    int
+    charge:       float
+    charge_other: float = float("nan")    # opposite input edge, clocked decks only
 
 
 # ----------------------------------------------------------------------
@@ -129,3 +130,69 @@ def pin_capacitance(charge, swing):
     if swing <= 0:
         raise MeasureError(f"swing {swing} V is not positive")
     return abs(charge) / swing
+
+
+# ----------------------------------------------------------------------
+# Clocked and three-state figures
+# ----------------------------------------------------------------------
+
+DISABLE_SWING    = 0.10      # share of the enabled offset left at the disable point
+DISABLE_LEAST_V  = 0.001     # least offset the driver must hold against the pull
+
+
+def edge_charge(time, value, current, level, direction):
+    """Charge of one input edge: the source current over the span around its last crossing.
+
+    The span runs from halfway after the crossing before it to halfway
+    before the crossing after it, so other edges of the same source are
+    left out.
+    """
+    every = crossings(time, value, level)
+    own = crossings(time, value, level, direction)
+    if not own:
+        raise MeasureError(f"no {direction} crossing of {level:.4g} V on the input")
+    position = every.index(own[-1])
+    start = time[0] if position == 0 else 0.5 * (every[position - 1] + every[position])
+    stop = time[-1] if position == len(every) - 1 else 0.5 * (every[position] + every[position + 1])
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def level_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"time {when:.4g} s lies outside the waveform")
+    return float(np.interp(when, time, value))
+
+
+def disable_point(wave, input_name, output_name, vdd, input_edge, output_edge, thresholds,
+                  before, swing=DISABLE_SWING):
+    """Three-state disable against a pull to the rail the output is released toward.
+
+    The enabled driver holds the output off that rail by an offset.  The
+    delay runs from the input threshold to the point where the offset has
+    fallen to `swing` of its enabled value, and the transition between the
+    shares of the offset that the slew thresholds give.
+    """
+    time, vin, vout = wave["time"], wave[input_name], wave[output_name]
+    rail = vdd if output_edge == "rise" else 0.0
+    start = level_at(time, vout, before) - rail
+    if (start > 0) == (output_edge == "rise") or abs(start) < DISABLE_LEAST_V:
+        raise MeasureError(f"{output_name} is {start * 1000:+.3f} mV off the pulled rail before "
+                           f"the edge, so no enabled driver holds it")
+    if abs(vout[-1] - rail) > swing * abs(start):
+        raise MeasureError(f"{output_name} ends {1000 * (vout[-1] - rail):+.3f} mV off the pulled "
+                           f"rail, not released")
+
+    def crossing_at(share):
+        found, _ = last_crossing(time, vout, rail + share * start, output_edge, output_name)
+        return found
+
+    t_in, _ = last_crossing(time, vin, thresholds["input"] * vdd, input_edge, input_name)
+    t_out = crossing_at(swing)
+    early = crossing_at(1.0 - thresholds["slew_lower"])
+    late = crossing_at(1.0 - thresholds["slew_upper"])
+    if late <= early:
+        raise MeasureError(f"{output_name}: slew shares of the offset crossed out of order")
+    count = len(crossings(time, vout, rail + swing * start, output_edge))
+    charge = float(np.trapezoid(wave["i(vin)"], time)) if "i(vin)" in wave else float("nan")
+    return ArcPoint(delay=t_out - t_in, transition=late - early, crossings=count, charge=charge)

@@ -79,6 +79,11 @@ def signoff_median(report, corner):
     return float(figures[name])
 
 
+def delays_and_slews(rows):
+    """Rows that signoff's extracted kit median covers, constraints left out."""
+    return [row for row in rows if not row[1].endswith("_constraint")]
+
+
 def check_overall(table, figure, what):
     overall = table[(None, None)][0]
     if abs(overall - figure) > FIGURE_TOLERANCE_PCT:
@@ -140,7 +145,7 @@ def main(argv=None):
     try:
         tables, labels = [], []
         for label, path, report in arguments.mode:
-            table = medians(read_errors(path))
+            table = medians(delays_and_slews(read_errors(path)))
             check_overall(table, signoff_median(report, arguments.corner), label)
             tables.append(table)
             labels.append(f"{label} median % (entries)")

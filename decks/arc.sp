@@ -10,7 +10,7 @@
 * accuracy
 .option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol
 
-.param vdd=$vdd tin=$tin cl=$cl t0=$t0
+.param vdd=$vdd tin=$tin cl=$cl t0=$t0 lead=$lead te=$te
 
 * supplies
 $supplies
@@ -18,10 +18,12 @@ $supplies
 * side inputs
 $sides
 
-* input ramp, slew thresholds crossed tin apart
-VIN $related_node 0 PWL(0 $v_start {t0} $v_start {t0+tin/$slew_span} $v_end)
+* input, slew thresholds of its measured edge crossed tin apart
+$stimulus
 
-CLOAD $output_node 0 {cl}
+* load and pull
+$load
+$fixture
 
 XDUT $ports $cell
 

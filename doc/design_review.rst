@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 and P2 are the project's own findings, seen while building step 1.
+Rows P1 to P4 are the project's own findings, seen while building steps 1 and 2.
 
 The review gives the label B5 to two findings, the holder modelled as one
 resistance and the drivers outside their table range. Both rows are kept
@@ -57,10 +57,18 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - ebufn_2 three_state_disable under a capacitive load has no 50%
        crossing, so every disable entry stops the run.
      - medium
-     - Pull to the opposite rail and a small-swing threshold, as signoff's
-       own ebufn_2 deck applies it, read before the arc is written
-       (section 3.3).
-     - Step 2, not built. Pending row for ebufn_2 at tt.
+     - signoff run --only arcs does not simulate disable entries (its note
+       lists three_state_disable among the entry types not simulated), so
+       there is no signoff scheme to follow. The output is pulled to the
+       rail it is released toward through 100 ohm, which overpowers the
+       driver, and the delay runs from the input threshold until the
+       driver's offset from that rail has fallen to 10%. The transition is
+       written as a scalar, the slowest 80 to 20% fall of the offset in the
+       table (row P3, section 3.3).
+     - tests/test_three_state.py (deck of each edge, offset threshold on
+       synthetic waveforms with a case just past each limit, one point
+       against an independent deck with ngspice measures). Pending row
+       tool:signoff:three_state_disable.
    * - O3
      - Partial inductance of an isolated met5 bar gives an even mode 2.4
        times slower than light at 4000 um, in model and reference alike.
@@ -90,10 +98,15 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Constraint probes that leave Q unswitched stop the run, and a range
        sized at tt converges on its own end at ss.
      - high
-     - Pass or fail per probe, bracket check with at most three widenings,
-       an error after that, 0.5 ps within 16 steps, pulse width from the
-       ramp's full swing (section 3.3).
-     - Step 2, not built. Pending row for sdfxtp_1 at tt.
+     - Pass or fail per probe (wrong Q, no Q crossing, clock-to-Q over 10%
+       above the relaxed probe), both ends probed before bisecting, at most
+       three widenings and an error after, 0.5 ps within 16 steps, pulse
+       width from the ramp's full swing (coxtalk/constraint.py,
+       coxtalk/clocked.py).
+     - tests/test_constraint.py (a range that never brackets, push-out just
+       inside and past 10% on both sides, a probe with no Q crossing),
+       tests/test_clocked.py; sdfxtp_1 and dfxtp_1 at tt in
+       lib/tt_025C_1v80/. The ss corner is step 7.
    * - L3
      - The SDF maximum taken from the opposite direction alone, and an
        a221oi_1 victim pulled back across 50% timed at its first crossing.
@@ -270,6 +283,36 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        ``make`` outside CI.
      - tests/test_pending.py (sample against [[rebuilt]]); the CI count in
        the README.
+   * - P3
+     - No pull scheme on a capacitive load times the ebufn_2 disable.
+       ebufn_2 sources 107 uA into an output held at 0.9 V, so a static
+       10 kohm pull leaves the enabled output at 1.03 V instead of 1.8 V,
+       and a pull weak enough to leave the level within 10% makes R times C
+       the whole delay. A pull switched on at the edge moved the output
+       before the input had crossed 50% for every resistance from 2 to
+       20 kohm at 1.5 ns input transition. These figures come from probe
+       decks run on this machine while step 2 was built, which are not
+       committed.
+     - medium
+     - The 100 ohm pull and offset threshold of row O2. The written
+       disable delays of ebufn_2 are 46.6 ps (0 to Z) and 32.1 ps (1 to Z)
+       at 10 ps input transition and the least load, against the kit's
+       46.7 and 37.4 ps. Load adds the pull's own R times C, up to 22 ps
+       and 25 ps at 128 fF, where the kit's rows are flat.
+     - tests/test_three_state.py (second deck); the kit comparison of the
+       written table is not made by signoff, whose reference file holds no
+       disable rows.
+   * - P4
+     - A hold probe that presented the old data to the master latch only
+       100 ps before a slow data edge failed early. sdfxtp_1 D hold
+       (rise, CLK 10 ps, D 500 ps) came out at -129.4 ps, and signoff found
+       the cell working at -171.1 ps with no glitch and under 1% push-out.
+     - high
+     - Every data edge of a setup or hold probe starts at least 0.5 ns
+       after the clock falls, so the master holds the old data for a whole
+       low phase. The same point then gives -200.7 ps.
+     - tests/test_clocked.py (data edge after a full low phase); signoff's
+       arcs check of the committed library.
 
 3. Reading of the early drop
 ============================

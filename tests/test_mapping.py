@@ -51,6 +51,13 @@ def test_register_without_flip_flop_cell_fails(tmp_path):
         map_design(CASES / "toggle.v", "toggle", libs, tmp_path)
 
 
+def test_counter_maps_on_tt_library(tmp_path):
+    counts = map_design(CASES / "counter.v", "counter", TT_LIBS, tmp_path)
+    assert counts.get(f"{PREFIX}dfxtp_1") == 4
+    assert f"{PREFIX}sdfxtp_1" not in counts
+    assert set(counts) <= library_cells(TT_LIBS)
+
+
 def test_cell_outside_the_libraries_fails(tmp_path):
     with pytest.raises(MappingError, match="do not define: sky130_fd_sc_hd__xor2_1"):
         map_design(CASES / "foreign.v", "foreign", TT_LIBS, tmp_path)

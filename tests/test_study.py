@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from coxtalk.study import (StudyError, check_overall, main, markdown, medians, read_errors,
-                           signoff_median)
+from coxtalk.study import (StudyError, check_overall, delays_and_slews, main, markdown, medians,
+                           read_errors, signoff_median)
 
 CASES = Path(__file__).parent / "cases" / "study"
 INV = "sky130_fd_sc_hd__inv_1"
@@ -78,3 +78,8 @@ def test_command_fails_on_mismatch(tmp_path, capsys):
     assert main(["--mode", "C only", str(CASES / "reference.csv"), str(report)]) == 1
     assert "differs from signoff's 6.000%" in capsys.readouterr().err
     assert main(["--mode", "C only", str(CASES / "reference.csv"), str(CASES / "report.json")]) == 0
+
+
+def test_constraints_are_left_out_of_the_study():
+    rows = [("c", "cell_rise", 1.0), ("c", "rise_constraint", 50.0), ("c", "fall_constraint", 60.0)]
+    assert delays_and_slews(rows) == [("c", "cell_rise", 1.0)]

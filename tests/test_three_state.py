@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------
+# test_three_state.py  Enable and disable decks, release point, Z load
+# ----------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from coxtalk import characterise as ch
+from coxtalk.kit import Kit
+from coxtalk.measure import DISABLE_LEAST_V, DISABLE_SWING, MeasureError, disable_point
+
+CASES = Path(__file__).parent / "cases" / "three_state"
+CELL  = "sky130_fd_sc_hd__ebufn_2"
+PORTS = ("A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z")
+PG    = (("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power"))
+VDD   = 1.8
+TIN   = 0.1224
+LIMITS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8}
+
+
+def made_up_header():
+    values = {f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output")
+              for edge in ("rise", "fall")}
+    for edge in ("rise", "fall"):
+        values[f"slew_lower_threshold_pct_{edge}"] = 20.0
+        values[f"slew_upper_threshold_pct_{edge}"] = 80.0
+    return SimpleNamespace(**values)
+
+
+def condition(models="models.lib"):
+    return ch.Condition(corner="tt_025C_1v80", process="tt", vdd=VDD, temp=25.0, models=models,
+                        thresholds=ch.thresholds(made_up_header()))
+
+
+def job(key, points, run_dir="run", models="models.lib"):
+    return ch.Job(key=key, netlist=str(CASES / "plain_cap.spice"), ports=PORTS, pg_types=PG,
+                  condition=condition(models), points=points, run_dir=str(run_dir))
+
+
+def pwl(text, source, **params):
+    """(time, value) pairs of a PWL source, braces evaluated with params."""
+    line = next(line for line in text.splitlines() if line.startswith(source + " "))
+    words = re.search(r"PWL\((.*)\)", line).group(1).split()
+    values = [eval(word[1:-1], {"__builtins__": {}}, params) if word.startswith("{")
+              else float(word) for word in words]
+    return list(zip(values[0::2], values[1::2]))
+
+
+# ----------------------------------------------------------------------
+# Enable and disable decks
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+@pytest.mark.parametrize("input_edge", ["fall", "rise"])
+def test_enable_deck_starts_output_at_far_rail(output_edge, input_edge):
+    key = ch.ArcKey(CELL, "Z", "TE_B", "negative_unate", (("A", output_edge == "rise"),),
+                    input_edge, timing_type=ch.ENABLE, edge_out=output_edge)
+    text = ch.deck_text(job(key, [(TIN, 0.01, 2.0, 0.002)]))
+
+    far = "0" if output_edge == "rise" else "{vdd}"
+    assert re.search(rf"^BPULL z 0 I=v\(pullg\)\*\(v\(z\)-{re.escape(far)}\)$", text, re.MULTILINE)
+
+    # pull let go before the ramp
+    t0 = ch.T0_NS
+    pull = pwl(text, "VPULLG", t0=t0)
+    ramp = pwl(text, "VIN te_b 0", t0=t0, tin=TIN, vdd=VDD)
+    start = max(time for time, value in ramp if value == ramp[0][1])
+    assert pull[0][1] > 0 and pull[-1][1] == 0
+    assert start == pytest.approx(t0)
+    assert pull[-1][0] < start
+    assert (ramp[-1][1] > ramp[0][1]) == (input_edge == "rise")
+    assert {ramp[0][1], ramp[-1][1]} == {0.0, VDD}
+
+
+@pytest.mark.parametrize("output_edge, rail", [("rise", "{vdd}"), ("fall", "0")])
+def test_disable_deck_pulls_toward_release_rail(output_edge, rail):
+    key = ch.ArcKey(CELL, "Z", "TE_B", "positive_unate", (("A", output_edge == "fall"),), "rise",
+                    timing_type=ch.DISABLE, edge_out=output_edge)
+    text = ch.deck_text(job(key, [(TIN, 0.01, 2.0, 0.002)]))
+    assert re.search(rf"^RPULL z pullrail {ch.DISABLE_PULL_OHM}$", text, re.MULTILINE)
+    assert re.search(rf"^VPULLRAIL pullrail 0 {re.escape(rail)}$", text, re.MULTILINE)
+    assert "BPULL" not in text
+
+
+# ----------------------------------------------------------------------
+# Release point on synthetic waveforms
+# ----------------------------------------------------------------------
+
+T1  = 0.2e-9          # driver lets go
+TAU = 0.05e-9
+T_IN = 0.15e-9        # input 50 % point
+BEFORE = 0.05e-9
+
+
+def released(output_edge, offset, end=1.0e-9, input_moves=True):
+    """Output held offset off the pulled rail, then decaying onto it from T1."""
+    time = np.linspace(0.0, end, 20001)
+    vin = VDD * np.clip((time - 0.1e-9) / 0.1e-9, 0.0, 1.0) if input_moves else np.zeros_like(time)
+    decay = np.exp(-np.clip(time - T1, 0.0, None) / TAU)
+    vout = VDD - offset * decay if output_edge == "rise" else offset * decay
+    return {"time": time, "v(te_b)": vin, "v(z)": vout}
+
+
+def release(wave, output_edge):
+    return disable_point(wave, "v(te_b)", "v(z)", VDD, "rise", output_edge, LIMITS, BEFORE)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_release_point_against_hand_values(output_edge):
+    point = release(released(output_edge, 0.02), output_edge)
+    assert point.delay == pytest.approx(T1 + TAU * math.log(1 / DISABLE_SWING) - T_IN, rel=1e-4)
+    assert point.transition == pytest.approx(TAU * math.log(4), rel=1e-4)
+    assert point.crossings == 1
+    assert math.isnan(point.charge)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_offset_just_above_least_passes(output_edge):
+    release(released(output_edge, DISABLE_LEAST_V * 1.01), output_edge)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+@pytest.mark.parametrize("offset", [DISABLE_LEAST_V * 0.99, -0.02], ids=["small", "wrong_sign"])
+def test_offset_small_or_of_wrong_sign_fails(output_edge, offset):
+    with pytest.raises(MeasureError, match="no enabled driver"):
+        release(released(output_edge, offset), output_edge)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_end_just_inside_release_share_passes(output_edge):
+    end = T1 + TAU * math.log(1 / (0.99 * DISABLE_SWING))
+    point = release(released(output_edge, 0.02, end=end), output_edge)
+    assert point.delay == pytest.approx(T1 + TAU * math.log(1 / DISABLE_SWING) - T_IN, rel=1e-3)
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_output_not_released_fails(output_edge):
+    end = T1 + TAU * math.log(1 / (1.01 * DISABLE_SWING))
+    with pytest.raises(MeasureError, match="not released"):
+        release(released(output_edge, 0.02, end=end), output_edge)
+
+
+def test_release_without_input_crossing_fails():
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        release(released("rise", 0.02, input_moves=False), "rise")
+
+
+# ----------------------------------------------------------------------
+# Z capacitance with the driver off
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_z_capacitance_of_plain_capacitor(tmp_path, edge):
+    key = ch.ArcKey(CELL, "Z", "Z", "positive_unate", (("TE_B", True), ("A", False)), edge,
+                    timing_type=ch.CAPACITANCE, edge_out=edge)
+    swing = TIN / 0.6
+    point = (TIN, 0.0, ch.T0_NS + swing + 0.5, swing / 100)
+    result = ch.run_job(job(key, [point], tmp_path / "cap", models=str(Kit("sky130hd").models)))
+    assert not result.failed
+    charge = result.points[(TIN, 0.0)].charge
+    assert abs(charge) / VDD == pytest.approx(2.5e-3, rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Disable delay against a second simulation
+# ----------------------------------------------------------------------
+
+SECOND_DECK = """* coxtalk second check  ebufn_2 disable, 0 to Z, with ngspice measures
+.lib "{models}" tt
+.include "{netlist}"
+.temp 25
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7 chgtol=1e-16
+VVPWR vpwr 0 1.8
+VVPB vpb 0 1.8
+VVGND vgnd 0 0
+VVNB vnb 0 0
+VA a 0 0
+VTE te_b 0 PWL(0 0 20p 0 {ramp_end}p 1.8)
+CZ z 0 {load}p
+RZ z rail 100
+VRAIL rail 0 1.8
+X1 a te_b vgnd vnb vpb vpwr z sky130_fd_sc_hd__ebufn_2
+.control
+set num_threads=1
+tran {step}p {stop}p 0 {step}p
+meas tran held find v(z) at=20p
+let level = 1.8 + 0.1 * (held - 1.8)
+meas tran input when v(te_b)=0.9 rise=1
+meas tran released when v(z)=level cross=last
+let delay = (released - input) * 1e12
+print delay
+quit
+.endc
+.end
+"""
+
+
+def test_disable_delay_against_second_deck(tmp_path):
+    import shutil
+    import subprocess
+
+    from coxtalk.extract import extract_cell
+
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    netlist = extract_cell("ebufn_2", tmp_path / "extracted")
+    models = str(Kit("sky130hd").models)
+    tin, load = 0.0531329, 0.0106732
+    swing = tin / 0.6
+    key = ch.ArcKey(CELL, "Z", "TE_B", "positive_unate", (("A", False),), "rise",
+                    timing_type=ch.DISABLE, edge_out="rise")
+    point = (tin, load, ch.T0_NS + swing + 1.0, swing / 100)
+    own = ch.Job(key=key, netlist=str(netlist), ports=PORTS, pg_types=PG,
+                 condition=condition(models), points=[point], run_dir=str(tmp_path / "own"))
+    result = ch.run_job(own)
+    assert not result.failed
+    delay = result.points[(tin, load)].delay * 1000
+
+    deck = tmp_path / "second.sp"
+    deck.write_text(SECOND_DECK.format(models=models, netlist=netlist, load=load,
+                                       ramp_end=20 + 1000 * swing, step=1000 * swing / 100,
+                                       stop=1000 * point[2]))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                         cwd=tmp_path)
+    found = re.search(r"^delay\s*=\s*(\S+)", run.stdout, re.MULTILINE)
+    assert found, run.stdout[-2000:]
+    assert delay == pytest.approx(float(found[1]), abs=0.5)
+    assert 10 < delay < 200

@@ -1,6 +1,19 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and its combinational arcs are characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, inv_1 and nand2_1, and Yosys maps a small design with it alone. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+
+Three-state and clocked cells are measured as follows.
+
+| arc | measurement |
+|---|---|
+| three_state_enable | the output is held at the opposite rail through 1 mS while the driver is off, and the pull is released before the enable edge |
+| three_state_disable | the output is pulled through 100 ohm to the rail it is released toward, and the delay runs from the input threshold until the driver's offset from that rail has fallen to 10%; the transition is a scalar, the slowest 80 to 20% fall of the offset |
+| output capacitance | charge over swing of a ramp on the output with the driver off (TE_B high) |
+| rising_edge | a first clock edge stores the opposite state, and the measured edge follows |
+| setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value) |
+| min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
+
+signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row.
 
 ## 1. Set-up
 
@@ -8,30 +21,32 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 
 | command | what it does |
 |---|---|
-| `make` | builds the Python environment, extracts the six cells of the tt library, and characterises them at tt_025C_1v80 into build/lib/ (about 25 minutes on 8 cores) |
+| `make` | builds the Python environment, extracts the nine cells of the tt library, and characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores) |
 | `make test` | builds the Python environment and runs the tests |
 
-The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*.
+The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library.
 
 ## 2. Results at tt_025C_1v80
 
-The committed library lib/tt_025C_1v80/ was made by two runs of the characterisation on 2026-12-22, and its report.txt holds the lines of both. The first run made nand3_1 and buf_8 on 8 workers, and the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`). The table below gives both runs and the signoff run of commit 24ed7d8 on the whole library.
+The committed library lib/tt_025C_1v80/ was made by three runs of the characterisation on 2026-12-22, and its report.txt holds the lines of each. The first run made nand3_1 and buf_8 on 8 workers, the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`), and the third made ebufn_2, sdfxtp_1 and dfxtp_1 on 8 workers (`python -m coxtalk.cli characterise ebufn_2 sdfxtp_1 dfxtp_1 --out build/lib_new/tt_025C_1v80 --runs build/runs_new`). The table below gives the three runs.
 
-| figure | nand3_1, buf_8 | a221oi_1, mux2i_1, inv_1, nand2_1 |
-|---|---|---|
-| ngspice runs | 65 (4042 points) | 171 (20826 points) |
-| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers |
-| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time |
-| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) |
-| passes | nand3_1 2, buf_8 3 | a221oi_1 2, mux2i_1 2, inv_1 3, nand2_1 2 |
+| figure | nand3_1, buf_8 | a221oi_1, mux2i_1, inv_1, nand2_1 | ebufn_2, sdfxtp_1, dfxtp_1 |
+|---|---|---|---|
+| ngspice runs | 65 (4042 points) | 171 (20826 points) | 154 (6074 points and probes) |
+| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers | 1622.5 s on 8 workers |
+| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time | 12156.3 s, 94% of worker time |
+| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) | 235.5 s (sdfxtp_1 D hold, fall, first clock transition) |
+| passes | nand3_1 2, buf_8 3 | a221oi_1 2, mux2i_1 2, inv_1 3, nand2_1 2 | ebufn_2 2, sdfxtp_1 1, dfxtp_1 1 |
 
-signoff passed 135 of 135 arcs items on the six cells, and the kit median error (extracted) was 6.94% against a limit of 10%. The liberty check is open only on ebufn_2, sdfxtp_1 and the ss and ff corners, which are not built yet. The same six cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists (*Extraction modes*, section 3).
+Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
+
+A whole signoff run on the nine cells of the committed library, with the CI sample rebuilt into build/lib/, passed 195 of 195 arcs items and ended with SIGNOFF OPEN. The kit median error (extracted) was 6.91% against a limit of 10%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. The same six combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists (*Extraction modes*, section 3).
 
 ## 3. Continuous integration
 
-.ci/run builds the environment, runs `make test`, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, and runs `signoff run signoff/coxtalk.toml` whole. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+.ci/run builds the environment, runs `make test`, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
-The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), and buf_8, whose long windows at 5 pF took most of the first run. It keeps nand3_1, the non-unate select arc of mux2i_1 and inv_1, which needs three refinement passes.
+The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
 The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 4950115, with an empty HOME and 8 cores, is given below. That run passed 210 tests, rebuilt the three files of the sample byte for byte equal to the committed ones, and ended with SIGNOFF OPEN.
 
