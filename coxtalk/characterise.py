@@ -35,10 +35,10 @@ MAX_RETRIES    = 3
 MIN_JOB_POINTS = 20
 
 # three-state and clocked decks
-PULL_SIEMENS    = 1e-3       # holds a disabled output at the far rail before an enable
-DISABLE_PULL_OHM = 100       # pull that overpowers the driver, so its current shows as an offset
-INIT_EDGE_NS    = 0.02       # clock and data edges that set the stored state
-CLOCKED_LEAD_NS = 0.3        # least time a stored state is given to settle
+PULL_SIEMENS        = 1e-3   # holds a disabled output at the far rail before an enable
+DISABLE_PULL_OHM    = 100    # overpowers the driver, so its current shows as an offset
+INIT_EDGE_NS        = 0.02   # clock and data edges that set the stored state
+CLOCKED_LEAD_NS     = 0.3    # least time a stored state is given to settle
 CAPACITANCE_TAIL_NS = 0.5
 
 COMBINATIONAL = "combinational"
@@ -739,6 +739,7 @@ def three_state_groups(kit_cell, output):
 def clocked_groups(kit_cell, output):
     """Clock to output groups of a flip-flop, each state stored from its nearest opposite."""
     from .arcs import parse_function
+    from .clocked import nearest
 
     ff = kit_cell.ff
     clock = ff.clocked_on.strip()
@@ -764,11 +765,7 @@ def clocked_groups(kit_cell, output):
                     if next_state.evaluate(dict(state)) != stored]
         if not states or not opposite:
             raise CharacteriseError(f"{kit_cell.name}: next_state '{ff.next_state}' is constant")
-        inits = {}
-        for state in states:
-            levels = dict(state)
-            inits[state] = min(opposite, key=lambda other: sum(levels[name] != value
-                                                               for name, value in other))
+        inits = {state: nearest(state, opposite) for state in states}
         sense = "positive_unate" if edge == "rise" else "negative_unate"
         groups.append(Group(cell=kit_cell.name, output=output, related=clock, output_edge=edge,
                             entries=[(sense, state) for state in states],

@@ -14,6 +14,7 @@ from string import Template
 import numpy as np
 
 from . import constraint as search
+from .characterise import assignments
 from .measure import MeasureError, check_log, crossings, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -98,12 +99,6 @@ class ConstraintResult:
 # ----------------------------------------------------------------------
 # States
 # ----------------------------------------------------------------------
-
-def assignments(names):
-    from itertools import product
-    for levels in product((False, True), repeat=len(names)):
-        yield tuple(zip(names, levels))
-
 
 def nearest(target, candidates):
     levels = dict(target)

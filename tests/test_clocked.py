@@ -209,3 +209,43 @@ def test_worst_table_with_missing_point_fails():
     by_state = {LOW: {(0.1, 0.2): 0.3}, HIGH: {}}
     with pytest.raises(ClockedError, match="not found in every state"):
         clocked.worst_table(by_state, [0.1], [0.2], "test")
+
+
+# ----------------------------------------------------------------------
+# Groups of the kit cells
+# ----------------------------------------------------------------------
+
+def kit_setup(short):
+    from coxtalk import characterise as ch
+    from coxtalk.kit import Kit
+    from coxtalk.libread import read_cell
+
+    kit = Kit("sky130hd")
+    cell = read_cell(kit.liberty("tt_025C_1v80"), kit.cell_name(short))
+    ports = tuple(cell.inputs) + tuple(pg.name for pg in cell.pg_pins) + tuple(cell.outputs)
+    return ch.setup_cell(cell, "cell.spice", ports)
+
+
+def test_scan_flop_stores_each_state_from_one_pin_away():
+    setup = kit_setup("sdfxtp_1")
+    assert setup.clock == "CLK" and setup.next_state == SCAN
+    for group in setup.groups:
+        assert (group.timing_type, group.related_edge) == ("rising_edge", "rise")
+        assert len(group.entries) == 4
+        stored = 1 if group.output_edge == "rise" else 0
+        for _, state in group.entries:
+            init = group.inits[state]
+            assert levels_of(SCAN)(dict(state)) == stored
+            assert levels_of(SCAN)(dict(init)) == 1 - stored
+            assert sum(a != b for (_, a), (_, b) in zip(state, init)) == 1
+
+
+def test_three_state_buffer_groups_and_edges():
+    setup = kit_setup("ebufn_2")
+    found = {(group.timing_type, group.output_edge): group for group in setup.groups}
+    assert found[("combinational", "rise")].entries == [("positive_unate", (("TE_B", False),))]
+    assert found[("three_state_enable", "rise")].related_edge == "fall"
+    assert found[("three_state_disable", "rise")].related_edge == "rise"
+    assert found[("three_state_disable", "rise")].entries == [("positive_unate", (("A", False),))]
+    assert found[("three_state_disable", "fall")].figures == ("delay",)
+    assert [key.state for key, _ in setup.probes] == [(("TE_B", True), ("A", False))] * 2

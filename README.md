@@ -48,16 +48,16 @@ A whole signoff run on the nine cells of the committed library, with the CI samp
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 4950115, with an empty HOME and 8 cores, is given below. That run passed 210 tests, rebuilt the three files of the sample byte for byte equal to the committed ones, and ended with SIGNOFF OPEN.
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 52fe7cb, with an empty HOME and 8 cores, is given below. That run passed 332 tests, rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and ended with SIGNOFF OPEN.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 25.95 | 1 | 0.4 |
-| tests | 1 | 30.78 | 1 | 0.5 |
-| extract | 6 | 3.08 | 2 | 0.2 |
-| characterise | 86 | 27.97 | 2 | 20.0 |
-| lib-setup | 1 | 7.49 | 1 | 0.1 |
-| signoff | 1 | 14.17 | 1 | 0.2 |
-| total | | | 2 | 21.5 |
+| setup | 1 | 23.57 | 1 | 0.4 |
+| tests | 1 | 42.27 | 1 | 0.7 |
+| extract | 9 | 1.96 | 2 | 0.1 |
+| characterise | 99 | 23.05 | 2 | 19.0 |
+| lib-setup | 1 | 5.39 | 1 | 0.1 |
+| signoff | 1 | 28.50 | 1 | 0.5 |
+| total | | | 2 | 20.8 |
 
-The characterisation of the sample spent 670.8 s inside ngspice on nand3_1, 1443.0 s on mux2i_1 and 291.3 s on inv_1. The same sample on 4 cores (CI run of commit 24ed7d8) spent 1979.1 s inside ngspice against 2405.1 s here and counted 17.6 minutes. Each ngspice run took longer on average with 8 workers than with 4.
+The characterisation of the sample spent 505.2 s inside ngspice on nand3_1, 1037.0 s on mux2i_1, 526.0 s on ebufn_2 and 214.1 s on inv_1, 2282.2 s in all, with 315.4 s of wall time on 8 workers.
