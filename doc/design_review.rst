@@ -286,13 +286,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
    * - P3
      - No pull scheme on a capacitive load times the ebufn_2 disable.
        ebufn_2 sources 107 uA into an output held at 0.9 V, so a static
-       10 kohm pull leaves the enabled output at 1.03 V instead of 1.8 V,
-       and a pull weak enough to leave the level within 10% makes R times C
-       the whole delay. A pull switched on at the edge moved the output
-       before the input had crossed 50% for every resistance from 2 to
-       20 kohm at 1.5 ns input transition. These figures come from probe
-       decks run on this machine while step 2 was built, which are not
-       committed.
+       10 kohm pull leaves the enabled output at 1.03 V instead of 1.8 V.
+       A pull weak enough to keep the enabled level within 10% of the rail
+       would make R times C most of the delay (an estimate, not
+       simulated). A pull switched on at the edge moved the output before
+       the input had crossed 50% at 2, 5 and 10 kohm in both directions at
+       1.5 ns input transition. These figures come from probe decks run on
+       this machine while step 2 was built, which are not committed.
      - medium
      - The 100 ohm pull and offset threshold of row O2. The written
        disable delays of ebufn_2 are 46.6 ps (0 to Z) and 32.1 ps (1 to Z)
