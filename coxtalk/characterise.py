@@ -204,15 +204,20 @@ def load_lines(key):
     return load, "* none"
 
 
+def supply_lines(cell, pg_types, high):
+    """One source per pg_pin, at high or at 0 V by its type."""
+    lines = []
+    for pin, pg_type in pg_types:
+        if pg_type not in POWER_LEVEL:
+            raise CharacteriseError(f"{cell}: pg_pin {pin} of type {pg_type} has no level")
+        lines.append(f"V{pin} {pin.lower()} 0 {high if POWER_LEVEL[pg_type] == 'vdd' else '0'}")
+    return lines
+
+
 def deck_text(job):
     key, condition = job.key, job.condition
     pg = dict(job.pg_types)
-    supplies = []
-    for pin, pg_type in job.pg_types:
-        if pg_type not in POWER_LEVEL:
-            raise CharacteriseError(f"{key.cell}: pg_pin {pin} of type {pg_type} has no level")
-        supply = "{vdd}" if POWER_LEVEL[pg_type] == "vdd" else "0"
-        supplies.append(f"V{pin} {pin.lower()} 0 {supply}")
+    supplies = supply_lines(key.cell, job.pg_types, "{vdd}")
     driven = {pin for pin, _ in key.state} | {key.related, key.output} | set(pg)
     loose = [port for port in job.ports if port not in driven]
     if loose:
@@ -526,11 +531,11 @@ def usable_cores():
         return os.cpu_count() or 1
 
 
-def run_pool(jobs, workers):
+def run_pool(jobs, workers, function=run_job):
     if workers <= 1 or len(jobs) <= 1:
-        return [run_job(job) for job in jobs]
+        return [function(job) for job in jobs]
     with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        return list(pool.map(run_job, jobs))
+        return list(pool.map(function, jobs))
 
 
 def characterise(setups, condition, run_root, workers=None, keep=False, log=print):
@@ -698,11 +703,10 @@ def three_state_groups(kit_cell, output):
     function = parse_function(pin.function)
     names = function.variables()
     groups, probes = [], []
+    if len(expr.variables()) != 1:
+        raise CharacteriseError(f"{kit_cell.name}: three_state '{pin.three_state}' has more than "
+                                f"one pin")
     for related in expr.variables():
-        others = [name for name in expr.variables() if name != related]
-        if others:
-            raise CharacteriseError(f"{kit_cell.name}: three_state '{pin.three_state}' has more than "
-                                    f"one pin")
         high, low = expr.evaluate({related: True}), expr.evaluate({related: False})
         if high == low:
             raise CharacteriseError(f"{kit_cell.name}: three_state does not depend on {related}")

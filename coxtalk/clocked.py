@@ -6,7 +6,6 @@ import os
 import shutil
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
@@ -357,15 +356,10 @@ class Session:
 
 
 def deck_text(run):
-    from .characterise import ACCURACY, POWER_LEVEL
+    from .characterise import ACCURACY, supply_lines
 
     key, condition = run.job.key, run.condition
-    supplies = []
-    for pin, pg_type in run.pg_types:
-        if pg_type not in POWER_LEVEL:
-            raise ClockedError(f"{key.cell}: pg_pin {pin} of type {pg_type} has no level")
-        level = f"{condition.vdd:g}" if POWER_LEVEL[pg_type] == "vdd" else "0"
-        supplies.append(f"V{pin} {pin.lower()} 0 {level}")
+    supplies = supply_lines(key.cell, run.pg_types, f"{condition.vdd:g}")
     pg = {pin for pin, _ in run.pg_types}
     inputs = [port for port in run.ports if port not in pg and port != key.output]
     values = {
@@ -453,7 +447,7 @@ def run_constraint(run):
                     found = search.bisect(probe, passing, failing, search.widen_away)
                 result.values[point] = found.value
                 result.searches[point] = found
-    except (MeasureError, search.ConstraintError) as error:
+    except (MeasureError, search.ConstraintError, ClockedError) as error:
         session.close()
         raise ClockedError(f"{key.name}: {error} (deck {deck}, log {session.log.name})") from None
     status = session.close()
@@ -473,6 +467,7 @@ def run_constraint(run):
 
 def run_constraints(setups, condition, run_root, workers, stats, keep=False, log=print):
     """Every constraint job of every cell, then the written tables of each pin."""
+    from .characterise import run_pool
     from .liberty import Timing
 
     runs = []
@@ -488,11 +483,7 @@ def run_constraints(setups, condition, run_root, workers, stats, keep=False, log
                                       keep=keep))
     log(f"constraints: {len(runs)} ngspice runs, "
         f"{sum(len(run.job.rows) * max(len(run.job.index_2), 1) for run in runs)} points")
-    if workers <= 1 or len(runs) <= 1:
-        results = [run_constraint(run) for run in runs]
-    else:
-        with ProcessPoolExecutor(max_workers=min(workers, len(runs))) as pool:
-            results = list(pool.map(run_constraint, runs))
+    results = run_pool(runs, workers, run_constraint)
 
     tables = {}
     for run, result in zip(runs, results):

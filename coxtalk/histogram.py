@@ -44,7 +44,7 @@ def arc_class(timing_type, table):
 
 
 def read_entries(path):
-    """(rows of study.read_errors, [(arc class, signed error in %)]) in file order."""
+    """(rows of study.read_errors, [(arc class, signed error in %, timing type)]) in file order."""
     path = Path(path)
     try:
         rows = read_errors(path)
@@ -56,7 +56,7 @@ def read_entries(path):
 
 
 def classify(path, rows):
-    """[(arc class, signed error in %)] for the rows of read_errors.
+    """[(arc class, signed error in %, timing type)] for the rows of read_errors.
 
     read_errors keeps no timing type, so the file is read a second time for it.
     """
@@ -73,7 +73,7 @@ def classify(path, rows):
                 name = arc_class(row["timing_type"], table)
                 if name is None:
                     raise HistogramError(f"{path}:{line}: table {table} has no arc class")
-                entries.append((name, error))
+                entries.append((name, error, row["timing_type"]))
         except ValueError:
             raise HistogramError(f"{path}: changed while it was read") from None
     return entries
@@ -127,7 +127,7 @@ def check_figure(rows, run, path):
 def summarise(entries):
     """Signed errors, count, median |error|, median signed error and 90th percentile by class."""
     errors = {name: [] for name in CLASSES}
-    for name, error in entries:
+    for name, error, _ in entries:
         errors[name].append(error)
     summary = {}
     for name, values in errors.items():
@@ -242,9 +242,7 @@ def main(argv=None):
         check_figure(rows, run, arguments.csv)
         summary = summarise(entries)
         paths = write_plots(summary, arguments.corner, arguments.out)
-        with open(arguments.csv, newline="") as stream:
-            disable = sum(row["timing_type"] == "three_state_disable"
-                          for row in csv.DictReader(stream))
+        disable = sum(timing_type == "three_state_disable" for _, _, timing_type in entries)
         print(markdown(summary, paths, run, arguments.corner, arguments.csv, disable), end="")
     except HistogramError as error:
         print(f"histogram: {error}", file=sys.stderr)
