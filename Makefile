@@ -4,6 +4,7 @@
 PYTHON ?= .venv/bin/python
 CELLS  ?= buf_8 nand3_1 a221oi_1 mux2i_1 ebufn_2 sdfxtp_1 inv_1 nand2_1 dfxtp_1
 CORNER ?= tt_025C_1v80
+CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 BUDGET ?=
 
 # CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
@@ -13,7 +14,7 @@ VENV   := .venv/installed
 
 budget_flag = $(if $(BUDGET),--budget $(BUDGET))
 
-all: lib
+all: lib wires
 
 # The stamp stands for the environment, because .venv/bin/python is a link
 # whose target keeps the interpreter's own date.
@@ -34,6 +35,13 @@ lib: extract
 # Every cell is extracted, because signoff simulates each cell of the libraries.
 sample: extract
 	$(PYTHON) -m coxtalk.cli characterise $(SAMPLE) --corner $(CORNER) $(budget_flag)
+
+# Wire parameters of every corner, and the datasheet page of tt
+wires: $(VENV)
+	$(PYTHON) -m coxtalk.cli wires $(CORNERS) $(budget_flag)
+
+wires-doc: $(VENV)
+	$(PYTHON) -m coxtalk.wires tt_025C_1v80 --doc docs/wires.md
 
 print-sample:
 	@echo $(SAMPLE)
@@ -76,4 +84,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc print-sample study histograms test signoff

@@ -91,6 +91,16 @@ def extract_main(args):
     return main(argv)
 
 
+def wires_main(args):
+    from .wires import main
+    argv = list(args.corners) + ["--kit", args.kit, "--out", args.out, "--runs", args.runs]
+    for option, value in (("--workers", args.workers), ("--doc", args.doc),
+                          ("--budget", args.budget)):
+        if value:
+            argv += [option, str(value)]
+    return main(argv)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="coxtalk")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -118,6 +128,16 @@ def main(argv=None):
     characterise.add_argument("--budget", type=Path, default=None,
                               help="append the stages to this file")
     characterise.set_defaults(run=characterise_main)
+
+    wires = commands.add_parser("wires", help="per-um parameters of the coupled wire pair")
+    wires.add_argument("corners", nargs="+", choices=sorted(CORNERS), metavar="CORNER")
+    wires.add_argument("--kit", default="sky130hd")
+    wires.add_argument("--out", default="build/wires")
+    wires.add_argument("--runs", default="build/runs/wires")
+    wires.add_argument("--workers", type=int, default=0)
+    wires.add_argument("--doc", default=None, help="write the datasheet page of one corner")
+    wires.add_argument("--budget", type=Path, default=None, help="append the stage to this file")
+    wires.set_defaults(run=wires_main)
 
     args = parser.parse_args(argv)
     if args.command == "characterise" and args.out is None:

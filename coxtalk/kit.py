@@ -17,13 +17,17 @@ KITS = {
         "library":  "sky130_fd_sc_hd",
         "models":   "libs.tech/combined/sky130.lib.spice",
         "magicrc":  "libs.tech/magic/sky130A.magicrc",
+        "magictech": "libs.tech/magic/sky130A.tech",
+        "techlef":  "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+        "rc_models": "libs.tech/ngspice/r+c",
     },
 }
 
+# res and cap select the wire RC corner, as the specification's limits give it
 CORNERS = {
-    "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25.0},
-    "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100.0},
-    "ff_n40C_1v95": {"process": "ff", "vdd": 1.95, "temp": -40.0},
+    "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25.0,  "res": "typical", "cap": "typical"},
+    "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100.0, "res": "high",    "cap": "high"},
+    "ff_n40C_1v95": {"process": "ff", "vdd": 1.95, "temp": -40.0, "res": "low",     "cap": "low"},
 }
 
 
@@ -67,6 +71,19 @@ class Kit:
     @property
     def magicrc(self):
         return self.existing(self.pdk / self.facts["magicrc"], "Magic start-up file")
+
+    @property
+    def magic_tech(self):
+        return self.existing(self.pdk / self.facts["magictech"], "Magic technology file")
+
+    @property
+    def techlef(self):
+        return self.existing(self.pdk / self.facts["techlef"], "technology LEF")
+
+    def rc_models(self, res, cap):
+        """ngspice parameter file of one wire RC corner, such as res_high__cap_high."""
+        return self.existing(self.pdk / self.facts["rc_models"] / f"res_{res}__cap_{cap}.spice",
+                             f"wire models of res {res}, cap {cap}")
 
     def liberty(self, corner):
         if corner not in CORNERS:

@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P4 are the project's own findings, seen while building steps 1 and 2.
+Rows P1 to P6 are the project's own findings, seen while building steps 1 to 3.
 
 The review gives the label B5 to two findings, the holder modelled as one
 resistance and the drivers outside their table range. Both rows are kept
@@ -74,8 +74,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        times slower than light at 4000 um, in model and reference alike.
      - high
      - Loop inductance from the capacitance matrix, L = mu0 eps0 epsr C^-1,
-       with a hand check of each mode's LC product (section 4).
-     - Step 3, not built. Pending row wires:parameters.
+       with epsr from the layer's area capacitance and height in the Magic
+       technology file (coxtalk/wires.py, section 4).
+     - tests/test_wires.py, test_mode_lc_products: (L + M) Cg and
+       (L - M)(Cg + 2 Cc) equal mu0 eps0 epsr at every spacing of a fresh
+       tt table, with epsr worked out from the technology file's numbers
+       (3.83 for met5). test_met5_inductance_against_strip holds the met5
+       loop inductance within 40% of a thin strip over a ground plane.
    * - O4, B2
      - 86 runs a validation point at every corner with faults rerunning
        their benches come to tens of core-hours against 45 minutes.
@@ -313,6 +318,31 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        low phase. The same point then gives -200.7 ps.
      - tests/test_clocked.py (data edge after a full low phase); signoff's
        arcs check of the committed library.
+   * - P5
+     - The LEF's RPERSQ over the drawn width gives met1 0.8929 ohm/um at
+       tt, while the kit's resistor model gives 1.218 ohm/um, 26.7% more.
+       The model narrows the drawn 0.14 um wire by 0.039 um (m1_dw), which
+       the LEF leaves out. met3 differs by 6.7% and met5 by 3.9%. The
+       model and the reference share the per-um values, so a wrong R would
+       pass every comparison between them.
+     - medium
+     - The model's value, with its width bias and temperature
+       coefficients, is the one used. Its formula is held to an ngspice
+       operating point of the kit's own resistor at each corner. The met1
+       miss of the 10% agreement stands in signoff/pending as
+       wires:lef_resistance:met1.
+     - tests/test_wires.py (test_met1_resistance_against_ngspice,
+       test_resistance_against_lef_rpersq with met1 as a listed miss,
+       test_lef_misses_limit_and_corner). Run of *Wire parameters of the
+       coupled pair*, section 3.
+   * - P6
+     - Magic given an extraction style variant that it does not know, such
+       as ngspice(bogus), extracts with its default style and exits with
+       status 0, so an ss or ff table could carry nominal capacitances.
+     - high
+     - The style line of each .ext file is read back and must name the
+       style asked for (coxtalk/wires.py, run_pair).
+     - tests/test_wires.py (test_unknown_style_variant_fails).
 
 3. Reading of the early drop
 ============================

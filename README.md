@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -21,8 +21,12 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 
 | command | what it does |
 |---|---|
-| `make` | builds the Python environment, extracts the nine cells of the tt library, and characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores) |
+| `make` | builds the Python environment, extracts the nine cells of the tt library, characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores), and writes the wire tables of the three corners into build/wires/ |
 | `make test` | builds the Python environment and runs the tests |
+
+`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run.
+
+The Python packages are numpy, liberty-parser, matplotlib and pytest. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
 The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library.
 
@@ -42,9 +46,13 @@ Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s
 
 A whole signoff run on the nine cells of the committed library, with the CI sample rebuilt into build/lib/, passed 195 of 195 arcs items and ended with SIGNOFF OPEN. The kit median error (extracted) was 6.91% against a limit of 10%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. The same six combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists (*Extraction modes*, section 3).
 
-## 3. Continuous integration
+## 3. Wire parameters
 
-.ci/run builds the environment, runs `make test`, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+The victim and aggressor are two equal wires of minimum width on met1 (20 um), met3 (200 um) and met5 (4000 um). Resistance per um comes from the kit's generic metal resistor models, ground and coupling capacitance per um from Magic runs of the pair at 100, 200 and 400 um, and the inductances from the capacitance matrix as L = mu0 eps0 epsr C^-1. The tt figures at 1, 2 and 4 times the minimum spacing, and the run that made them, are in *Wire parameters of the coupled pair*. The LEF's RPERSQ over the drawn width is 26.7% under the model's met1 resistance, past the 10% agreement asked of it, because the model narrows the 0.14 um wire by 0.039 um. The model's value is used, and the miss stands in signoff/pending.
+
+## 4. Continuous integration
+
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
