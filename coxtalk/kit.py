@@ -23,7 +23,7 @@ KITS = {
     },
 }
 
-# res and cap select the wire RC corner, as the specification's limits give it
+# res and cap select the wire RC corner
 CORNERS = {
     "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25.0,  "res": "typical", "cap": "typical"},
     "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100.0, "res": "high",    "cap": "high"},

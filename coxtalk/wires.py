@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import ast
+import json
 import math
 import os
 import re
@@ -136,20 +137,56 @@ class LefLayer:
         return row[column]
 
 
-def lef_statements(text):
-    """Statements of a LEF file, comments removed, as word lists."""
-    text = "\n".join(line.split("#", 1)[0] for line in text.splitlines())
-    statements = []
-    for chunk in re.split(r";", text):
-        lines = [line.split() for line in chunk.splitlines() if line.split()]
-        # END and LAYER lines carry no semicolon
-        while lines and lines[0][0] in ("END", "LAYER", "MACRO", "SITE", "VIA", "VIARULE",
-                                        "UNITS", "PROPERTYDEFINITIONS"):
-            statements.append(lines.pop(0))
-        words = [word for line in lines for word in line]
-        if words:
-            statements.append(words)
-    return statements
+# blocks skipped whole, each to END and its name (or the keyword itself)
+LEF_NAMED_BLOCKS   = ("VIA", "VIARULE", "NONDEFAULTRULE", "MACRO", "SITE", "ARRAY")
+LEF_KEYWORD_BLOCKS = ("UNITS", "PROPERTYDEFINITIONS", "SPACING", "NOISETABLE",
+                      "CORRECTIONTABLE", "IRDROP")
+LEF_TOKEN = re.compile(r'"[^"]*"|#[^\n]*|;|[^\s;"#]+')
+
+
+def lef_layers(path):
+    """(MANUFACTURINGGRID words, {layer: [statement words]}) of a technology LEF."""
+    tokens = [token for token in LEF_TOKEN.findall(path.read_text(errors="replace"))
+              if not token.startswith("#")]
+    grids, layers, index = [], {}, 0
+
+    def statement(start):
+        end = start
+        while end < len(tokens) and tokens[end] != ";":
+            end += 1
+        if end == len(tokens):
+            raise WireError(f"{path}: statement '{' '.join(tokens[start:start + 4])}' has no ';'")
+        return tokens[start:end], end + 1
+
+    def block_end(start, name):
+        for end in range(start, len(tokens) - 1):
+            if tokens[end] == "END" and tokens[end + 1] == name:
+                return end
+        raise WireError(f"{path}: no END {name}")
+
+    while index < len(tokens):
+        token = tokens[index]
+        if token == "END" and tokens[index + 1:index + 2] == ["LIBRARY"]:
+            break
+        if token == "LAYER" and index + 1 < len(tokens):
+            name = tokens[index + 1]
+            end = block_end(index + 2, name)
+            if name in layers:
+                raise WireError(f"{path}: LAYER {name} is defined twice")
+            layers[name], index = [], index + 2
+            while index < end:
+                words, index = statement(index)
+                layers[name].append(words)
+            index = end + 2
+        elif token in LEF_NAMED_BLOCKS and index + 1 < len(tokens):
+            index = block_end(index + 2, tokens[index + 1]) + 2
+        elif token in LEF_KEYWORD_BLOCKS:
+            index = block_end(index + 1, token) + 2
+        else:
+            words, index = statement(index)
+            if words[:1] == ["MANUFACTURINGGRID"]:
+                grids.append(words)
+    return grids, layers
 
 
 def read_lef(path, layer):
@@ -157,31 +194,25 @@ def read_lef(path, layer):
     path = Path(path)
     if not path.is_file():
         raise WireError(f"technology LEF {path} not found")
-    grid, found, inside = None, None, False
-    width = rpersq = table = None
-    for words in lef_statements(path.read_text(errors="replace")):
-        if words[0] == "MANUFACTURINGGRID" and not inside:
-            if len(words) != 2:
-                raise WireError(f"{path}: garbled MANUFACTURINGGRID")
-            grid = lef_number(words[1], f"{path}: MANUFACTURINGGRID")
-        elif words[:2] == ["LAYER", layer] and len(words) == 2:
-            found = inside = True
-        elif inside and words[:2] == ["END", layer]:
-            inside = False
-        elif inside and words[0] == "WIDTH" and len(words) == 2:
-            width = lef_number(words[1], f"{path}: {layer} WIDTH")
-        elif inside and words[:2] == ["RESISTANCE", "RPERSQ"]:
-            if len(words) != 3:
-                raise WireError(f"{path}: garbled RESISTANCE RPERSQ of {layer}")
-            rpersq = lef_number(words[2], f"{path}: {layer} RPERSQ")
-        elif inside and words[0] == "SPACINGTABLE":
-            table = spacing_table(words, f"{path}: {layer} SPACINGTABLE")
-
-    if grid is None:
-        raise WireError(f"{path}: no MANUFACTURINGGRID")
-    if not found:
+    grids, layers = lef_layers(path)
+    if len(grids) != 1 or len(grids[0]) != 2:
+        raise WireError(f"{path}: {len(grids)} MANUFACTURINGGRID statements, not one")
+    grid = lef_number(grids[0][1], f"{path}: MANUFACTURINGGRID")
+    if layer not in layers:
         raise WireError(f"{path}: no LAYER {layer}")
+
     where = f"{path}: LAYER {layer}"
+    width = rpersq = table = None
+    for words in layers[layer]:
+        if words[:1] == ["WIDTH"] and len(words) == 2:
+            width = lef_number(words[1], f"{where} WIDTH")
+        elif words[:2] == ["RESISTANCE", "RPERSQ"]:
+            if len(words) != 3:
+                raise WireError(f"{where}: garbled RESISTANCE RPERSQ")
+            rpersq = lef_number(words[2], f"{where} RPERSQ")
+        elif words[:1] == ["SPACINGTABLE"]:
+            table = spacing_table(words, f"{where} SPACINGTABLE")
+
     if width is None:
         raise WireError(f"{where} has no WIDTH")
     if table is None:
@@ -212,6 +243,11 @@ def spacing_table(words, where):
             raise WireError(f"{where}: spacings must be positive")
         rows.append((lef_number(rest[1], where), values))
         rest = rest[2 + len(run_lengths):]
+    widths = [width for width, _ in rows]
+    for name, values in (("parallel run lengths", run_lengths), ("widths", widths)):
+        if values[0] != 0 or any(later <= earlier for earlier, later in zip(values, values[1:])):
+            raise WireError(f"{where}: {name} {' '.join(f'{value:g}' for value in values)} "
+                            f"do not rise from 0")
     return run_lengths, tuple(rows)
 
 
@@ -258,8 +294,11 @@ def read_magic_tech(path, variant, style="ngspice"):
             continue
         if words[0] == "style":
             style_now, active = words[1], "*"
-            if style_now == style and "variants" in words:
-                declared = set(re.findall(r"\(([^)]*)\)", " ".join(words[words.index("variants"):])))
+            if style_now == style:
+                declared = {""}
+                if "variants" in words:
+                    declared = set(re.findall(r"\(([^)]*)\)",
+                                              " ".join(words[words.index("variants"):])))
             continue
         if style_now != style:
             continue
@@ -292,6 +331,26 @@ def read_magic_tech(path, variant, style="ngspice"):
 # Metal resistor models
 # ----------------------------------------------------------------------
 
+SPICE_NAME = re.compile(r"([A-Za-z_]\w*)\s*=(?!=)")
+
+
+def spice_assignments(text):
+    """{name: value text} of 'name = value' pairs, each value running to the next name."""
+    text = text.strip()
+    if text.startswith("(") and text.endswith(")"):
+        text = text[1:-1]
+    matches = list(SPICE_NAME.finditer(text))
+    if text.strip() and (not matches or text[:matches[0].start()].strip()):
+        raise WireError(f"'{text.strip()}' is not a list of name = value")
+    values = {}
+    for match, following in zip(matches, matches[1:] + [None]):
+        value = text[match.end():following.start() if following else len(text)].strip()
+        if not value:
+            raise WireError(f"parameter {match[1]} has no value in '{text.strip()}'")
+        values[match[1].lower()] = value
+    return values
+
+
 def spice_statements(path, depth=0):
     """(.param values, .model lines) of an ngspice file and the files it includes."""
     path = Path(path)
@@ -299,29 +358,37 @@ def spice_statements(path, depth=0):
         raise WireError(f"{path}: includes nest too deep")
     if not path.is_file():
         raise WireError(f"model file {path} not found")
+
+    # comments go before continuation lines are joined
     lines = []
     for line in path.read_text(errors="replace").splitlines():
+        if line.lstrip().startswith("*"):
+            continue
+        line = re.split(r";|\$ |//", line, maxsplit=1)[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            lines.append(line)
+        elif line.strip():
+            lines.append(line.strip())
+
     params, models = {}, {}
-    pair = re.compile(r"([A-Za-z_]\w*)\s*=\s*(\{[^}]*\}|'[^']*'|\"[^\"]*\"|[^\s=]+)")
     for line in lines:
-        text = re.split(r"\s;|\$ ", line, maxsplit=1)[0].strip()
-        words = text.split()
+        words = line.split()
         keyword = words[0].lower()
-        if keyword == ".param":
-            params.update((name.lower(), value) for name, value in pair.findall(text[6:]))
-        elif keyword == ".model" and len(words) >= 3:
-            body = text.split(None, 3)[3] if len(words) > 3 else ""
-            models[words[1].lower()] = (words[2].lower(), {name.lower(): value
-                                                          for name, value in pair.findall(body)})
-        elif keyword == ".include" and len(words) == 2:
-            inner_params, inner_models = spice_statements(path.parent / words[1].strip("\"'"),
-                                                          depth + 1)
-            params.update(inner_params)
-            models.update(inner_models)
+        try:
+            if keyword == ".param":
+                params.update(spice_assignments(line[len(words[0]):]))
+            elif keyword == ".model" and len(words) >= 3:
+                body = line.split(None, 3)[3] if len(words) > 3 else ""
+                models[words[1].lower()] = (words[2].lower(), spice_assignments(body))
+            elif keyword == ".include" and len(words) == 2:
+                inner_params, inner_models = spice_statements(
+                    path.parent / words[1].strip("\"'"), depth + 1)
+                params.update(inner_params)
+                models.update(inner_models)
+        except WireError as error:
+            if keyword == ".include":
+                raise
+            raise WireError(f"{path}: {error}") from None
     return params, models
 
 
@@ -340,7 +407,8 @@ def evaluate(expression, params, depth=0):
         raise WireError(f"parameter expression '{expression}' cannot be read") from None
 
     def value(node):
-        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        if (isinstance(node, ast.Constant) and isinstance(node.value, (int, float))
+                and not isinstance(node.value, bool)):
             return float(node.value)
         if isinstance(node, ast.Name):
             name = node.id.lower()
@@ -392,7 +460,7 @@ def metal_resistor(path, model):
     if kind != "r":
         raise WireError(f"{path}: .model {model} is of type {kind}, not r")
     found = {}
-    for key, names in (("rsh", ("rsh",)), ("dw", ("dw", "narrow")), ("tc1", ("tc1r", "tc1")),
+    for key, names in (("rsh", ("rsh",)), ("dw", ("dw",)), ("tc1", ("tc1r", "tc1")),
                        ("tc2", ("tc2r", "tc2")), ("tnom", ("tnom",))):
         name = next((name for name in names if name in values), None)
         if name is None:
@@ -415,7 +483,7 @@ def parse_pair(netlist, lengths, spacing_um, sidehalo):
     totals = {}
     for line in netlist.read_text(errors="replace").splitlines():
         words = line.split("$", 1)[0].split()
-        if not words or words[0][0] not in "Cc" or words[0].lower().startswith(".c"):
+        if not words or words[0][0] not in "Cc":
             continue
         if len(words) < 4:
             raise WireError(f"{netlist}: garbled capacitor '{line.strip()}'")
@@ -515,7 +583,10 @@ def per_um(caps, limit_pct=MOVE_LIMIT_PCT):
         second = (caps[long][index] - caps[middle][index]) / (long - middle)
         if first < 0 or (index == 0 and first == 0):
             raise WireError(f"{name} per um from {short:g} and {middle:g} um is {first:.4g} F/um")
-        move = 0.0 if first == second else 100.0 * abs(second - first) / abs(first)
+        if first == second:
+            move = 0.0
+        else:
+            move = 100.0 * abs(second - first) / first if first > 0 else math.inf
         if move > limit_pct:
             raise WireError(f"{name} per um moved by {move:.2f}% from {short:g}-{middle:g} um to "
                             f"{middle:g}-{long:g} um, over {limit_pct:g}%")
@@ -628,7 +699,7 @@ def plan_level(level, grid, lef, requested=None):
         if not (wanted > 0 and math.isfinite(wanted)):
             raise WireError(f"{level.layer}: spacing {wanted} um is not a positive number")
         snapped = snap(wanted, grid)
-        if wanted < minimum - 1e-9 or snapped < minimum - 1e-9:
+        if wanted < minimum - 1e-9:
             raise WireError(f"{level.layer}: spacing {wanted:g} um is under the minimum "
                             f"{minimum:g} um")
         if any(abs(snapped - other) < 1e-9 for _, _, other in planned):
@@ -654,6 +725,10 @@ def build_table(corner, kit=None, runs=RUNS_DIR, workers=1, levels=LEVELS, spaci
 
     table = WireTable(corner, kit.name, condition["temp"], condition["res"], condition["cap"],
                       f"ngspice({variant})")
+    unknown = sorted(set(spacings or {}) - {level.name for level in levels})
+    if unknown:
+        raise WireError(f"spacings given for {', '.join(unknown)}, which is not a level "
+                        f"({', '.join(level.name for level in levels)})")
     jobs = []
     for level in levels:
         _, alias, model = layer_names(level.layer)
@@ -707,18 +782,18 @@ SPACING_KEYS = (("multiple", "multiple", 1.0), ("requested_um", "requested_um", 
 
 def toml_value(value):
     if isinstance(value, str):
-        return f'"{value}"'
+        return json.dumps(value)
     return repr(float(f"{value:.9g}"))
 
 
 def write_table(table, path):
     lines = [f"# {Path(path).name}  generated by coxtalk wires, corner {table.corner}",
-             f'corner = "{table.corner}"', f'kit = "{table.kit}"',
-             f"temperature_c = {toml_value(table.temp)}", f'res = "{table.res}"',
-             f'cap = "{table.cap}"', f'magic_style = "{table.style}"',
+             f"corner = {toml_value(table.corner)}", f"kit = {toml_value(table.kit)}",
+             f"temperature_c = {toml_value(table.temp)}", f"res = {toml_value(table.res)}",
+             f"cap = {toml_value(table.cap)}", f"magic_style = {toml_value(table.style)}",
              f"lengths_um = [{', '.join(toml_value(length) for length in LENGTHS_UM)}]"]
     for level in table.levels:
-        lines += ["", "[[level]]", f'name = "{level.name}"']
+        lines += ["", "[[level]]", f"name = {toml_value(level.name)}"]
         lines += [f"{key} = {toml_value(getattr(level, attribute))}"
                   for key, attribute, _ in LEVEL_KEYS]
         for entry in level.spacings:
@@ -744,33 +819,42 @@ def read_table(path):
         if key not in group:
             raise WireError(f"{path}: {where} has no {key}")
         value = group[key]
-        if kind is float and not (isinstance(value, (int, float)) and math.isfinite(value)):
+        if kind is float and (isinstance(value, bool) or not isinstance(value, (int, float))
+                              or not math.isfinite(value)):
             raise WireError(f"{path}: {where} {key} is not a number")
         if kind is str and not isinstance(value, str):
             raise WireError(f"{path}: {where} {key} is not a string")
         return value
 
+    def groups(parent, key, where):
+        found = parent.get(key)
+        if not isinstance(found, list) or not found or not all(isinstance(item, dict)
+                                                               for item in found):
+            raise WireError(f"{path}: {where} has no [[{key}]] tables")
+        return found
+
     table = WireTable(get(data, "corner", "table", str), get(data, "kit", "table", str),
                       get(data, "temperature_c", "table"), get(data, "res", "table", str),
                       get(data, "cap", "table", str), get(data, "magic_style", "table", str))
-    if not data.get("level"):
-        raise WireError(f"{path}: no level")
-    for group in data["level"]:
+    for group in groups(data, "level", "table"):
         name = get(group, "name", "level", str)
         values = {attribute: get(group, key, f"level {name}", str if scale is None else float)
                   for key, attribute, scale in LEVEL_KEYS}
         level = LevelTable(name=name, **values)
-        if level.r <= 0 or level.width_um <= 0:
-            raise WireError(f"{path}: level {name} has a resistance or width that is not positive")
-        for row in group.get("spacing", []):
+        positive = ("length_um", "width_um", "min_spacing_um", "grid_um", "height_um", "epsr",
+                    "r", "r_lef")
+        low = [key for key, attribute, _ in LEVEL_KEYS
+               if attribute in positive and getattr(level, attribute) <= 0]
+        if low:
+            raise WireError(f"{path}: level {name} has {', '.join(low)} not positive")
+        for row in groups(group, "spacing", f"level {name}"):
             entry = Spacing(**{attribute: get(row, key, f"level {name} spacing") * scale
                                for key, attribute, scale in SPACING_KEYS})
-            if entry.cg <= 0 or entry.cc < 0 or entry.l <= 0 or entry.spacing_um <= 0:
-                raise WireError(f"{path}: level {name} spacing {entry.spacing_um:g} um has a "
-                                f"negative or zero value")
+            if not (entry.spacing_um > 0 and entry.cg > 0 and entry.cc >= 0 and entry.l > 0
+                    and 0 <= entry.m < entry.l):
+                raise WireError(f"{path}: level {name} spacing {entry.spacing_um:g} um needs "
+                                f"Cg > 0, Cc >= 0 and 0 <= M < L")
             level.spacings.append(entry)
-        if not level.spacings:
-            raise WireError(f"{path}: level {name} has no spacing")
         table.levels.append(level)
     return table
 
@@ -808,6 +892,9 @@ def magic_version():
 
 def markdown(table, run):
     """Datasheet page of a typical-corner table; run holds command, date, version, counts."""
+    if (table.res, table.cap) != ("typical", "typical"):
+        raise WireError(f"the datasheet page compares the nominal LEF, so it is written at a "
+                        f"typical RC corner, not {table.corner}")
     rows = table.levels
     lines = [
         "# Wire parameters of the coupled pair",
@@ -876,19 +963,13 @@ def markdown(table, run):
                          f"| {entry.l * 1e12:.4f} | {entry.m * 1e12:.4f} |")
     moves = max(max(entry.cg_move_pct, entry.cc_move_pct) for level in rows
                 for entry in level.spacings)
-    products = max(abs(product / (level.epsr / SPEED_OF_LIGHT ** 2 * 1e-12) - 1.0)
-                   for level in rows for entry in level.spacings
-                   for product in ((entry.l + entry.m) * entry.cg,
-                                   (entry.l - entry.m) * (entry.cg + 2.0 * entry.cc)))
     lines += [
         "",
         "## 5. Checks",
         "",
         f"From the 100 to 200 um pair to the 200 to 400 um pair, no per-um capacitance of any "
         f"spacing moved by more than {moves:.4f}%, against a limit of {MOVE_LIMIT_PCT:g}%. "
-        f"Every level's Cc falls and Cg rises as the spacing grows. The even-mode product "
-        f"(L + M) Cg and the odd-mode product (L - M)(Cg + 2 Cc) agree with mu0 eps0 epsr to "
-        f"a relative {products:.1e} at every spacing.",
+        f"Every level's Cc falls and Cg rises as the spacing grows.",
         "",
     ]
     misses = lef_misses(table)
@@ -930,6 +1011,8 @@ def main(argv=None):
         parser.error(f"--workers must be at least 1, not {arguments.workers}")
     if arguments.doc and len(arguments.corners) != 1:
         parser.error("--doc takes exactly one corner")
+    if arguments.doc and CORNERS.get(arguments.corners[0], {}).get("res") != "typical":
+        parser.error("--doc takes a corner of typical wire RC, such as tt_025C_1v80")
 
     runs = seconds = 0
     try:

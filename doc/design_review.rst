@@ -75,7 +75,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - high
      - Loop inductance from the capacitance matrix, L = mu0 eps0 epsr C^-1,
        with epsr from the layer's area capacitance and height in the Magic
-       technology file (coxtalk/wires.py, section 4).
+       technology file (coxtalk/wires.py, architecture section 4).
      - tests/test_wires.py, test_mode_lc_products: (L + M) Cg and
        (L - M)(Cg + 2 Cc) equal mu0 eps0 epsr at every spacing of a fresh
        tt table, with epsr worked out from the technology file's numbers
@@ -320,9 +320,10 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        arcs check of the committed library.
    * - P5
      - The LEF's RPERSQ over the drawn width gives met1 0.8929 ohm/um at
-       tt, while the kit's resistor model gives 1.218 ohm/um, 26.7% more.
-       The model narrows the drawn 0.14 um wire by 0.039 um (m1_dw), which
-       the LEF leaves out. met3 differs by 6.7% and met5 by 3.9%. The
+       tt, 26.7% under the 1.218 ohm/um of the kit's resistor model. The
+       model narrows the drawn 0.14 um wire by 0.039 um (m1_dw), which the
+       LEF leaves out. The LEF is 6.7% under the model on met3 and 3.9% on
+       met5. The
        model and the reference share the per-um values, so a wrong R would
        pass every comparison between them.
      - medium
@@ -342,7 +343,10 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - high
      - The style line of each .ext file is read back and must name the
        style asked for (coxtalk/wires.py, run_pair).
-     - tests/test_wires.py (test_unknown_style_variant_fails).
+     - tests/test_wires.py (test_unknown_style_variant_fails, and
+       test_corners_order_resistance_and_ground_capacitance, which reads
+       the hrhc and lrlc epsr of met1 against the technology file's
+       numbers).
 
 3. Reading of the early drop
 ============================

@@ -94,6 +94,29 @@ def test_spacing_table_rows_and_columns():
     assert met1.min_spacing(3.2, 400.0) == 0.3
 
 
+def test_spacing_table_boundaries():
+    _, met1 = read_lef(CASES / "two_layers.lef", "met1")
+    assert met1.min_spacing(3.0, 50.0) == 0.14
+    assert met1.min_spacing(3.005, 50.0) == 0.28
+    assert met1.min_spacing(3.005, 50.005) == 0.3
+
+
+def test_longest_drawn_run_sets_the_minimum():
+    grid, met1 = read_lef(CASES / "two_layers.lef", "met1")
+    minimum, planned = plan_level(LEVELS[0], grid, met1)
+    assert minimum == 0.15 and planned[0] == (1.0, 0.15, 0.15)
+
+
+@pytest.mark.parametrize("case, layer, width, rpersq", [
+    ("interleaved.lef", "met1", 0.14, 0.125),
+    ("nondefault_rule.lef", "met3", 0.3, 0.047),
+    ("quoted_property.lef", "met1", 0.14, 0.125),
+])
+def test_other_blocks_are_not_read_as_the_layer(case, layer, width, rpersq):
+    _, found = read_lef(CASES / case, layer)
+    assert (found.width_um, found.rpersq) == (width, rpersq)
+
+
 def test_commented_spacing_is_not_read():
     with pytest.raises(WireError, match="LAYER met1 has no SPACINGTABLE"):
         read_lef(CASES / "no_spacingtable.lef", "met1")
@@ -101,6 +124,8 @@ def test_commented_spacing_is_not_read():
 
 @pytest.mark.parametrize("case, layer, message", [
     ("two_layers.lef", "met3", "no LAYER met3"),
+    ("twice.lef", "met5", "LAYER met5 is defined twice"),
+    ("falling_widths.lef", "met1", "widths 3 0 do not rise from 0"),
     ("no_rpersq.lef", "met1", "has no RESISTANCE RPERSQ"),
     ("garbled_width.lef", "met1", "'0.l4' is not a number"),
     ("absent.lef", "met1", "not found"),
@@ -144,6 +169,29 @@ def test_snapped_spacing_is_stored(tmp_path, requested):
         again.at(0.1599)
 
 
+def test_spacings_of_an_unknown_level_fail(tmp_path):
+    with pytest.raises(WireError, match="spacings given for met1, which is not a level"):
+        build_table(TT, KIT, tmp_path, levels=(LEVELS[0],), spacings={"met1": [0.14]})
+
+
+def test_corners_order_resistance_and_ground_capacitance(tmp_path):
+    minimum = {"local": [0.14], "intermediate": [0.3], "global": [1.6]}
+    built = {corner: build_table(corner, KIT, tmp_path / corner, workers=3, spacings=minimum)[0]
+             for corner in CORNERS}
+    tt, ss, ff = built[TT], built["ss_100C_1v60"], built["ff_n40C_1v95"]
+    for name in ("met1", "met3", "met5"):
+        assert ss.level(name).r > tt.level(name).r > ff.level(name).r
+        assert ss.level(name).spacings[0].cg > tt.level(name).spacings[0].cg > ff.level(name).spacings[0].cg
+
+    # met1 at ss: 0.139 ohm/sq over 0.14 - 0.0175 - 0.039 um, 70 C above tnom
+    assert ss.level("met1").r == pytest.approx(0.139 / 0.0835 * (1 + 3.179e-3 * 70 + 3.094e-7 * 4900),
+                                               rel=1e-9)
+    # epsr from the variants' met1 area capacitance, 35.7 and 20.2 aF/um^2
+    assert ss.level("met1").epsr == pytest.approx(35.7e-6 * 1.3761e-6 / EPS0, rel=1e-9)
+    assert ff.level("met1").epsr == pytest.approx(20.2e-6 * 1.3761e-6 / EPS0, rel=1e-9)
+    assert ss.style == "ngspice(hrhc)" and ff.style == "ngspice(lrlc)"
+
+
 def test_spacing_under_minimum_fails():
     grid, met1 = read_lef(KIT.techlef, "met1")
     for requested in (0.13, 0.1399):
@@ -171,6 +219,12 @@ def test_resistance_of_case_model_by_hand():
     assert resistor.ohm_per_um(0.14, 80.0) == pytest.approx(expected, rel=1e-12)
 
 
+@pytest.mark.parametrize("case, rsh", [("comment_in_param.spice", 0.125), ("spaced_sum.spice", 0.125)])
+def test_parameter_files_read_as_ngspice_does(case, rsh):
+    resistor = metal_resistor(CASES / case, "sky130_fd_pr__res_generic_m1")
+    assert resistor.rsh == pytest.approx(rsh, rel=1e-12)
+
+
 @pytest.mark.parametrize("model, message", [
     ("sky130_fd_pr__res_generic_m3", "has no tc1r or tc1"),
     ("sky130_fd_pr__res_generic_m5", "parameter rm5 .* is not defined"),
@@ -186,7 +240,7 @@ def test_parameter_expressions():
     params = {"a": "2u", "b": "{a*3}", "c": "'b+1e-6'"}
     assert evaluate('{"-a/2-b"}', params) == pytest.approx(-7e-6)
     assert evaluate("c", params) == pytest.approx(7e-6)
-    for garbled in ("a**2", "f(a)", "a +", "1/0"):
+    for garbled in ("a**2", "f(a)", "a +", "1/0", "True"):
         with pytest.raises(WireError):
             evaluate(garbled, params)
 
@@ -297,6 +351,13 @@ def test_per_um_move_limit():
     for factors in ((1.0101, 1.0), (1.0, 0.9899), (0.9899, 1.0)):
         with pytest.raises(WireError, match="moved by 1.01%"):
             per_um(caps_with_move(*factors))
+
+
+def test_per_um_from_zero_fails():
+    caps = caps_with_move()
+    caps[100.0] = caps[100.0][:2] + (caps[200.0][2],)
+    with pytest.raises(WireError, match="Cc per um moved by inf%"):
+        per_um(caps)
 
 
 def test_pair_netlist_case():
@@ -418,10 +479,27 @@ def test_table_round_trip(table, tmp_path):
     ("table_garbled.toml", "table_garbled.toml"),
     ("table_negative_r.toml", "not positive"),
     ("table_text_value.toml", "cc_af_per_um is not a number"),
+    ("table_level_number.toml", "table has no \\[\\[level\\]\\] tables"),
+    ("table_negative_m.toml", "0 <= M < L"),
+    ("table_boolean.toml", "epsr is not a number"),
 ])
 def test_bad_table_fails(case, message):
     with pytest.raises(WireError, match=message):
         read_table(CASES / case)
+
+
+def test_quoted_names_round_trip(tmp_path):
+    table = read_table(CASES / "table_one_spacing.toml")
+    table.kit = 'sky"130'
+    write_table(table, tmp_path / "quoted.toml")
+    assert read_table(tmp_path / "quoted.toml").kit == 'sky"130'
+
+
+def test_datasheet_page_only_at_typical_rc(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        main(["ss_100C_1v60", "--doc", str(tmp_path / "ss.md"), "--runs", str(tmp_path)])
+    assert "typical wire RC" in capsys.readouterr().err
+    assert not (tmp_path / "ss.md").exists()
 
 
 def test_absent_level_and_multiple_fail():
@@ -438,6 +516,16 @@ def test_datasheet_page_matches_a_fresh_run(table):
     rows = re.findall(r"^\| (local|intermediate|global) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| "
                       r"([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \|$", text, re.M)
     assert len(rows) == 9
+    levels = re.findall(r"^\| (local|intermediate|global) \| ([\d.]+) \| (met\d) \| ([\d.]+) \| "
+                        r"([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| ([\d.]+) \| "
+                        r"([+-][\d.]+)% \|$", text, re.M)
+    assert len(levels) == 3
+    for name, length, layer, width, minimum, height, epsr, r, r_lef, difference in levels:
+        level = table.level(name)
+        assert (level.layer, level.length_um, level.width_um) == (layer, float(length), float(width))
+        assert (level.min_spacing_um, level.height_um) == (float(minimum), float(height))
+        assert (f"{level.epsr:.3f}", f"{level.r:.4g}", f"{level.r_lef:.4g}") == (epsr, r, r_lef)
+        assert f"{lef_difference_pct(level.r, level.r_lef):+.1f}" == difference
     for name, multiple, spacing, r, cg, cc, l, m in rows:
         level = table.level(name)
         entry = level.at_multiple(float(multiple))

@@ -1,4 +1,4 @@
-# Technology LEF case: met1 with two width rows and met5, no met3
+# Technology LEF case: met1 with two width rows and met5, no met3 block but a via on met3
 VERSION 5.7 ;
 
 UNITS
@@ -26,5 +26,12 @@ LAYER met5
      WIDTH 0 1.6 ;
   RESISTANCE RPERSQ 0.0285 ;
 END met5
+
+VIA M3M4_PR DEFAULT
+  LAYER met3 ;
+  RECT -0.19 -0.19 0.19 0.19 ;
+  LAYER via3 ;
+  RECT -0.1 -0.1 0.1 0.1 ;
+END M3M4_PR
 
 END LIBRARY

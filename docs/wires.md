@@ -13,9 +13,9 @@ The run that made the figures is given in the table below.
 | item | value |
 |---|---|
 | command | `python -m coxtalk.wires tt_025C_1v80 --doc docs/wires.md` |
-| date | 2026-12-22 23:41 UTC |
+| date | 2026-12-22 23:50 UTC |
 | Magic | 8.3.629, extraction style ngspice() |
-| Magic runs | 23 runs, 11.9 s inside Magic on 8 workers |
+| Magic runs | 23 runs, 22.1 s inside Magic on 8 workers |
 | resistor models | libs.tech/ngspice/r+c/res_typical__cap_typical.spice, 25 C |
 
 ## 3. Levels
@@ -46,6 +46,6 @@ The per-um parameters at 1, 2 and 4 times the minimum spacing are given in the t
 
 ## 5. Checks
 
-From the 100 to 200 um pair to the 200 to 400 um pair, no per-um capacitance of any spacing moved by more than 0.0014%, against a limit of 1%. Every level's Cc falls and Cg rises as the spacing grows. The even-mode product (L + M) Cg and the odd-mode product (L - M)(Cg + 2 Cc) agree with mu0 eps0 epsr to a relative 6.7e-16 at every spacing.
+From the 100 to 200 um pair to the 200 to 400 um pair, no per-um capacitance of any spacing moved by more than 0.0014%, against a limit of 1%. Every level's Cc falls and Cg rises as the spacing grows.
 
 The LEF's resistance misses the model's by more than 10% on met1 (-26.7%). The model's width bias narrows the drawn wire, which the LEF's RPERSQ over the drawn width leaves out. The model's value is the one used, and the miss stands on the pending list.
