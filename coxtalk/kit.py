@@ -13,12 +13,12 @@ class KitError(Exception):
 # kits known to coxtalk
 KITS = {
     "sky130hd": {
-        "pdk":      "sky130A",
-        "library":  "sky130_fd_sc_hd",
-        "models":   "libs.tech/combined/sky130.lib.spice",
-        "magicrc":  "libs.tech/magic/sky130A.magicrc",
+        "pdk":       "sky130A",
+        "library":   "sky130_fd_sc_hd",
+        "models":    "libs.tech/combined/sky130.lib.spice",
+        "magicrc":   "libs.tech/magic/sky130A.magicrc",
         "magictech": "libs.tech/magic/sky130A.tech",
-        "techlef":  "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+        "techlef":   "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
         "rc_models": "libs.tech/ngspice/r+c",
     },
 }

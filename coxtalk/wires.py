@@ -509,7 +509,7 @@ def parse_pair(netlist, lengths, spacing_um, sidehalo):
         coupling = totals.get(pair, 0.0)
         if coupling <= 0 and spacing_um <= sidehalo:
             raise WireError(f"{netlist}: no coupling capacitor between {a} and {b} at "
-                            f"{spacing_um} um, inside Magic's sidehalo of {sidehalo} um")
+                            f"{spacing_um:g} um, inside Magic's sidehalo of {sidehalo:g} um")
         if abs(ground[0] - ground[1]) > SYMMETRY * max(ground):
             raise WireError(f"{netlist}: the pair of {length:g} um is not symmetric "
                             f"({ground[0]:.6g} F and {ground[1]:.6g} F to the substrate)")

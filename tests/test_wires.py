@@ -378,6 +378,25 @@ def test_bad_pair_netlist_fails(case, spacing, message):
         parse_pair(CASES / case, (100.0, 200.0, 400.0), spacing, 8.0)
 
 
+@pytest.mark.parametrize("factor, symmetric", [(1 + 0.99e-4, True), (1 + 1.01e-4, False)])
+def test_symmetry_limit(tmp_path, factor, symmetric):
+    text = (CASES / "pair.spice").read_text()
+    netlist = tmp_path / "pair.spice"
+    netlist.write_text(text.replace("B200 VSUBS 9.21941f", f"B200 VSUBS {9.21941 * factor:.9f}f"))
+    if symmetric:
+        parse_pair(netlist, (100.0, 200.0, 400.0), 0.14, 8.0)
+    else:
+        with pytest.raises(WireError, match="not symmetric"):
+            parse_pair(netlist, (100.0, 200.0, 400.0), 0.14, 8.0)
+
+
+def test_missing_coupling_at_the_sidehalo_fails():
+    with pytest.raises(WireError, match="inside Magic's sidehalo of 8 um"):
+        parse_pair(CASES / "no_coupling.spice", (100.0, 200.0, 400.0), 8.0, 8.0)
+    caps = parse_pair(CASES / "no_coupling.spice", (100.0, 200.0, 400.0), 8.005, 8.0)
+    assert caps[200.0][2] == 0.0
+
+
 def test_coupling_past_sidehalo_is_zero():
     caps = parse_pair(CASES / "no_coupling.spice", (100.0, 200.0, 400.0), 9.0, 8.0)
     assert caps[200.0][2] == 0.0 and caps[100.0][2] > 0

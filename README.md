@@ -56,16 +56,17 @@ The victim and aggressor are two equal wires of minimum width on met1 (20 um), m
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 52fe7cb, with an empty HOME and 8 cores, is given below. That run passed 332 tests, rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and ended with SIGNOFF OPEN.
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 3983015, with an empty HOME and 8 cores, is given below. That run passed 420 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and ended with SIGNOFF OPEN.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 23.57 | 1 | 0.4 |
-| tests | 1 | 42.27 | 1 | 0.7 |
-| extract | 9 | 1.96 | 2 | 0.1 |
-| characterise | 99 | 23.05 | 2 | 19.0 |
-| lib-setup | 1 | 5.39 | 1 | 0.1 |
-| signoff | 1 | 28.50 | 1 | 0.5 |
-| total | | | 2 | 20.8 |
+| setup | 1 | 30.14 | 1 | 0.5 |
+| tests | 1 | 68.02 | 1 | 1.1 |
+| wires | 69 | 0.55 | 2 | 0.3 |
+| extract | 9 | 3.55 | 2 | 0.3 |
+| characterise | 99 | 31.19 | 2 | 25.7 |
+| lib-setup | 1 | 7.90 | 1 | 0.1 |
+| signoff | 1 | 37.40 | 1 | 0.6 |
+| total | | | 2 | 28.7 |
 
-The characterisation of the sample spent 505.2 s inside ngspice on nand3_1, 1037.0 s on mux2i_1, 526.0 s on ebufn_2 and 214.1 s on inv_1, 2282.2 s in all, with 315.4 s of wall time on 8 workers.
+The characterisation of the sample spent 669.2 s inside ngspice on nand3_1, 1425.4 s on mux2i_1, 707.7 s on ebufn_2 and 285.6 s on inv_1, 3087.9 s in all, with 421.5 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 26% less, and the cause of the difference was not looked into.
