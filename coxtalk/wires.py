@@ -176,6 +176,9 @@ def lef_layers(path):
             layers[name], index = [], index + 2
             while index < end:
                 words, index = statement(index)
+                if index > end:
+                    raise WireError(f"{path}: statement '{' '.join(words[:4])}' of LAYER {name} "
+                                    f"runs past END {name}")
                 layers[name].append(words)
             index = end + 2
         elif token in LEF_NAMED_BLOCKS and index + 1 < len(tokens):

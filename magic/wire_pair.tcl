@@ -41,25 +41,27 @@ proc wire_pair {} {
     load pair
 
     # Pairs are stacked GAP apart, which lies past every extraction halo.
+    # Edges are rounded to 0.1 nm, so that a float sum such as 0.7 + 0.1
+    # (0.7999999999999999) reaches Magic as the grid value it stands for.
     set bottom 0.0
     foreach length $lengths {
         if {![string is double -strict $length] || $length <= 0} {
             fail "length '$length' is not a positive number of um"
         }
         set name [format %g $length]
-        set top [expr {$bottom + $width}]
+        set top [format %.4f [expr {$bottom + $width}]]
         box 0um ${bottom}um ${length}um ${top}um
         if {[catch {paint $layer} message]} {
             fail "painting $layer failed: $message"
         }
         label A$name c $layer
 
-        set bottom [expr {$top + $spacing}]
-        set top [expr {$bottom + $width}]
+        set bottom [format %.4f [expr {$top + $spacing}]]
+        set top [format %.4f [expr {$bottom + $width}]]
         box 0um ${bottom}um ${length}um ${top}um
         paint $layer
         label B$name c $layer
-        set bottom [expr {$top + $gap}]
+        set bottom [format %.4f [expr {$top + $gap}]]
     }
 
     # ------------------------------------------------------------------

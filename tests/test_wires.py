@@ -126,6 +126,7 @@ def test_commented_spacing_is_not_read():
     ("two_layers.lef", "met3", "no LAYER met3"),
     ("twice.lef", "met5", "LAYER met5 is defined twice"),
     ("falling_widths.lef", "met1", "widths 3 0 do not rise from 0"),
+    ("unterminated.lef", "met1", "runs past END met1"),
     ("no_rpersq.lef", "met1", "has no RESISTANCE RPERSQ"),
     ("garbled_width.lef", "met1", "'0.l4' is not a number"),
     ("absent.lef", "met1", "not found"),
