@@ -454,9 +454,12 @@ class Resistor:
         return self.rsh * 1e-6 / effective * (1.0 + self.tc1 * delta + self.tc2 * delta * delta)
 
 
-def metal_resistor(path, model):
-    """Sheet resistance, width bias and temperature coefficients of a kit resistor model."""
-    params, models = spice_statements(path)
+def metal_resistor(path, model, statements=None):
+    """Sheet resistance, width bias and temperature coefficients of a kit resistor model.
+
+    statements, where given, is what spice_statements read from path already.
+    """
+    params, models = statements or spice_statements(path)
     if model not in models:
         raise WireError(f"{path}: no .model {model} in it or its includes")
     kind, values = models[model]
@@ -724,6 +727,7 @@ def build_table(corner, kit=None, runs=RUNS_DIR, workers=1, levels=LEVELS, spaci
     variant = magic_variant(condition["res"], condition["cap"])
     tech = read_magic_tech(kit.magic_tech, variant)
     rc_models = kit.rc_models(condition["res"], condition["cap"])
+    statements = spice_statements(rc_models)
     gap = 2.0 * max(tech.sidehalo, tech.fringeshieldhalo) + 1.0
 
     table = WireTable(corner, kit.name, condition["temp"], condition["res"], condition["cap"],
@@ -737,7 +741,7 @@ def build_table(corner, kit=None, runs=RUNS_DIR, workers=1, levels=LEVELS, spaci
         _, alias, model = layer_names(level.layer)
         grid, lef = read_lef(kit.techlef, level.layer)
         minimum, planned = plan_level(level, grid, lef, (spacings or {}).get(level.name))
-        resistor = metal_resistor(rc_models, model)
+        resistor = metal_resistor(rc_models, model, statements)
         epsr = tech.epsr(alias)
         entry = LevelTable(level.name, level.length_um, level.layer, lef.width_um, minimum, grid,
                            tech.heights[alias][0], epsr,

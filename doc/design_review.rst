@@ -323,9 +323,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        tt, 26.7% under the 1.218 ohm/um of the kit's resistor model. The
        model narrows the drawn 0.14 um wire by 0.039 um (m1_dw), which the
        LEF leaves out. The LEF is 6.7% under the model on met3 and 3.9% on
-       met5. The
-       model and the reference share the per-um values, so a wrong R would
-       pass every comparison between them.
+       met5. The model and the reference share the per-um values, so a
+       wrong R would pass every comparison between them.
      - medium
      - The model's value, with its width bias and temperature
        coefficients, is the one used. Its formula is held to an ngspice
