@@ -6,6 +6,7 @@ CELLS  ?= buf_8 nand3_1 a221oi_1 mux2i_1 ebufn_2 sdfxtp_1 inv_1 nand2_1 dfxtp_1
 CORNER ?= tt_025C_1v80
 CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
 BUDGET ?=
+WORKERS ?= 2
 
 # CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
 SAMPLE := nand3_1 mux2i_1 ebufn_2 inv_1
@@ -42,6 +43,10 @@ wires: $(VENV)
 
 wires-doc: $(VENV)
 	$(PYTHON) -m coxtalk.wires tt_025C_1v80 --doc docs/wires.md
+
+# ABCD model against the converged ngspice ladder at tt, and its datasheet page
+abcd-check: wires
+	$(PYTHON) -m coxtalk.abcd_check --workers $(WORKERS) --doc docs/abcd-check.md
 
 print-sample:
 	@echo $(SAMPLE)
@@ -84,4 +89,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample wires wires-doc print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc abcd-check print-sample study histograms test signoff

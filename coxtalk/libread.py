@@ -468,3 +468,27 @@ def grid(kit_cell, output, related_pin, kind="cell_rise", timing_type=None):
     if not index_1:
         raise LibertyError(f"{where}: {kind} related to {related_pin} is scalar")
     return list(index_1), list(index_2)
+
+
+# ----------------------------------------------------------------------
+# Receiver pins
+# ----------------------------------------------------------------------
+
+CAPACITANCE_SCALE = {"ff": 1e-15, "pf": 1e-12}
+
+
+def pin_capacitance(lib_path, cell, pin):
+    """capacitance of an input pin in F, by the library's capacitive_load_unit."""
+    library = load(lib_path)
+    where = f"{Path(lib_path)}: cell {cell}"
+    scale, unit = capacitance_unit(library, f"{Path(lib_path)}: library")
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise LibertyError(f"{where} {'not found' if not groups else 'given more than once'}")
+    found = [group for group in groups[0].get_groups("pin") if pin in map(name_of, group.args)]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: pin {pin} {'not found' if not found else 'given more than once'}")
+    value = number_of(found[0], "capacitance", f"{where}: pin {pin}")
+    if value <= 0:
+        raise LibertyError(f"{where}: pin {pin} capacitance {value} is not positive")
+    return value * scale * CAPACITANCE_SCALE[unit]

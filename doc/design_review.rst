@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P6 are the project's own findings, seen while building steps 1 to 3.
+Rows P1 to P8 are the project's own findings, seen while building steps 1 to 3.
 
 The review gives the label B5 to two findings, the holder modelled as one
 resistance and the drivers outside their table range. Both rows are kept
@@ -150,7 +150,11 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - medium
      - RLC ladder with mutual inductors as the reference, convergence shown
        by doubling sections and halving the step (section 6.2).
-     - Step 5, not built. Pending row xtalk:victim_path_deck.
+     - The ladder with linear drivers is built (coxtalk/reference.py,
+       decks/coupled_ladder.sp) and converged at the three lengths at tt
+       (tests/test_abcd_check.py, test_ladder_converged, and *The ABCD
+       model against the ngspice ladder*, section 5). The reference deck's
+       line comes in step 5, pending row xtalk:victim_path_deck.
    * - B3
      - One buf_8 job of 169 points ran 215 s of a 468 s build, and CI
        could not rebuild the libraries at all.
@@ -196,8 +200,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Window centred on the victim's stage delay less the aggressor's, as
        wide as both output swings, moved when the worst lies at an end,
        the model searching its own window (section 6.3).
-     - Step 5, not built. Pending row xtalk:skew_window. Run owed: one
-       200 um point with the window's centre and ends reported.
+     - The window is built (coxtalk/figures.py, skew_window) and serves
+       the check of the ABCD model against the converged ladder, whose
+       equal drivers put its centre at zero (*The ABCD model against the
+       ngspice ladder*, section 6). tests/test_figures.py holds the centre
+       and width with unequal delays in both orders. Run owed with a buf_8
+       aggressor at 200 um (step 5), pending row xtalk:skew_window.
    * - R3
      - A 30 mV miss seen only by the full validation set writes a build
        file, and no row, no CI failure and no omission follow.
@@ -237,17 +245,21 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - high
      - Refine until the bracket is under a quarter of the limit, at most 12
        steps, bisect on the crossing count, and an unresolved search is an
-       error (section 6.3).
-     - Step 3 (search function) and step 5. Test owed: a made-up curve
-       with a cliff.
+       error (section 6.3). The cap is 16 in the code (row P8).
+     - coxtalk/figures.py, search. tests/test_figures.py (the made-up cliff
+       of this row found within a quarter of the limit, a search out of
+       steps failing). At 4000 um the opposite aggressor's greatest delay
+       lies at such a cliff, 3 crossings against 1, and the model and the
+       ladder both find it (tests/test_abcd_check.py).
    * - R8
      - Keeping one extremum per direction loses a -15 ps same-direction
        change at 4000 um, so the SDF least is 15 ps slow.
      - high
      - Both the least and the greatest refined for each edge and direction
        (section 6.3).
-     - Step 3 (search function) and step 5. Test owed: the case in both
-       orders of the directions.
+     - coxtalk/figures.py, search and pick. tests/test_figures.py (the case
+       of this row in both orders of the directions). The views that carry
+       the least come in step 6.
    * - R9
      - Cutting the reference ladder to 64 sections leaves the validation
        hash unchanged, so a stale table reads as fresh.
@@ -346,6 +358,36 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        test_corners_order_resistance_and_ground_capacitance, which reads
        the hrhc and lrlc epsr of met1 against the technology file's
        numbers).
+   * - P7
+     - de Hoog's continued fraction on the damped Fourier series of the
+       4000 um met5 pair with 150 ohm drivers and a 50 ps ramp stayed 19,
+       18 and 11 mV from a 256-section ngspice ladder at 41, 81 and 161
+       terms, and 94, 45 and 22 mV with 50 ohm drivers. The plain series
+       came within 0.5 and 0.75 mV at 4000 terms. The line's delay term
+       makes the accelerated sum converge slowly (probe of 2026-12-23,
+       not committed).
+     - medium
+     - The plain damped series is used, 4096 terms along Re(s) = 8/T over
+       a period of twice the window, summed by FFT (coxtalk/laplace.py).
+     - tests/test_laplace.py (a single RC against ln 2 RC, doubling the
+       term count on the 4000 um pair moving every figure by less than a
+       fifth of its budget). tests/test_abcd_check.py, model against the
+       ladder at the three lengths.
+   * - P8
+     - From the 7 coarse skews, 12 golden-section steps shrink the
+       bracket of two skew intervals to about 0.3% of it at best, so a
+       window wider than about 450 ps cannot reach a quarter of a 2 ps
+       limit, and a narrower one can need more steps where the first
+       steps fall badly. The 4000 um pair with 150 ohm drivers has a
+       402 ps window, and its least delay with a same-direction
+       aggressor, 27.6 ps, needed 13 steps, so the search of section 6.3
+       stopped with an error.
+     - medium
+     - The cap is 16 steps. The bracket rule and the error after the last
+       step are unchanged, and a search that needs fewer steps takes no
+       more runs (coxtalk/figures.py, REFINE_STEPS).
+     - tests/test_abcd_check.py at 4000 um, where the model's search takes
+       13 steps. tests/test_figures.py, a search out of steps.
 
 3. Reading of the early drop
 ============================

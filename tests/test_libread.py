@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from coxtalk.kit import Kit
-from coxtalk.libread import LibertyError, grid, read_cell, read_header
+from coxtalk.libread import LibertyError, grid, pin_capacitance, read_cell, read_header
 
 CASES = Path(__file__).parent / "cases" / "libread"
 TINY = CASES / "tiny.lib"
@@ -177,3 +177,31 @@ def test_tiny_cell():
 def test_bad_cell_values(tmp_path, old, new, attribute):
     with pytest.raises(LibertyError, match=attribute):
         read_cell(edited(tmp_path, old, new), "tiny_nand2")
+
+
+# ----------------------------------------------------------------------
+# Receiver pins
+# ----------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_pin_capacitance_in_pf():
+    library = ROOT / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib"
+    assert pin_capacitance(library, "sky130_fd_sc_hd__inv_1", "A") == pytest.approx(2.423e-15)
+
+
+def test_pin_capacitance_in_ff():
+    found = pin_capacitance(CASES / "receiver_ff.lib", "tiny_receiver", "A")
+    assert found == pytest.approx(2.5e-15)
+
+
+@pytest.mark.parametrize("cell, pin, message", [
+    ("tiny_receiver", "B", "not positive"),
+    ("tiny_receiver", "C", "capacitance missing"),
+    ("tiny_receiver", "Z", "pin Z not found"),
+    ("nokit_receiver", "A", "not found"),
+])
+def test_bad_receiver_pin_fails(cell, pin, message):
+    with pytest.raises(LibertyError, match=message):
+        pin_capacitance(CASES / "receiver_ff.lib", cell, pin)

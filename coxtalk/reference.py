@@ -1,0 +1,231 @@
+# ----------------------------------------------------------------------
+# reference.py  Coupled-line netlists and their ngspice runs
+# ----------------------------------------------------------------------
+
+import math
+import os
+import shutil
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+from .measure import MeasureError, check_log, read_wrdata
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+ACCURACY = {"reltol": "1e-5", "abstol": "1e-15", "vntol": "1e-8", "chgtol": "1e-18"}
+
+# converged ladder of the reference, by level
+SECTIONS = {"local": 64, "intermediate": 64, "global": 128}
+
+
+class ReferenceError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.10g}"
+
+
+# ----------------------------------------------------------------------
+# Coupled line
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Wire:
+    """Per-um parameters of the pair as the reference reads them."""
+    r:         float        # ohm/um
+    l:         float        # H/um
+    m:         float        # H/um
+    cg:        float        # F/um
+    cc:        float        # F/um
+    length_um: float
+
+    @classmethod
+    def from_table(cls, level, spacing):
+        return cls(r=level.r, l=spacing.l, m=spacing.m, cg=spacing.cg, cc=spacing.cc,
+                   length_um=level.length_um)
+
+
+def coupled_line(wire, sections, name="coupled_line"):
+    """Subcircuit of the pair as equal RLC sections, ports victim and aggressor near, then far.
+
+    Each section holds its series R and L on both lines with a K element
+    between the two inductors. Ground and coupling capacitance sit at the
+    section ends, half at each, so the inner nodes carry a whole section's.
+    """
+    values = (wire.r, wire.l, wire.m, wire.cg, wire.cc, wire.length_um)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ReferenceError(f"wire parameters must be finite numbers: {values}")
+    if wire.r < 0 or wire.l <= 0 or wire.cg <= 0 or wire.cc < 0 or wire.length_um <= 0:
+        raise ReferenceError(f"wire needs R >= 0, L > 0, Cg > 0, Cc >= 0 and a length: {values}")
+    if not 0 <= wire.m < wire.l:
+        raise ReferenceError(f"mutual inductance {wire.m:g} H/um must lie in [0, L)")
+    if not (isinstance(sections, int) and sections >= 1):
+        raise ReferenceError(f"section count {sections!r} must be a positive integer")
+
+    piece = wire.length_um / sections
+    r, l = wire.r * piece, wire.l * piece
+    cg, cc = wire.cg * piece, wire.cc * piece
+    k = wire.m / wire.l
+    lines = [f".subckt {name} v0 a0 v{sections} a{sections}",
+             f"* {sections} sections of {piece:.6g} um"]
+
+    # series branches
+    for index in range(1, sections + 1):
+        for side in "va":
+            lines.append(f"r{side}{index} {side}{index - 1} {side}m{index} {number(r)}")
+            lines.append(f"l{side}{index} {side}m{index} {side}{index} {number(l)}")
+        if k > 0:
+            lines.append(f"k{index} lv{index} la{index} {number(k)}")
+
+    # shunts
+    for node in range(sections + 1):
+        share = 0.5 if node in (0, sections) else 1.0
+        lines.append(f"cgv{node} v{node} 0 {number(cg * share)}")
+        lines.append(f"cga{node} a{node} 0 {number(cg * share)}")
+        if cc > 0:
+            lines.append(f"cc{node} v{node} a{node} {number(cc * share)}")
+    lines.append(f".ends {name}")
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------
+# Decks with linear drivers
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Ramp:
+    start:    float          # s
+    duration: float          # s, 0 to 100%
+    low:      float          # V before
+    high:     float          # V after
+
+    def text(self):
+        if not (self.duration > 0 and self.start >= 0):
+            raise ReferenceError(f"ramp needs a positive duration and a start at or after 0: {self}")
+        return (f"pwl(0 {number(self.low)} {number(self.start)} {number(self.low)} "
+                f"{number(self.start + self.duration)} {number(self.high)})")
+
+
+@dataclass(frozen=True)
+class Phasor:
+    """Unit AC source on a DC level."""
+    level: float = 0.0
+
+
+def source_text(source):
+    if isinstance(source, Ramp):
+        return source.text()
+    if isinstance(source, Phasor):
+        return f"dc {number(source.level)} ac 1"
+    if isinstance(source, (int, float)) and math.isfinite(source):
+        return f"dc {number(source)}"
+    raise ReferenceError(f"source {source!r} is neither a ramp nor a level")
+
+
+def tran_analysis(stop, max_step):
+    if not (stop > 0 and max_step > 0):
+        raise ReferenceError(f"transient needs a positive stop and step ({stop!r}, {max_step!r})")
+    return "\n".join([f"tran {number(max_step)} {number(stop)} 0 {number(max_step)}",
+                      "wrdata wave.txt v(victim_far) v(aggressor_far)"])
+
+
+def ac_analysis(frequency):
+    if not (frequency > 0):
+        raise ReferenceError(f"frequency {frequency!r} must be positive")
+    return "\n".join([f"ac lin 1 {number(frequency)} {number(frequency)}",
+                      "let victim_re = real(v(victim_far))",
+                      "let victim_im = imag(v(victim_far))",
+                      "wrdata ac.txt victim_re victim_im"])
+
+
+def ladder_deck(title, wire, sections, victim, aggressor, victim_ohm, aggressor_ohm,
+                victim_load, aggressor_load, analysis):
+    for name, value in (("victim driver", victim_ohm), ("aggressor driver", aggressor_ohm)):
+        if not (value > 0):
+            raise ReferenceError(f"{name} resistance {value!r} must be positive")
+    for name, value in (("victim load", victim_load), ("aggressor load", aggressor_load)):
+        if not (value >= 0):
+            raise ReferenceError(f"{name} {value!r} must not be negative")
+    values = {"title": title, "line": coupled_line(wire, sections),
+              "victim_source": source_text(victim), "aggressor_source": source_text(aggressor),
+              "victim_ohm": number(victim_ohm), "aggressor_ohm": number(aggressor_ohm),
+              "victim_load": number(victim_load), "aggressor_load": number(aggressor_load),
+              "analysis": analysis, **ACCURACY}
+    return Template((DECKS / "coupled_ladder.sp").read_text()).substitute(values)
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+@dataclass
+class Run:
+    folder:  Path
+    wave:    dict
+    seconds: float
+
+
+def read_ac(path, frequency):
+    """Victim far end as a complex number from the one-row file of ac_analysis."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReferenceError(f"{path}: AC result missing")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) != 2 or rows[0] != ["frequency", "victim_re", "victim_im"] or len(rows[1]) != 3:
+        raise ReferenceError(f"{path}: garbled AC result")
+    try:
+        found, real, imaginary = (float(value) for value in rows[1])
+    except ValueError:
+        raise ReferenceError(f"{path}: AC result is not numbers") from None
+    if not all(math.isfinite(value) for value in (found, real, imaginary)):
+        raise ReferenceError(f"{path}: AC result is not finite")
+    if abs(found - frequency) > 1e-9 * frequency:
+        raise ReferenceError(f"{path}: AC result at {found:g} Hz, not {frequency:g} Hz")
+    return complex(real, imaginary)
+
+
+def run_deck(text, folder, frequency=None):
+    """One ngspice run in its own folder, its log checked and its waveform read.
+
+    With a frequency the run is the one-point AC analysis, and its result is
+    the victim's complex far-end voltage.
+    """
+    folder = Path(folder)
+    if shutil.which("ngspice") is None:
+        raise ReferenceError("ngspice not found on PATH")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = folder / "ladder.sp"
+    deck.write_text(text)
+    log = folder / "ngspice.log"
+    start = time.monotonic()
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as stream:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=env).returncode
+    seconds = time.monotonic() - start
+    if status != 0:
+        raise ReferenceError(f"ngspice failed (exit {status}): deck {deck}, log {log}")
+    try:
+        check_log(log)
+        if frequency is not None:
+            return Run(folder, {"victim_far": read_ac(folder / "ac.txt", frequency)}, seconds)
+        wave = read_wrdata(folder / "wave.txt")
+    except MeasureError as error:
+        raise ReferenceError(f"ngspice run failed: {error} (deck {deck})") from None
+    return Run(folder, {name.lower(): values for name, values in wave.items()}, seconds)
+
+
+def run_decks(decks, workers=1):
+    """[(text, folder)] run on workers threads, each run one ngspice process."""
+    if not (isinstance(workers, int) and workers >= 1):
+        raise ReferenceError(f"worker count {workers!r} must be a positive integer")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda item: run_deck(*item), decks))

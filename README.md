@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The crosstalk models, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder. The ladders, the cell drivers, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -24,9 +24,9 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 | `make` | builds the Python environment, extracts the nine cells of the tt library, characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores), and writes the wire tables of the three corners into build/wires/ |
 | `make test` | builds the Python environment and runs the tests |
 
-`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run.
+`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/.
 
-The Python packages are numpy, liberty-parser, matplotlib and pytest. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
+The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
 The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library.
 
@@ -50,7 +50,13 @@ A whole signoff run on the nine cells of the committed library, with the CI samp
 
 The victim and aggressor are two equal wires of minimum width on met1 (20 um), met3 (200 um) and met5 (4000 um). Resistance per um comes from the kit's generic metal resistor models, ground and coupling capacitance per um from Magic runs of the pair at 100, 200 and 400 um, and the inductances from the capacitance matrix as L = mu0 eps0 epsr C^-1. The tt figures at 1, 2 and 4 times the minimum spacing, and the run that made them, are in *Wire parameters of the coupled pair*. The LEF's RPERSQ over the drawn width is 26.7% under the model's met1 resistance, past the 10% agreement asked of it, because the model narrows the 0.14 um wire by 0.039 um. The model's value is used, and the miss stands in signoff/pending.
 
-## 4. Continuous integration
+## 4. ABCD model
+
+The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L - M, Cg + 2 Cc), each with the ABCD matrix of a uniform RLC line (coxtalk/modal.py). Drivers and receivers are applied on the conductors as a 2 by 2 system at each frequency, and waveforms come from a damped Fourier series of 4096 terms (coxtalk/laplace.py). Glitch peak and width, the coupled delay to the last 50% crossing with its crossing count, the skew search of the least and greatest delay and the pick over the cases are in coxtalk/figures.py, and the closed-form bound in coxtalk/bound.py. The second simulation is an RLC ladder with K elements and coupling capacitors between facing nodes (decks/coupled_ladder.sp, written by coxtalk/reference.py), 64 sections at 20 and 200 um and 128 at 4000 um.
+
+*The ABCD model against the ngspice ladder* gives the comparison, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp, at each length's minimum spacing. Every figure of the model lies within a fifth of its budget of the ladder's, the largest difference being 0.93 mV on the 467 mV peak at 4000 um, and doubling the ladder's sections and halving its step moved no figure by more than 11% of that fifth. The skew search takes at most 16 refining steps where section 6.3 of the plan allows 12, because the 4000 um window needed 13 (*coxtalk design review*, row P8). signoff's faults check plants B and C of the mode matrix exchanged (tests/faults/transposed_abcd_term.patch) and M negated at 4000 um (tests/faults/mutual_inductance_sign.patch), and each fails the model-against-ladder test of tests/test_abcd_check.py at its length.
+
+## 5. Continuous integration
 
 .ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
