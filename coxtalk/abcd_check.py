@@ -5,7 +5,6 @@
 import argparse
 import datetime
 import math
-import os
 import subprocess
 import sys
 import time
@@ -15,8 +14,8 @@ from pathlib import Path
 import numpy as np
 
 from .bound import BoundError, for_line, share_above
-from .figures import (PEAK_LIMIT_V, Delay, FigureError, coupled_delay, delay_limit, full_swing, glitch,
-                      pick, search, skew_window)
+from .figures import (PEAK_LIMIT_V, Delay, FigureError, coupled_delay, delay_limit, full_swing,
+                      glitch, search, skew_window)
 from .kit import CORNERS
 from .laplace import TERMS, LinearPair, TransformError
 from .libread import LibertyError, pin_capacitance
@@ -169,9 +168,8 @@ class LadderSide:
     """
     name = "ngspice ladder"
 
-    def __init__(self, case, runs, sections, max_step):
+    def __init__(self, case, sections, max_step):
         self.case = case
-        self.runs = runs
         self.sections = sections
         self.max_step = max_step
 
@@ -370,8 +368,8 @@ def check_length(case, runs, workers, log=print):
     folder = Path(runs) / case.level
 
     # ladder, nominal and doubled, one edge a run
-    nominal = LadderSide(case, folder / "nominal", case.sections, case.max_step)
-    doubled = LadderSide(case, folder / "doubled", 2 * case.sections, case.max_step / 2.0)
+    nominal = LadderSide(case, case.sections, case.max_step)
+    doubled = LadderSide(case, 2 * case.sections, case.max_step / 2.0)
     decks, names = nominal.base_decks(folder / "nominal")
     more, _ = doubled.base_decks(folder / "doubled")
     ac_deck = ladder_deck(f"{case.level} {case.length_um:g} um AC", case.wire, case.sections,

@@ -62,17 +62,17 @@ The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The count of the CI run on a clean clone of commit 3983015, with an empty HOME and 8 cores, is given below. That run passed 420 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and ended with SIGNOFF OPEN.
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults, which brings signoff to 286 s of CPU time. The count of the CI run on a clean clone of commit 4c6bd50, with an empty HOME and 8 cores, is given below. That run passed 638 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 30.14 | 1 | 0.5 |
-| tests | 1 | 68.02 | 1 | 1.1 |
-| wires | 69 | 0.55 | 2 | 0.3 |
-| extract | 9 | 3.55 | 2 | 0.3 |
-| characterise | 99 | 31.19 | 2 | 25.7 |
-| lib-setup | 1 | 7.90 | 1 | 0.1 |
-| signoff | 1 | 37.40 | 1 | 0.6 |
-| total | | | 2 | 28.7 |
+| setup | 1 | 38.44 | 1 | 0.6 |
+| tests | 1 | 120.13 | 1 | 2.0 |
+| wires | 69 | 0.52 | 2 | 0.3 |
+| extract | 9 | 3.18 | 2 | 0.2 |
+| characterise | 99 | 31.83 | 2 | 26.3 |
+| lib-setup | 1 | 8.27 | 1 | 0.1 |
+| signoff | 1 | 286.26 | 1 | 4.8 |
+| total | | | 2 | 34.4 |
 
-The characterisation of the sample spent 669.2 s inside ngspice on nand3_1, 1425.4 s on mux2i_1, 707.7 s on ebufn_2 and 285.6 s on inv_1, 3087.9 s in all, with 421.5 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 26% less, and the cause of the difference was not looked into.
+The characterisation of the sample spent 682.0 s inside ngspice on nand3_1, 1443.1 s on mux2i_1, 727.3 s on ebufn_2 and 299.3 s on inv_1, 3151.6 s in all, with 437.6 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 28% less, and the cause of the difference was not looked into.
