@@ -75,4 +75,4 @@ The budget is counted as runs times the measured seconds per run divided by the 
 | signoff | 1 | 286.26 | 1 | 4.8 |
 | total | | | 2 | 34.4 |
 
-The characterisation of the sample spent 682.0 s inside ngspice on nand3_1, 1443.1 s on mux2i_1, 727.3 s on ebufn_2 and 299.3 s on inv_1, 3151.6 s in all, with 437.6 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 28% less, and the cause of the difference was not looked into.
+The characterisation of the sample spent 682.0 s inside ngspice on nand3_1, 1443.1 s on mux2i_1, 727.3 s on ebufn_2 and 299.3 s on inv_1, 3151.6 s in all, with 437.6 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 28% less, and the cause of the difference was not looked into. The next CI run, of commit 2ae86b4, spent 3704.7 s inside ngspice on the same 99 runs and counted 39.3 minutes in all, so the characterisation's share moves by several minutes from run to run.
