@@ -62,6 +62,10 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def aggressor_edge(edge, direction):
+    return edge if direction == "same" else opposite(edge)
+
+
 # ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
@@ -108,6 +112,11 @@ def edge_swing(edge, vdd):
     return (vdd, 0.0) if edge == "rise" else (-vdd, vdd)
 
 
+def edge_levels(edge, vdd):
+    """(level before, level after) of an edge."""
+    return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+
+
 def starts(skew):
     """Start times of the victim and aggressor edges, both at or after LEAD."""
     victim = LEAD + max(0.0, -skew)
@@ -124,7 +133,7 @@ class Figures:
     quiet:     dict = field(default_factory=dict)     # victim edge -> Delay
     swings:    dict = field(default_factory=dict)     # (line, edge) -> s
     aggressor: dict = field(default_factory=dict)     # edge -> Delay of the aggressor alone
-    windows:   dict = field(default_factory=dict)     # edge -> (centre, width)
+    windows:   dict = field(default_factory=dict)     # (edge, direction) -> (centre, width)
     searches:  dict = field(default_factory=dict)     # (edge, direction) -> Search
     extrema:   dict = field(default_factory=dict)     # (edge, direction, sense) -> Delay
 
@@ -153,7 +162,7 @@ class ModelSide:
     def coupled_wave(self, edge, direction, skew):
         vdd = self.case.vdd
         swing, level = edge_swing(edge, vdd)
-        aggressor, _ = edge_swing(edge if direction == "same" else opposite(edge), vdd)
+        aggressor, _ = edge_swing(aggressor_edge(edge, direction), vdd)
         victim_start, aggressor_start = starts(skew)
         return self.pair.victim(victim_ramp=(victim_start, RAMP, swing),
                                 aggressor_ramp=(aggressor_start, RAMP, aggressor), level=level)
@@ -176,10 +185,10 @@ class LadderSide:
     def base_decks(self, folder):
         vdd = self.case.vdd
         cases = {
-            "victim_rise":    (Ramp(LEAD, RAMP, 0.0, vdd), 0.0),
-            "victim_fall":    (Ramp(LEAD, RAMP, vdd, 0.0), 0.0),
-            "aggressor_rise": (0.0, Ramp(LEAD, RAMP, 0.0, vdd)),
-            "aggressor_fall": (vdd, Ramp(LEAD, RAMP, vdd, 0.0)),
+            "victim_rise":    (Ramp(LEAD, RAMP, *edge_levels("rise", vdd)), 0.0),
+            "victim_fall":    (Ramp(LEAD, RAMP, *edge_levels("fall", vdd)), 0.0),
+            "aggressor_rise": (0.0, Ramp(LEAD, RAMP, *edge_levels("rise", vdd))),
+            "aggressor_fall": (vdd, Ramp(LEAD, RAMP, *edge_levels("fall", vdd))),
         }
         return [(self.deck(name, victim, aggressor), folder / name)
                 for name, (victim, aggressor) in cases.items()], list(cases)
@@ -195,7 +204,6 @@ class LadderSide:
     def take(self, names, results):
         self.waves = {name: (run.wave["time"], run.wave["v(victim_far)"], run.wave["v(aggressor_far)"])
                       for name, run in zip(names, results)}
-        self.seconds = sum(run.seconds for run in results)
 
     def glitch_wave(self, level):
         time, victim, _ = self.waves["aggressor_rise" if level == "low" else "aggressor_fall"]
@@ -209,9 +217,8 @@ class LadderSide:
         return time, aggressor
 
     def coupled_wave(self, edge, direction, skew):
-        aggressor_edge = edge if direction == "same" else opposite(edge)
         victim_time, victim, _ = self.waves[f"victim_{edge}"]
-        other_time, other, _ = self.waves[f"aggressor_{aggressor_edge}"]
+        other_time, other, _ = self.waves[f"aggressor_{aggressor_edge(edge, direction)}"]
         victim_start, aggressor_start = starts(skew)
         step = self.max_step / 2.0
         grid = np.arange(0.0, self.case.window + step / 2.0, step)
@@ -223,11 +230,9 @@ class LadderSide:
 
     def direct_deck(self, edge, direction, skew):
         vdd = self.case.vdd
-        aggressor_edge = edge if direction == "same" else opposite(edge)
         victim_start, aggressor_start = starts(skew)
-        victim = Ramp(victim_start, RAMP, *((0.0, vdd) if edge == "rise" else (vdd, 0.0)))
-        aggressor = Ramp(aggressor_start, RAMP,
-                         *((0.0, vdd) if aggressor_edge == "rise" else (vdd, 0.0)))
+        victim = Ramp(victim_start, RAMP, *edge_levels(edge, vdd))
+        aggressor = Ramp(aggressor_start, RAMP, *edge_levels(aggressor_edge(edge, direction), vdd))
         return self.deck(f"victim {edge}, aggressor {direction}, skew {skew * 1e12:.3f} ps",
                          victim, aggressor)
 
@@ -254,11 +259,10 @@ def search_figures(side, result, floor):
     case = side.case
     for edge in EDGES:
         for direction in DIRECTIONS:
-            aggressor_edge = edge if direction == "same" else opposite(edge)
-            centre, width = skew_window(result.quiet[edge].delay,
-                                        result.aggressor[aggressor_edge].delay,
+            other = aggressor_edge(edge, direction)
+            centre, width = skew_window(result.quiet[edge].delay, result.aggressor[other].delay,
                                         result.swings[("victim", edge)],
-                                        result.swings[("aggressor", aggressor_edge)])
+                                        result.swings[("aggressor", other)])
             if abs(centre) + REACH * width > case.reach:
                 raise CheckError(f"{case.level}: skew window of {width * 1e12:.1f} ps about "
                                  f"{centre * 1e12:.1f} ps reaches past the run's "
