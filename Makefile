@@ -51,13 +51,20 @@ abcd-check: wires
 print-sample:
 	@echo $(SAMPLE)
 
-# Extraction modes: the RC libraries and both kit comparisons, under build/study/.
-# The R and C median is reported, not gated, so its FAIL verdict (exit 1) goes
-# on, while a configuration error (exit 2) stops the study.
+# Extraction modes: the RC and plain libraries and the three kit comparisons,
+# under build/study/.  STUDY_CELLS narrows the cells (the flip-flops take most
+# of the time).  The RC and plain medians are reported, not gated, so their
+# FAIL verdict (exit 1) goes on, while a configuration error (exit 2) stops
+# the study.
+STUDY_CELLS ?= $(CELLS)
+
 study: $(VENV)
-	$(PYTHON) -m coxtalk.cli extract $(CELLS)
-	$(PYTHON) -m coxtalk.cli extract --mode rc $(CELLS)
-	$(PYTHON) -m coxtalk.cli characterise $(CELLS) --mode rc --corner $(CORNER) \
+	$(PYTHON) -m coxtalk.cli extract $(STUDY_CELLS)
+	$(PYTHON) -m coxtalk.cli extract --mode rc $(STUDY_CELLS)
+	$(PYTHON) -m coxtalk.cli extract --mode plain $(STUDY_CELLS)
+	$(PYTHON) -m coxtalk.cli characterise $(STUDY_CELLS) --mode plain --corner $(CORNER) \
+	    --out build/lib_plain/$(CORNER) --runs build/runs_plain
+	$(PYTHON) -m coxtalk.cli characterise $(STUDY_CELLS) --mode rc --corner $(CORNER) \
 	    --out build/lib_rc/$(CORNER) --runs build/runs_rc
 	mkdir -p build/study
 	signoff run signoff/coxtalk.toml --only reference
@@ -67,9 +74,14 @@ study: $(VENV)
 	    || [ $$? -eq 1 ]
 	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.rc.csv
 	cp build/signoff/coxtalk/report.json build/study/report.rc.json
+	signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_plain -D extraction=plain \
+	    || [ $$? -eq 1 ]
+	cp build/signoff/coxtalk/models/reference.$(CORNER).csv build/study/reference.plain.csv
+	cp build/signoff/coxtalk/report.json build/study/report.plain.json
 	$(PYTHON) -m coxtalk.study --corner $(CORNER) \
 	    --mode "C only" build/study/reference.c.csv build/study/report.c.json \
 	    --mode "R and C" build/study/reference.rc.csv build/study/report.rc.json \
+	    --mode "plain" build/study/reference.plain.csv build/study/report.plain.json \
 	    > build/study/extraction-modes.md
 	cat build/study/extraction-modes.md
 

@@ -16,7 +16,7 @@ from coxtalk.characterise import usable_cores
 from coxtalk.kit import Kit, KitError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract_cell.tcl"
-MODES = {"c": Path("build/extracted"), "rc": Path("build/extracted_rc")}
+MODES = {"c": Path("build/extracted"), "rc": Path("build/extracted_rc"), "plain": Path("build/plain")}
 OUT_DIR = MODES["c"]
 TIMEOUT = 600
 
@@ -134,6 +134,31 @@ def match_ports(path, cell, ports):
 # Extraction
 # ----------------------------------------------------------------------
 
+def plain_netlist(cell, out_dir=MODES["plain"], kit=None):
+    """Copy the kit's schematic subcircuit of a cell, with no parasitics, into its own file."""
+    kit = kit or Kit()
+    cell = kit.cell_name(cell)
+    spice = kit.spice
+    first, _, ports = subckt_header(spice, cell)
+    lines = spice.read_text().splitlines()
+    last = next((index for index in range(first + 1, len(lines))
+                 if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
+    if last is None:
+        raise ExtractError(f"netlist {spice}: .subckt {cell} has no .ends")
+    nested = [line for line in lines[first + 1:last] if line.split()[:1] == [".subckt"]]
+    if nested:
+        raise ExtractError(f"netlist {spice}: .subckt {cell} holds another subcircuit")
+
+    out_dir = Path(out_dir).resolve()
+    out_dir.mkdir(parents=True, exist_ok=True)
+    netlist = out_dir / f"{cell}.spice"
+    banner = f"* {cell} schematic, copied from {spice} by coxtalk extract --mode plain"
+    netlist.write_text("\n".join([banner, ""] + lines[first:last + 1]) + "\n")
+    if netlist_ports(netlist, cell) != ports:
+        raise ExtractError(f"{netlist}: ports of {cell} differ from the kit after copying")
+    return netlist
+
+
 def magic_program():
     program = shutil.which("magic")
     if program is None:
@@ -143,7 +168,9 @@ def magic_program():
 
 def extract_cell(cell, out_dir=OUT_DIR, kit=None, mode="c"):
     if mode not in MODES:
-        raise ExtractError(f"extraction mode {mode!r} is neither c nor rc")
+        raise ExtractError(f"extraction mode {mode!r} is none of {', '.join(MODES)}")
+    if mode == "plain":
+        return plain_netlist(cell, out_dir, kit)
     kit = kit or Kit()
     cell = kit.cell_name(cell)
     program = magic_program()
@@ -194,7 +221,8 @@ def main(argv=None):
                                      description="Extract kit cells with Magic.")
     parser.add_argument("cells", nargs="+", metavar="CELL")
     parser.add_argument("--mode", choices=sorted(MODES), default="c",
-                        help="c: capacitance only; rc: with extresist networks")
+                        help="c: capacitance only; rc: with extresist networks; "
+                             "plain: the kit's schematic netlist, copied")
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--jobs", type=int, default=usable_cores())
     parser.add_argument("--kit", default="sky130hd")
@@ -206,7 +234,8 @@ def main(argv=None):
 
     try:
         kit = Kit(arguments.kit)
-        magic_program()
+        if arguments.mode != "plain":
+            magic_program()
     except (KitError, ExtractError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

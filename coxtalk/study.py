@@ -31,26 +31,35 @@ def read_errors(path):
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"reference table {path} not found")
-    with open(path, newline="") as stream:
-        reader = csv.DictReader(stream)
-        missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
-        if missing:
-            raise StudyError(f"{path}: no column {', '.join(missing)}")
-        rows = []
-        for line, row in enumerate(reader, start=2):
-            try:
-                own, kit = float(row["own_ps"]), float(row["kit_ps"])
-            except (TypeError, ValueError):
-                raise StudyError(f"{path}:{line}: values {row['own_ps']!r}, {row['kit_ps']!r} "
-                                 f"are not numbers") from None
-            if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0.0:
-                raise StudyError(f"{path}:{line}: own {own} ps against kit {kit} ps has no error")
-            if not row["cell"] or not row["table"]:
-                raise StudyError(f"{path}:{line}: no cell or table named")
-            rows.append((row["cell"], row["table"], 100.0 * (own - kit) / abs(kit)))
+    try:
+        with open(path, newline="", encoding="utf-8") as stream:
+            reader = csv.DictReader(stream)
+            missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+            if missing:
+                raise StudyError(f"{path}: no column {', '.join(missing)}")
+            rows = [row_error(path, line, row) for line, row in enumerate(reader, start=2)]
+    except UnicodeDecodeError as error:
+        raise StudyError(f"{path}: not UTF-8 text (byte {error.start}: {error.reason})") from None
+    except csv.Error as error:
+        raise StudyError(f"{path}: garbled CSV ({error})") from None
     if not rows:
         raise StudyError(f"{path}: no entries")
     return rows
+
+
+def row_error(path, line, row):
+    try:
+        own, kit = float(row["own_ps"]), float(row["kit_ps"])
+    except (TypeError, ValueError):
+        raise StudyError(f"{path}:{line}: values {row['own_ps']!r}, {row['kit_ps']!r} "
+                         f"are not numbers") from None
+    if not (math.isfinite(own) and math.isfinite(kit)):
+        raise StudyError(f"{path}:{line}: own {own} ps against kit {kit} ps is not a number")
+    if kit == 0.0:
+        raise StudyError(f"{path}:{line}: own {own} ps against kit {kit} ps has no error")
+    if not row["cell"] or not row["table"]:
+        raise StudyError(f"{path}:{line}: no cell or table named")
+    return row["cell"], row["table"], 100.0 * (own - kit) / abs(kit)
 
 
 def medians(rows):
@@ -76,7 +85,10 @@ def signoff_median(report, corner):
     name = f"kit_median_error_{corner}_extracted_pct"
     if name not in figures:
         raise StudyError(f"{report}: no figure {name}")
-    return float(figures[name])
+    figure = figures[name]
+    if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise StudyError(f"{report}: figure {name} is {figure!r}, not a number")
+    return float(figure)
 
 
 def delays_and_slews(rows):

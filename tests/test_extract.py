@@ -167,6 +167,33 @@ def test_extract_nand3_with_resistance(tmp_path):
     assert capacitors > 0 and resistors > 0
 
 
+def test_plain_nand3_is_the_kit_subckt(tmp_path):
+    netlist = extract_cell(NAND3, tmp_path, KIT, mode="plain")
+    assert netlist_ports(netlist, NAND3) == NAND3_PORTS
+    assert element_counts(netlist, NAND3) == (6, 0, 0)
+    kit_lines = KIT.spice.read_text().splitlines()
+    first = kit_lines.index(next(line for line in kit_lines if line.startswith(f".subckt {NAND3} ")))
+    copied = netlist.read_text().splitlines()
+    start = copied.index(kit_lines[first])
+    assert copied[start:] == kit_lines[first:first + len(copied) - start]
+    assert copied[-1].lower().startswith(".ends")
+
+
+def test_plain_without_ends_fails(tmp_path):
+    spice = tmp_path / "kit.spice"
+    spice.write_text(f".subckt {NAND3} {' '.join(NAND3_PORTS)}\nX0 Y A VGND VNB nfet w=1 l=1\n")
+
+    class Broken:
+        def __init__(self):
+            self.spice = spice
+
+        def cell_name(self, cell):
+            return KIT.cell_name(cell)
+
+    with pytest.raises(ExtractError, match="no .ends"):
+        extract_cell(NAND3, tmp_path / "out", Broken(), mode="plain")
+
+
 def test_unknown_mode_fails(tmp_path):
-    with pytest.raises(ExtractError, match="neither c nor rc"):
+    with pytest.raises(ExtractError, match="none of c, rc, plain"):
         extract_cell(NAND3, tmp_path, KIT, mode="r")

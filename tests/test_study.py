@@ -47,6 +47,8 @@ def test_overall_against_signoff_figure():
     ("garbled_value.csv", "garbled_value.csv:3: values 'fast', '200' are not numbers"),
     ("zero_kit.csv", "has no error"),
     ("empty.csv", "no entries"),
+    ("nan_own.csv", "nan_own.csv:3: own nan ps against kit 200.0 ps is not a number"),
+    ("not_utf8.csv", "not_utf8.csv: not UTF-8 text"),
     ("absent.csv", "not found"),
 ])
 def test_bad_reference_tables_fail(name, message):
@@ -62,6 +64,24 @@ def test_report_without_figure_fails(tmp_path):
     report.write_text("{")
     with pytest.raises(StudyError, match="no figures"):
         signoff_median(report, "tt_025C_1v80")
+
+
+def test_report_figure_not_a_number_fails(tmp_path):
+    with pytest.raises(StudyError, match="is nan, not a number"):
+        signoff_median(CASES / "report_nan.json", "tt_025C_1v80")
+    report = tmp_path / "report.json"
+    for figure in ("6.9", True, None):
+        report.write_text(json.dumps({"figures": {"kit_median_error_tt_025C_1v80_extracted_pct": figure}}))
+        with pytest.raises(StudyError, match="not a number"):
+            signoff_median(report, "tt_025C_1v80")
+
+
+def test_command_reports_bad_inputs_without_traceback(capsys):
+    assert main(["--mode", "C only", str(CASES / "not_utf8.csv"), str(CASES / "report.json")]) == 1
+    assert main(["--mode", "C only", str(CASES / "reference.csv"), str(CASES / "report_nan.json")]) == 1
+    err = capsys.readouterr().err
+    assert "Traceback" not in err
+    assert "not UTF-8" in err and "not a number" in err
 
 
 def test_cell_of_one_mode_only_shows_not_built():
