@@ -12,6 +12,19 @@ POSITIVE = "positive_unate"
 NEGATIVE = "negative_unate"
 NON_UNATE = "non_unate"
 
+# timing types, and the capacitance runs that share the arc decks
+COMBINATIONAL = "combinational"
+ENABLE        = "three_state_enable"
+DISABLE       = "three_state_disable"
+RISING_EDGE   = "rising_edge"
+CAPACITANCE   = "capacitance"
+SETUP         = "setup_rising"
+HOLD          = "hold_rising"
+PULSE         = "min_pulse_width"
+
+EDGES = ("rise", "fall")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+
 
 class FunctionError(ValueError):
     pass
@@ -244,6 +257,18 @@ def sensitizing_states(function, pin):
             states.append(SideState(pin=pin, values=tuple(zip(sides, levels)),
                                     sense=POSITIVE if high else NEGATIVE))
     return states
+
+
+def assignments(names):
+    """Every assignment of the pins, counting in binary with the first pin most significant."""
+    for levels in itertools.product((False, True), repeat=len(names)):
+        yield tuple(zip(names, levels))
+
+
+def nearest(target, candidates):
+    """The candidate state that differs from target on the fewest pins, first on a tie."""
+    levels = dict(target)
+    return min(candidates, key=lambda other: sum(levels[name] != value for name, value in other))
 
 
 def arcs_of(function, inputs):

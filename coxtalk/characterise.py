@@ -2,37 +2,29 @@
 # characterise.py  NLDM characterisation runs in ngspice
 # ----------------------------------------------------------------------
 
-import itertools
-import math
-import os
-import shutil
-import subprocess
-import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
 import numpy as np
 
 from . import grid as gridmod
-from .measure import (ArcPoint, MeasureError, arc_point, check_log, disable_point, edge_charge,
-                      read_wrdata)
-
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+from .arcs import (CAPACITANCE, COMBINATIONAL, DISABLE, EDGES, ENABLE, OPPOSITE, RISING_EDGE,
+                   SETUP, arcs_of, assignments, nearest, parse_function)
+from .measure import ArcPoint, MeasureError, arc_point, disable_point, edge_charge, read_wrdata
+from .runs import fresh_folder, run_batch, run_pool, split_jobs
+from .stimulus import ACCURACY, DECKS, Condition, full_swing, slew_span, supply_lines
 
 # ----------------------------------------------------------------------
 # Simulator settings
 # ----------------------------------------------------------------------
 
-ACCURACY = {"reltol": "1e-4", "abstol": "1e-13", "vntol": "1e-7", "chgtol": "1e-16"}
 T0_NS          = 0.02
 STEPS_PER_EDGE = 100
 SIZING_NS      = 40.0
 SIZING_STEP_NS = 0.005
 SETTLE         = 0.02
 MAX_RETRIES    = 3
-MIN_JOB_POINTS = 20
 
 # three-state and clocked decks
 PULL_SIEMENS        = 1e-3   # holds a disabled output at the far rail before an enable
@@ -40,14 +32,6 @@ DISABLE_PULL_OHM    = 100    # overpowers the driver, so its current shows as an
 INIT_EDGE_NS        = 0.02   # clock and data edges that set the stored state
 CLOCKED_LEAD_NS     = 0.3    # least time a stored state is given to settle
 CAPACITANCE_TAIL_NS = 0.5
-
-COMBINATIONAL = "combinational"
-ENABLE        = "three_state_enable"
-DISABLE       = "three_state_disable"
-RISING_EDGE   = "rising_edge"
-CAPACITANCE   = "capacitance"
-
-POWER_LEVEL = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "0", "pwell": "0"}
 
 
 class CharacteriseError(Exception):
@@ -57,16 +41,6 @@ class CharacteriseError(Exception):
 # ----------------------------------------------------------------------
 # Jobs
 # ----------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Condition:
-    corner:   str
-    process:  str
-    vdd:      float
-    temp:     float
-    models:   str
-    thresholds: tuple            # ((name, fraction), ...) for rise and fall, see thresholds()
-
 
 @dataclass(frozen=True)
 class ArcKey:
@@ -121,39 +95,9 @@ class JobResult:
     owner:     int = -1
 
 
-def thresholds(header):
-    """Fractions for each output edge, from the Liberty header."""
-    def fraction(name):
-        return getattr(header, name) / 100.0
-    return (
-        ("rise", (("input", fraction("input_threshold_pct_rise")),
-                  ("output", fraction("output_threshold_pct_rise")),
-                  ("slew_lower", fraction("slew_lower_threshold_pct_rise")),
-                  ("slew_upper", fraction("slew_upper_threshold_pct_rise")))),
-        ("fall", (("input", fraction("input_threshold_pct_fall")),
-                  ("output", fraction("output_threshold_pct_fall")),
-                  ("slew_lower", fraction("slew_lower_threshold_pct_fall")),
-                  ("slew_upper", fraction("slew_upper_threshold_pct_fall")))),
-    )
-
-
 # ----------------------------------------------------------------------
 # Deck writing
 # ----------------------------------------------------------------------
-
-def slew_span(condition, edge):
-    """Share of the swing between the slew thresholds of an edge."""
-    limits = dict(dict(condition.thresholds)[edge])
-    span = limits["slew_upper"] - limits["slew_lower"]
-    if not 0.0 < span <= 1.0:
-        raise CharacteriseError(f"slew thresholds of the {edge} edge span {span:g} of the swing")
-    return span
-
-
-def full_swing(transition_ns, span):
-    """Time of a straight ramp whose span between the slew thresholds takes transition_ns."""
-    return transition_ns / span
-
 
 def level(value):
     return "{vdd}" if value else "0"
@@ -204,16 +148,6 @@ def load_lines(key):
     return load, "* none"
 
 
-def supply_lines(cell, pg_types, high):
-    """One source per pg_pin, at high or at 0 V by its type."""
-    lines = []
-    for pin, pg_type in pg_types:
-        if pg_type not in POWER_LEVEL:
-            raise CharacteriseError(f"{cell}: pg_pin {pin} of type {pg_type} has no level")
-        lines.append(f"V{pin} {pin.lower()} 0 {high if POWER_LEVEL[pg_type] == 'vdd' else '0'}")
-    return lines
-
-
 def deck_text(job):
     key, condition = job.key, job.condition
     pg = dict(job.pg_types)
@@ -260,28 +194,10 @@ def deck_text(job):
 # ----------------------------------------------------------------------
 
 def run_job(job):
-    run_dir = Path(job.run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_folder(job.run_dir)
     deck = run_dir / "arc.sp"
     deck.write_text(deck_text(job))
-    log = run_dir / "ngspice.log"
-    if shutil.which("ngspice") is None:
-        raise CharacteriseError("ngspice not found on PATH")
-
-    start = time.monotonic()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, stdout=stream,
-                                stderr=subprocess.STDOUT, env=env).returncode
-    seconds = time.monotonic() - start
-    if status != 0:
-        raise CharacteriseError(f"ngspice failed (exit {status}): deck {deck}, log {log}")
-    try:
-        check_log(log)
-    except MeasureError as error:
-        raise CharacteriseError(f"ngspice failed: {error} (deck {deck})") from None
+    seconds, log = run_batch(deck)
 
     key = job.key
     limits = dict(dict(job.condition.thresholds)[key.output_edge])
@@ -358,39 +274,6 @@ def window(tin, cl, sizing, input_span, output_span, lead=T0_NS):
     tstop = lead + full_swing(tin, input_span) + 4.0 * max(duration, 0.01)
     tmax = min(full_swing(tin, input_span), out_full) / STEPS_PER_EDGE
     return tstop, tmax
-
-
-def split_jobs(jobs, workers, least=MIN_JOB_POINTS):
-    """Deal the points of long jobs into several, by expected simulated time.
-
-    A point costs its stop time over its maximum step.  A job above the pass's
-    total over twice the workers is cut into as many parts as that needs, each
-    of at least `least` points, and its points are dealt out in snake order of
-    cost so that the parts come out even.  The list is returned longest first.
-    """
-    if workers < 1:
-        raise CharacteriseError(f"workers must be at least 1, not {workers}")
-
-    def cost(point):
-        return point[2] / point[3]
-
-    total = sum(cost(point) for job in jobs for point in job.points)
-    share = total / (2 * workers)
-    result = []
-    for job in jobs:
-        weight = sum(cost(point) for point in job.points)
-        parts = min(math.ceil(weight / share) if share > 0 else 1, len(job.points) // least)
-        if parts <= 1:
-            result.append(job)
-            continue
-        ranked = sorted(job.points, key=cost, reverse=True)
-        dealt = [[] for _ in range(parts)]
-        for position, point in enumerate(ranked):
-            lap, place = divmod(position, parts)
-            dealt[place if lap % 2 == 0 else parts - 1 - place].append(point)
-        for part, points in enumerate(dealt):
-            result.append(replace(job, points=points, run_dir=f"{job.run_dir}_j{part}"))
-    return sorted(result, key=lambda job: -sum(cost(point) for point in job.points))
 
 
 # ----------------------------------------------------------------------
@@ -496,53 +379,9 @@ class CellSetup:
     constraint_timings: dict = field(default_factory=dict)   # pin -> [liberty.Timing]
 
 
-@dataclass
-class RunStats:
-    processes: int = 0
-    points:    int = 0
-    ngspice_s: float = 0.0
-    longest_s: float = 0.0
-    longest:   str = ""
-    wall_s:    float = 0.0
-    workers:   int = 1
-    by_cell:   dict = field(default_factory=dict)
-
-    def add(self, result, points):
-        self.processes += 1
-        self.points += points
-        self.ngspice_s += result.seconds
-        self.by_cell[result.key.cell] = self.by_cell.get(result.key.cell, 0.0) + result.seconds
-        if result.seconds > self.longest_s:
-            self.longest_s, self.longest = result.seconds, result.run_dir
-
-    def summary(self):
-        share = self.ngspice_s / max(self.wall_s * self.workers, 1e-9)
-        return (f"{self.processes} ngspice runs, {self.points} points, wall {self.wall_s:.1f} s "
-                f"on {self.workers} workers, {self.ngspice_s:.1f} s inside ngspice "
-                f"({100 * share:.0f}% of worker time), longest run {self.longest_s:.1f} s "
-                f"({self.longest})")
-
-
-def usable_cores():
-    """Cores this process may run on, which taskset or a batch slot can narrow."""
-    try:
-        return max(len(os.sched_getaffinity(0)), 1)
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
-def run_pool(jobs, workers, function=run_job):
-    if workers <= 1 or len(jobs) <= 1:
-        return [function(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        return list(pool.map(function, jobs))
-
-
-def characterise(setups, condition, run_root, workers=None, keep=False, log=print):
-    """Simulate every group of every cell through sizing and the refinement passes."""
-    workers = workers or usable_cores()
-    stats = RunStats(workers=workers)
-    start = time.monotonic()
+def characterise(setups, condition, run_root, workers, stats, keep=False, log=print):
+    """Simulate every group of every cell through sizing, the refinement passes and the
+    capacitance runs, adding each run to stats."""
     run_root = Path(run_root)
     setup_of = {setup.cell: setup for setup in setups}
     groups = [group for setup in setups for group in setup.groups]
@@ -558,7 +397,7 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
 
     def execute(jobs, what):
         log(f"{what}: {len(jobs)} ngspice runs, {sum(len(job.points) for job in jobs)} points")
-        results = run_pool(jobs, workers)
+        results = run_pool(jobs, workers, run_job)
         for job, result in zip(jobs, results):
             stats.add(result, len(job.points))
         return results
@@ -641,28 +480,12 @@ def characterise(setups, condition, run_root, workers=None, keep=False, log=prin
                                         f"{result.failed[0][2]}")
             point = next(iter(result.points.values()))
             owners[result.owner].charges[(result.key.related, result.key.input_edge)] = point.charge
-
-    # setup, hold and pulse width
-    if any(setup.constraints for setup in setups):
-        from .clocked import run_constraints
-        run_constraints(setups, condition, run_root, workers, stats, keep=keep, log=log)
-
-    stats.wall_s = time.monotonic() - start
     return stats
 
 
 # ----------------------------------------------------------------------
 # Cells to groups and back
 # ----------------------------------------------------------------------
-
-EDGES = ("rise", "fall")
-OPPOSITE = {"rise": "fall", "fall": "rise"}
-
-
-def assignments(names):
-    for levels in itertools.product((False, True), repeat=len(names)):
-        yield tuple(zip(names, levels))
-
 
 def check_grids(kit_cell, output, related, timing_type=None):
     from .libread import grid
@@ -679,8 +502,6 @@ def check_grids(kit_cell, output, related, timing_type=None):
 
 def enabling_states(kit_cell, output):
     """Assignments of the three_state pins that enable the output."""
-    from .arcs import parse_function
-
     pin = kit_cell.pins[output]
     expr = parse_function(pin.three_state)
     shared = set(expr.variables()) & set(parse_function(pin.function).variables())
@@ -696,8 +517,6 @@ def enabling_states(kit_cell, output):
 
 def three_state_groups(kit_cell, output):
     """Enable and disable groups of every three_state pin, Z capacitance probes."""
-    from .arcs import parse_function
-
     pin = kit_cell.pins[output]
     expr, _ = enabling_states(kit_cell, output)
     function = parse_function(pin.function)
@@ -742,9 +561,6 @@ def three_state_groups(kit_cell, output):
 
 def clocked_groups(kit_cell, output):
     """Clock to output groups of a flip-flop, each state stored from its nearest opposite."""
-    from .arcs import parse_function
-    from .clocked import nearest
-
     ff = kit_cell.ff
     clock = ff.clocked_on.strip()
     if clock not in kit_cell.inputs:
@@ -780,8 +596,6 @@ def clocked_groups(kit_cell, output):
 
 def setup_cell(kit_cell, netlist, ports):
     """Groups of every arc of a kit cell on the kit's index grids, and its capacitance runs."""
-    from .arcs import arcs_of
-
     if kit_cell.statetable:
         raise CharacteriseError(f"{kit_cell.name}: cells with a statetable are not characterised")
     pg_types = tuple((pg.name, pg.pg_type) for pg in kit_cell.pg_pins)
@@ -813,11 +627,27 @@ def setup_cell(kit_cell, netlist, ports):
             setup.probes += probes
 
     if kit_cell.ff:
-        from .clocked import capacitance_probes, constraint_jobs
         setup.next_state = kit_cell.ff.next_state
         setup.probes += capacitance_probes(kit_cell, setup.clock)
-        setup.constraints = constraint_jobs(kit_cell, setup.clock)
     return setup
+
+
+def capacitance_probes(kit_cell, clock):
+    """Capacitance runs of a flip-flop's data pins, clock low and every other pin low."""
+    from .libread import grid
+
+    probes = []
+    output = kit_cell.outputs[0]
+    for pin in kit_cell.inputs:
+        if pin == clock:
+            continue
+        _, index_2 = grid(kit_cell, pin, clock, "rise_constraint", SETUP)
+        state = tuple((name, False) for name in kit_cell.inputs if name != pin)
+        for edge in EDGES:
+            key = ArcKey(kit_cell.name, output, pin, "positive_unate", state, edge,
+                         timing_type=CAPACITANCE, edge_out=edge)
+            probes.append((key, index_2[len(index_2) // 2]))
+    return probes
 
 
 def pending_row(cell, corner, reasons):
@@ -836,7 +666,6 @@ def table_names(edge):
 
 def output_timings(kit_cell, setup, output):
     """Timing groups of one output, in the order combinational, enable, disable, clocked."""
-    from .arcs import arcs_of
     from .liberty import Timing
 
     pin = kit_cell.pins[output]

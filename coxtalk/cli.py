@@ -15,9 +15,12 @@ SOURCES = {"c": "extracted netlist", "rc": "RC extracted netlist", "plain": "kit
 
 def characterise_main(args):
     from . import characterise as ch
-    from .extract import ExtractError, cell_area_um2, netlist_ports
-    from .libread import LibertyError, read_cell, read_header
+    from . import clocked
+    from .extract import cell_area_um2, netlist_ports
+    from .libread import read_cell, read_header
     from .liberty import write_library
+    from .runs import RunStats, usable_cores
+    from .stimulus import Condition, thresholds
 
     start = time.monotonic()
     kit = Kit(args.kit)
@@ -27,9 +30,8 @@ def characterise_main(args):
     if abs(header.nom_voltage - corner["vdd"]) > 1e-9 or abs(header.nom_temperature - corner["temp"]) > 1e-9:
         raise ch.CharacteriseError(f"{kit_lib}: nominal {header.nom_voltage} V, {header.nom_temperature} C "
                                    f"do not match corner {args.corner}")
-    condition = ch.Condition(corner=args.corner, process=corner["process"], vdd=corner["vdd"],
-                             temp=corner["temp"], models=str(kit.models),
-                             thresholds=ch.thresholds(header))
+    condition = Condition(corner=args.corner, process=corner["process"], vdd=corner["vdd"],
+                          temp=corner["temp"], models=str(kit.models), thresholds=thresholds(header))
 
     # setups
     setups, kit_cells = [], {}
@@ -39,11 +41,21 @@ def characterise_main(args):
         if not netlist.is_file():
             raise ch.CharacteriseError(f"{name}: extracted netlist {netlist} not found (run extraction)")
         kit_cells[name] = read_cell(kit_lib, name)
-        setups.append(ch.setup_cell(kit_cells[name], netlist, netlist_ports(netlist, name)))
+        setup = ch.setup_cell(kit_cells[name], netlist, netlist_ports(netlist, name))
+        if kit_cells[name].ff:
+            setup.constraints = clocked.constraint_jobs(kit_cells[name], setup.clock)
+        setups.append(setup)
         print(f"{name}: {len(setups[-1].groups)} tables, "
               f"{sum(len(g.entries) for g in setups[-1].groups)} arc, state and edge jobs")
 
-    stats = ch.characterise(setups, condition, args.runs, workers=args.workers, keep=args.keep)
+    # NLDM tables and capacitances, then setup, hold and pulse width
+    workers = args.workers or usable_cores()
+    stats = RunStats(workers=workers)
+    runs_start = time.monotonic()
+    ch.characterise(setups, condition, args.runs, workers, stats, keep=args.keep)
+    if any(setup.constraints for setup in setups):
+        clocked.run_constraints(setups, condition, args.runs, workers, stats, keep=args.keep)
+    stats.wall_s = time.monotonic() - runs_start
 
     # libraries
     out = Path(args.out)
@@ -153,7 +165,7 @@ def main(argv=None):
         known = type(error).__name__ in ("CharacteriseError", "LibertyError", "ExtractError",
                                          "MeasureError", "GridError", "LibertyWriteError",
                                          "FunctionError", "BudgetError", "ClockedError",
-                                         "ConstraintError")
+                                         "ConstraintError", "RunError", "StimulusError")
         if not known:
             raise
         print(f"coxtalk: {error}", file=sys.stderr)

@@ -2,9 +2,6 @@
 # clocked.py  Setup, hold and pulse width of flip-flops
 # ----------------------------------------------------------------------
 
-import os
-import shutil
-import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,14 +10,10 @@ from string import Template
 import numpy as np
 
 from . import constraint as search
-from .characterise import assignments
-from .measure import MeasureError, check_log, crossings, read_wrdata
-
-DECKS = Path(__file__).resolve().parent.parent / "decks"
-
-SETUP = "setup_rising"
-HOLD  = "hold_rising"
-PULSE = "min_pulse_width"
+from .arcs import EDGES, HOLD, PULSE, SETUP, assignments, nearest, parse_function
+from .measure import MeasureError, crossings, read_wrdata
+from .runs import RunError, Session, checked_log, fresh_folder, run_pool
+from .stimulus import ACCURACY, DECKS, slew_span, supply_lines
 
 T0_NS        = 0.02
 EDGE_NS      = 0.02      # edges that store the opposite state first
@@ -99,11 +92,6 @@ class ConstraintResult:
 # States
 # ----------------------------------------------------------------------
 
-def nearest(target, candidates):
-    levels = dict(target)
-    return min(candidates, key=lambda other: sum(levels[name] != value for name, value in other))
-
-
 def constrained_states(next_state, pin, edge, timing_type):
     """Side states of a constrained pin in which a wrong capture shows on Q.
 
@@ -142,7 +130,6 @@ def pulse_states(next_state):
 
 def constraint_jobs(kit_cell, clock):
     """Setup, hold and pulse width jobs of a flip-flop on the kit's constraint grids."""
-    from .arcs import parse_function
     from .libread import grid
 
     ff = kit_cell.ff
@@ -178,25 +165,6 @@ def constraint_jobs(kit_cell, clock):
 
 def split_rows(job):
     return [ConstraintJob(job.key, job.index_1, job.index_2, [row]) for row in range(len(job.index_1))]
-
-
-def capacitance_probes(kit_cell, clock):
-    """Capacitance runs of the data pins, clock low and every other pin low."""
-    from .characterise import CAPACITANCE, ArcKey
-    from .libread import grid
-
-    probes = []
-    output = kit_cell.outputs[0]
-    for pin in kit_cell.inputs:
-        if pin == clock:
-            continue
-        _, index_2 = grid(kit_cell, pin, clock, "rise_constraint", SETUP)
-        state = tuple((name, False) for name in kit_cell.inputs if name != pin)
-        for edge in ("rise", "fall"):
-            key = ArcKey(kit_cell.name, output, pin, "positive_unate", state, edge,
-                         timing_type=CAPACITANCE, edge_out=edge)
-            probes.append((key, index_2[len(index_2) // 2]))
-    return probes
 
 
 # ----------------------------------------------------------------------
@@ -306,58 +274,7 @@ def probe_figures(time, q, stimulus, vdd, threshold):
 # ngspice in pipe mode
 # ----------------------------------------------------------------------
 
-class Session:
-    """One ngspice process that keeps the models loaded across probes."""
-
-    def __init__(self, deck, run_dir):
-        if shutil.which("ngspice") is None:
-            raise ClockedError("ngspice not found on PATH")
-        self.run_dir = Path(run_dir)
-        self.log = open(self.run_dir / "ngspice.log", "w")
-        self.commands = open(self.run_dir / "commands.txt", "w")
-        self.count = 0
-        env = dict(os.environ, OMP_NUM_THREADS="1")
-        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=self.run_dir, env=env,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.send(["set num_threads=1", "set wr_singlescale", "set wr_vecnames"])
-
-    def send(self, lines):
-        self.count += 1
-        mark = f"coxtalk_done_{self.count}"
-        text = "\n".join(lines + [f"echo {mark}"]) + "\n"
-        self.commands.write(text)
-        try:
-            self.process.stdin.write(text)
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            raise ClockedError(f"ngspice ended early, log {self.log.name}") from None
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.log.flush()
-                raise ClockedError(f"ngspice ended before {mark}, log {self.log.name}")
-            self.log.write(line)
-            if line.strip() == mark:
-                return
-
-    def close(self):
-        try:
-            self.process.stdin.write("quit\n")
-            self.process.stdin.flush()
-        except BrokenPipeError:
-            pass
-        rest = self.process.stdout.read()
-        self.log.write(rest)
-        status = self.process.wait()
-        self.log.close()
-        self.commands.close()
-        return status
-
-
 def deck_text(run):
-    from .characterise import ACCURACY, supply_lines
-
     key, condition = run.job.key, run.condition
     supplies = supply_lines(key.cell, run.pg_types, f"{condition.vdd:g}")
     pg = {pin for pin, _ in run.pg_types}
@@ -381,19 +298,13 @@ def pwl_text(points):
 
 def run_constraint(run):
     """Relaxed probe, then the search, at every grid point of the job's rows."""
-    from .arcs import parse_function
-    from .characterise import slew_span
-
     key, condition = run.job.key, run.condition
-    run_dir = Path(run.run_dir)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    run_dir = fresh_folder(run.run_dir)
     text, inputs = deck_text(run)
     deck = run_dir / "clocked.sp"
     deck.write_text(text)
     vdd = condition.vdd
-    spans = {edge: slew_span(condition, edge) for edge in ("rise", "fall")}
+    spans = {edge: slew_span(condition, edge) for edge in EDGES}
     thresholds = {edge: dict(limits)["output"] for edge, limits in condition.thresholds}
     next_state = parse_function(run.next_state)
 
@@ -447,17 +358,14 @@ def run_constraint(run):
                     found = search.bisect(probe, passing, failing, search.widen_away)
                 result.values[point] = found.value
                 result.searches[point] = found
-    except (MeasureError, search.ConstraintError, ClockedError) as error:
+    except (MeasureError, search.ConstraintError, ClockedError, RunError) as error:
         session.close()
         raise ClockedError(f"{key.name}: {error} (deck {deck}, log {session.log.name})") from None
     status = session.close()
     result.seconds = time.monotonic() - start
     if status != 0:
         raise ClockedError(f"ngspice failed (exit {status}): deck {deck}")
-    try:
-        check_log(run_dir / "ngspice.log")
-    except MeasureError as error:
-        raise ClockedError(f"ngspice failed: {error} (deck {deck})") from None
+    checked_log(run_dir / "ngspice.log", deck)
     return result
 
 
@@ -467,7 +375,6 @@ def run_constraint(run):
 
 def run_constraints(setups, condition, run_root, workers, stats, keep=False, log=print):
     """Every constraint job of every cell, then the written tables of each pin."""
-    from .characterise import run_pool
     from .liberty import Timing
 
     runs = []

@@ -12,7 +12,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from coxtalk.characterise import usable_cores
+from coxtalk.runs import usable_cores
 from coxtalk.kit import Kit, KitError
 
 SCRIPT = Path(__file__).resolve().parent.parent / "magic" / "extract_cell.tcl"

@@ -1001,7 +1001,7 @@ def main(argv=None):
     import sys
     from datetime import datetime, timezone
 
-    from .characterise import usable_cores
+    from .runs import usable_cores
     from .kit import KitError
 
     parser = argparse.ArgumentParser(prog="python -m coxtalk.wires",

@@ -10,6 +10,7 @@ import pytest
 
 from coxtalk import characterise as ch
 from coxtalk import grid as gridmod
+from coxtalk import runs, stimulus
 from coxtalk.measure import ArcPoint
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -25,8 +26,8 @@ def made_up_header(lower, upper):
 
 
 def condition(lower=20.0, upper=80.0):
-    return ch.Condition(corner="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0,
-                        models="models.lib", thresholds=ch.thresholds(made_up_header(lower, upper)))
+    return stimulus.Condition(corner="tt_025C_1v80", process="tt", vdd=1.8, temp=25.0,
+                        models="models.lib", thresholds=stimulus.thresholds(made_up_header(lower, upper)))
 
 
 KEY = ch.ArcKey(cell="sky130_fd_sc_hd__nand3_1", output="Y", related="A", sense="negative_unate",
@@ -46,8 +47,8 @@ def job(points, run_dir="run", cond=None):
 
 def test_full_swing_of_10_to_90_header():
     cond = condition(10.0, 90.0)
-    assert ch.slew_span(cond, "rise") == pytest.approx(0.8)
-    assert ch.full_swing(0.1, ch.slew_span(cond, "rise")) == pytest.approx(0.125)
+    assert stimulus.slew_span(cond, "rise") == pytest.approx(0.8)
+    assert stimulus.full_swing(0.1, stimulus.slew_span(cond, "rise")) == pytest.approx(0.125)
     text = ch.deck_text(job([(0.1, 0.01, 2.0, 0.001)], cond=cond))
     assert re.search(r"PWL\(0 0 \{t0\} 0 \{t0\+tin/0\.8\} \{vdd\}\)", text)
 
@@ -68,8 +69,8 @@ def test_window_uses_output_span():
 
 
 def test_thresholds_out_of_order_fail():
-    with pytest.raises(ch.CharacteriseError):
-        ch.slew_span(condition(80.0, 20.0), "rise")
+    with pytest.raises(stimulus.StimulusError):
+        stimulus.slew_span(condition(80.0, 20.0), "rise")
 
 
 # ----------------------------------------------------------------------
@@ -104,10 +105,10 @@ def points(count, stop=10.0, step=0.01):
 
 def test_long_job_is_dealt_evenly():
     jobs = [job(points(200), "long"), job(points(20), "short")]
-    split = ch.split_jobs(jobs, workers=4)
+    split = runs.split_jobs(jobs, workers=4)
     parts = [part for part in split if part.run_dir.startswith("long")]
     assert len(parts) > 1
-    assert all(len(part.points) >= ch.MIN_JOB_POINTS for part in split)
+    assert all(len(part.points) >= runs.MIN_JOB_POINTS for part in split)
     assert sorted(point for part in parts for point in part.points) == sorted(points(200))
     costs = [sum(stop / step for _, _, stop, step in part.points) for part in parts]
     assert max(costs) / min(costs) < 1.1
@@ -115,23 +116,23 @@ def test_long_job_is_dealt_evenly():
 
 
 def test_split_keeps_twenty_points():
-    split = ch.split_jobs([job(points(39), "long"), job(points(1), "short")], workers=8)
+    split = runs.split_jobs([job(points(39), "long"), job(points(1), "short")], workers=8)
     assert [len(part.points) for part in split if part.run_dir.startswith("long")] == [39]
 
 
 def test_split_orders_longest_first():
-    split = ch.split_jobs([job(points(5, stop=1.0), "small"), job(points(5, stop=9.0), "large")],
-                          workers=1)
+    split = runs.split_jobs([job(points(5, stop=1.0), "small"), job(points(5, stop=9.0), "large")],
+                            workers=1)
     assert [part.run_dir for part in split] == ["large", "small"]
 
 
 def test_split_without_workers_fails():
-    with pytest.raises(ch.CharacteriseError):
-        ch.split_jobs([job(points(40))], workers=0)
+    with pytest.raises(runs.RunError):
+        runs.split_jobs([job(points(40))], workers=0)
 
 
 def test_run_summary_names_count_longest_wall_and_share():
-    stats = ch.RunStats(workers=2)
+    stats = runs.RunStats(workers=2)
     stats.add(ch.JobResult(key=KEY, points={}, seconds=30.0, run_dir="runs/a"), 20)
     stats.add(ch.JobResult(key=KEY, points={}, seconds=50.0, run_dir="runs/b"), 25)
     stats.wall_s = 50.0
@@ -205,7 +206,7 @@ def test_worst_miss_is_largest_share_of_limit(order):
 
 @pytest.mark.parametrize("seconds", [(30.0, 50.0), (50.0, 30.0)])
 def test_longest_run_in_both_orders(seconds):
-    stats = ch.RunStats(workers=2)
+    stats = runs.RunStats(workers=2)
     for value, name in zip(seconds, ("runs/a", "runs/b")):
         stats.add(ch.JobResult(key=KEY, points={}, seconds=value, run_dir=name), 20)
     assert stats.longest_s == 50.0
@@ -243,7 +244,7 @@ def test_garbled_function_fails(tmp_path):
 
 
 def test_ngspice_time_kept_by_cell():
-    stats = ch.RunStats(workers=2)
+    stats = runs.RunStats(workers=2)
     other = ch.ArcKey("sky130_fd_sc_hd__inv_1", "Y", "A", "negative_unate", (), "rise")
     for key, seconds in ((KEY, 10.0), (other, 4.0), (KEY, 2.5)):
         stats.add(ch.JobResult(key=key, points={}, seconds=seconds, run_dir="run"), 20)
@@ -252,5 +253,5 @@ def test_ngspice_time_kept_by_cell():
 
 
 def test_workers_follow_the_cores_allowed(monkeypatch):
-    monkeypatch.setattr(ch.os, "sched_getaffinity", lambda pid: {4, 5, 6})
-    assert ch.usable_cores() == 3
+    monkeypatch.setattr(runs.os, "sched_getaffinity", lambda pid: {4, 5, 6})
+    assert runs.usable_cores() == 3

@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 from coxtalk import characterise as ch
+from coxtalk import stimulus
 from coxtalk.kit import Kit
 from coxtalk.measure import DISABLE_LEAST_V, DISABLE_SWING, MeasureError, disable_point
 
@@ -33,8 +34,8 @@ def made_up_header():
 
 
 def condition(models="models.lib"):
-    return ch.Condition(corner="tt_025C_1v80", process="tt", vdd=VDD, temp=25.0, models=models,
-                        thresholds=ch.thresholds(made_up_header()))
+    return stimulus.Condition(corner="tt_025C_1v80", process="tt", vdd=VDD, temp=25.0, models=models,
+                              thresholds=stimulus.thresholds(made_up_header()))
 
 
 def job(key, points, run_dir="run", models="models.lib"):
