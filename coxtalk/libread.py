@@ -239,25 +239,44 @@ def capacitance_unit(group, where):
     return (float(scale), unit)
 
 
+def numbers_of(item, name, where):
+    if isinstance(item, EscapedString):
+        item = item.value
+    fields = item.split(",") if isinstance(item, str) else [item]
+    numbers = []
+    for field in fields:
+        try:
+            number = float(field)
+        except (TypeError, ValueError):
+            raise LibertyError(f"{where}: {name} holds a non-number ({field!r})") from None
+        if not math.isfinite(number):
+            raise LibertyError(f"{where}: {name} holds a non-finite value ({field!r})")
+        numbers.append(number)
+    return tuple(numbers)
+
+
 def index_of(table, name, where):
     value = single(table, name, where, required=False)
     if value is None:
         return None
     items = value if isinstance(value, list) else [value]
-    numbers = []
-    for item in items:
-        if isinstance(item, EscapedString):
-            item = item.value
-        fields = item.split(",") if isinstance(item, str) else [item]
-        for field in fields:
-            try:
-                number = float(field)
-            except (TypeError, ValueError):
-                raise LibertyError(f"{where}: {name} holds a non-number ({field!r})") from None
-            if not math.isfinite(number):
-                raise LibertyError(f"{where}: {name} holds a non-finite value ({field!r})")
-            numbers.append(number)
-    return tuple(numbers)
+    return tuple(number for item in items for number in numbers_of(item, name, where))
+
+
+def values_of(table, index_1, index_2, where):
+    """Rows of a table's values, checked against its indices."""
+    value = single(table, "values", where)
+    items = value if isinstance(value, list) else [value]
+    rows = tuple(numbers_of(item, "values", where) for item in items)
+    if index_2:
+        shape = (len(index_1), len(index_2))
+    else:
+        shape = (1, max(len(index_1), 1))
+    found = (len(rows), len(rows[0]) if rows else 0)
+    if found != shape or any(len(row) != shape[1] for row in rows):
+        raise LibertyError(f"{where}: values hold {' by '.join(str(len(row)) for row in rows)} "
+                           f"entries where the indices give {shape[0]} by {shape[1]}")
+    return rows
 
 
 # ----------------------------------------------------------------------
@@ -468,6 +487,50 @@ def grid(kit_cell, output, related_pin, kind="cell_rise", timing_type=None):
     if not index_1:
         raise LibertyError(f"{where}: {kind} related to {related_pin} is scalar")
     return list(index_1), list(index_2)
+
+
+# ----------------------------------------------------------------------
+# Own written tables
+# ----------------------------------------------------------------------
+
+OWN_PREFIX = "coxtalk_"
+
+
+def own_table(lib_path, cell, pin, timing_type, kind, related_pin=None):
+    """(index_1, index_2, rows) of one table of a library that coxtalk wrote.
+
+    Kit libraries are refused, because no kit table value may enter the
+    project's figures; the kit's records above keep grids only.
+    """
+    library = load(lib_path)
+    name = name_of(library.args[0]) if library.args else ""
+    if not name.startswith(OWN_PREFIX):
+        raise LibertyError(f"{Path(lib_path)}: library {name!r} was not written by coxtalk")
+    where = f"{Path(lib_path)}: cell {cell}: pin {pin}"
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise LibertyError(f"{Path(lib_path)}: cell {cell} "
+                           f"{'not found' if not groups else 'given more than once'}")
+    pins = [group for group in groups[0].get_groups("pin") if pin in map(name_of, group.args)]
+    if len(pins) != 1:
+        raise LibertyError(f"{where} {'not found' if not pins else 'given more than once'}")
+    found = []
+    for timing in pins[0].get_groups("timing"):
+        kind_of = text_of(timing, "timing_type", where, required=False) or "combinational"
+        related = text_of(timing, "related_pin", where)
+        if kind_of == timing_type and (related_pin is None or related == related_pin):
+            found += timing.get_groups(kind)
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} {timing_type} {kind} tables")
+    table = found[0]
+    grids = templates(library)
+    default_1, default_2 = grids.get(name_of(table.args[0]) if table.args else "", (None, None))
+    table_where = f"{where}: {timing_type} {kind}"
+    index_1 = index_of(table, "index_1", table_where)
+    index_2 = index_of(table, "index_2", table_where)
+    index_1 = index_1 if index_1 is not None else default_1 or ()
+    index_2 = index_2 if index_2 is not None else default_2 or ()
+    return index_1, index_2, values_of(table, index_1, index_2, table_where)
 
 
 # ----------------------------------------------------------------------

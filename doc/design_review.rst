@@ -6,8 +6,8 @@ coxtalk design review
 ========
 
 This table follows the findings of the *Design review of the architecture*
-(sections 2 and 4) and the cases of the second review of the plan, which are
-the findings R1 to R5. Each row gives the failing case in one line, its
+(sections 2, 4 and 5), whose second and third rounds are the findings R1 to
+R14. Each row gives the failing case in one line, its
 severity, the fix that the plan or the code now carries (or the reason for
 none), and the test or run that covers it. Where the part is not built yet,
 the row names the step of the plan (*coxtalk architecture*, section 13) that
@@ -23,11 +23,11 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P8 are the project's own findings, seen while building steps 1 to 3.
+Rows P1 to P9 are the project's own findings, seen while building steps 1 to 3
+and in the repairs after step 2.
 
-The review gives the label B5 to two findings, the holder modelled as one
-resistance and the drivers outside their table range. Both rows are kept
-below, each under its own finding.
+The review first gave the label B5 to two findings. The holder modelled as one
+resistance keeps B5, and the drivers outside their table range are now B6.
 
 2. Findings
 ===========
@@ -173,7 +173,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Cell centres are simulated and compared, and refine both axes
        (section 3.4).
      - tests/test_grid.py (test_error_only_at_centre_refines_both_axes).
-   * - B5
+   * - B6
      - The met5 line at 4000 um is 3 to 9 times the max_capacitance of
        every driver but buf_8, so their fits extrapolate.
      - medium
@@ -277,6 +277,57 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - tests/test_grid.py (early drop, worst first in both orders) and
        tests/test_budget.py. The count of the first CI that runs signoff
        is in the README.
+   * - R11
+     - buf_8, the only driver allowed at 4000 um, drives about 1.33 kohm
+       rising and 0.58 kohm falling against a 52 ohm pair, so the line is
+       overdamped and a negated M moves a cell-driven row by at most
+       0.6 mV and 0.2 ps, far inside its budget.
+     - high
+     - The 4000 um glitch bench also runs one point with 50 ohm linear
+       drivers and a 50 ps ramp, held by a binding row to the converged
+       ngspice ladder within 0.5 mV and 0.5 ps, and the mutual-inductance
+       fault must fail that row (section 9.2).
+     - Step 5c, not built. Until then the fault fails the 4000 um
+       model-against-ladder test of tests/test_abcd_check.py, with 150 ohm
+       linear drivers (row P7 and the faults check). Pending row
+       fault:mutual_inductance_sign.
+   * - R12
+     - The patch that ties Cc to ground in a ladder netlist builder is
+       rerun at step 5c against the ABCD peak row, which compares the
+       modal model with the reference's own coupled line, so neither side
+       changes and the fault is not caught.
+     - high
+     - One coupled-line netlist writer on the reference side draws every
+       ngspice line (the ladders, the converged ladder and the reference
+       deck's line), and the patch goes there. The aggressor-edge fault
+       joins in step 5a against the coupled delay of the ngspice ladder
+       (sections 6.2 and 9.2).
+     - Step 4 (the writer and the coupling-capacitor fault) and step 5a
+       (the aggressor-edge fault), not built. Pending rows
+       fault:coupling_cap_to_ground and fault:aggressor_edge_reversed.
+   * - R13
+     - With the clock held low the slave of sdfxtp_1 keeps Q and with it
+       held high the master does, so no input state sets the level and a
+       DC holder table can settle at either rail.
+     - high
+     - The stored bit is written by a short clocked transient, the sweep
+       starts from it with .nodeset, the bit is kept with the table, and a
+       table whose zero-current voltage lies over 10 mV from its rail
+       stops the run (section 5.3).
+     - Step 5a, not built. Run owed: both sdfxtp_1 tables crossing zero
+       current at their rails, and a swapped nodeset raising the error.
+   * - R14
+     - The bench count left out the convergence reruns with twice the
+       sections and at least six model loads of 3.3 s, so thirteen benches
+       need 27 to 40 minutes on 2 cores against the 27 that are left.
+     - high
+     - A glitch and a delay bench per length, faults on the peak rerunning
+       a glitch bench only, convergence reruns only in the tt benches of
+       the unpatched tree, bench seconds printed split into search,
+       convergence and loads, and mux2i_1 out of the CI sample unless the
+       measured count fits with it (sections 9.4 and 11).
+     - Step 5c, not built. Run owed: the first count of step 5c under 45
+       minutes on 2 cores, each bench's split printed.
    * - P1
      - Yosys given one ``-liberty`` per written file of a corner fails to
        map: its merged conversion fails and ABC then refuses each one-cell

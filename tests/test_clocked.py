@@ -249,3 +249,66 @@ def test_three_state_buffer_groups_and_edges():
     assert found[("three_state_disable", "rise")].entries == [("positive_unate", (("A", False),))]
     assert found[("three_state_disable", "fall")].figures == ("delay",)
     assert [key.state for key, _ in setup.probes] == [(("TE_B", True), ("A", False))] * 2
+
+
+# ----------------------------------------------------------------------
+# First state before the probed edge, and the load of the searches
+# ----------------------------------------------------------------------
+
+def ramp_starts(points, direction):
+    return [start for (start, before), (_, after) in zip(points, points[1:])
+            if before != after and (after > before) == (direction == "rise")]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("timing_type, offset", [(SETUP, 0.1), (SETUP, -0.2), (HOLD, 0.05),
+                                                 (HOLD, -0.15)])
+def test_first_state_is_held_until_the_probed_edge_starts(timing_type, offset, edge):
+    state = clocked.constrained_states(parse_function(SCAN), "D", edge, timing_type)[0]
+    stimulus = probe(timing_type, "D", edge, offset, state)
+    starts = ramp_starts(stimulus.sources["CLK"], "rise")
+    assert len(starts) == 2
+    store_end = starts[0] + clocked.EDGE_NS
+    assert stimulus.before == pytest.approx(starts[-1], abs=1e-12)
+    assert stimulus.before - store_end >= clocked.STORE_NS
+    assert stimulus.before < stimulus.measured
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("stored", [0, 1])
+def test_first_state_is_held_until_the_pulse_starts(edge, stored):
+    state, init = clocked.pulse_states(parse_function(SCAN))[stored]
+    stimulus = probe(PULSE, "CLK", edge, 0.4, state, init)
+    clock = stimulus.sources["CLK"]
+    pulse_start = ramp_starts(clock, edge)[-1]
+    store_end = ramp_starts(clock, "rise")[0] + clocked.EDGE_NS
+    assert stimulus.before == pytest.approx(pulse_start, abs=1e-12)
+    assert store_end < stimulus.before <= stimulus.measured
+
+
+class Captured(Exception):
+    pass
+
+
+@pytest.mark.parametrize("loads", [(0.0005, 0.0017), (0.0017, 0.0005)])
+def test_setup_and_hold_are_searched_at_the_least_load(monkeypatch, tmp_path, loads):
+    from types import SimpleNamespace
+
+    from coxtalk.runs import RunStats
+
+    captured = []
+
+    def capture(runs, workers, function):
+        captured.extend(runs)
+        raise Captured
+
+    key = ConstraintKey(CELL, "D", "CLK", "Q", False, SETUP, "rise", ())
+    setup = SimpleNamespace(cell=CELL, netlist="cell.spice", ports=("CLK", "D", "Q"), pg_types=(),
+                            next_state="D", clock="CLK",
+                            constraints=[clocked.ConstraintJob(key, [0.01, 0.5], [0.01, 0.5], [0])],
+                            groups=[SimpleNamespace(index_2=[load, 0.2]) for load in loads])
+    monkeypatch.setattr(clocked, "run_pool", capture)
+    with pytest.raises(Captured):
+        clocked.run_constraints([setup], SimpleNamespace(corner="tt_025C_1v80"), tmp_path, 1,
+                                RunStats(), log=lambda text: None)
+    assert [run.load for run in captured] == [0.0005]

@@ -130,3 +130,67 @@ def test_opensta_reads_written_file(written, tmp_path):
     assert run.returncode == 0, output
     assert "cells 2" in output, output
     assert not re.search(r"warning|error", output, re.IGNORECASE), output
+
+
+# ----------------------------------------------------------------------
+# Pulse width table of one axis read back
+# ----------------------------------------------------------------------
+
+DFF = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture
+def own(tmp_path):
+    return write_library(tmp_path / "coxtalk_tt.lib", "coxtalk_tt", HEADER, [flop()],
+                         banner="/* pulse width test library */")
+
+
+def test_pulse_width_table_read_back(own):
+    from coxtalk.libread import own_table
+
+    assert own_table(own, DFF, "CLK", "min_pulse_width", "rise_constraint") == \
+        (tuple(SLEWS), (), ((0.20, 0.25, 0.40),))
+    assert own_table(own, DFF, "CLK", "min_pulse_width", "fall_constraint") == \
+        (tuple(SLEWS), (), ((0.15, 0.22, 0.35),))
+    index_1, index_2, rows = own_table(own, DFF, "D", "setup_rising", "fall_constraint", "CLK")
+    assert (index_1, index_2) == (tuple(SLEWS), tuple(SLEWS))
+    assert rows == tuple(tuple(pytest.approx(value) for value in row) for row in grid(0.12))
+
+
+def test_own_table_refuses_other_libraries_and_bad_values(own, tmp_path):
+    from coxtalk.libread import LibertyError, own_table
+
+    with pytest.raises(LibertyError, match="'tiny_tt' was not written by coxtalk"):
+        own_table(Path(__file__).parent / "cases" / "libread" / "tiny.lib", "tiny_nand2", "Y",
+                  "combinational", "cell_rise")
+    text = own.read_text()
+    assert '"0.200000, 0.250000, 0.400000"' in text
+    short = tmp_path / "short" / "coxtalk_tt.lib"
+    short.parent.mkdir()
+    short.write_text(text.replace('"0.200000, 0.250000, 0.400000"', '"0.200000, 0.250000"'))
+    with pytest.raises(LibertyError, match="values hold 2 entries where the indices give 1 by 3"):
+        own_table(short, DFF, "CLK", "min_pulse_width", "rise_constraint")
+    with pytest.raises(LibertyError, match="0 min_pulse_width cell_rise tables"):
+        own_table(own, DFF, "CLK", "min_pulse_width", "cell_rise")
+
+
+def test_opensta_reads_pulse_width_between_points(own, tmp_path):
+    """Required widths at a 1.0 ns clock slew, halfway between the table's last two points."""
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA sta not found on PATH")
+    netlist = tmp_path / "top.v"
+    netlist.write_text("module top (clk, d, q);\n  input clk, d;\n  output q;\n"
+                       f"  {DFF} r (.CLK(clk), .D(d), .Q(q));\nendmodule\n")
+    script = tmp_path / "pulse.tcl"
+    report = "set_propagated_clock [all_clocks]\nreport_check_types -min_pulse_width -verbose -digits 4\n"
+    script.write_text(f"read_liberty {own}\nread_verilog {netlist}\nlink_design top\n"
+                      "set_input_transition 1.0 [get_ports clk]\n"
+                      "create_clock -name clk -period 10 -waveform {0 0.1} [get_ports clk]\n" + report +
+                      "create_clock -name clk -period 10 -waveform {0 9.9} [get_ports clk]\n" + report)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=60)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert not re.search(r"warning|error", output, re.IGNORECASE), output
+    found = re.findall(r"(\d+\.\d+)\s+required pulse width \((high|low)\)", output)
+    assert found == [("0.3250", "high"), ("0.2850", "low")], output

@@ -205,3 +205,39 @@ def test_pin_capacitance_in_ff():
 def test_bad_receiver_pin_fails(cell, pin, message):
     with pytest.raises(LibertyError, match=message):
         pin_capacitance(CASES / "receiver_ff.lib", cell, pin)
+
+
+# ----------------------------------------------------------------------
+# Cache of parsed libraries
+# ----------------------------------------------------------------------
+
+def reread_after(tmp_path, old, new, keep):
+    """Capacitance of pin A before and after an edit; keep names the file status left unchanged."""
+    import os
+    import shutil
+
+    path = tmp_path / "receiver_ff.lib"
+    shutil.copy(CASES / "receiver_ff.lib", path)
+    first = pin_capacitance(path, "tiny_receiver", "A")
+    before = path.stat()
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    if keep == "mtime":
+        os.utime(path, ns=(before.st_atime_ns, before.st_mtime_ns))
+    else:
+        os.utime(path, ns=(before.st_atime_ns, before.st_mtime_ns + 2_000_000_000))
+    after = path.stat()
+    assert (after.st_mtime_ns == before.st_mtime_ns) == (keep == "mtime")
+    assert (after.st_size == before.st_size) == (keep == "size")
+    return first, pin_capacitance(path, "tiny_receiver", "A")
+
+
+def test_changed_file_is_read_again_at_the_same_size(tmp_path):
+    first, second = reread_after(tmp_path, "capacitance : 2.5;", "capacitance : 3.5;", "size")
+    assert (first, second) == (pytest.approx(2.5e-15), pytest.approx(3.5e-15))
+
+
+def test_changed_file_is_read_again_at_the_same_time(tmp_path):
+    first, second = reread_after(tmp_path, "capacitance : 2.5;", "capacitance : 2.75;", "mtime")
+    assert (first, second) == (pytest.approx(2.5e-15), pytest.approx(2.75e-15))

@@ -133,3 +133,34 @@ def test_garbled_waveform(tmp_path, text):
 def test_missing_waveform(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
         read_wrdata(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------
+# Output settle check at 1.8 V: 2% of the supply is 36 mV
+# ----------------------------------------------------------------------
+
+def ramp_to(end_offset, output_edge):
+    """Output that swings from one rail and stops end_offset volts short of the other."""
+    time = np.linspace(0, 1e-9, 1001)
+    share = np.clip((time - 0.2e-9) / 0.4e-9, 0, 1)
+    swing = VDD - end_offset
+    vout = swing * share if output_edge == "rise" else VDD - swing * share
+    vin = np.clip(time / 0.2e-9, 0, 1) * VDD
+    return {"time": time, "v(a)": vin if output_edge == "fall" else VDD - vin,
+            "v(y)": vout, "i(vin)": np.zeros_like(time)}
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_settle_check_just_inside_the_limit(output_edge):
+    input_edge = "rise" if output_edge == "fall" else "fall"
+    point = arc_point(ramp_to(0.035, output_edge), "v(a)", "v(y)", "i(vin)", VDD, input_edge,
+                      output_edge, LIMITS, settle=0.02)
+    assert point.crossings == 1
+
+
+@pytest.mark.parametrize("output_edge", ["rise", "fall"])
+def test_settle_check_just_past_the_limit(output_edge):
+    input_edge = "rise" if output_edge == "fall" else "fall"
+    with pytest.raises(MeasureError, match="not settled"):
+        arc_point(ramp_to(0.037, output_edge), "v(a)", "v(y)", "i(vin)", VDD, input_edge,
+                  output_edge, LIMITS, settle=0.02)

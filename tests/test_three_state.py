@@ -232,3 +232,45 @@ def test_disable_delay_against_second_deck(tmp_path):
     assert found, run.stdout[-2000:]
     assert delay == pytest.approx(float(found[1]), abs=0.5)
     assert 10 < delay < 200
+
+
+# ----------------------------------------------------------------------
+# Scalar disable transition, the slowest over the table
+# ----------------------------------------------------------------------
+
+def filled_buffer(slow_at):
+    """ebufn_2 groups with made-up values, the disable tables slowest at one point or entry."""
+    from coxtalk.libread import read_cell
+    from coxtalk.measure import ArcPoint
+
+    kit = Kit("sky130hd")
+    kit_cell = read_cell(kit.liberty("tt_025C_1v80"), CELL)
+    setup = ch.setup_cell(kit_cell, "cell.spice", PORTS)
+    slowest = {}
+    for group in setup.groups:
+        points = [(x, y) for x in group.index_1 for y in group.index_2]
+        disable = group.timing_type == ch.DISABLE
+        for number, entry in enumerate(group.entries):
+            values = {}
+            for position, point in enumerate(points):
+                transition = 0.05 + 0.001 * position + 0.0001 * number
+                if disable and (position, number) == slow_at(len(points), len(group.entries)):
+                    transition = 0.6 if group.output_edge == "rise" else 0.7
+                values[point] = ArcPoint(delay=0.1, transition=transition, crossings=1, charge=0.0)
+            group.values[entry] = values
+        if disable:
+            slowest[group.output_edge] = max(point.transition for entry in group.entries
+                                             for point in group.values[entry].values())
+    return kit_cell, setup, slowest
+
+
+@pytest.mark.parametrize("slow_at", [lambda points, entries: (0, 0),
+                                     lambda points, entries: (points - 1, entries - 1)],
+                         ids=["first point", "last point"])
+def test_disable_transition_is_slowest_of_the_table(slow_at):
+    kit_cell, setup, slowest = filled_buffer(slow_at)
+    assert slowest == {"rise": 0.6, "fall": 0.7}
+    timings, _ = ch.output_timings(kit_cell, setup, "Z")
+    disable = next(timing for timing in timings if timing.timing_type == ch.DISABLE)
+    assert disable.tables["rise_transition"] == ((), (), 0.6)
+    assert disable.tables["fall_transition"] == ((), (), 0.7)
