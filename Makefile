@@ -85,13 +85,17 @@ study: $(VENV)
 	    > build/study/extraction-modes.md
 	cat build/study/extraction-modes.md
 
-# Kit comparison per arc class, from the last signoff run
-REFERENCE := build/signoff/coxtalk/models/reference.$(CORNER).csv
+# Kit comparison per arc class, from the last signoff run, with the plain
+# libraries of the study beside it where `make study` has left them
+REFERENCE   := build/signoff/coxtalk/models/reference.$(CORNER).csv
+STUDY_PLAIN := build/study/reference.plain.csv
+compare_flag = $(if $(wildcard $(STUDY_PLAIN)),--compare "kit schematic netlists" \
+    $(STUDY_PLAIN) build/study/report.plain.json)
 
 histograms: $(VENV)
 	mkdir -p build/histograms
 	$(PYTHON) -m coxtalk.histogram --corner $(CORNER) --csv $(REFERENCE) \
-	    --report build/signoff/coxtalk/report.json --out build/histograms \
+	    --report build/signoff/coxtalk/report.json --out build/histograms $(compare_flag) \
 	    > build/histograms/kit-comparison.md
 	cat build/histograms/kit-comparison.md
 

@@ -181,10 +181,66 @@ def write_plots(summary, corner, out):
 
 
 # ----------------------------------------------------------------------
+# Second set of netlists
+# ----------------------------------------------------------------------
+
+def read_comparison(label, csv_path, report, corner):
+    """Rows and run of another netlist's comparison, such as the study's plain libraries."""
+    rows, _ = read_entries(csv_path)
+    run = read_run(report, corner)
+    check_figure(rows, run, csv_path)
+    return {"label": label, "rows": rows, "run": run, "path": csv_path}
+
+
+def shared_classes(rows, other):
+    """Signed median and count by delay and slew table over the cells of both row sets."""
+    cells = {row[0] for row in rows} & {row[0] for row in other}
+    if not cells:
+        raise HistogramError("the two comparisons share no cell")
+    result = {}
+    for table in TABLES:
+        own = [error for cell, kind, error in rows if cell in cells and kind == table]
+        second = [error for cell, kind, error in other if cell in cells and kind == table]
+        if own and second:
+            result[table] = (statistics.median(own), len(own),
+                             statistics.median(second), len(second))
+    return cells, result
+
+
+def comparison_lines(rows, comparison):
+    cells, classes = shared_classes(delays_and_slews(rows), delays_and_slews(comparison["rows"]))
+    run, label = comparison["run"], comparison["label"]
+    names = ", ".join(sorted(cell.split("__")[-1] for cell in cells))
+    lines = [
+        "",
+        "## 2. Netlists compared",
+        "",
+        f"The same comparison was made for the libraries of the {label} in {comparison['path']}, "
+        f"which signoff run {run['name']} version {run['version']} wrote with verdict "
+        f"{run['verdict']}. The signed medians of the {len(cells)} cells of both ({names}) are "
+        f"given below by table.",
+        "",
+        f"| table | extracted signed median % (entries) | {label} signed median % (entries) "
+        f"| share of the extracted median left |",
+        "|---|---|---|---|",
+    ]
+    for table, (own, own_count, second, second_count) in classes.items():
+        share = f"{second / own:.2f}" if own else "n/a"
+        lines.append(f"| {table} | {own:+.2f} ({own_count}) | {second:+.2f} ({second_count}) "
+                     f"| {share} |")
+    if "cell_rise" in classes:
+        own, _, second, _ = classes["cell_rise"]
+        lines += ["", f"The {label} carry no parasitics, so the part of the cell_rise offset that "
+                      f"they keep ({second:+.2f}% of {own:+.2f}%) comes from the device models and "
+                      f"not from the extraction."]
+    return lines
+
+
+# ----------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------
 
-def markdown(summary, paths, run, corner, csv_path, disable=0):
+def markdown(summary, paths, run, corner, csv_path, disable=0, rows=None, comparison=None):
     count = sum(figures["count"] for figures in summary.values())
     constraints = summary["constraints"]["count"]
     lines = [
@@ -220,6 +276,8 @@ def markdown(summary, paths, run, corner, csv_path, disable=0):
     if summary["three-state"]["count"]:
         lines += ["", f"Of the {summary['three-state']['count']} three-state entries, {disable} "
                       f"belong to three_state_disable tables."]
+    if comparison:
+        lines += comparison_lines(rows, comparison)
     return "\n".join(lines) + "\n"
 
 
@@ -234,6 +292,8 @@ def main(argv=None):
     parser.add_argument("--csv", required=True, help="signoff's models/reference.CORNER.csv")
     parser.add_argument("--report", required=True, help="the report.json of the same signoff run")
     parser.add_argument("--out", default="build/histograms", help="folder of the PNG files")
+    parser.add_argument("--compare", nargs=3, metavar=("LABEL", "CSV", "REPORT"), default=None,
+                        help="another netlist's reference CSV and report, given by table")
     arguments = parser.parse_args(argv)
 
     try:
@@ -243,7 +303,12 @@ def main(argv=None):
         summary = summarise(entries)
         paths = write_plots(summary, arguments.corner, arguments.out)
         disable = sum(timing_type == "three_state_disable" for _, _, timing_type in entries)
-        print(markdown(summary, paths, run, arguments.corner, arguments.csv, disable), end="")
+        comparison = None
+        if arguments.compare:
+            label, csv_path, report = arguments.compare
+            comparison = read_comparison(label, csv_path, report, arguments.corner)
+        print(markdown(summary, paths, run, arguments.corner, arguments.csv, disable, rows,
+                       comparison), end="")
     except HistogramError as error:
         print(f"histogram: {error}", file=sys.stderr)
         return 1

@@ -133,3 +133,35 @@ def test_constraint_figure_missing_or_off_fails(report, message):
     rows = read_entries(CASES / "mixed.csv")[0]
     with pytest.raises(HistogramError, match=message):
         check_figure(rows, read_run(CASES / report, CORNER), "mixed.csv")
+
+
+# ----------------------------------------------------------------------
+# A second set of netlists, over the cells of both
+# ----------------------------------------------------------------------
+
+# plain.csv, inv_1 in %: cell_rise +1, 0, +5 and cell_fall 0, +3; its nand2_1 row is
+# not in small.csv and must be left out.
+def compare(tmp_path, case, report):
+    return main(["--corner", CORNER, "--csv", str(CASES / "small.csv"), "--report",
+                 str(CASES / "small.json"), "--out", str(tmp_path),
+                 "--compare", "kit schematic netlists", str(CASES / case), str(CASES / report)])
+
+
+def test_comparison_over_shared_cells(tmp_path, capsys):
+    assert compare(tmp_path, "plain.csv", "plain.json") == 0
+    text = capsys.readouterr().out
+    assert "The signed medians of the 1 cells of both (inv_1)" in text
+    assert "| cell_rise | +2.00 (3) | +1.00 (3) | 0.50 |" in text
+    assert "| cell_fall | +3.00 (2) | +1.50 (2) | 0.50 |" in text
+    assert "(+1.00% of +2.00%) comes from the device models" in text
+    assert "wrote with verdict FAIL" in text
+
+
+@pytest.mark.parametrize("case, report, message", [
+    ("plain_other_cell.csv", "plain_other_cell.json", "share no cell"),
+    ("plain.csv", "small.json", "differs from signoff's"),
+    ("absent.csv", "plain.json", "not found"),
+])
+def test_bad_comparison_fails(tmp_path, capsys, case, report, message):
+    assert compare(tmp_path, case, report) == 1
+    assert message in capsys.readouterr().err
