@@ -161,7 +161,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - high
      - Jobs split by arc, state and edge, long jobs dealt by expected
        simulated time into jobs of at least 20 points, committed libraries
-       held to a CI rebuild by [[rebuilt]] (sections 3.5, 9.4).
+       held to a CI rebuild by [[rebuilt]] (sections 3.5, 9.4; the split
+       is in coxtalk/runs.py).
      - tests/test_characterise.py (split and run summary). Run of
        lib/tt_025C_1v80/report.txt: 65 ngspice runs, longest 73.3 s of a
        290.5 s wall time on 8 workers, 83% of worker time in ngspice.
@@ -439,6 +440,27 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        more runs (coxtalk/figures.py, REFINE_STEPS).
      - tests/test_abcd_check.py at 4000 um, where the model's search takes
        13 steps. tests/test_figures.py, a search out of steps.
+   * - P9
+     - characterise.py and clocked.py imported each other at call time
+       (ArcKey, the tolerances, the state enumeration, the pool and the
+       slew span one way, the probes, the constraint jobs and their runs
+       the other), and characterise.py held 935 lines, so neither could be
+       read or reused alone and the crosstalk reference had no runner to
+       call.
+     - low
+     - The pool, the job split, the run folders, the ngspice log check,
+       the pipe-mode session and the run statistics are in coxtalk/runs.py,
+       the deck conditions, supplies and slew span in coxtalk/stimulus.py,
+       and the timing types and state enumeration in coxtalk/arcs.py. The
+       command line sets up and runs the constraint searches after the
+       NLDM passes (architecture, section 10).
+     - tests/test_runs.py (neither module imports the other, and the
+       check sees a planted import). The CI sample characterised at commit
+       33d8179 on 2 workers (80 ngspice runs, 3718.3 s inside ngspice)
+       rebuilt nand3_1, mux2i_1, ebufn_2 and inv_1 byte for byte equal to
+       the committed files, and one dfxtp_1 setup row (D rise, clock
+       transition 10 ps, 45 probes) came out at 0.073120, 0.183350 and
+       0.254761 ns, the committed values.
 
 3. Reading of the early drop
 ============================
