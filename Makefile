@@ -52,16 +52,17 @@ print-sample:
 	@echo $(SAMPLE)
 
 # Extraction modes: the RC and plain libraries and the three kit comparisons,
-# under build/study/.  STUDY_CELLS narrows the cells (the flip-flops take most
-# of the time).  The RC and plain medians are reported, not gated, so their
+# under build/study/.  STUDY_CELLS narrows the cells that are characterised
+# (the flip-flops take most of the time).  signoff reads the netlist of every
+# cell of its configuration, so all of CELLS are extracted.  The RC and plain medians are reported, not gated, so their
 # FAIL verdict (exit 1) goes on, while a configuration error (exit 2) stops
 # the study.
 STUDY_CELLS ?= $(CELLS)
 
 study: $(VENV)
-	$(PYTHON) -m coxtalk.cli extract $(STUDY_CELLS)
-	$(PYTHON) -m coxtalk.cli extract --mode rc $(STUDY_CELLS)
-	$(PYTHON) -m coxtalk.cli extract --mode plain $(STUDY_CELLS)
+	$(PYTHON) -m coxtalk.cli extract $(CELLS)
+	$(PYTHON) -m coxtalk.cli extract --mode rc $(CELLS)
+	$(PYTHON) -m coxtalk.cli extract --mode plain $(CELLS)
 	$(PYTHON) -m coxtalk.cli characterise $(STUDY_CELLS) --mode plain --corner $(CORNER) \
 	    --out build/lib_plain/$(CORNER) --runs build/runs_plain
 	$(PYTHON) -m coxtalk.cli characterise $(STUDY_CELLS) --mode rc --corner $(CORNER) \

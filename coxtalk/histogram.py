@@ -221,18 +221,26 @@ def comparison_lines(rows, comparison):
         f"given below by table.",
         "",
         f"| table | extracted signed median % (entries) | {label} signed median % (entries) "
-        f"| share of the extracted median left |",
+        f"| extracted less {label} % |",
         "|---|---|---|---|",
     ]
     for table, (own, own_count, second, second_count) in classes.items():
-        share = f"{second / own:.2f}" if own else "n/a"
         lines.append(f"| {table} | {own:+.2f} ({own_count}) | {second:+.2f} ({second_count}) "
-                     f"| {share} |")
-    if "cell_rise" in classes:
-        own, _, second, _ = classes["cell_rise"]
-        lines += ["", f"The {label} carry no parasitics, so the part of the cell_rise offset that "
-                      f"they keep ({second:+.2f}% of {own:+.2f}%) comes from the device models and "
-                      f"not from the extraction."]
+                     f"| {own - second:+.2f} |")
+    if "cell_rise" in classes and "cell_fall" in classes:
+        rise, _, plain_rise, _ = classes["cell_rise"]
+        fall, _, plain_fall, _ = classes["cell_fall"]
+        gap, plain_gap = rise - fall, plain_rise - plain_fall
+        text = (f"Against the kit, cell_rise stands {gap:+.2f} points from cell_fall with the "
+                f"extracted netlists and {plain_gap:+.2f} points with the {label}, which carry no "
+                f"parasitics. ")
+        if gap > 0 and plain_gap > 0:
+            text += ("The rise arcs are therefore slower than the fall arcs, against the kit, "
+                     "without any extraction, and that offset lies in the device models, while "
+                     "the extraction moves both edges.")
+        else:
+            text += "The offset between the edges is not present in both, so it is not placed here."
+        lines += ["", text]
     return lines
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 COLUMNS = ("cell", "table", "own_ps", "kit_ps")
 PREFIX = "sky130_fd_sc_hd__"
 FIGURE_TOLERANCE_PCT = 0.01
+NETLIST_KINDS = ("extracted", "plain")
 
 
 class StudyError(Exception):
@@ -74,7 +75,11 @@ def medians(rows):
 
 
 def signoff_median(report, corner):
-    """The kit median that signoff printed for the corner, from its report.json."""
+    """The kit median that signoff printed for the corner, from its report.json.
+
+    signoff names the figure by the netlists it judged, extracted or plain,
+    and a report must hold exactly one of the two.
+    """
     report = Path(report)
     if not report.is_file():
         raise StudyError(f"signoff report {report} not found")
@@ -82,9 +87,12 @@ def signoff_median(report, corner):
         figures = json.loads(report.read_text())["figures"]
     except (ValueError, KeyError, TypeError):
         raise StudyError(f"{report}: no figures") from None
-    name = f"kit_median_error_{corner}_extracted_pct"
-    if name not in figures:
-        raise StudyError(f"{report}: no figure {name}")
+    names = [f"kit_median_error_{corner}_{kind}_pct" for kind in NETLIST_KINDS]
+    found = [name for name in names if name in figures]
+    if len(found) != 1:
+        raise StudyError(f"{report}: {'no figure' if not found else 'both figures'} "
+                         f"{' or '.join(names)}")
+    name = found[0]
     figure = figures[name]
     if isinstance(figure, bool) or not isinstance(figure, (int, float)) or not math.isfinite(figure):
         raise StudyError(f"{report}: figure {name} is {figure!r}, not a number")

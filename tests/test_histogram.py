@@ -151,10 +151,26 @@ def test_comparison_over_shared_cells(tmp_path, capsys):
     assert compare(tmp_path, "plain.csv", "plain.json") == 0
     text = capsys.readouterr().out
     assert "The signed medians of the 1 cells of both (inv_1)" in text
-    assert "| cell_rise | +2.00 (3) | +1.00 (3) | 0.50 |" in text
-    assert "| cell_fall | +3.00 (2) | +1.50 (2) | 0.50 |" in text
-    assert "(+1.00% of +2.00%) comes from the device models" in text
+    assert "| cell_rise | +2.00 (3) | +1.00 (3) | +1.00 |" in text
+    assert "| cell_fall | +3.00 (2) | +1.50 (2) | +1.50 |" in text
+    assert "cell_rise stands -1.00 points from cell_fall with the extracted netlists and -0.50" in text
+    assert "is not present in both" in text
     assert "wrote with verdict FAIL" in text
+
+
+@pytest.mark.parametrize("plain_rise, placed", [(1.0, True), (-1.0, False)])
+def test_edge_offset_placed_only_when_both_sets_show_it(plain_rise, placed):
+    from coxtalk.histogram import comparison_lines
+
+    cell = "sky130_fd_sc_hd__inv_1"
+    rows = [(cell, "cell_rise", 10.0), (cell, "cell_fall", 2.0)]
+    other = [(cell, "cell_rise", plain_rise), (cell, "cell_fall", 0.0)]
+    run = {"name": "coxtalk", "version": "1.6c", "verdict": "PASS"}
+    text = "\n".join(comparison_lines(rows, {"label": "plain", "rows": other, "run": run,
+                                              "path": "plain.csv"}))
+    assert f"cell_rise stands +8.00 points from cell_fall with the extracted netlists and " \
+           f"{plain_rise:+.2f} points with the plain" in text
+    assert ("lies in the device models" in text) == placed
 
 
 @pytest.mark.parametrize("case, report, message", [

@@ -84,6 +84,17 @@ def test_command_reports_bad_inputs_without_traceback(capsys):
     assert "not UTF-8" in err and "not a number" in err
 
 
+def test_plain_figure_is_read_and_two_figures_fail(tmp_path):
+    report = tmp_path / "report.json"
+    plain = "kit_median_error_tt_025C_1v80_plain_pct"
+    report.write_text(json.dumps({"figures": {plain: 9.4}}))
+    assert signoff_median(report, "tt_025C_1v80") == pytest.approx(9.4)
+    report.write_text(json.dumps({"figures": {plain: 9.4,
+                                              "kit_median_error_tt_025C_1v80_extracted_pct": 6.9}}))
+    with pytest.raises(StudyError, match="both figures"):
+        signoff_median(report, "tt_025C_1v80")
+
+
 def test_cell_of_one_mode_only_shows_not_built():
     full = medians(read_errors(CASES / "reference.csv"))
     inverter = {key: value for key, value in full.items() if key[0] in (INV, None)}

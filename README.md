@@ -28,7 +28,7 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 
 The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
-The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library.
+The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*, with R and C and plain libraries of the cells in STUDY_CELLS (all nine by default) under build/study/. Its run of the seven cells other than the flip-flops took 97 minutes on 6 cores. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library, and adds the plain libraries of the study by table where build/study/ holds them.
 
 ## 2. Results at tt_025C_1v80
 
@@ -44,7 +44,7 @@ The committed library lib/tt_025C_1v80/ was made by three runs of the characteri
 
 Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
 
-A whole signoff run on the nine cells of the committed library, with the CI sample rebuilt into build/lib/, passed 195 of 195 arcs items and ended with SIGNOFF OPEN. The kit median error (extracted) was 6.91% against a limit of 10%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. The same six combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists (*Extraction modes*, section 3).
+A whole signoff run on the nine cells of the committed library, with the CI sample rebuilt into build/lib/, passed 195 of 195 arcs items and ended with SIGNOFF OPEN. The kit median error (extracted) was 6.91% against a limit of 10%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
 
 ## 3. Wire parameters
 
@@ -62,17 +62,17 @@ The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults, which brings signoff to 286 s of CPU time. The count of the CI run on a clean clone of commit 4c6bd50, with an empty HOME and 8 cores, is given below. That run passed 638 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN.
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults. The count of the CI run on a clean clone of commit b6cbfb2, with an empty HOME, is given below. That run was held to 2 cores by taskset while the study of extraction modes ran on the other 6, so make sample split its jobs for 2 workers (80 runs). It passed 683 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 38.44 | 1 | 0.6 |
-| tests | 1 | 120.13 | 1 | 2.0 |
-| wires | 69 | 0.52 | 2 | 0.3 |
-| extract | 9 | 3.18 | 2 | 0.2 |
-| characterise | 99 | 31.83 | 2 | 26.3 |
-| lib-setup | 1 | 8.27 | 1 | 0.1 |
-| signoff | 1 | 286.26 | 1 | 4.8 |
-| total | | | 2 | 34.4 |
+| setup | 1 | 44.82 | 1 | 0.7 |
+| tests | 1 | 182.98 | 1 | 3.0 |
+| wires | 69 | 0.76 | 2 | 0.4 |
+| extract | 9 | 4.68 | 2 | 0.4 |
+| characterise | 80 | 45.96 | 2 | 30.6 |
+| lib-setup | 1 | 10.46 | 1 | 0.2 |
+| signoff | 1 | 423.77 | 1 | 7.1 |
+| total | | | 2 | 42.5 |
 
-The characterisation of the sample spent 682.0 s inside ngspice on nand3_1, 1443.1 s on mux2i_1, 727.3 s on ebufn_2 and 299.3 s on inv_1, 3151.6 s in all, with 437.6 s of wall time on 8 workers. The same 99 runs, with the same points, took 2282.2 s inside ngspice in the CI run of commit 52fe7cb, 28% less, and the cause of the difference was not looked into. The next CI run, of commit 2ae86b4, spent 3704.7 s inside ngspice on the same 99 runs and counted 39.3 minutes in all, so the characterisation's share moves by several minutes from run to run.
+The characterisation of the sample spent 850.0 s inside ngspice on nand3_1, 1661.6 s on mux2i_1, 904.0 s on ebufn_2 and 260.8 s on inv_1, 3676.5 s in all, with 1878.6 s of wall time. The earlier CI runs of commits 4c6bd50 and 2ae86b4, on 8 uncontended cores, counted 34.4 and 39.3 minutes, and the characterisation's share moves by several minutes from run to run. The 42.5 minutes leave 2.5 minutes under the limit, which is the margin that the benches of step 5c must be planned against (*coxtalk architecture*, section 11).
