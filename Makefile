@@ -10,6 +10,7 @@ WORKERS ?= 2
 
 # CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
 SAMPLE := nand3_1 mux2i_1 ebufn_2 inv_1
+SAMPLE_WORKERS ?=
 
 VENV   := .venv/installed
 
@@ -35,7 +36,8 @@ lib: extract
 
 # Every cell is extracted, because signoff simulates each cell of the libraries.
 sample: extract
-	$(PYTHON) -m coxtalk.cli characterise $(SAMPLE) --corner $(CORNER) $(budget_flag)
+	$(PYTHON) -m coxtalk.cli characterise $(SAMPLE) --corner $(CORNER) $(budget_flag) \
+	    $(if $(SAMPLE_WORKERS),--workers $(SAMPLE_WORKERS))
 
 # Wire parameters of every corner, and the datasheet page of tt
 wires: $(VENV)
