@@ -282,7 +282,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - buf_8, the only driver allowed at 4000 um, drives about 1.33 kohm
        rising and 0.58 kohm falling against a 52 ohm pair, so the line is
        overdamped and a negated M moves a cell-driven row by at most
-       0.6 mV and 0.2 ps, far inside its budget.
+       0.6 mV and 0.2 ps, far inside its budget (figures of the review's
+       128-section probe, not rerun here).
      - high
      - The 4000 um glitch bench also runs one point with 50 ohm linear
        drivers and a 50 ps ramp, held by a binding row to the converged
@@ -320,7 +321,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
    * - R14
      - The bench count left out the convergence reruns with twice the
        sections and at least six model loads of 3.3 s, so thirteen benches
-       need 27 to 40 minutes on 2 cores against the 27 that are left.
+       need 27 to 40 minutes on 2 cores against the 27 that are left
+       (the review's count).
      - high
      - A glitch and a delay bench per length, faults on the peak rerunning
        a glitch bench only, convergence reruns only in the tt benches of

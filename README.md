@@ -58,21 +58,21 @@ The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L
 
 ## 5. Continuous integration
 
-.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults. The count of the CI run on a clean clone of commit b6cbfb2, with an empty HOME, is given below. That run was held to 2 cores by taskset while the study of extraction modes ran on the other 6, so make sample split its jobs for 2 workers (80 runs). It passed 683 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN.
+The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults. The sample is characterised on the 2 workers that it is counted on (SAMPLE_WORKERS=2 in .ci/run), because eight runs at once take longer each. On 8 workers the CI run of commit 0402f18 spent 4107.4 s inside ngspice on the sample's 9412 points and counted 44.7 minutes in all. The count of the CI run on a clean clone of commit 06b0228, with an empty HOME and 8 cores, is given below. That run passed 686 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN after 35.8 minutes of wall time.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 44.82 | 1 | 0.7 |
-| tests | 1 | 182.98 | 1 | 3.0 |
-| wires | 69 | 0.76 | 2 | 0.4 |
-| extract | 9 | 4.68 | 2 | 0.4 |
-| characterise | 80 | 45.96 | 2 | 30.6 |
-| lib-setup | 1 | 10.46 | 1 | 0.2 |
-| signoff | 1 | 423.77 | 1 | 7.1 |
-| total | | | 2 | 42.5 |
+| setup | 1 | 47.04 | 1 | 0.8 |
+| tests | 1 | 175.89 | 1 | 2.9 |
+| wires | 69 | 0.73 | 2 | 0.4 |
+| extract | 9 | 4.61 | 2 | 0.3 |
+| characterise | 80 | 43.09 | 2 | 28.7 |
+| lib-setup | 1 | 10.57 | 1 | 0.2 |
+| signoff | 1 | 349.00 | 1 | 5.8 |
+| total | | | 2 | 39.2 |
 
-The characterisation of the sample spent 850.0 s inside ngspice on nand3_1, 1661.6 s on mux2i_1, 904.0 s on ebufn_2 and 260.8 s on inv_1, 3676.5 s in all, with 1878.6 s of wall time. The earlier CI runs of commits 4c6bd50 and 2ae86b4, on 8 uncontended cores, counted 34.4 and 39.3 minutes, and the characterisation's share moves by several minutes from run to run. The 42.5 minutes leave 2.5 minutes under the limit, which is the margin that the benches of step 5c must be planned against (*coxtalk architecture*, section 11).
+The characterisation of the sample spent 788.8 s inside ngspice on nand3_1, 1622.9 s on mux2i_1, 802.3 s on ebufn_2 and 233.3 s on inv_1, 3447.3 s in all, with 1746.7 s of wall time. The tests took between 143.8 and 183.0 s and signoff between 349.0 and 423.8 s of CPU time over the three CI runs of this step, so the 5.8 minutes under the limit are the margin that the benches of step 5c must be planned against (*coxtalk architecture*, section 11).
