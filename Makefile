@@ -56,9 +56,9 @@ print-sample:
 # Extraction modes: the RC and plain libraries and the three kit comparisons,
 # under build/study/.  STUDY_CELLS narrows the cells that are characterised
 # (the flip-flops take most of the time).  signoff reads the netlist of every
-# cell of its configuration, so all of CELLS are extracted.  The RC and plain medians are reported, not gated, so their
-# FAIL verdict (exit 1) goes on, while a configuration error (exit 2) stops
-# the study.
+# cell of its configuration, so all of CELLS are extracted.  The RC and plain
+# medians are reported, not gated, so a FAIL verdict (exit 1) goes on, while a
+# configuration error (exit 2) stops the study.
 STUDY_CELLS ?= $(CELLS)
 
 study: $(VENV)

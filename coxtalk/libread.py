@@ -263,6 +263,15 @@ def index_of(table, name, where):
     return tuple(number for item in items for number in numbers_of(item, name, where))
 
 
+def table_indices(table, defaults, where):
+    """index_1 and index_2 of a table, each from its template where the table gives none."""
+    found = []
+    for name, default in zip(("index_1", "index_2"), defaults):
+        index = index_of(table, name, where)
+        found.append(index if index is not None else default or ())
+    return tuple(found)
+
+
 def values_of(table, index_1, index_2, where):
     """Rows of a table's values, checked against its indices."""
     value = single(table, "values", where)
@@ -440,12 +449,8 @@ def read_timing(group, where, grids):
             raise LibertyError(f"{where}: {kind} has no template name")
         template = name_of(table.args[0])
         table_where = f"{where}: {kind} ({template})"
-        default_1, default_2 = grids.get(template, (None, None))
-        index_1 = index_of(table, "index_1", table_where)
-        index_2 = index_of(table, "index_2", table_where)
-        tables[kind] = Table(kind=kind, template=template,
-                             index_1=index_1 if index_1 is not None else default_1 or (),
-                             index_2=index_2 if index_2 is not None else default_2 or ())
+        index_1, index_2 = table_indices(table, grids.get(template, (None, None)), table_where)
+        tables[kind] = Table(kind=kind, template=template, index_1=index_1, index_2=index_2)
 
     return Timing(related_pin=text_of(group, "related_pin", where),
                   timing_type=text_of(group, "timing_type", where, required=False)
@@ -506,16 +511,9 @@ def own_table(lib_path, cell, pin, timing_type, kind, related_pin=None):
     name = name_of(library.args[0]) if library.args else ""
     if not name.startswith(OWN_PREFIX):
         raise LibertyError(f"{Path(lib_path)}: library {name!r} was not written by coxtalk")
-    where = f"{Path(lib_path)}: cell {cell}: pin {pin}"
-    groups = library.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise LibertyError(f"{Path(lib_path)}: cell {cell} "
-                           f"{'not found' if not groups else 'given more than once'}")
-    pins = [group for group in groups[0].get_groups("pin") if pin in map(name_of, group.args)]
-    if len(pins) != 1:
-        raise LibertyError(f"{where} {'not found' if not pins else 'given more than once'}")
+    group, where = cell_pin(library, lib_path, cell, pin)
     found = []
-    for timing in pins[0].get_groups("timing"):
+    for timing in group.get_groups("timing"):
         kind_of = text_of(timing, "timing_type", where, required=False) or "combinational"
         related = text_of(timing, "related_pin", where)
         if kind_of == timing_type and (related_pin is None or related == related_pin):
@@ -523,14 +521,23 @@ def own_table(lib_path, cell, pin, timing_type, kind, related_pin=None):
     if len(found) != 1:
         raise LibertyError(f"{where}: {len(found)} {timing_type} {kind} tables")
     table = found[0]
-    grids = templates(library)
-    default_1, default_2 = grids.get(name_of(table.args[0]) if table.args else "", (None, None))
+    template = name_of(table.args[0]) if table.args else ""
     table_where = f"{where}: {timing_type} {kind}"
-    index_1 = index_of(table, "index_1", table_where)
-    index_2 = index_of(table, "index_2", table_where)
-    index_1 = index_1 if index_1 is not None else default_1 or ()
-    index_2 = index_2 if index_2 is not None else default_2 or ()
+    index_1, index_2 = table_indices(table, templates(library).get(template, (None, None)),
+                                     table_where)
     return index_1, index_2, values_of(table, index_1, index_2, table_where)
+
+
+def cell_pin(library, lib_path, cell, pin):
+    """(pin group, where) of one pin of one cell, each given exactly once."""
+    where = f"{Path(lib_path)}: cell {cell}"
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise LibertyError(f"{where} {'not found' if not groups else 'given more than once'}")
+    found = [group for group in groups[0].get_groups("pin") if pin in map(name_of, group.args)]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: pin {pin} {'not found' if not found else 'given more than once'}")
+    return found[0], f"{where}: pin {pin}"
 
 
 # ----------------------------------------------------------------------
@@ -543,15 +550,9 @@ CAPACITANCE_SCALE = {"ff": 1e-15, "pf": 1e-12}
 def pin_capacitance(lib_path, cell, pin):
     """capacitance of an input pin in F, by the library's capacitive_load_unit."""
     library = load(lib_path)
-    where = f"{Path(lib_path)}: cell {cell}"
     scale, unit = capacitance_unit(library, f"{Path(lib_path)}: library")
-    groups = library.get_groups("cell", cell)
-    if len(groups) != 1:
-        raise LibertyError(f"{where} {'not found' if not groups else 'given more than once'}")
-    found = [group for group in groups[0].get_groups("pin") if pin in map(name_of, group.args)]
-    if len(found) != 1:
-        raise LibertyError(f"{where}: pin {pin} {'not found' if not found else 'given more than once'}")
-    value = number_of(found[0], "capacitance", f"{where}: pin {pin}")
+    group, where = cell_pin(library, lib_path, cell, pin)
+    value = number_of(group, "capacitance", where)
     if value <= 0:
-        raise LibertyError(f"{where}: pin {pin} capacitance {value} is not positive")
+        raise LibertyError(f"{where} capacitance {value} is not positive")
     return value * scale * CAPACITANCE_SCALE[unit]

@@ -22,7 +22,7 @@ Every mode is characterised by the same flow at tt_025C_1v80, with the same deck
 | R and C | `python -m coxtalk.cli characterise ... --mode rc --out build/lib_rc/tt_025C_1v80 --runs build/runs_rc`, 213 ngspice runs, 26,364 points, 3,335.9 s wall on 6 workers, 19,296.4 s inside ngspice | `signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_rc -D extraction=extracted_rc` |
 | plain | `python -m coxtalk.cli characterise ... --mode plain --out build/lib_plain/tt_025C_1v80 --runs build/runs_plain`, 221 ngspice runs, 31,864 points, 2,366.7 s wall on 6 workers, 13,582.9 s inside ngspice | `signoff run signoff/coxtalk.toml --only reference -D libroot=build/lib_plain -D extraction=plain` |
 
-The recipe of that commit stopped at the first kit comparison, because signoff reads the netlist of every cell of its configuration and the recipe had extracted only the cells of STUDY_CELLS. The three extractions of all nine cells and the rest of the recipe were then run by hand in the same folder, with the fix that reads signoff's plain figure (below), and the Makefile now extracts every cell. In the R and C run ebufn_2 was left out, because its three_state_disable fall table still missed interpolation by 5.11 ps against a 1 ps limit after 4 passes on a 16 by 25 grid. The R and C comparison of the other six cells gave 18.165% over 6,486 entries, the figure of the study of 2026-12-22 on the same six cells.
+The recipe of that commit stopped at the first kit comparison, because signoff reads the netlist of every cell of its configuration and the recipe had extracted only the cells of STUDY_CELLS. The three extractions of all nine cells and the rest of the recipe were then run as separate commands in the same folder, with the fix that reads signoff's plain figure (below), and the Makefile now extracts every cell. In the R and C run ebufn_2 was left out, because its three_state_disable fall table still missed interpolation by 5.11 ps against a 1 ps limit after 4 passes on a 16 by 25 grid. The R and C comparison of the other six cells gave 18.165% over 6,486 entries, the figure of the study of 2026-12-22 on the same six cells.
 
 The tables of section 3 were printed by `python -m coxtalk.study` from signoff's models/reference.tt_025C_1v80.csv of each comparison, as `make study` does. The error of an entry is the own value less the kit's, over the kit's. The median is taken over the size of each error, and the signed median keeps the sign. The median over all entries of each mode equals the one that signoff reported (the study stops otherwise). signoff recognised the kit's schematic netlists and named their figure kit_median_error_tt_025C_1v80_plain_pct, which it judged against its 25% limit for plain netlists, while the other two are the extracted figure.
 
