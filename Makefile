@@ -9,7 +9,7 @@ BUDGET ?=
 WORKERS ?= 2
 
 # CI sample, fixed by name; signoff/coxtalk.toml has a [[rebuilt]] entry for each
-SAMPLE := nand3_1 mux2i_1 ebufn_2 inv_1
+SAMPLE := nand3_1 ebufn_2 inv_1
 SAMPLE_WORKERS ?=
 
 VENV   := .venv/installed

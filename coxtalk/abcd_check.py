@@ -20,8 +20,8 @@ from .kit import CORNERS
 from .laplace import TERMS, LinearPair, TransformError
 from .libread import LibertyError, pin_capacitance
 from .modal import Line, ModelError, Terminations, far_end, transfer
-from .reference import (SECTIONS, Phasor, Ramp, ReferenceError, Wire, ac_analysis, ladder_deck,
-                        run_deck, run_decks, tran_analysis)
+from .reference import (ACCURACY, SECTIONS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
+                        TIGHTENED, ladder_deck, run_deck, run_decks, tightened, tran_analysis)
 from .wires import LEVELS, WireError, read_table
 
 CORNER     = "tt_025C_1v80"
@@ -175,12 +175,12 @@ class LadderSide:
     lines switching is the sum of its runs with one line switching at a time.
     Each extremum found this way is run again with both edges in one deck.
     """
-    name = "ngspice ladder"
-
-    def __init__(self, case, sections, max_step):
+    def __init__(self, case, sections, max_step, accuracy=ACCURACY, name="ngspice ladder"):
+        self.name = name
         self.case = case
         self.sections = sections
         self.max_step = max_step
+        self.accuracy = accuracy
 
     def base_decks(self, folder):
         vdd = self.case.vdd
@@ -199,7 +199,7 @@ class LadderSide:
                            victim, aggressor, case.terminations.victim_ohm,
                            case.terminations.aggressor_ohm, case.terminations.victim_load,
                            case.terminations.aggressor_load,
-                           tran_analysis(case.window, self.max_step))
+                           tran_analysis(case.window, self.max_step), self.accuracy)
 
     def take(self, names, results):
         self.waves = {name: (run.wave["time"], run.wave["v(victim_far)"], run.wave["v(aggressor_far)"])
@@ -367,13 +367,23 @@ def figure_rows(model, ladder, model_extrema=None, ladder_extrema=None):
     return rows
 
 
+def ladder_sides(case):
+    """The ladder of the check, and the ladder that shows its convergence.
+
+    The second has twice the sections, half the maximum step, and reltol,
+    abstol and chgtol divided by ten (architecture section 6.2).
+    """
+    return (LadderSide(case, case.sections, case.max_step),
+            LadderSide(case, 2 * case.sections, case.max_step / 2.0, tightened(ACCURACY),
+                       name="convergence ladder"))
+
+
 def check_length(case, runs, workers, log=print):
     start = time.monotonic()
     folder = Path(runs) / case.level
 
     # ladder, nominal and doubled, one edge a run
-    nominal = LadderSide(case, case.sections, case.max_step)
-    doubled = LadderSide(case, 2 * case.sections, case.max_step / 2.0)
+    nominal, doubled = ladder_sides(case)
     decks, names = nominal.base_decks(folder / "nominal")
     more, _ = doubled.base_decks(folder / "doubled")
     ac_deck = ladder_deck(f"{case.level} {case.length_um:g} um AC", case.wire, case.sections,
@@ -411,12 +421,12 @@ def check_length(case, runs, workers, log=print):
                                extremum.delay, found.delay, time_fifth(found.delay), "ps",
                                extremum.crossings, found.crossings))
 
-    # the doubled ladder at the extrema of the nominal one
-    for (edge, direction, sense, extremum) in keys:
-        time_, value = doubled.coupled_wave(edge, direction, extremum.skew)
-        victim_start, _ = starts(extremum.skew)
-        converged.extrema[(edge, direction, sense)] = coupled_delay(
-            time_, value, victim_start + RAMP / 2.0, case.vdd, edge, "doubled ladder")
+    # the second ladder at its own extrema: at a skew where the last crossing
+    # jumps, the first ladder's skew can lie across the jump on the second
+    search_figures(doubled, converged, floor)
+    for (edge, direction), found in converged.searches.items():
+        for sense in SENSES:
+            converged.extrema[(edge, direction, sense)] = getattr(found, sense)
     composed = {(edge, direction, sense): Delay(extremum.delay, extremum.crossings)
                 for (edge, direction, sense, extremum) in keys}
     convergence = figure_rows(converged, ladder, converged.extrema, composed)
@@ -530,6 +540,13 @@ def ngspice_version():
 # Report
 # ----------------------------------------------------------------------
 
+def options(accuracy, names=None):
+    """Accuracy options as text, such as reltol 1e-05 and abstol 1e-15."""
+    names = names or list(accuracy)
+    words = [f"{name} {accuracy[name]:g}" for name in names]
+    return ", ".join(words[:-1]) + " and " + words[-1]
+
+
 def value(row, number):
     return f"{number * scale(row.unit):.3f}"
 
@@ -560,19 +577,27 @@ def markdown(check, run):
         "",
         "The ladder has equal sections of series R and L on each line, a K element between the "
         "two inductors of a section, and ground and coupling capacitance at the section ends. "
-        "It runs with a maximum step of a hundredth of the ramp. Because the ladder and its "
+        f"It runs with a maximum step of a hundredth of the ramp and with {options(ACCURACY)}. "
+        "Because the ladder and its "
         "drivers are linear, the coupled waveforms of the skew search are composed from four "
         "runs with one line switching at a time, and every extremum so found is run again with "
         "both edges in one deck. The ladder's figures in section 4 are those of the direct runs. "
-        "Convergence is shown by doubling the sections and halving the step at the same skews.",
+        "Convergence is shown by a second ladder with twice the sections, "
+        f"half the maximum step and {options(tightened(ACCURACY), TIGHTENED)}, a tenth of the "
+        "first ladder's. It runs its own skew search, and its least and greatest delays are "
+        "compared with the first ladder's, because where the last crossing jumps with the "
+        "skew the first ladder's skew can lie across the jump on the second (*coxtalk design "
+        "review*, row P10). The tolerances are part of the check because doubling the sections "
+        "at one tolerance moved the 4000 um peak by under 0.4 mV while that ladder stood 1.1 mV "
+        "from its converged value (*Design review of the architecture*, finding R20).",
         "",
         "The skew search follows section 6.3 of the architecture. The window is centred on the "
         "victim's quiet delay less the aggressor's, is as wide as both output full swings, and "
         "holds 7 coarse skews. Both the least and the greatest delay are refined by "
         "golden-section steps, or by bisection where the crossing count changes, until the skew "
         "bracket is under a quarter of the delay's limit. Each side searches its own window. "
-        "The noise floor of the quiet delay is the move of the ladder's quiet delay under "
-        "doubling, and an extremum at a window end within it means no interaction.",
+        "The noise floor of the quiet delay is the move of the ladder's quiet delay between "
+        "the two ladders, and an extremum at a window end within it means no interaction.",
         "",
         "## 2. Run",
         "",
@@ -626,7 +651,8 @@ def markdown(check, run):
         "## 5. Convergence and composition",
         "",
         "The table below gives, for each length, the largest move of any figure when the "
-        "sections are doubled and the step halved, and the largest difference between a "
+        "sections are doubled, the step halved and reltol, abstol and chgtol divided by ten, "
+        "and the largest difference between a "
         "composed extremum and its direct run, each as a share of its allowed difference.",
         "",
         "| level | noise floor (ps) | largest move | its figure | largest composition difference "
@@ -637,8 +663,10 @@ def markdown(check, run):
         move = max(outcome.convergence, key=lambda row: abs(row.difference) / row.allowed)
         joined = max(outcome.composition, key=lambda row: abs(row.difference) / row.allowed)
         lines.append(f"| {outcome.case.level} | {outcome.floor * 1e12:.3g} "
-                     f"| {100 * abs(move.difference) / move.allowed:.1f}% | {move.figure} "
-                     f"| {100 * abs(joined.difference) / joined.allowed:.1f}% | {joined.figure} |")
+                     f"| {100 * abs(move.difference) / move.allowed:.1f}% "
+                     f"({value(move, abs(move.difference))} {move.unit}) | {move.figure} "
+                     f"| {100 * abs(joined.difference) / joined.allowed:.1f}% "
+                     f"({value(joined, abs(joined.difference))} {joined.unit}) | {joined.figure} |")
     lines += [
         "",
         "## 6. Skew search",
@@ -695,7 +723,8 @@ def markdown(check, run):
         lines += [f"- {failure}" for failure in failures]
     else:
         lines.append("Every figure of the model lies within a fifth of its budget of the ladder's, "
-                     "every ladder figure moved by less than that under doubling, and the AC "
+                     "every ladder figure moved by less than that between the two ladders of "
+                     "the convergence check, and the AC "
                      f"transfers agree within {100 * AC_LIMIT:g}%.")
     return "\n".join(lines) + "\n"
 

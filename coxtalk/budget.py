@@ -54,6 +54,33 @@ def read(path=BUDGET_FILE):
     return stages
 
 
+def read_time(path):
+    """(wall, cpu) seconds of a time file: one line of wall, user and system seconds."""
+    path = Path(path)
+    if not path.is_file():
+        raise BudgetError(f"{path}: time file missing")
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip()]
+        if len(lines) != 1:
+            raise ValueError
+        wall, user, system = (float(word) for word in lines[0].split())
+    except (ValueError, UnicodeDecodeError):
+        raise BudgetError(f"{path}: garbled time file, not one line of wall, user and "
+                          f"system seconds") from None
+    if not all(math.isfinite(value) and value >= 0 for value in (wall, user, system)):
+        raise BudgetError(f"{path}: garbled time file, seconds not finite and positive")
+    return wall, user + system
+
+
+def parallel_seconds(wall, cpu, count=WORKERS):
+    """Seconds of a stage that runs its own work in parallel, to be shared by count workers.
+
+    Its CPU time is shared by the workers like that of every other split
+    stage, but it is never counted below its measured wall time.
+    """
+    return max(cpu, wall * count)
+
+
 # ----------------------------------------------------------------------
 # Count
 # ----------------------------------------------------------------------
@@ -85,15 +112,25 @@ def main(argv=None):
     add.add_argument("runs", type=int)
     add.add_argument("seconds", type=float)
     add.add_argument("workers", choices=("split", "serial"))
+    timed = commands.add_parser("record-time",
+                                help="a stage that runs in parallel, from its time file")
+    timed.add_argument("stage")
+    timed.add_argument("time_file", type=Path)
     show = commands.add_parser("report")
     show.add_argument("--limit", type=float, default=LIMIT_MIN)
-    for command in (add, show):
+    for command in (add, timed, show):
         command.add_argument("--file", type=Path, default=BUDGET_FILE)
     args = parser.parse_args(argv)
 
     try:
         if args.command == "record":
             record(args.stage, args.runs, args.seconds, args.workers, args.file)
+            return 0
+        if args.command == "record-time":
+            wall, cpu = read_time(args.time_file)
+            record(args.stage, 1, parallel_seconds(wall, cpu), "split", args.file)
+            print(f"{args.stage}: {cpu:.1f} s of CPU in {wall:.1f} s of wall time, counted as "
+                  f"{parallel_seconds(wall, cpu) / WORKERS / 60.0:.1f} minutes on {WORKERS} cores")
             return 0
         lines, total = report(read(args.file), limit=args.limit)
     except BudgetError as error:

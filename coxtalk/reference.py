@@ -16,7 +16,13 @@ from .measure import MeasureError, check_log, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
-ACCURACY = {"reltol": "1e-5", "abstol": "1e-15", "vntol": "1e-8", "chgtol": "1e-18"}
+ACCURACY = {"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-8, "chgtol": 1e-18}
+
+# The convergence check divides these by ten with the sections doubled and the
+# step halved (architecture section 6.2), because doubling the sections alone
+# left a 4000 um ladder 1.1 mV from its converged peak (finding R20).
+TIGHTENED = ("reltol", "abstol", "chgtol")
+TIGHTER   = 10.0
 
 # converged ladder of the reference, by level
 SECTIONS = {"local": 64, "intermediate": 64, "global": 128}
@@ -143,8 +149,26 @@ def ac_analysis(frequency):
                       "wrdata ac.txt victim_re victim_im"])
 
 
+def tightened(accuracy=ACCURACY, factor=TIGHTER):
+    """The accuracy options with reltol, abstol and chgtol divided by factor."""
+    checked = accuracy_options(accuracy)
+    if not (isinstance(factor, (int, float)) and math.isfinite(factor) and factor > 1):
+        raise ReferenceError(f"tolerance factor {factor!r} must be a number above 1")
+    return {name: value / factor if name in TIGHTENED else value for name, value in checked.items()}
+
+
+def accuracy_options(accuracy):
+    """The four accuracy options of the deck, each a positive number."""
+    if not isinstance(accuracy, dict) or set(accuracy) != set(ACCURACY):
+        raise ReferenceError(f"accuracy must give exactly {', '.join(ACCURACY)}: {accuracy!r}")
+    for name, value in accuracy.items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ReferenceError(f"accuracy option {name} = {value!r} must be a positive number")
+    return dict(accuracy)
+
+
 def ladder_deck(title, wire, sections, victim, aggressor, victim_ohm, aggressor_ohm,
-                victim_load, aggressor_load, analysis):
+                victim_load, aggressor_load, analysis, accuracy=ACCURACY):
     for name, value in (("victim driver", victim_ohm), ("aggressor driver", aggressor_ohm)):
         if not (value > 0):
             raise ReferenceError(f"{name} resistance {value!r} must be positive")
@@ -155,7 +179,8 @@ def ladder_deck(title, wire, sections, victim, aggressor, victim_ohm, aggressor_
               "victim_source": source_text(victim), "aggressor_source": source_text(aggressor),
               "victim_ohm": number(victim_ohm), "aggressor_ohm": number(aggressor_ohm),
               "victim_load": number(victim_load), "aggressor_load": number(aggressor_load),
-              "analysis": analysis, **ACCURACY}
+              "analysis": analysis,
+              **{name: number(value) for name, value in accuracy_options(accuracy).items()}}
     return Template((DECKS / "coupled_ladder.sp").read_text()).substitute(values)
 
 

@@ -6,8 +6,8 @@ coxtalk design review
 ========
 
 This table follows the findings of the *Design review of the architecture*
-(sections 2, 4 and 5), whose second and third rounds are the findings R1 to
-R14. Each row gives the failing case in one line, its
+(sections 2, 4, 5 and 6), whose second, third and fourth rounds are the
+findings R1 to R20. Each row gives the failing case in one line, its
 severity, the fix that the plan or the code now carries (or the reason for
 none), and the test or run that covers it. Where the part is not built yet,
 the row names the step of the plan (*coxtalk architecture*, section 13) that
@@ -23,8 +23,8 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P9 are the project's own findings, seen while building steps 1 to 3
-and in the repairs after step 2.
+Rows P1 to P10 are the project's own findings, seen while building steps 1 to 3
+and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
 resistance keeps B5, and the drivers outside their table range are now B6.
@@ -331,6 +331,85 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        measured count fits with it (sections 9.4 and 11).
      - Step 5c, not built. Run owed: the first count of step 5c under 45
        minutes on 2 cores, each bench's split printed.
+   * - R15
+     - A clean clone of cf28b31 on a loaded machine counted 44.7 minutes
+       against 45 (tests 4.1, characterisation 30.9, signoff 7.4 counted
+       serially), before the benches of step 5c add about 20 minutes on
+       2 cores.
+     - high
+     - mux2i_1 leaves the CI sample (its committed file stays judged by
+       signoff's arcs and reference checks), and signoff's CPU time is
+       counted over the 2 workers of every other stage, never below its
+       wall time (sections 9.4 and 11). nand3_1 leaves too if the count of
+       step 5c is over 45 minutes.
+     - tests/test_budget.py (a stage counted over 2 workers, a stage
+       counted at its wall time, both in both orders, and missing or
+       garbled time files) and the clean-clone count in the README. Step
+       5c, not built: its first count with each bench's seconds.
+   * - R16
+     - write_path_spice holds sdfxtp_1's D at one level, so Q never makes
+       the edge asked for (under 1 mV over three 10 ns periods in the
+       review's probe) and every coupled-delay run of one victim edge has
+       no crossing.
+     - high
+     - The deck editing writes the opposite bit first by an earlier clock
+       edge with D inverted and ends the transient after the measured edge
+       (section 6.1).
+     - Step 5b2, not built. Test owed: each victim edge of sdfxtp_1 gives
+       exactly its one expected Q crossing. Pending row
+       xtalk:victim_path_deck.
+   * - R17
+     - The ss and ff benches of step 5c need the ss and ff Liberty, driver
+       files and receiver pin capacitances, which only step 7 builds, and an
+       accuracy row cannot stand on the pending list.
+     - high
+     - The ss and ff corners (Liberty of the nine cells, driver files and
+       the full validation set) are built before step 5c (section 13).
+     - The ss and ff corner steps before step 5c, not built. Pending rows
+       coxtalk:liberty:ss_100C_1v60/present and
+       coxtalk:liberty:ff_n40C_1v95/present.
+   * - R18
+     - At 50 ohm on the 4000 um met5 pair the engine and the ladder differ
+       by about 0.4 mV whatever the section count (593.84 against 594.23
+       and 594.25 mV in the review's probe, not rerun here), so a 0.5 mV
+       binding row would fail the unpatched tree.
+     - medium
+     - The linear-driver row is held within a fifth of each budget (3 mV,
+       1% or 0.4 ps), as the check of step 3 is, and the negated M still
+       moves its peak by about 57 mV (section 9.2).
+     - Step 5c, not built. Pending row fault:mutual_inductance_sign.
+   * - R19
+     - The validation hash covered neither the wire tables, the driver
+       files, the kit's Magic technology file and LEF, nor modules imported
+       only in a pool worker, so a kit update could leave a stale table
+       reading as fresh.
+     - high
+     - Every file that validation opens goes through one recording helper
+       in the parent and the workers, which return their files and
+       imported modules, and the hash covers them all (section 6.2).
+     - Step 5b2, not built. Test owed: a change in a worker-only module
+       and in the kit's technology file each make the hash stale, and one
+       in a module never imported does not. Pending row
+       xtalk:full_set_table.
+   * - R20
+     - On the 4000 um met5 pair with 150 ohm drivers, doubling the sections
+       and halving the step at reltol 1e-4 moved the peak by under 0.4 mV
+       while the ladder stood 1.1 mV from its converged value (the review's
+       probe), so the convergence check passed a ladder that had not
+       converged.
+     - medium
+     - The convergence check also divides reltol, abstol and chgtol by ten,
+       and the ladder runs at the tolerance where that move stays under a
+       fifth of each budget (section 6.2).
+     - tests/test_abcd_check.py (the second ladder of the check has twice
+       the sections, half the step and a tenth of the three tolerances,
+       and every figure moves by under a fifth of its budget at each
+       length) and tests/test_reference.py (the deck's options and the
+       refusal of garbled ones). The check rerun on 2026-12-23 (`make abcd-check`, 51 ngspice runs) moved
+       no figure by more than 21.5% of its allowed difference (the 4000 um
+       peak, 0.645 mV), and *The ABCD model against the ngspice ladder* was
+       rewritten from it. Step 5b1,
+       not built: the reference deck's convergence check.
    * - P1
      - Yosys given one ``-liberty`` per written file of a corner fails to
        map: its merged conversion fails and ABC then refuses each one-cell
@@ -463,6 +542,25 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        the committed files, and one dfxtp_1 setup row (D rise, clock
        transition 10 ps, 45 probes) came out at 0.073120, 0.183350 and
        0.254761 ns, the committed values.
+   * - P10
+     - With the tolerances divided by ten in the convergence ladder, the
+       4000 um least delay with an opposite aggressor moved by 71.5 ps
+       (14211% of its 0.503 ps allowance) when the convergence ladder was
+       evaluated at the first ladder's skew of 70.13 ps. That least lies
+       on the quiet plateau at the edge of the skew where the last crossing
+       jumps from 3 to 1, and the convergence ladder's jump lies on the
+       other side of it (run of ``make abcd-check`` on 2026-12-23 while
+       this repair was built).
+     - medium
+     - The convergence ladder runs its own skew search on its composed
+       waveforms and its least and greatest delays are compared with the
+       first ladder's, as the model is compared at its own extrema
+       (section 6.3). No ngspice run is added, because the waveforms are
+       composed from the same single-edge runs.
+     - tests/test_abcd_check.py (every figure of the convergence ladder
+       within a fifth of its budget at each length). The rerun of the
+       check gave 0.000 ps at 20 um, 0.002 mV at 200 um and 0.645 mV at
+       4000 um as the largest move.
 
 3. Reading of the early drop
 ============================

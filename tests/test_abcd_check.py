@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from coxtalk.abcd_check import (RECEIVER, Row, check_length, library_path, main, make_case,
-                                peak_fifth, starts, time_fifth)
+from coxtalk.abcd_check import (RECEIVER, Row, check_length, ladder_sides, library_path, main,
+                                make_case, peak_fifth, starts, time_fifth)
 from coxtalk.kit import Kit
 from coxtalk.libread import pin_capacitance
 from coxtalk.wires import build_table
@@ -59,6 +59,21 @@ def test_model_against_ladder(outcome, level):
     misses = [row for row in result.rows if not row.passed]
     assert len(result.rows) == 14 and not misses, \
         f"ABCD model misses the ladder at {level}: {listed(misses)}"
+
+
+def test_convergence_ladder_doubles_sections_halves_step_and_tightens(table):
+    # finding R20: the tolerance belongs in the convergence check
+    case = make_case(table, "global", 1.8, 2.4e-15)
+    for side, sections, step, tolerances in zip(
+            ladder_sides(case), (128, 256), (0.5e-12, 0.25e-12),
+            ({"reltol": "1e-05", "abstol": "1e-15", "chgtol": "1e-18"},
+             {"reltol": "1e-06", "abstol": "1e-16", "chgtol": "1e-19"})):
+        decks, _ = side.base_decks(Path("unused"))
+        for text, _ in decks:
+            option = [line.split()[1:] for line in text.splitlines() if line.startswith(".option")]
+            assert dict(word.split("=") for word in option[0]) == {**tolerances, "vntol": "1e-08"}
+            assert f"* {sections} sections of " in text
+            assert f"tran {step:.10g} " in text
 
 
 @pytest.mark.parametrize("level", LEVELS)

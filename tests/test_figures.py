@@ -218,6 +218,22 @@ def test_search_finds_both_extrema(sign):
         assert not extremum.no_interaction
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_refines_into_the_first_and_last_coarse_interval(sign):
+    # Coarse skews lie at -200, -133.3, ..., 133.3 and 200 ps. The greatest
+    # delay lies at 150 sign ps, past the best coarse skew toward the window
+    # end, whose probe is that skew's outer neighbour; the least lies mirrored.
+    def evaluate(skew):
+        bump = lambda centre: math.exp(-((skew - centre) / (60 * PS)) ** 2)
+        return QUIET + 20 * PS * (bump(sign * 150 * PS) - bump(-sign * 150 * PS)), 1
+
+    found = search(evaluate, 0.0, 400 * PS, QUIET, FLOOR)
+    for extremum, skew in ((found.greatest, sign * 150 * PS), (found.least, -sign * 150 * PS)):
+        assert abs(extremum.skew - skew) < delay_limit(extremum.delay) / 4
+        assert extremum.bracket < delay_limit(extremum.delay) / 4
+        assert extremum.moves == 0 and not extremum.no_interaction
+
+
 # ----------------------------------------------------------------------
 # R7, greatest delay at the last-crossing cliff
 # ----------------------------------------------------------------------

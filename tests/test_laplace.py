@@ -34,6 +34,19 @@ def test_ramp_through_unity_is_the_ramp():
     assert value[-1] == pytest.approx(1.8, abs=2e-3)
 
 
+@pytest.mark.parametrize("window, terms", [
+    (100e-12, 16),          # 800 points of the step against 32 of the terms
+    (4e-9, 4096),           # 32,000 points of the step against 8,192 of the terms
+    (100e-12, 4096),        # the terms need more points than the step
+])
+def test_output_grid_is_never_coarser_than_its_step(window, terms):
+    step = 0.25e-12
+    time, value = invert(lambda s: 1.0 / s, window, terms=terms, step=step)
+    assert time[0] == 0.0 and time.size == value.size
+    assert np.max(np.diff(time)) <= step * (1.0 + 1e-9)
+    assert time[-1] >= window - step
+
+
 # ----------------------------------------------------------------------
 # Term count
 # ----------------------------------------------------------------------

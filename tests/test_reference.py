@@ -7,8 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from coxtalk.reference import (Phasor, Ramp, ReferenceError, Wire, ac_analysis, coupled_line,
-                               ladder_deck, read_ac, run_deck, source_text, tran_analysis)
+from coxtalk.reference import (ACCURACY, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
+                               coupled_line, ladder_deck, read_ac, run_deck, source_text,
+                               tightened, tran_analysis)
 
 CASES = Path(__file__).parent / "cases" / "reference"
 WIRE = Wire(r=0.168, l=0.5483e-12, m=0.3804e-12, cg=46.63e-18, cc=105.72e-18, length_um=200.0)
@@ -96,6 +97,46 @@ def test_deck_holds_drivers_line_and_receivers():
                               "coupled_line"]
     assert "tran 5e-13 1e-09 0 5e-13" in text
     assert "$" not in text
+
+
+def option_line(text):
+    lines = [line.split() for line in text.splitlines() if line.startswith(".option")]
+    assert len(lines) == 1
+    return dict(word.split("=") for word in lines[0][1:])
+
+
+def test_deck_runs_at_the_accuracy_given():
+    analysis = tran_analysis(1e-9, 0.5e-12)
+    assert option_line(ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis)) \
+        == {"reltol": "1e-05", "abstol": "1e-15", "vntol": "1e-08", "chgtol": "1e-18"}
+    tight = ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis,
+                        tightened(ACCURACY))
+    assert option_line(tight) == {"reltol": "1e-06", "abstol": "1e-16", "vntol": "1e-08",
+                                  "chgtol": "1e-19"}
+
+
+def test_tightened_divides_three_tolerances_by_ten():
+    found = tightened({"reltol": 2e-4, "abstol": 3e-13, "vntol": 5e-7, "chgtol": 7e-16})
+    assert found == pytest.approx({"reltol": 2e-5, "abstol": 3e-14, "vntol": 5e-7,
+                                   "chgtol": 7e-17}, rel=1e-12)
+
+
+@pytest.mark.parametrize("accuracy, factor", [
+    ({"reltol": 1e-5, "abstol": 1e-15, "vntol": 1e-8}, 10.0),
+    ({**ACCURACY, "gmin": 1e-12}, 10.0),
+    ({**ACCURACY, "reltol": 0.0}, 10.0),
+    ({**ACCURACY, "abstol": "1e-15"}, 10.0),
+    ({**ACCURACY, "chgtol": float("nan")}, 10.0),
+    (ACCURACY, 1.0),
+    (ACCURACY, 0.1),
+])
+def test_garbled_accuracy_is_refused(accuracy, factor):
+    with pytest.raises(ReferenceError):
+        tightened(accuracy, factor)
+    if factor == 10.0:
+        with pytest.raises(ReferenceError):
+            ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15,
+                        tran_analysis(1e-9, 1e-12), accuracy)
 
 
 @pytest.mark.parametrize("ohm, load", [(0.0, 1e-15), (150.0, -1e-15)])

@@ -129,6 +129,8 @@ def test_commented_spacing_is_not_read():
     ("unterminated.lef", "met1", "runs past END met1"),
     ("no_rpersq.lef", "met1", "has no RESISTANCE RPERSQ"),
     ("garbled_width.lef", "met1", "'0.l4' is not a number"),
+    ("zero_spacing.lef", "met1", "SPACINGTABLE: spacings must be positive"),
+    ("negative_spacing.lef", "met1", "SPACINGTABLE: spacings must be positive"),
     ("absent.lef", "met1", "not found"),
 ])
 def test_bad_lef_fails(case, layer, message):

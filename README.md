@@ -54,7 +54,7 @@ The victim and aggressor are two equal wires of minimum width on met1 (20 um), m
 
 The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L - M, Cg + 2 Cc), each with the ABCD matrix of a uniform RLC line (coxtalk/modal.py). Drivers and receivers are applied on the conductors as a 2 by 2 system at each frequency, and waveforms come from a damped Fourier series of 4096 terms (coxtalk/laplace.py). Glitch peak and width, the coupled delay to the last 50% crossing with its crossing count, the skew search of the least and greatest delay and the pick over the cases are in coxtalk/figures.py, and the closed-form bound in coxtalk/bound.py. The second simulation is an RLC ladder with K elements and coupling capacitors between facing nodes (decks/coupled_ladder.sp, written by coxtalk/reference.py), 64 sections at 20 and 200 um and 128 at 4000 um.
 
-*The ABCD model against the ngspice ladder* gives the comparison, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp, at each length's minimum spacing. Every figure of the model lies within a fifth of its budget of the ladder's, the largest difference being 0.93 mV on the 467 mV peak at 4000 um, and doubling the ladder's sections and halving its step moved no figure by more than 11% of that fifth. The skew search takes at most 16 refining steps where section 6.3 of the plan allows 12, because the 4000 um window needed 13 (*coxtalk design review*, row P8). signoff's faults check plants B and C of the mode matrix exchanged (tests/faults/transposed_abcd_term.patch) and M negated at 4000 um (tests/faults/mutual_inductance_sign.patch), and each fails the model-against-ladder test of tests/test_abcd_check.py at its length.
+*The ABCD model against the ngspice ladder* gives the comparison, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp, at each length's minimum spacing. Every figure of the model lies within a fifth of its budget of the ladder's, the largest difference being 0.93 mV on the 467 mV peak at 4000 um. The convergence check runs a second ladder with twice the sections, half the maximum step and reltol, abstol and chgtol divided by ten, which searches its own skews, and it moved no figure by more than 21.5% of that fifth (0.645 mV on the 4000 um peak). The tolerances are in the check because doubling the sections alone passed a 4000 um ladder that stood 1.1 mV from its converged peak (*coxtalk design review*, rows R20 and P10). The skew search takes at most 16 refining steps where section 6.3 of the plan allows 12, because the 4000 um window needed 13 (*coxtalk design review*, row P8). signoff's faults check plants B and C of the mode matrix exchanged (tests/faults/transposed_abcd_term.patch) and M negated at 4000 um (tests/faults/mutual_inductance_sign.patch), and each fails the model-against-ladder test of tests/test_abcd_check.py at its length.
 
 ## 5. Continuous integration
 
