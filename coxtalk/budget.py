@@ -68,7 +68,7 @@ def read_time(path):
         raise BudgetError(f"{path}: garbled time file, not one line of wall, user and "
                           f"system seconds") from None
     if not all(math.isfinite(value) and value >= 0 for value in (wall, user, system)):
-        raise BudgetError(f"{path}: garbled time file, seconds not finite and positive")
+        raise BudgetError(f"{path}: garbled time file, seconds not finite or negative")
     return wall, user + system
 
 

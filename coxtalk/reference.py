@@ -162,7 +162,8 @@ def accuracy_options(accuracy):
     if not isinstance(accuracy, dict) or set(accuracy) != set(ACCURACY):
         raise ReferenceError(f"accuracy must give exactly {', '.join(ACCURACY)}: {accuracy!r}")
     for name, value in accuracy.items():
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+        if isinstance(value, bool) or not (isinstance(value, (int, float))
+                                           and math.isfinite(value) and value > 0):
             raise ReferenceError(f"accuracy option {name} = {value!r} must be a positive number")
     return dict(accuracy)
 

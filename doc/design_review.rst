@@ -344,8 +344,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        step 5c is over 45 minutes.
      - tests/test_budget.py (a stage counted over 2 workers, a stage
        counted at its wall time, both in both orders, and missing or
-       garbled time files) and the clean-clone count in the README. Step
-       5c, not built: its first count with each bench's seconds.
+       garbled time files). The clean-clone CI run of commit 581b392
+       counted 14.6 minutes on a quiet machine, with signoff's 307.3 s of
+       CPU in 124.4 s of wall counted as 2.6 minutes; the README gives it
+       and the same count at the slower seconds of earlier runs (about 23
+       and 26.5 minutes). Step 5c, not built: its first count with each
+       bench's seconds.
    * - R16
      - write_path_spice holds sdfxtp_1's D at one level, so Q never makes
        the edge asked for (under 1 mV over three 10 ns periods in the

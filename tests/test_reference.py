@@ -127,6 +127,7 @@ def test_tightened_divides_three_tolerances_by_ten():
     ({**ACCURACY, "reltol": 0.0}, 10.0),
     ({**ACCURACY, "abstol": "1e-15"}, 10.0),
     ({**ACCURACY, "chgtol": float("nan")}, 10.0),
+    ({**ACCURACY, "vntol": True}, 10.0),
     (ACCURACY, 1.0),
     (ACCURACY, 0.1),
 ])

@@ -58,21 +58,25 @@ The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L
 
 ## 5. Continuous integration
 
-.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, mux2i_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
-The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, and the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice. It keeps nand3_1, the non-unate select arc of mux2i_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The clocked code is covered in CI by its tests and by signoff's arcs check of the committed flip-flops.
+The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice, and mux2i_1. It keeps nand3_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The committed files of the cells left out, mux2i_1 among them, are still judged by signoff's arcs and reference checks, and their code by the tests (the non-unate select arc of mux2i_1 by tests/test_arcs.py, the clocked code by its own tests).
 
-The budget is counted as runs times the measured seconds per run divided by the workers, with serial stages counted whole and signoff counted at its CPU time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults. The sample is characterised on the 2 workers that it is counted on (SAMPLE_WORKERS=2 in .ci/run), because eight runs at once take longer each. On 8 workers the CI run of commit 0402f18 spent 4107.4 s inside ngspice on the sample's 9412 points and counted 44.7 minutes in all. The count of the CI run on a clean clone of commit 06b0228, with an empty HOME and 8 cores, is given below. That run passed 686 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the four files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN after 35.8 minutes of wall time.
+The budget is counted as runs times the measured seconds per run divided by the workers (*coxtalk architecture*, sections 9.4 and 11). Serial stages (set-up, tests and the library set-up) are counted whole. signoff runs its checks in parallel, so its CPU time, read from its time file by `python -m coxtalk.budget record-time`, is counted over the same 2 workers as the other stages and never below its measured wall time. The tests run the check of the ABCD model against the ngspice ladder on 2 workers, and signoff's faults check runs its test again at 200 and 4000 um for the two planted faults. The sample is characterised on the 2 workers that it is counted on (SAMPLE_WORKERS=2 in .ci/run), because eight runs at once take longer each.
+
+mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
+
+The count of the CI run on a clean clone of commit 581b392, with an empty HOME and 8 cores, is given below. That run passed 716 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and both faults, and ended with SIGNOFF OPEN after 14.1 minutes of wall time. signoff took 307.3 s of CPU in 124.4 s of wall time, counted as 153.6 s on each of 2 workers.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 47.04 | 1 | 0.8 |
-| tests | 1 | 175.89 | 1 | 2.9 |
-| wires | 69 | 0.73 | 2 | 0.4 |
-| extract | 9 | 4.61 | 2 | 0.3 |
-| characterise | 80 | 43.09 | 2 | 28.7 |
-| lib-setup | 1 | 10.57 | 1 | 0.2 |
-| signoff | 1 | 349.00 | 1 | 5.8 |
-| total | | | 2 | 39.2 |
+| setup | 1 | 28.53 | 1 | 0.5 |
+| tests | 1 | 107.39 | 1 | 1.8 |
+| wires | 69 | 0.36 | 2 | 0.2 |
+| extract | 9 | 2.04 | 2 | 0.2 |
+| characterise | 46 | 24.25 | 2 | 9.3 |
+| lib-setup | 1 | 6.13 | 1 | 0.1 |
+| signoff | 1 | 307.26 | 2 | 2.6 |
+| total | | | 2 | 14.6 |
 
-The characterisation of the sample spent 788.8 s inside ngspice on nand3_1, 1622.9 s on mux2i_1, 802.3 s on ebufn_2 and 233.3 s on inv_1, 3447.3 s in all, with 1746.7 s of wall time. The tests took between 143.8 and 183.0 s and signoff between 349.0 and 423.8 s of CPU time over the three CI runs of this step, so the 5.8 minutes under the limit are the margin that the benches of step 5c must be planned against (*coxtalk architecture*, section 11).
+The characterisation of the sample spent 474.2 s inside ngspice on nand3_1, 500.6 s on ebufn_2 and 140.4 s on inv_1, 1115.3 s in all, with 569.1 s of wall time. The same three cells took 1824.4 s inside ngspice in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 1.6 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 107.4 s here, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. The margin that the benches of step 5c must be planned against is taken from the slowest of these, about 18.5 minutes, under the 20 minutes that the plan gives the benches, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
