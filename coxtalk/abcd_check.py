@@ -283,6 +283,13 @@ def search_figures(side, result, floor):
                                                         result.quiet[edge].delay, floor, name)
 
 
+def take_extrema(result):
+    """A side's extrema, each where its own search found it."""
+    for (edge, direction), found in result.searches.items():
+        for sense in SENSES:
+            result.extrema[(edge, direction, sense)] = getattr(found, sense)
+
+
 # ----------------------------------------------------------------------
 # Check of one length
 # ----------------------------------------------------------------------
@@ -424,9 +431,7 @@ def check_length(case, runs, workers, log=print):
     # the second ladder at its own extrema: at a skew where the last crossing
     # jumps, the first ladder's skew can lie across the jump on the second
     search_figures(doubled, converged, floor)
-    for (edge, direction), found in converged.searches.items():
-        for sense in SENSES:
-            converged.extrema[(edge, direction, sense)] = getattr(found, sense)
+    take_extrema(converged)
     composed = {(edge, direction, sense): Delay(extremum.delay, extremum.crossings)
                 for (edge, direction, sense, extremum) in keys}
     convergence = figure_rows(converged, ladder, converged.extrema, composed)
@@ -437,9 +442,7 @@ def check_length(case, runs, workers, log=print):
         model_side = ModelSide(case)
         quiet_figures(model_side, model)
         search_figures(model_side, model, floor)
-        for (edge, direction), found in model.searches.items():
-            for sense in SENSES:
-                model.extrema[(edge, direction, sense)] = getattr(found, sense)
+        take_extrema(model)
         rows = figure_rows(model, ladder)
         model_ac = complex(transfer(case.line, case.terminations, [AC_HZ])[0][0])
     except (CheckError, FigureError, ModelError, TransformError) as error:

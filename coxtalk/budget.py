@@ -128,9 +128,10 @@ def main(argv=None):
             return 0
         if args.command == "record-time":
             wall, cpu = read_time(args.time_file)
-            record(args.stage, 1, parallel_seconds(wall, cpu), "split", args.file)
+            seconds = parallel_seconds(wall, cpu)
+            record(args.stage, 1, seconds, "split", args.file)
             print(f"{args.stage}: {cpu:.1f} s of CPU in {wall:.1f} s of wall time, counted as "
-                  f"{parallel_seconds(wall, cpu) / WORKERS / 60.0:.1f} minutes on {WORKERS} cores")
+                  f"{minutes(1, seconds, 'split'):.1f} minutes on {WORKERS} cores")
             return 0
         lines, total = report(read(args.file), limit=args.limit)
     except BudgetError as error:
