@@ -50,6 +50,11 @@ wires-doc: $(VENV)
 abcd-check: wires
 	$(PYTHON) -m coxtalk.abcd_check --workers $(WORKERS) --doc docs/abcd-check.md
 
+# 2pi, 4pi and 8pi ladders against the same ladders in ngspice and against the
+# ABCD model, and the linear-driver case against the second paper's Table 1
+ladders: wires
+	$(PYTHON) -m coxtalk.ladder_check --workers $(WORKERS) --doc docs/ladders.md
+
 print-sample:
 	@echo $(SAMPLE)
 
@@ -108,4 +113,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample wires wires-doc abcd-check print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders print-sample study histograms test signoff

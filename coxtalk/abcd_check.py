@@ -21,7 +21,7 @@ from .laplace import TERMS, LinearPair, TransformError
 from .libread import LibertyError, pin_capacitance
 from .modal import Line, ModelError, Terminations, far_end, transfer
 from .reference import (ACCURACY, SECTIONS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
-                        TIGHTENED, ladder_deck, run_deck, run_decks, tightened, tran_analysis)
+                        TIGHTENED, coupled_line, ladder_deck, run_deck, run_decks, tightened, tran_analysis)
 from .wires import LEVELS, WireError, read_table
 
 CORNER     = "tt_025C_1v80"
@@ -86,12 +86,21 @@ class Case:
     max_step:     float
 
 
-def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0):
+def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, length_um=None,
+              sections=None):
+    """The pair of one level at one spacing, its terminations, window and ladder.
+
+    length_um and sections, where given, replace the level's length and the
+    section count of its converged ladder.
+    """
     entry = table.level(level)
     spacing = entry.at_multiple(multiple)
     line = Line.from_table(table, level, spacing.spacing_um)
     terminations = Terminations(driver_ohm, driver_ohm, load, load)
-    length = entry.length_um
+    length = entry.length_um if length_um is None else length_um
+    if not (isinstance(length, (int, float)) and math.isfinite(length) and length > 0):
+        raise CheckError(f"{level}: length {length!r} um must be positive")
+    line = Line(line.r, line.l, line.m, line.cg, line.cc, length)
 
     # windows from the odd mode's time constant and the slower mode's flight
     capacitance = (spacing.cg + 2.0 * spacing.cc) * length + load
@@ -101,9 +110,12 @@ def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0):
     swing = RAMP + 2.5 * tau + flight
     reach = REACH * 2.0 * swing
     window = LEAD + reach + RAMP + SETTLE * (tau + flight)
+    wire = Wire.from_table(entry, spacing)
+    wire = Wire(wire.r, wire.l, wire.m, wire.cg, wire.cc, length)
     return Case(level=level, layer=entry.layer, length_um=length, spacing_um=spacing.spacing_um,
-                line=line, wire=Wire.from_table(entry, spacing), terminations=terminations,
-                vdd=vdd, window=window, reach=reach, sections=SECTIONS[level],
+                line=line, wire=wire, terminations=terminations,
+                vdd=vdd, window=window, reach=reach,
+                sections=SECTIONS[level] if sections is None else sections,
                 max_step=RAMP / 100.0)
 
 
@@ -139,13 +151,19 @@ class Figures:
 
 
 class ModelSide:
-    """The ABCD model with linear drivers, each waveform from the transform."""
-    name = "ABCD model"
+    """A network of the Laplace engine with linear drivers, each waveform from the transform.
 
-    def __init__(self, case, terms=TERMS):
+    network(s) gives the far ends per volt of source; by default it is the
+    ABCD model of the case's line.
+    """
+
+    def __init__(self, case, terms=TERMS, network=None, name="ABCD model"):
+        self.name = name
         self.case = case
-        self.pair = LinearPair(lambda s: far_end(case.line, case.terminations, s), case.vdd,
-                               case.window, terms=terms)
+        if network is None:
+            def network(s):
+                return far_end(case.line, case.terminations, s)
+        self.pair = LinearPair(network, case.vdd, case.window, terms=terms)
 
     def glitch_wave(self, level):
         vdd = self.case.vdd
@@ -169,16 +187,16 @@ class ModelSide:
 
 
 class LadderSide:
-    """The converged ngspice ladder, coupled waveforms composed from single-edge runs.
+    """An ngspice ladder, coupled waveforms composed from single-edge runs.
 
-    The ladder and its drivers are linear, so the victim's far end with both
-    lines switching is the sum of its runs with one line switching at a time.
-    Each extremum found this way is run again with both edges in one deck.
+    line is the subcircuit of the netlist writer. The ladder and its drivers
+    are linear, so the victim's far end with both lines switching is the sum
+    of its runs with one line switching at a time.
     """
-    def __init__(self, case, sections, max_step, accuracy=ACCURACY, name="ngspice ladder"):
+    def __init__(self, case, line, max_step, accuracy=ACCURACY, name="ngspice ladder"):
         self.name = name
         self.case = case
-        self.sections = sections
+        self.line = line
         self.max_step = max_step
         self.accuracy = accuracy
 
@@ -195,7 +213,7 @@ class LadderSide:
 
     def deck(self, name, victim, aggressor):
         case = self.case
-        return ladder_deck(f"{case.level} {case.length_um:g} um {name}", case.wire, self.sections,
+        return ladder_deck(f"{case.level} {case.length_um:g} um {name}", self.line,
                            victim, aggressor, case.terminations.victim_ohm,
                            case.terminations.aggressor_ohm, case.terminations.victim_load,
                            case.terminations.aggressor_load,
@@ -330,37 +348,45 @@ class Outcome:
 
     @property
     def failures(self):
-        found = [f"{self.case.level}: ABCD model misses the ladder on {row.figure}"
-                 for row in self.rows if not row.passed]
-        if self.model_error:
-            found.append(f"{self.case.level}: ABCD model misses the ladder, its figures "
-                         f"cannot be taken ({self.model_error})")
-        found += [f"{self.case.level}: ladder not converged on {row.figure}"
-                  for row in self.convergence if not row.passed]
-        found += [f"{self.case.level}: composed ladder waveform misses its direct run on {row.figure}"
-                  for row in self.composition if not row.passed]
+        found = side_failures(self.case.level, "ABCD model", "ladder", self.rows,
+                              self.model_error, self.convergence, self.composition)
         model, ladder = self.ac
         if not abs(model - ladder) <= AC_LIMIT * abs(ladder):
             found.append(f"{self.case.level}: ABCD transfer at {AC_HZ:g} Hz misses the ladder's AC run")
         return found
 
 
+def side_failures(where, model, ladder, rows, error, convergence, composition):
+    """Misses of an engine side against an ngspice ladder, and of the ladder itself."""
+    found = [f"{where}: {model} misses the {ladder} on {row.figure}"
+             for row in rows if not row.passed]
+    if error:
+        found.append(f"{where}: {model} misses the {ladder}, its figures cannot be taken ({error})")
+    found += [f"{where}: {ladder} not converged on {row.figure}"
+              for row in convergence if not row.passed]
+    found += [f"{where}: composed {ladder} waveform misses its direct run on {row.figure}"
+              for row in composition if not row.passed]
+    return found
+
+
 def scale(unit):
     return 1e3 if unit == "mV" else 1e12
 
 
-def figure_rows(model, ladder, model_extrema=None, ladder_extrema=None):
+def figure_rows(model, ladder, model_extrema=None, ladder_extrema=None, peak_allowed=peak_fifth,
+                time_allowed=time_fifth):
+    """Rows of every figure, each allowed peak_allowed(peak) or time_allowed(value) of the second."""
     rows = []
     for level in ("low", "high"):
         first, second = model.glitches[level], ladder.glitches[level]
         rows.append(Row(f"glitch peak, victim {level}", abs(first.peak), abs(second.peak),
-                        peak_fifth(second.peak), "mV"))
+                        peak_allowed(second.peak), "mV"))
         rows.append(Row(f"glitch width, victim {level}", first.width, second.width,
-                        time_fifth(second.width), "ps", first.crossings, second.crossings))
+                        time_allowed(second.width), "ps", first.crossings, second.crossings))
     for edge in EDGES:
         first, second = model.quiet[edge], ladder.quiet[edge]
         rows.append(Row(f"delay, victim {edge}, quiet", first.delay, second.delay,
-                        time_fifth(second.delay), "ps", first.crossings, second.crossings))
+                        time_allowed(second.delay), "ps", first.crossings, second.crossings))
     model_extrema = model_extrema or model.extrema
     ladder_extrema = ladder_extrema or ladder.extrema
     for edge in EDGES:
@@ -369,7 +395,7 @@ def figure_rows(model, ladder, model_extrema=None, ladder_extrema=None):
                 first = model_extrema[(edge, direction, sense)]
                 second = ladder_extrema[(edge, direction, sense)]
                 rows.append(Row(f"{sense} delay, victim {edge}, aggressor {direction}",
-                                first.delay, second.delay, time_fifth(second.delay), "ps",
+                                first.delay, second.delay, time_allowed(second.delay), "ps",
                                 first.crossings, second.crossings))
     return rows
 
@@ -380,29 +406,40 @@ def ladder_sides(case):
     The second has twice the sections, half the maximum step, and reltol,
     abstol and chgtol divided by ten (architecture section 6.2).
     """
-    return (LadderSide(case, case.sections, case.max_step),
-            LadderSide(case, 2 * case.sections, case.max_step / 2.0, tightened(ACCURACY),
+    return (LadderSide(case, coupled_line(case.wire, case.sections), case.max_step),
+            LadderSide(case, coupled_line(case.wire, 2 * case.sections), case.max_step / 2.0,
+                       tightened(ACCURACY),
                        name="convergence ladder"))
 
 
-def check_length(case, runs, workers, log=print):
-    start = time.monotonic()
-    folder = Path(runs) / case.level
+@dataclass
+class LadderFigures:
+    """Figures of an ngspice ladder and of the ladder that shows its convergence."""
+    ladder:       Figures
+    converged:    Figures
+    floor:        float
+    convergence:  list
+    composition:  list
+    runs:         int
+    seconds:      float
 
-    # ladder, nominal and doubled, one edge a run
-    nominal, doubled = ladder_sides(case)
+
+def ladder_figures(nominal, doubled, folder, workers, peak_allowed=peak_fifth,
+                   time_allowed=time_fifth):
+    """Every figure of an ngspice ladder, its extrema from direct runs.
+
+    doubled is the same line, or a finer one, run more tightly; the move of
+    the quiet delay between the two is the noise floor of the skew search,
+    and the second searches its own skews.
+    """
+    folder = Path(folder)
     decks, names = nominal.base_decks(folder / "nominal")
     more, _ = doubled.base_decks(folder / "doubled")
-    ac_deck = ladder_deck(f"{case.level} {case.length_um:g} um AC", case.wire, case.sections,
-                          0.0, Phasor(0.0), case.terminations.victim_ohm,
-                          case.terminations.aggressor_ohm, case.terminations.victim_load,
-                          case.terminations.aggressor_load, ac_analysis(AC_HZ))
     results = run_decks(decks + more, workers)
     nominal.take(names, results[:len(names)])
     doubled.take(names, results[len(names):])
-    ac_run = run_deck(ac_deck, folder / "ac", frequency=AC_HZ)
 
-    # quiet figures, and the floor of the quiet delay from the doubled ladder
+    # quiet figures, and the floor of the quiet delay from the second ladder
     ladder, converged = Figures(), Figures()
     quiet_figures(nominal, ladder)
     quiet_figures(doubled, converged)
@@ -410,6 +447,7 @@ def check_length(case, runs, workers, log=print):
     search_figures(nominal, ladder, floor)
 
     # direct runs of the ladder at its extrema
+    case = nominal.case
     keys, decks = [], []
     for (edge, direction), found in ladder.searches.items():
         for sense in SENSES:
@@ -425,7 +463,7 @@ def check_length(case, runs, workers, log=print):
                               case.vdd, edge, f"ladder direct run {run.folder}")
         ladder.extrema[(edge, direction, sense)] = found
         composition.append(Row(f"{sense} delay, victim {edge}, aggressor {direction}",
-                               extremum.delay, found.delay, time_fifth(found.delay), "ps",
+                               extremum.delay, found.delay, time_allowed(found.delay), "ps",
                                extremum.crossings, found.crossings))
 
     # the second ladder at its own extrema: at a skew where the last crossing
@@ -434,25 +472,51 @@ def check_length(case, runs, workers, log=print):
     take_extrema(converged)
     composed = {(edge, direction, sense): Delay(extremum.delay, extremum.crossings)
                 for (edge, direction, sense, extremum) in keys}
-    convergence = figure_rows(converged, ladder, converged.extrema, composed)
+    convergence = figure_rows(converged, ladder, converged.extrema, composed, peak_allowed,
+                              time_allowed)
+    seconds = sum(run.seconds for run in results) + sum(run.seconds for run in direct)
+    return LadderFigures(ladder, converged, floor, convergence, composition,
+                         len(results) + len(direct), seconds)
+
+
+def model_figures(make_side, floor):
+    """(Figures, None) of a Laplace engine side in its own window, or (None, the error)."""
+    model = Figures()
+    try:
+        side = make_side()
+        quiet_figures(side, model)
+        search_figures(side, model, floor)
+        take_extrema(model)
+    except (CheckError, FigureError, ModelError, TransformError) as error:
+        return None, str(error)
+    return model, None
+
+
+def check_length(case, runs, workers, log=print):
+    start = time.monotonic()
+    folder = Path(runs) / case.level
+
+    # ladder, nominal and doubled, one edge a run
+    nominal, doubled = ladder_sides(case)
+    found = ladder_figures(nominal, doubled, folder, workers)
+    ac_deck = ladder_deck(f"{case.level} {case.length_um:g} um AC", nominal.line,
+                          0.0, Phasor(0.0), case.terminations.victim_ohm,
+                          case.terminations.aggressor_ohm, case.terminations.victim_load,
+                          case.terminations.aggressor_load, ac_analysis(AC_HZ))
+    ac_run = run_deck(ac_deck, folder / "ac", frequency=AC_HZ)
 
     # the model in its own window; a model whose figures cannot be taken misses
-    model, rows, model_error, model_ac = Figures(), [], None, complex("nan")
-    try:
-        model_side = ModelSide(case)
-        quiet_figures(model_side, model)
-        search_figures(model_side, model, floor)
-        take_extrema(model)
-        rows = figure_rows(model, ladder)
+    model, model_error = model_figures(lambda: ModelSide(case), found.floor)
+    rows, model_ac = [], complex("nan")
+    if model is not None:
+        rows = figure_rows(model, found.ladder)
         model_ac = complex(transfer(case.line, case.terminations, [AC_HZ])[0][0])
-    except (CheckError, FigureError, ModelError, TransformError) as error:
-        model, rows, model_error = None, [], str(error)
 
     bound = for_line(case.line, case.terminations, RAMP, case.vdd)
-    seconds = sum(run.seconds for run in results) + ac_run.seconds + sum(run.seconds for run in direct)
-    outcome = Outcome(case, rows, convergence, composition, model, ladder, floor, bound,
-                      (model_ac, ac_run.wave["victim_far"]),
-                      len(results) + 1 + len(direct), seconds, model_error)
+    seconds = found.seconds + ac_run.seconds
+    outcome = Outcome(case, rows, found.convergence, found.composition, model, found.ladder,
+                      found.floor, bound, (model_ac, ac_run.wave["victim_far"]),
+                      found.runs + 1, seconds, model_error)
     log(f"{case.level}: {outcome.ngspice_runs} ngspice runs, {seconds:.1f} s inside ngspice, "
         f"{time.monotonic() - start:.1f} s wall")
     return outcome
@@ -491,15 +555,20 @@ def library_path(corner):
     return Path("lib") / corner / f"{RECEIVER[0]}.lib"
 
 
-def run_check(corner=CORNER, table_path=None, library=None, workers=2, runs=RUNS,
-              levels=None, log=print):
+def setting(corner, table_path=None, library=None):
+    """(wire table, receiver load, supply) of a corner."""
     if corner not in CORNERS:
         raise CheckError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
     table = read_table(table_path or Path("build/wires") / f"{corner}.toml")
     if table.corner != corner:
         raise CheckError(f"wire table is of corner {table.corner}, not {corner}")
     load = pin_capacitance(library or library_path(corner), *RECEIVER)
-    vdd = CORNERS[corner]["vdd"]
+    return table, load, CORNERS[corner]["vdd"]
+
+
+def run_check(corner=CORNER, table_path=None, library=None, workers=2, runs=RUNS,
+              levels=None, log=print):
+    table, load, vdd = setting(corner, table_path, library)
     start = time.monotonic()
     outcomes = []
     for level in levels or [level.name for level in LEVELS]:
@@ -525,6 +594,19 @@ def write_transfer(check, folder=DATA):
         path.write_text("\n".join(lines) + "\n")
         written.append(path)
     return written
+
+
+def run_record(command):
+    """Command, date and ngspice version of a run, for its datasheet page."""
+    return {"command": command, "ngspice": ngspice_version(),
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
+
+
+def run_head(run):
+    """Opening lines of a page's run table."""
+    return ["## 2. Run", "", "The run that made the figures is given in the table below.", "",
+            "| item | value |", "|---|---|", f"| command | `{run['command']}` |",
+            f"| date | {run['date']} |", f"| ngspice | {run['ngspice']} |"]
 
 
 def ngspice_version():
@@ -602,15 +684,7 @@ def markdown(check, run):
         "The noise floor of the quiet delay is the move of the ladder's quiet delay between "
         "the two ladders, and an extremum at a window end within it means no interaction.",
         "",
-        "## 2. Run",
-        "",
-        "The run that made the figures is given in the table below.",
-        "",
-        "| item | value |",
-        "|---|---|",
-        f"| command | `{run['command']}` |",
-        f"| date | {run['date']} |",
-        f"| ngspice | {run['ngspice']} |",
+        *run_head(run),
         f"| ngspice runs | {sum(o.ngspice_runs for o in outcomes)} runs, "
         f"{sum(o.seconds for o in outcomes):.1f} s inside ngspice on {check.workers} workers |",
         f"| wire table | build/wires/{check.corner}.toml, Magic style {check.table.style} |",
@@ -747,9 +821,7 @@ def main(argv=None):
                           runs=Path(arguments.runs))
         written = write_transfer(check)
         if arguments.doc:
-            run = {"command": command, "ngspice": ngspice_version(),
-                   "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")}
-            Path(arguments.doc).write_text(markdown(check, run))
+            Path(arguments.doc).write_text(markdown(check, run_record(command)))
     except ERRORS as error:
         print(f"abcd check: {error}", file=sys.stderr)
         return 2

@@ -124,7 +124,14 @@ def pair_chain(line, s):
 # ----------------------------------------------------------------------
 
 def far_end(line, terminations, s):
-    """Far-end voltages per volt of near-end source, [victim, aggressor] by [victim, aggressor].
+    """Far-end voltages per volt of near-end source, [victim, aggressor] by [victim, aggressor]."""
+    with np.errstate(over="ignore", invalid="ignore"):
+        chain = pair_chain(line, s)
+    return terminate(chain, terminations, s, f"{line.length_um:g} um line")
+
+
+def terminate(chain, terminations, s, what="line"):
+    """Far ends of a four-port chain matrix with its drivers and receivers.
 
     Each near end is a source behind its driver resistance and each far end a
     receiver capacitance, solved on the conductors as a 2 by 2 system.
@@ -137,12 +144,11 @@ def far_end(line, terminations, s):
 
     # E = (A + B Y) V + Rd (C + D Y) V, overflow caught below
     with np.errstate(over="ignore", invalid="ignore"):
-        chain = pair_chain(line, s)
         a, b = chain[..., :2, :2], chain[..., :2, 2:]
         c, d = chain[..., 2:, :2], chain[..., 2:, 2:]
         system = a + b @ load + drive @ (c + d @ load)
     if not np.all(np.isfinite(system)):
-        raise ModelError(f"{line.length_um:g} um line overflows at |s| up to {np.max(np.abs(s)):.3g}")
+        raise ModelError(f"{what} overflows at |s| up to {np.max(np.abs(s)):.3g}")
     return np.linalg.inv(system)
 
 

@@ -56,45 +56,99 @@ class Wire:
                    length_um=level.length_um)
 
 
-def coupled_line(wire, sections, name="coupled_line"):
-    """Subcircuit of the pair as equal RLC sections, ports victim and aggressor near, then far.
-
-    Each section holds its series R and L on both lines with a K element
-    between the two inductors. Ground and coupling capacitance sit at the
-    section ends, half at each, so the inner nodes carry a whole section's.
-    """
+def checked_wire(wire):
     values = (wire.r, wire.l, wire.m, wire.cg, wire.cc, wire.length_um)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+               and math.isfinite(value) for value in values):
         raise ReferenceError(f"wire parameters must be finite numbers: {values}")
     if wire.r < 0 or wire.l <= 0 or wire.cg <= 0 or wire.cc < 0 or wire.length_um <= 0:
         raise ReferenceError(f"wire needs R >= 0, L > 0, Cg > 0, Cc >= 0 and a length: {values}")
     if not 0 <= wire.m < wire.l:
         raise ReferenceError(f"mutual inductance {wire.m:g} H/um must lie in [0, L)")
-    if not (isinstance(sections, int) and sections >= 1):
-        raise ReferenceError(f"section count {sections!r} must be a positive integer")
+    return wire
 
+
+def coupled_line(wire, sections, name="coupled_line"):
+    """The pair as equal RLC sections with the coupling spread along it.
+
+    Ground and coupling capacitance sit at the section ends, half at each, so
+    the inner nodes carry a whole section's.
+    """
+    checked_wire(wire)
+    if not (isinstance(sections, int) and not isinstance(sections, bool) and sections >= 1):
+        raise ReferenceError(f"section count {sections!r} must be a positive integer")
     piece = wire.length_um / sections
-    r, l = wire.r * piece, wire.l * piece
-    cg, cc = wire.cg * piece, wire.cc * piece
+    coupling = [wire.cc * piece * (0.5 if node in (0, sections) else 1.0)
+                for node in range(sections + 1)]
+    return draw(wire, [piece] * sections, coupling, name,
+                f"{sections} sections of {piece:.6g} um")
+
+
+PI_COUNTS = (2, 4, 8)
+
+
+def pi_line(wire, count, location_um=None, coupled_um=None, name="coupled_line"):
+    """The second paper's ladder of count pi sections, coupled at one node.
+
+    The line is cut at the coupling location into the part before it and the
+    part after it, count / 2 equal sections each, and the coupling
+    capacitance of the coupled length sits between the facing nodes there.
+    By default the pair is coupled over its whole length at its midpoint.
+    """
+    checked_wire(wire)
+    if isinstance(count, bool) or count not in PI_COUNTS:
+        raise ReferenceError(f"pi ladder of {count!r} sections: the count must be 2, 4 or 8")
+    length = wire.length_um
+    location = length / 2.0 if location_um is None else location_um
+    coupled = length if coupled_um is None else coupled_um
+    for what, value in (("coupling location", location), ("coupled length", coupled)):
+        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise ReferenceError(f"{what} {value!r} um is not a number")
+    if not 0.0 < location < length:
+        raise ReferenceError(f"coupling location {location:g} um lies outside the "
+                             f"{length:g} um line")
+    if not 0.0 < coupled <= length:
+        raise ReferenceError(f"coupled length {coupled:g} um must lie in (0, {length:g}] um")
+    half = count // 2
+    before, after = location / half, (length - location) / half
+    coupling = [0.0] * (count + 1)
+    coupling[half] = wire.cc * coupled
+    return draw(wire, [before] * half + [after] * half, coupling, name,
+                f"{half} sections of {before:.6g} um before the coupling location at "
+                f"{location:.6g} um and {half} of {after:.6g} um after it, "
+                f"{coupled:.6g} um coupled")
+
+
+def draw(wire, pieces, coupling, name, note):
+    """Subcircuit of the pair, ports victim and aggressor near, then far.
+
+    Each section holds its series R and L on both lines with a K element
+    between the two inductors, and half its ground capacitance at each end.
+    coupling gives the coupling capacitance at each node, near to far.
+    """
+    sections = len(pieces)
     k = wire.m / wire.l
-    lines = [f".subckt {name} v0 a0 v{sections} a{sections}",
-             f"* {sections} sections of {piece:.6g} um"]
+    lines = [f".subckt {name} v0 a0 v{sections} a{sections}", f"* {note}"]
 
     # series branches
-    for index in range(1, sections + 1):
+    for index, piece in enumerate(pieces, start=1):
         for side in "va":
-            lines.append(f"r{side}{index} {side}{index - 1} {side}m{index} {number(r)}")
-            lines.append(f"l{side}{index} {side}m{index} {side}{index} {number(l)}")
+            lines.append(f"r{side}{index} {side}{index - 1} {side}m{index} {number(wire.r * piece)}")
+            lines.append(f"l{side}{index} {side}m{index} {side}{index} {number(wire.l * piece)}")
         if k > 0:
             lines.append(f"k{index} lv{index} la{index} {number(k)}")
 
-    # shunts
+    # ground shunts, half a section at each of its ends
+    ends = [0.0] + list(pieces) + [0.0]
     for node in range(sections + 1):
-        share = 0.5 if node in (0, sections) else 1.0
-        lines.append(f"cgv{node} v{node} 0 {number(cg * share)}")
-        lines.append(f"cga{node} a{node} 0 {number(cg * share)}")
-        if cc > 0:
-            lines.append(f"cc{node} v{node} a{node} {number(cc * share)}")
+        cg = 0.5 * wire.cg * (ends[node] + ends[node + 1])
+        lines.append(f"cgv{node} v{node} 0 {number(cg)}")
+        lines.append(f"cga{node} a{node} 0 {number(cg)}")
+
+    # coupling between the facing nodes
+    for node, value in enumerate(coupling):
+        if value > 0:
+            lines.append(f"cc{node} v{node} a{node} {number(value)}")
     lines.append(f".ends {name}")
     return "\n".join(lines)
 
@@ -168,15 +222,18 @@ def accuracy_options(accuracy):
     return dict(accuracy)
 
 
-def ladder_deck(title, wire, sections, victim, aggressor, victim_ohm, aggressor_ohm,
+def ladder_deck(title, line, victim, aggressor, victim_ohm, aggressor_ohm,
                 victim_load, aggressor_load, analysis, accuracy=ACCURACY):
+    """Deck of a coupled line, the subcircuit text of coupled_line or pi_line."""
     for name, value in (("victim driver", victim_ohm), ("aggressor driver", aggressor_ohm)):
         if not (value > 0):
             raise ReferenceError(f"{name} resistance {value!r} must be positive")
     for name, value in (("victim load", victim_load), ("aggressor load", aggressor_load)):
         if not (value >= 0):
             raise ReferenceError(f"{name} {value!r} must not be negative")
-    values = {"title": title, "line": coupled_line(wire, sections),
+    if not (isinstance(line, str) and line.startswith(".subckt coupled_line ")):
+        raise ReferenceError("deck needs the coupled_line subcircuit of the netlist writer")
+    values = {"title": title, "line": line,
               "victim_source": source_text(victim), "aggressor_source": source_text(aggressor),
               "victim_ohm": number(victim_ohm), "aggressor_ohm": number(aggressor_ohm),
               "victim_load": number(victim_load), "aggressor_load": number(aggressor_load),

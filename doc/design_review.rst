@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P10 are the project's own findings, seen while building steps 1 to 3
+Rows P1 to P12 are the project's own findings, seen while building steps 1 to 4
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -304,9 +304,15 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        deck's line), and the patch goes there. The aggressor-edge fault
        joins in step 5a against the coupled delay of the ngspice ladder
        (sections 6.2 and 9.2).
-     - Step 4 (the writer and the coupling-capacitor fault) and step 5a
-       (the aggressor-edge fault), not built. Pending rows
-       fault:coupling_cap_to_ground and fault:aggressor_edge_reversed.
+     - tests/faults/coupling_cap_to_ground.patch, a [[fault]] of
+       signoff/coxtalk.toml whose command runs the 200 um
+       model-against-ladder test of tests/test_abcd_check.py. With the
+       patch applied to a copy while step 4 was built, that test failed
+       with the victim-low peak 120.944 mV off the model; without it the
+       test passes. The fault moves to the binding row of the ABCD peak
+       with the benches of step 5c (pending row xtalk:benches). The
+       aggressor-edge fault comes in step 5a, pending row
+       fault:aggressor_edge_reversed.
    * - R13
      - With the clock held low the slave of sdfxtp_1 keeps Q and with it
        held high the master does, so no input state sets the level and a
@@ -565,6 +571,39 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        within a fifth of its budget at each length). The rerun of the
        check gave 0.000 ps at 20 um, 0.002 mV at 200 um and 0.645 mV at
        4000 um as the largest move.
+   * - P11
+     - The second paper's ladders lump the whole coupling capacitance at
+       one node, so they do not approach the distributed line as n grows.
+       On two met1 wires of 1000 um with 150 ohm drivers the 8π ladder's
+       far-end peak lies 7.1% to 11.6% under the converged ngspice ladder,
+       and at 200 um the peak differences from the ABCD model grow from
+       0.083 mV (2π) to 0.503 mV (4π) and 0.788 mV (8π) (run of
+       ``make ladders`` on 2026-12-23, *The 2π, 4π and 8π ladders*,
+       sections 4 and 5).
+     - medium
+     - None in the ladders: section 8.2 of the plan fixes the coupling
+       location and the section counts by the second paper, and the
+       ladders are reported and gate nothing. Their stretch rows against
+       the transistor-level runs (step 5c) may miss by this much; a miss
+       is listed and fails nothing (section 9.1).
+     - tests/test_ladder.py (the aggressor-to-victim transfer at 4000 um,
+       a third of the quarter-wave frequency, moves toward the ABCD
+       model's from 2π to 8π; each ladder agrees with the same ladder in
+       ngspice within 0.5 mV and 0.5 ps). *The 2π, 4π and 8π ladders*,
+       sections 4 and 5. Pending row model:ladders_stretch_rows.
+   * - P12
+     - The second paper's Table 1 does not hold together: its %Error
+       column does not follow from its two peak columns (the difference of
+       Cadence and Hspice over Hspice is 1.81% at 0.1 um where 5.12649% is printed,
+       a mean of 2.78% against the printed 5.421578%), and its Cadence
+       column is not convex at 0.7 um (slope -0.252 then -0.299 V/um).
+     - low
+     - The linear-driver case prints its mean difference beside the
+       paper's claimed 6% and printed mean, gates nothing on them, and
+       compares the normalised shape with both of the paper's columns.
+     - tests/test_ladder.py (the table read from the fixture copied by
+       command, its printed mean and its first row by hand). *The 2π, 4π
+       and 8π ladders*, section 5.1.
 
 3. Reading of the early drop
 ============================

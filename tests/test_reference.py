@@ -87,7 +87,7 @@ def test_sources():
 
 
 def test_deck_holds_drivers_line_and_receivers():
-    text = ladder_deck("t", WIRE, 4, Ramp(20e-12, 50e-12, 0.0, 1.8), 0.0, 150.0, 120.0,
+    text = ladder_deck("t", coupled_line(WIRE, 4), Ramp(20e-12, 50e-12, 0.0, 1.8), 0.0, 150.0, 120.0,
                        2e-15, 3e-15, tran_analysis(1e-9, 0.5e-12))
     found = elements(text)
     assert found["rvictim"] == ["victim_source", "victim_near", "150"]
@@ -107,9 +107,9 @@ def option_line(text):
 
 def test_deck_runs_at_the_accuracy_given():
     analysis = tran_analysis(1e-9, 0.5e-12)
-    assert option_line(ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis)) \
+    assert option_line(ladder_deck("t", coupled_line(WIRE, 4), 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis)) \
         == {"reltol": "1e-05", "abstol": "1e-15", "vntol": "1e-08", "chgtol": "1e-18"}
-    tight = ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis,
+    tight = ladder_deck("t", coupled_line(WIRE, 4), 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15, analysis,
                         tightened(ACCURACY))
     assert option_line(tight) == {"reltol": "1e-06", "abstol": "1e-16", "vntol": "1e-08",
                                   "chgtol": "1e-19"}
@@ -136,14 +136,14 @@ def test_garbled_accuracy_is_refused(accuracy, factor):
         tightened(accuracy, factor)
     if factor == 10.0:
         with pytest.raises(ReferenceError):
-            ladder_deck("t", WIRE, 4, 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15,
+            ladder_deck("t", coupled_line(WIRE, 4), 0.0, 0.0, 150.0, 150.0, 2e-15, 2e-15,
                         tran_analysis(1e-9, 1e-12), accuracy)
 
 
 @pytest.mark.parametrize("ohm, load", [(0.0, 1e-15), (150.0, -1e-15)])
 def test_bad_terminations_are_refused(ohm, load):
     with pytest.raises(ReferenceError):
-        ladder_deck("t", WIRE, 4, 0.0, 0.0, ohm, 150.0, load, 1e-15, tran_analysis(1e-9, 1e-12))
+        ladder_deck("t", coupled_line(WIRE, 4), 0.0, 0.0, ohm, 150.0, load, 1e-15, tran_analysis(1e-9, 1e-12))
 
 
 def test_bad_analyses_are_refused():
@@ -180,7 +180,7 @@ def test_missing_ac_result_fails(tmp_path):
 
 
 def test_short_line_follows_its_driver(tmp_path):
-    text = ladder_deck("t", Wire(0.1, 0.5e-12, 0.3e-12, 4e-17, 1e-16, 10.0), 4,
+    text = ladder_deck("t", coupled_line(Wire(0.1, 0.5e-12, 0.3e-12, 4e-17, 1e-16, 10.0), 4),
                        Ramp(10e-12, 50e-12, 0.0, 1.8), 0.0, 150.0, 150.0, 1e-15, 1e-15,
                        tran_analysis(300e-12, 0.5e-12))
     run = run_deck(text, tmp_path / "run")

@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder. The ladders, the cell drivers, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cell drivers, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -24,7 +24,7 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 | `make` | builds the Python environment, extracts the nine cells of the tt library, characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores), and writes the wire tables of the three corners into build/wires/ |
 | `make test` | builds the Python environment and runs the tests |
 
-`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/.
+`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/. `make ladders` writes the wire tables and then rewrites *The 2π, 4π and 8π ladders* (docs/ladders.md), 162 ngspice runs in about a minute on 2 workers.
 
 The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
@@ -52,11 +52,21 @@ The victim and aggressor are two equal wires of minimum width on met1 (20 um), m
 
 ## 4. ABCD model
 
-The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L - M, Cg + 2 Cc), each with the ABCD matrix of a uniform RLC line (coxtalk/modal.py). Drivers and receivers are applied on the conductors as a 2 by 2 system at each frequency, and waveforms come from a damped Fourier series of 4096 terms (coxtalk/laplace.py). Glitch peak and width, the coupled delay to the last 50% crossing with its crossing count, the skew search of the least and greatest delay and the pick over the cases are in coxtalk/figures.py, and the closed-form bound in coxtalk/bound.py. The second simulation is an RLC ladder with K elements and coupling capacitors between facing nodes (decks/coupled_ladder.sp, written by coxtalk/reference.py), 64 sections at 20 and 200 um and 128 at 4000 um.
+The coupled pair is decoupled into its even mode (L + M, Cg) and its odd mode (L - M, Cg + 2 Cc), each with the ABCD matrix of a uniform RLC line (coxtalk/modal.py). Drivers and receivers are applied on the conductors as a 2 by 2 system at each frequency, and waveforms come from a damped Fourier series of 4096 terms (coxtalk/laplace.py). Glitch peak and width, the coupled delay to the last 50% crossing with its crossing count, the skew search of the least and greatest delay and the pick over the cases are in coxtalk/figures.py, and the closed-form bound in coxtalk/bound.py. The second simulation is an RLC ladder with K elements and coupling capacitors between facing nodes, 64 sections at 20 and 200 um and 128 at 4000 um, in the deck decks/coupled_ladder.sp. One netlist writer in coxtalk/reference.py draws every ngspice line of the project, this ladder and the 2π, 4π and 8π ladders of section 5.
 
-*The ABCD model against the ngspice ladder* gives the comparison, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp, at each length's minimum spacing. Every figure of the model lies within a fifth of its budget of the ladder's, the largest difference being 0.93 mV on the 467 mV peak at 4000 um. The convergence check runs a second ladder with twice the sections, half the maximum step and reltol, abstol and chgtol divided by ten, which searches its own skews, and it moved no figure by more than 21.5% of that fifth (0.645 mV on the 4000 um peak). The tolerances are in the check because doubling the sections alone passed a 4000 um ladder that stood 1.1 mV from its converged peak (*coxtalk design review*, rows R20 and P10). The skew search takes at most 16 refining steps where section 6.3 of the plan allows 12, because the 4000 um window needed 13 (*coxtalk design review*, row P8). signoff's faults check plants B and C of the mode matrix exchanged (tests/faults/transposed_abcd_term.patch) and M negated at 4000 um (tests/faults/mutual_inductance_sign.patch), and each fails the model-against-ladder test of tests/test_abcd_check.py at its length.
+*The ABCD model against the ngspice ladder* gives the comparison, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp, at each length's minimum spacing. Every figure of the model lies within a fifth of its budget of the ladder's, the largest difference being 0.93 mV on the 467 mV peak at 4000 um. The convergence check runs a second ladder with twice the sections, half the maximum step and reltol, abstol and chgtol divided by ten, which searches its own skews, and it moved no figure by more than 21.5% of that fifth (0.645 mV on the 4000 um peak). The tolerances are in the check because doubling the sections alone passed a 4000 um ladder that stood 1.1 mV from its converged peak (*coxtalk design review*, rows R20 and P10). The skew search takes at most 16 refining steps where section 6.3 of the plan allows 12, because the 4000 um window needed 13 (*coxtalk design review*, row P8). signoff's faults check plants B and C of the mode matrix exchanged (tests/faults/transposed_abcd_term.patch) and M negated at 4000 um (tests/faults/mutual_inductance_sign.patch), and each fails the model-against-ladder test of tests/test_abcd_check.py at its length. A third fault ties the coupling capacitors of the netlist writer to ground (tests/faults/coupling_cap_to_ground.patch) and fails the same test at 200 um.
 
-## 5. Continuous integration
+## 5. Ladders
+
+The ladders of *Circuit Model for Interconnect Crosstalk Noise Estimation in High Speed Integrated Circuits* (coxtalk/ladder.py) cut each line at the coupling location into n/2 equal π sections before it and n/2 after it, with the coupling capacitance of the coupled length between the facing nodes there and M between the series branches of each section. The engine cascades the section matrices, and every figure of section 4 comes out of the same code. *The 2π, 4π and 8π ladders* gives, from the run of its section 2, at tt with 150 ohm drivers and a 50 ps ramp:
+
+- Each ladder in the engine against the same ladder in ngspice, at each length's minimum spacing: every figure agreed within 0.5 mV and 0.5 ps (architecture section 5.2), the largest differences being 0.019 mV (4π at 4000 um) and 0.060 ps (8π at 4000 um). The tests hold this gate.
+- Each ladder against the ABCD model at 1, 2 and 4 times the minimum spacing, reported and not gated: at 4000 um the peaks differ by up to 11.1 mV (2π at twice the minimum) and the widths and delays by up to 5.3 ps. The ladders do not approach the ABCD model as n grows at 200 um, because the coupling stays lumped at one node (*coxtalk design review*, row P11).
+- The linear-driver case of section 8.4, two met1 wires of 1000 um over 9 spacings from 0.14 to 0.84 um: the far-end glitch peak of the 8π engine and of the converged ngspice ladder falls at every step and is convex for both. The 8π ladder lies 7.1% to 11.6% under the ngspice ladder, a mean of 9.63% beside the 6% that the paper claims for its Table 1, which is printed and not gated. The normalised shape falls more slowly than the paper's (0.58 of the least spacing's peak at 6 times the minimum against 0.33 and 0.34 in the paper's two columns), and the paper's %Error column does not follow from its own peak columns (*coxtalk design review*, row P12).
+
+spicelib is not used to edit the ladder decks, because the project writes them whole from one template and one netlist writer.
+
+## 6. Continuous integration
 
 .ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 

@@ -17,9 +17,9 @@ The run that made the figures is given in the table below.
 | item | value |
 |---|---|
 | command | `python -m coxtalk.abcd_check --doc docs/abcd-check.md` |
-| date | 2026-12-23 15:22 UTC |
+| date | 2026-12-23 19:07 UTC |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| ngspice runs | 51 runs, 113.4 s inside ngspice on 2 workers |
+| ngspice runs | 51 runs, 90.5 s inside ngspice on 2 workers |
 | wire table | build/wires/tt_025C_1v80.toml, Magic style ngspice() |
 
 ## 3. Lines
