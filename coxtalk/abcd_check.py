@@ -8,14 +8,14 @@ import math
 import subprocess
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from .bound import BoundError, for_line, share_above
 from .figures import (PEAK_LIMIT_V, Delay, FigureError, coupled_delay, delay_limit, full_swing,
-                      glitch, search, skew_window)
+                      glitch, is_number, search, skew_window)
 from .kit import CORNERS
 from .laplace import TERMS, LinearPair, TransformError
 from .libread import LibertyError, pin_capacitance
@@ -98,9 +98,9 @@ def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, leng
     line = Line.from_table(table, level, spacing.spacing_um)
     terminations = Terminations(driver_ohm, driver_ohm, load, load)
     length = entry.length_um if length_um is None else length_um
-    if not (isinstance(length, (int, float)) and math.isfinite(length) and length > 0):
+    if not (is_number(length) and length > 0):
         raise CheckError(f"{level}: length {length!r} um must be positive")
-    line = Line(line.r, line.l, line.m, line.cg, line.cc, length)
+    line = replace(line, length_um=length)
 
     # windows from the odd mode's time constant and the slower mode's flight
     capacitance = (spacing.cg + 2.0 * spacing.cc) * length + load
@@ -110,10 +110,9 @@ def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, leng
     swing = RAMP + 2.5 * tau + flight
     reach = REACH * 2.0 * swing
     window = LEAD + reach + RAMP + SETTLE * (tau + flight)
-    wire = Wire.from_table(entry, spacing)
-    wire = Wire(wire.r, wire.l, wire.m, wire.cg, wire.cc, length)
     return Case(level=level, layer=entry.layer, length_um=length, spacing_um=spacing.spacing_um,
-                line=line, wire=wire, terminations=terminations,
+                line=line, wire=replace(Wire.from_table(entry, spacing), length_um=length),
+                terminations=terminations,
                 vdd=vdd, window=window, reach=reach,
                 sections=SECTIONS[level] if sections is None else sections,
                 max_step=RAMP / 100.0)

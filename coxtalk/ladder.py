@@ -2,10 +2,9 @@
 # ladder.py  The second paper's 2pi, 4pi and 8pi ladders in the Laplace engine
 # ----------------------------------------------------------------------
 
-import math
-
 import numpy as np
 
+from .figures import is_number
 from .modal import Line, ModelError, terminate
 
 COUNTS = (2, 4, 8)
@@ -53,10 +52,6 @@ def coupling(capacitance, s):
     return shunt(y)
 
 
-def number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 class Ladder:
     """The pair as count pi sections, coupled at one node.
 
@@ -77,7 +72,7 @@ class Ladder:
         location = length / 2.0 if location_um is None else location_um
         coupled = length if coupled_um is None else coupled_um
         for what, value in (("coupling location", location), ("coupled length", coupled)):
-            if not number(value):
+            if not is_number(value):
                 raise ModelError(f"{what} {value!r} um is not a number")
         if not 0.0 < location < length:
             raise ModelError(f"coupling location {location:g} um lies outside the {length:g} um line")
@@ -94,7 +89,7 @@ class Ladder:
         """The ladder of one level of a wire table at one of its spacings."""
         line = Line.from_table(table, level, spacing_um)
         if length_um is not None:
-            if not number(length_um):
+            if not is_number(length_um):
                 raise ModelError(f"length {length_um!r} um is not a number")
             line = Line(line.r, line.l, line.m, line.cg, line.cc, length_um)
         return cls(line, count, location_um, coupled_um)

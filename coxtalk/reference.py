@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
+from .figures import is_number
 from .measure import MeasureError, check_log, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
@@ -102,7 +103,7 @@ def pi_line(wire, count, location_um=None, coupled_um=None, name="coupled_line")
     location = length / 2.0 if location_um is None else location_um
     coupled = length if coupled_um is None else coupled_um
     for what, value in (("coupling location", location), ("coupled length", coupled)):
-        if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value)):
+        if not is_number(value):
             raise ReferenceError(f"{what} {value!r} um is not a number")
     if not 0.0 < location < length:
         raise ReferenceError(f"coupling location {location:g} um lies outside the "

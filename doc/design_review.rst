@@ -602,8 +602,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        paper's claimed 6% and printed mean, gates nothing on them, and
        compares the normalised shape with both of the paper's columns.
      - tests/test_ladder.py (the table read from the fixture copied by
-       command, its printed mean and its first row by hand). *The 2π, 4π
-       and 8π ladders*, section 5.1.
+       command, its printed mean and a hand calculation of its first
+       row). *The 2π, 4π and 8π ladders*, section 5.1.
 
 3. Reading of the early drop
 ============================

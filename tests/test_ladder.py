@@ -333,7 +333,7 @@ def test_paper_table_reads_and_its_printed_mean_is_the_papers():
     assert paper.columns["Vp-Cadence"][0] == 0.7127 and paper.columns["Vp-Hspice"][-1] == 0.175
     # the paper states an average of 5.421578%
     assert paper.printed_mean == pytest.approx(5.421578, abs=1e-6)
-    # its first row by hand: |0.7127 - 0.7| / 0.7
+    # hand calculation of its first row: |0.7127 - 0.7| / 0.7
     assert paper.recomputed()[0] == pytest.approx(1.8142857, rel=1e-6)
 
 
