@@ -76,7 +76,7 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
-The count of the CI run on a clean clone of commit e56d0db, with an empty HOME and 8 cores, is given below. That run passed 802 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all three faults, and ended with SIGNOFF OPEN after 11.4 minutes of wall time. signoff took 236.7 s of CPU in 87.9 s of wall time, counted as 118.3 s on each of 2 workers. The sample's runs took 18.10 s each against 24.25 s in the run of commit 581b392, with the same 46 runs; the cause of the difference was not looked into.
+The count of the CI run on a clean clone of commit e56d0db, with an empty HOME and 8 cores, is given below. That run passed 802 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all three faults, and ended with SIGNOFF OPEN after 11.4 minutes of wall time. signoff took 236.7 s of CPU in 87.9 s of wall time, counted as 118.3 s on each of 2 workers.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
@@ -89,4 +89,4 @@ The count of the CI run on a clean clone of commit e56d0db, with an empty HOME a
 | signoff | 1 | 236.69 | 2 | 2.0 |
 | total | | | 2 | 12.0 |
 
-The characterisation of the sample spent 474.2 s inside ngspice on nand3_1, 500.6 s on ebufn_2 and 140.4 s on inv_1, 1115.3 s in all, with 569.1 s of wall time. The same three cells took 1824.4 s inside ngspice in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 1.6 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 107.4 s here, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. The margin that the benches of step 5c must be planned against is taken from the slowest of these, about 18.5 minutes, under the 20 minutes that the plan gives the benches, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
+The characterisation of the sample spent 346.4 s inside ngspice on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all, with 424.3 s of wall time. The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s here with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. The margin that the benches of step 5c must be planned against is taken from the slowest of these, about 18.5 minutes, under the 20 minutes that the plan gives the benches, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
