@@ -2,6 +2,8 @@
 # ladder.py  The second paper's 2pi, 4pi and 8pi ladders in the Laplace engine
 # ----------------------------------------------------------------------
 
+from dataclasses import replace
+
 import numpy as np
 
 from .figures import is_number
@@ -91,7 +93,7 @@ class Ladder:
         if length_um is not None:
             if not is_number(length_um):
                 raise ModelError(f"length {length_um!r} um is not a number")
-            line = Line(line.r, line.l, line.m, line.cg, line.cc, length_um)
+            line = replace(line, length_um=length_um)
         return cls(line, count, location_um, coupled_um)
 
     @property

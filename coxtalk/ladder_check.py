@@ -14,13 +14,13 @@ import numpy as np
 
 from .abcd_check import (CORNER, DRIVER_OHM, ERRORS, LEAD, RAMP, CheckError,
                          Figures, LadderSide, ModelSide, edge_levels, figure_rows, ladder_figures,
-                         make_case, model_figures, options,
+                         ladder_sides, make_case, model_figures, options,
                          peak_fifth, quiet_figures, run_head, run_record, scale,
                          setting, side_failures)
 from .figures import PEAK_LIMIT_V, delay_limit, glitch
 from .laplace import TERMS
 from .ladder import COUNTS, Ladder
-from .reference import ACCURACY, Ramp, coupled_line, pi_line, run_decks, tightened
+from .reference import ACCURACY, Ramp, pi_line, run_decks, tightened
 from .wires import LEVELS
 
 # engine against ngspice on the same ladder
@@ -324,9 +324,7 @@ def linear_sweep(table, vdd, load, runs, workers, reach=LINEAR_REACH):
     for spacing in chosen:
         case = make_case(table, LINEAR_LEVEL, vdd, load, multiple=spacing.multiple,
                          length_um=LINEAR_LENGTH, sections=LINEAR_SECTIONS)
-        nominal = LadderSide(case, coupled_line(case.wire, case.sections), case.max_step)
-        doubled = LadderSide(case, coupled_line(case.wire, 2 * case.sections), case.max_step / 2.0,
-                             tightened(ACCURACY), name="convergence ladder")
+        nominal, doubled = ladder_sides(case)
         folder = Path(runs) / "linear" / f"s{spacing.spacing_um:g}"
         decks += [(glitch_deck(nominal, f"s {spacing.spacing_um:g} um"), folder / "nominal"),
                   (glitch_deck(doubled, f"s {spacing.spacing_um:g} um, converged"),

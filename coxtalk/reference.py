@@ -59,8 +59,7 @@ class Wire:
 
 def checked_wire(wire):
     values = (wire.r, wire.l, wire.m, wire.cg, wire.cc, wire.length_um)
-    if not all(isinstance(value, (int, float)) and not isinstance(value, bool)
-               and math.isfinite(value) for value in values):
+    if not all(is_number(value) for value in values):
         raise ReferenceError(f"wire parameters must be finite numbers: {values}")
     if wire.r < 0 or wire.l <= 0 or wire.cg <= 0 or wire.cc < 0 or wire.length_um <= 0:
         raise ReferenceError(f"wire needs R >= 0, L > 0, Cg > 0, Cc >= 0 and a length: {values}")
