@@ -55,6 +55,16 @@ abcd-check: wires
 ladders: wires
 	$(PYTHON) -m coxtalk.ladder_check --workers $(WORKERS) --doc docs/ladders.md
 
+# Holders and Thevenin drivers of every cell at one corner, under build/drivers/
+drivers: extract
+	$(PYTHON) -m coxtalk.drivers $(CELLS) --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) -m coxtalk.thevenin $(CELLS) --corner $(CORNER) --workers $(WORKERS)
+
+# The engine with the cell drivers against both cells on the converged ladder
+# at tt, and its datasheet page
+drivers-check: drivers wires
+	$(PYTHON) -m coxtalk.driver_check --workers $(WORKERS) --doc docs/drivers.md
+
 print-sample:
 	@echo $(SAMPLE)
 
@@ -113,4 +123,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders drivers drivers-check print-sample study histograms test signoff

@@ -23,6 +23,7 @@ from .modal import Line, ModelError, Terminations, far_end, transfer
 from .reference import (ACCURACY, SECTIONS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
                         TIGHTENED, coupled_line, ladder_deck, run_deck, run_decks, tightened, tran_analysis)
 from .wires import LEVELS, WireError, read_table
+from .xtalk import Drive, DriveError, Drives, Superposition, inputs
 
 CORNER     = "tt_025C_1v80"
 DRIVER_OHM = 150.0
@@ -47,7 +48,7 @@ class CheckError(Exception):
 
 
 ERRORS = (CheckError, FigureError, ModelError, TransformError, ReferenceError, WireError,
-          LibertyError, BoundError)
+          LibertyError, BoundError, DriveError)
 
 
 def peak_fifth(_value):
@@ -84,19 +85,26 @@ class Case:
     reach:        float
     sections:     int
     max_step:     float
+    drives:       Drives
+    lead:         float         # s, the earliest input's 50% crossing
 
 
 def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, length_um=None,
-              sections=None):
+              sections=None, drives=None):
     """The pair of one level at one spacing, its terminations, window and ladder.
 
     length_um and sections, where given, replace the level's length and the
-    section count of its converged ladder.
+    section count of its converged ladder. drives, where given, replaces the
+    linear drivers of driver_ohm and RAMP on both lines with Thevenin drivers.
     """
     entry = table.level(level)
     spacing = entry.at_multiple(multiple)
     line = Line.from_table(table, level, spacing.spacing_um)
-    terminations = Terminations(driver_ohm, driver_ohm, load, load)
+    if drives is None:
+        drives = Drives(Drive.linear(driver_ohm, RAMP), Drive.linear(driver_ohm, RAMP))
+    if not isinstance(drives, Drives):
+        raise CheckError(f"{level}: drivers must be Drives, not {type(drives).__name__}")
+    terminations = Terminations(drives.victim.resistance, drives.aggressor.resistance, load, load)
     length = entry.length_um if length_um is None else length_um
     if not (is_number(length) and length > 0):
         raise CheckError(f"{level}: length {length!r} um must be positive")
@@ -104,34 +112,29 @@ def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, leng
 
     # windows from the odd mode's time constant and the slower mode's flight
     capacitance = (spacing.cg + 2.0 * spacing.cc) * length + load
-    tau = (driver_ohm + entry.r * length) * capacitance
+    ohm = max(drives.victim.resistance, drives.aggressor.resistance)
+    ramp = max(drives.victim.duration, drives.aggressor.duration)
+    tau = (ohm + entry.r * length) * capacitance
     flight = length * max(math.sqrt((spacing.l + spacing.m) * spacing.cg),
                           math.sqrt((spacing.l - spacing.m) * (spacing.cg + 2.0 * spacing.cc)))
-    swing = RAMP + 2.5 * tau + flight
+    swing = ramp + 2.5 * tau + flight
     reach = REACH * 2.0 * swing
-    window = LEAD + reach + RAMP + SETTLE * (tau + flight)
+    lead = drives.lead(LEAD)
+    late = max(drives.victim.start + drives.victim.duration,
+               drives.aggressor.start + drives.aggressor.duration)
+    window = lead + reach + late + SETTLE * (tau + flight)
     return Case(level=level, layer=entry.layer, length_um=length, spacing_um=spacing.spacing_um,
                 line=line, wire=replace(Wire.from_table(entry, spacing), length_um=length),
                 terminations=terminations,
                 vdd=vdd, window=window, reach=reach,
                 sections=SECTIONS[level] if sections is None else sections,
-                max_step=RAMP / 100.0)
-
-
-def edge_swing(edge, vdd):
-    """(swing, starting level) of an edge."""
-    return (vdd, 0.0) if edge == "rise" else (-vdd, vdd)
+                max_step=min(drives.victim.duration, drives.aggressor.duration) / 100.0,
+                drives=drives, lead=lead)
 
 
 def edge_levels(edge, vdd):
     """(level before, level after) of an edge."""
     return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-
-
-def starts(skew):
-    """Start times of the victim and aggressor edges, both at or after LEAD."""
-    victim = LEAD + max(0.0, -skew)
-    return victim, victim + skew
 
 
 # ----------------------------------------------------------------------
@@ -163,26 +166,16 @@ class ModelSide:
             def network(s):
                 return far_end(case.line, case.terminations, s)
         self.pair = LinearPair(network, case.vdd, case.window, terms=terms)
+        self.model = Superposition(self.pair, case.drives, case.vdd, case.lead)
 
     def glitch_wave(self, level):
-        vdd = self.case.vdd
-        if level == "low":
-            return self.pair.victim(aggressor_ramp=(LEAD, RAMP, vdd), level=0.0)
-        return self.pair.victim(aggressor_ramp=(LEAD, RAMP, -vdd), level=vdd)
+        return self.model.glitch(level)
 
     def quiet_wave(self, line, edge):
-        swing, level = edge_swing(edge, self.case.vdd)
-        if line == "victim":
-            return self.pair.victim(victim_ramp=(LEAD, RAMP, swing), level=level)
-        return self.pair.aggressor(aggressor_ramp=(LEAD, RAMP, swing), level=level)
+        return self.model.quiet(line, edge)
 
     def coupled_wave(self, edge, direction, skew):
-        vdd = self.case.vdd
-        swing, level = edge_swing(edge, vdd)
-        aggressor, _ = edge_swing(aggressor_edge(edge, direction), vdd)
-        victim_start, aggressor_start = starts(skew)
-        return self.pair.victim(victim_ramp=(victim_start, RAMP, swing),
-                                aggressor_ramp=(aggressor_start, RAMP, aggressor), level=level)
+        return self.model.coupled(edge, direction, skew)
 
 
 class LadderSide:
@@ -199,13 +192,17 @@ class LadderSide:
         self.max_step = max_step
         self.accuracy = accuracy
 
+    def ramp(self, line, input_time, edge):
+        drive = getattr(self.case.drives, line)
+        return Ramp(input_time + drive.start, drive.duration, *edge_levels(edge, self.case.vdd))
+
     def base_decks(self, folder):
-        vdd = self.case.vdd
+        vdd, lead = self.case.vdd, self.case.lead
         cases = {
-            "victim_rise":    (Ramp(LEAD, RAMP, *edge_levels("rise", vdd)), 0.0),
-            "victim_fall":    (Ramp(LEAD, RAMP, *edge_levels("fall", vdd)), 0.0),
-            "aggressor_rise": (0.0, Ramp(LEAD, RAMP, *edge_levels("rise", vdd))),
-            "aggressor_fall": (vdd, Ramp(LEAD, RAMP, *edge_levels("fall", vdd))),
+            "victim_rise":    (self.ramp("victim", lead, "rise"), 0.0),
+            "victim_fall":    (self.ramp("victim", lead, "fall"), 0.0),
+            "aggressor_rise": (0.0, self.ramp("aggressor", lead, "rise")),
+            "aggressor_fall": (vdd, self.ramp("aggressor", lead, "fall")),
         }
         return [(self.deck(name, victim, aggressor), folder / name)
                 for name, (victim, aggressor) in cases.items()], list(cases)
@@ -236,20 +233,20 @@ class LadderSide:
     def coupled_wave(self, edge, direction, skew):
         victim_time, victim, _ = self.waves[f"victim_{edge}"]
         other_time, other, _ = self.waves[f"aggressor_{aggressor_edge(edge, direction)}"]
-        victim_start, aggressor_start = starts(skew)
+        lead = self.case.lead
+        victim_input, aggressor_input = inputs(lead, skew)
         step = self.max_step / 2.0
         grid = np.arange(0.0, self.case.window + step / 2.0, step)
 
-        # the circuit rests before LEAD, so earlier times take the first value
-        shifted = np.interp(grid - (victim_start - LEAD), victim_time, victim)
-        deviation = np.interp(grid - (aggressor_start - LEAD), other_time, other - other[0])
+        # the circuit rests before its first ramp, so earlier times take the first value
+        shifted = np.interp(grid - (victim_input - lead), victim_time, victim)
+        deviation = np.interp(grid - (aggressor_input - lead), other_time, other - other[0])
         return grid, shifted + deviation
 
     def direct_deck(self, edge, direction, skew):
-        vdd = self.case.vdd
-        victim_start, aggressor_start = starts(skew)
-        victim = Ramp(victim_start, RAMP, *edge_levels(edge, vdd))
-        aggressor = Ramp(aggressor_start, RAMP, *edge_levels(aggressor_edge(edge, direction), vdd))
+        victim_input, aggressor_input = inputs(self.case.lead, skew)
+        victim = self.ramp("victim", victim_input, edge)
+        aggressor = self.ramp("aggressor", aggressor_input, aggressor_edge(edge, direction))
         return self.deck(f"victim {edge}, aggressor {direction}, skew {skew * 1e12:.3f} ps",
                          victim, aggressor)
 
@@ -264,7 +261,7 @@ def quiet_figures(side, result):
         for line in ("victim", "aggressor"):
             time, value = side.quiet_wave(line, edge)
             what = f"{side.name} {line} {edge}, quiet"
-            delay = coupled_delay(time, value, LEAD + RAMP / 2.0, vdd, edge, what)
+            delay = coupled_delay(time, value, side.case.lead, vdd, edge, what)
             if line == "victim":
                 result.quiet[edge] = delay
             else:
@@ -290,8 +287,8 @@ def search_figures(side, result, floor):
                 if abs(skew) > case.reach:
                     raise CheckError(f"{case.level}: skew {skew * 1e12:.1f} ps past the run's reach")
                 time, value = side.coupled_wave(edge, direction, skew)
-                victim_start, _ = starts(skew)
-                found = coupled_delay(time, value, victim_start + RAMP / 2.0, case.vdd, edge,
+                victim_input, _ = inputs(case.lead, skew)
+                found = coupled_delay(time, value, victim_input, case.vdd, edge,
                                       f"{side.name} victim {edge}, aggressor {direction}")
                 return found.delay, found.crossings
 
@@ -447,18 +444,25 @@ def ladder_figures(nominal, doubled, folder, workers, peak_allowed=peak_fifth,
 
     # direct runs of the ladder at its extrema
     case = nominal.case
-    keys, decks = [], []
+    keys, decks, quiet_extrema = [], [], {}
     for (edge, direction), found in ladder.searches.items():
         for sense in SENSES:
             extremum = getattr(found, sense)
+
+            # the quiet delay is taken from the run of the victim alone
+            if extremum.at_quiet:
+                ladder.extrema[(edge, direction, sense)] = Delay(extremum.delay,
+                                                                 extremum.crossings)
+                quiet_extrema[(edge, direction, sense)] = ladder.extrema[(edge, direction, sense)]
+                continue
             keys.append((edge, direction, sense, extremum))
             decks.append((nominal.direct_deck(edge, direction, extremum.skew),
                           folder / "direct" / f"{edge}_{direction}_{sense}"))
     direct = run_decks(decks, workers)
     composition = []
     for (edge, direction, sense, extremum), run in zip(keys, direct):
-        victim_start, _ = starts(extremum.skew)
-        found = coupled_delay(run.wave["time"], run.wave["v(victim_far)"], victim_start + RAMP / 2.0,
+        victim_input, _ = inputs(case.lead, extremum.skew)
+        found = coupled_delay(run.wave["time"], run.wave["v(victim_far)"], victim_input,
                               case.vdd, edge, f"ladder direct run {run.folder}")
         ladder.extrema[(edge, direction, sense)] = found
         composition.append(Row(f"{sense} delay, victim {edge}, aggressor {direction}",
@@ -471,6 +475,7 @@ def ladder_figures(nominal, doubled, folder, workers, peak_allowed=peak_fifth,
     take_extrema(converged)
     composed = {(edge, direction, sense): Delay(extremum.delay, extremum.crossings)
                 for (edge, direction, sense, extremum) in keys}
+    composed.update(quiet_extrema)
     convergence = figure_rows(converged, ladder, converged.extrema, composed, peak_allowed,
                               time_allowed)
     seconds = sum(run.seconds for run in results) + sum(run.seconds for run in direct)
@@ -486,7 +491,7 @@ def model_figures(make_side, floor):
         quiet_figures(side, model)
         search_figures(side, model, floor)
         take_extrema(model)
-    except (CheckError, FigureError, ModelError, TransformError) as error:
+    except (CheckError, FigureError, ModelError, TransformError, DriveError) as error:
         return None, str(error)
     return model, None
 
@@ -511,7 +516,7 @@ def check_length(case, runs, workers, log=print):
         rows = figure_rows(model, found.ladder)
         model_ac = complex(transfer(case.line, case.terminations, [AC_HZ])[0][0])
 
-    bound = for_line(case.line, case.terminations, RAMP, case.vdd)
+    bound = for_line(case.line, case.terminations, case.drives.aggressor.duration, case.vdd)
     seconds = found.seconds + ac_run.seconds
     outcome = Outcome(case, rows, found.convergence, found.composition, model, found.ladder,
                       found.floor, bound, (model_ac, ac_run.wave["victim_far"]),

@@ -150,6 +150,7 @@ class Extremum:
     moves:          int
     no_interaction: bool = False
     window:         tuple = ()
+    at_quiet:       bool = False     # the quiet delay itself, no skew reaching past it
 
 
 @dataclass
@@ -221,6 +222,11 @@ def best_of(sense, probes):
     return best
 
 
+def beyond(sense, delay, quiet):
+    """Whether a delay lies on the far side of the quiet delay from the sense sought."""
+    return delay > quiet if sense == "least" else delay < quiet
+
+
 def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves, limit):
     low = centre - width / 2.0
     for move in range(moves + 1):
@@ -233,6 +239,11 @@ def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves
         if abs(best.delay - quiet) <= floor:
             return Extremum(sense, best.skew, best.delay, best.crossings, 0.0, 0, move,
                             no_interaction=True, window=(low, high))
+        if move == moves and beyond(sense, best.delay, quiet):
+            # every probe lies past the quiet delay, which a slow tail only nears, so
+            # the aggressor far off in skew sets the extremum
+            return Extremum(sense, best.skew, quiet, best.crossings, 0.0, 0, move,
+                            no_interaction=True, window=(low, high), at_quiet=True)
         if move == moves:
             raise SearchError(f"{name}: {sense} delay still at a window end after {moves} moves "
                               f"(skew {best.skew * 1e12:.2f} ps, {best.delay * 1e12:.3f} ps against "

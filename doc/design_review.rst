@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P12 are the project's own findings, seen while building steps 1 to 4
+Rows P1 to P14 are the project's own findings, seen while building steps 1 to 5a
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -180,7 +180,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - medium
      - A driver is used only within its table range, the others listed as
        not applicable at 4000 um with the reason (section 5.3).
-     - Step 5, not built.
+     - The Thevenin driver tables refuse a load past their max_capacitance
+       and report it as not applicable with its reason
+       (tests/test_thevenin.py, test_load_past_max_capacitance_is_not_applicable,
+       0.1% past and 0.1% inside). *Cell drivers against the cells*,
+       section 4, lists each candidate victim at each length. The
+       validation set that skips the points comes in step 5b.
    * - R1
      - nand3_1 holding high with A, B and C low has three PMOS on, with
        one input low only one, so a holder and reference taken all low give
@@ -190,9 +195,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        holding currents at half the supply, glitch aggressors in their
        fastest side state, the reference in the same states
        (section 5.3).
-     - The case held. tests/test_review.py at half the supply: 109.2 uA
-       in each one-low state against 327.7 uA all low (0.333). The holder
-       itself comes in step 5, pending row xtalk:glitch_side_states.
+     - The holders are built in their weakest states (coxtalk/drivers.py).
+       tests/test_drivers.py, test_nand3_1_weakest_high_is_one_pmos: 109.23
+       uA with A low and B, C high against 327.68 uA all low (0.333) at
+       half the supply, and test_weakest_unequal_in_both_orders for the
+       pick. Glitch aggressors take the fastest side state and switching
+       victims the slowest (coxtalk/thevenin.py,
+       test_fastest_and_slowest_in_both_orders). The reference in the same
+       states comes in step 5b.
    * - R2
      - A skew window that starts at zero or is centred on zero misses a
        200 ps buf_8 aggressor against a 60 ps victim, and every run gives
@@ -222,7 +232,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Model and reference compared for each victim edge and aggressor
        direction, least and greatest taken for the views only
        (section 6.3).
-     - Step 5, not built. Pending row fault:aggressor_edge_reversed.
+     - tests/test_xtalk.py, test_r4_swapped_directions_fail_both_direction_rows
+       holds the case above, and test_thevenin_delay_against_ladder holds
+       the engine with unequal Thevenin drivers to the ngspice ladder of the
+       same drivers for each victim edge and aggressor direction on its
+       own. The fault tests/faults/aggressor_edge_reversed.patch inverts
+       the aggressor's edge in the model's superposition and fails all
+       four of those tests (signoff's faults check). It moves to the
+       coupled-delay row with the benches of step 5c.
    * - R5
      - A negative least net delay becomes zero as a Verilog specify delay,
        so a minimum-delay simulation can hide a hold violation.
@@ -311,8 +328,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        with the victim-low peak 120.944 mV off the model; without it the
        test passes. The fault moves to the binding row of the ABCD peak
        with the benches of step 5c (pending row xtalk:benches). The
-       aggressor-edge fault comes in step 5a, pending row
-       fault:aggressor_edge_reversed.
+       aggressor-edge fault is a [[fault]] of step 5a against the
+       coupled-delay comparison with Thevenin drivers (row R4).
    * - R13
      - With the clock held low the slave of sdfxtp_1 keeps Q and with it
        held high the master does, so no input state sets the level and a
@@ -322,8 +339,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        starts from it with .nodeset, the bit is kept with the table, and a
        table whose zero-current voltage lies over 10 mV from its rail
        stops the run (section 5.3).
-     - Step 5a, not built. Run owed: both sdfxtp_1 tables crossing zero
-       current at their rails, and a swapped nodeset raising the error.
+     - Fixed (coxtalk/drivers.py). tests/test_drivers.py,
+       test_sdfxtp_1_tables_cross_zero_at_the_rails (both tables within 10
+       mV of 0 V and VDD) and test_sdfxtp_1_wrong_bit_nodeset_fails (the
+       high sweep started from the stored 0 raises the rail error). ngspice
+       45 lost the bit in a plain dc sweep, so every sweep point is an
+       operating point of its own (row P14).
    * - R14
      - The bench count left out the convergence reruns with twice the
        sections and at least six model loads of 3.3 s, so thirteen benches
@@ -604,6 +625,40 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - tests/test_ladder.py (the table read from the fixture copied by
        command, its printed mean and a hand calculation of its first
        row). *The 2π, 4π and 8π ladders*, section 5.1.
+   * - P13
+     - With a 3 kohm Thevenin victim and a 320 ohm aggressor on the 200 um
+       pair, the ngspice ladder's least delay with an opposite aggressor
+       still lay at a window end after three moves, 116.528 ps against
+       115.936 ps quiet, and the search stopped with an error. A slow
+       victim recovers from an early aggressor edge over hundreds of ps, so
+       its delay nears the quiet one from above and never comes within the
+       noise floor.
+     - medium
+     - An extremum still at a window end after the moves whose delay lies
+       past the quiet delay, away from the side sought (above it for the
+       least, below it for the greatest), is the quiet delay itself, because
+       the aggressor far off in skew sets it. It is marked as no
+       interaction, and the ladder takes it from its quiet run instead of a
+       direct run at that skew. An extremum at an end on the side sought is
+       still an error (coxtalk/figures.py, beyond). A first form of the fix
+       reported the probe's own 116.528 ps, a least delay above the quiet
+       one, which a review of the change caught.
+     - tests/test_figures.py, test_tail_that_only_nears_quiet_is_no_interaction
+       (both senses, tails on both sides) and
+       test_tail_on_the_sought_side_still_fails. tests/test_xtalk.py, the
+       case above, where model and ladder both give 115.936 ps.
+   * - P14
+     - A dc sweep of the output of dfxtp_1 with the clock held low lost
+       the stored bit at its second point and settled at 0.78 V, with no
+       warning in the ngspice 45 log, although the sweep started from the
+       .nodeset of the stored state.
+     - high
+     - Every point of a holder sweep is an operating point of its own with
+       the nodesets of the stored state, for every cell, and a table whose
+       zero-current voltage lies over 10 mV from its rail stops the run
+       (coxtalk/drivers.py).
+     - tests/test_drivers.py, test_sdfxtp_1_tables_cross_zero_at_the_rails
+       and test_sdfxtp_1_wrong_bit_nodeset_fails.
 
 3. Reading of the early drop
 ============================

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from coxtalk.abcd_check import (RECEIVER, Row, check_length, ladder_sides, library_path, main,
-                                make_case, peak_fifth, starts, time_fifth)
+                                make_case, peak_fifth, time_fifth)
 from coxtalk.kit import Kit
 from coxtalk.libread import pin_capacitance
 from coxtalk.wires import build_table
@@ -129,11 +129,6 @@ def test_fifths_of_the_budget():
 def test_row_at_its_limit(difference, passed):
     row = Row("glitch peak", 0.100 + difference, 0.100, peak_fifth(0.1), "mV")
     assert row.passed is passed
-
-
-def test_starts_keep_both_edges_after_the_lead():
-    assert starts(-30e-12) == (pytest.approx(50e-12), pytest.approx(20e-12))
-    assert starts(30e-12) == (pytest.approx(20e-12), pytest.approx(50e-12))
 
 
 # ----------------------------------------------------------------------

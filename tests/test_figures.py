@@ -354,6 +354,30 @@ def test_window_moves_three_times_then_fails(slope):
     assert farthest == close(-slope * 800 * PS)
 
 
+@pytest.mark.parametrize("sense, sign", [("least", 1), ("greatest", -1)])
+@pytest.mark.parametrize("side", [1, -1])
+def test_tail_that_only_nears_quiet_is_no_interaction(sense, sign, side):
+    # a slow victim recovers from an early aggressor edge over hundreds of ps,
+    # so the delay nears the quiet one from one side past every window move
+    def evaluate(skew):
+        return QUIET + sign * 5 * PS * math.exp(-abs(skew - side * 50 * PS) / (1000 * PS)), 1
+
+    found = getattr(search(evaluate, 0.0, 400 * PS, QUIET, FLOOR), sense)
+    assert found.no_interaction and found.at_quiet and found.moves == 3
+    assert found.skew == close(-side * 800 * PS)
+    assert sign * (evaluate(found.skew)[0] - QUIET) > FLOOR
+    assert found.delay == QUIET
+
+
+@pytest.mark.parametrize("sense, sign", [("least", -1), ("greatest", 1)])
+def test_tail_on_the_sought_side_still_fails(sense, sign):
+    def evaluate(skew):
+        return QUIET + sign * 5 * PS * (1.0 + math.tanh(-skew / (1000 * PS))), 1
+
+    with pytest.raises(SearchError, match=f"{sense} delay still at a window end"):
+        search(evaluate, 0.0, 400 * PS, QUIET, FLOOR)
+
+
 def test_flat_curve_goes_to_smaller_skew():
     found = search(lambda skew: (QUIET, 1), 0.0, 400 * PS, QUIET, FLOOR)
     assert found.least.skew == found.greatest.skew == close(-200 * PS)

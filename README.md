@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cell drivers, the transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -24,7 +24,7 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 | `make` | builds the Python environment, extracts the nine cells of the tt library, characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores), and writes the wire tables of the three corners into build/wires/ |
 | `make test` | builds the Python environment and runs the tests |
 
-`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/. `make ladders` writes the wire tables and then rewrites *The 2π, 4π and 8π ladders* (docs/ladders.md), 162 ngspice runs in about a minute on 2 workers.
+`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/. `make ladders` writes the wire tables and then rewrites *The 2π, 4π and 8π ladders* (docs/ladders.md), 162 ngspice runs in about a minute on 2 workers. `make drivers` writes the holders and Thevenin drivers of the nine cells at tt into build/drivers/tt_025C_1v80/ (in the runs of 2026-12-23, 55 s for the holders and 1874 s for the Thevenin runs on 2 workers, 3517 s inside ngspice, most of it a221oi_1 and sdfxtp_1), and `make drivers-check` then rewrites *Cell drivers against the cells* (docs/drivers.md), 30 ngspice runs in about 3.5 minutes on 2 workers.
 
 The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
@@ -66,7 +66,19 @@ The ladders of *Circuit Model for Interconnect Crosstalk Noise Estimation in Hig
 
 spicelib is not used to edit the ladder decks, because the project writes them whole from one template and one netlist writer.
 
-## 6. Continuous integration
+## 6. Drivers
+
+A quiet victim is held by its holder (coxtalk/drivers.py, decks/holder_dc.sp): the current of its output against the output voltage, from -0.5 V to 0.5 V past the supply in 5 mV steps, with the inputs held in the weakest state for that level, and the output node capacitance, the mean small-signal capacitance from the rail to half the supply. The weakest state is found by comparing the holding current at half the supply over every input state that gives the level, and ebufn_2 is held only while enabled. A flip-flop's bit is written by a short clocked transient, and the sweep starts from it with .nodeset, once with the clock low and once high, the weaker kept. Every sweep point is an operating point of its own, because a dc sweep of dfxtp_1 in ngspice 45 lost the stored bit at its second point (*coxtalk design review*, row P14). A table whose zero-current voltage lies more than 10 mV from its rail stops the run. The run of `python -m coxtalk.drivers` on 2026-12-23 wrote the 18 holders of the nine cells in 55 s on 2 workers. nand3_1 holding high sources 109.23 uA at half the supply with A low against 327.68 uA with all inputs low, and the slopes of its tables at the rails lie within 0.3% of an ngspice AC analysis of the same netlist (tests/test_drivers.py).
+
+A switching line is driven by a Thevenin model (coxtalk/thevenin.py), a ramp with a start after the input's 50% crossing and a duration behind a resistance. Each arc, side state and edge of a cell is run at every point of its NLDM grid, and the delay and transition of each run are kept with a waveform fit of the ramp behind R into the grid load, which the command reports. At a line the driver is fitted at the line's effective capacitance. The delay, the transition and the delay's load slope there are bilinear between the grid points, the ramp's start and duration give the delay and the transition exactly, and R is the resistance whose own delay slope matches the runs', kept under 0.9 of what makes R C alone as slow as the transition. The fitted parameters themselves are not interpolated, because at the lightest loads R C is far under the ramp and the waveform fit leaves R loose (17.9 kohm for buf_8 at 0.5 fF). The effective capacitance takes the charge that the driver delivers into the line up to its own 50% crossing, with the other line held by its holder's resistance (coxtalk/xtalk.py). A glitch aggressor takes the fastest side state of its arc and a switching victim the slowest, and a driver is used only where the line's load lies within its max_capacitance, other points being not applicable (*coxtalk design review*, row B6).
+
+The holder is joined to the open-port responses of the ABCD model or a ladder by a convolution with the holder current linear between steps, and each step is solved by Newton iteration on the holder's table, at most 20 iterations and an error after (coxtalk/laplace.py). With Thevenin drivers on both lines a coupled delay is the sum of the two ramps' responses (coxtalk/xtalk.py). The holder's own table as a B source on the converged ladder (decks/holder_ladder.sp) agrees with the engine within 0.12 mV and 0.05 ps at the three lengths, against the fifth of each budget that tests/test_holder_response.py holds (*Cell drivers against the cells*, section 5). The engine with unequal Thevenin drivers on the 200 um pair agrees with the ngspice ladder of the same drivers within 0.02 ps for each victim edge and aggressor direction (tests/test_xtalk.py), and signoff's faults check inverts the aggressor's edge in the model's superposition (tests/faults/aggressor_edge_reversed.patch), which fails all four of those tests.
+
+*Cell drivers against the cells* sets the engine with these models beside ngspice with the extracted netlists of both cells on the converged ladder, one point per length, as a first look that gates nothing. In its run of 2026-12-23 the quiet delays agree within 4.6 ps (0.2 ps for nand3_1 at 200 um), but 14 of the 24 glitch and coupled-delay figures with an aggressor take more than half of their budget. The opposite-direction delays of nand3_1 at 200 um take 3.6 and 4.0 times their budget, the same-direction rising delay of buf_8 at 4000 um, where two equal buf_8 lines switch together, 6.6 times, and the 200 um glitch on nand3_1 held high lies 85 mV under the cells' 909 mV. Section 5.3 of the plan then calls for the current-source model of the output stage, which stands in signoff/pending.
+
+scipy fits the drivers (least_squares, and brentq for the crossings of the closed-form ramp) and adds the holder current's history by FFT convolution. The new decks are written whole from templates, so spicelib is not used there either.
+
+## 7. Continuous integration
 
 .ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
