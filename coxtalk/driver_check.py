@@ -24,7 +24,7 @@ from .stimulus import Condition, slew_span, supply_lines, thresholds
 from .thevenin import TheveninError, fastest, read_tables, slowest
 from .wires import WireError, read_table
 from .xtalk import (DIRECTIONS, EDGES, Drive, DriveError, Drives, aggressor_edge,
-                    effective_capacitance, inputs, opposite)
+                    effective_capacitance, holder_window, inputs)
 
 CORNER    = "tt_025C_1v80"
 AGGRESSOR = ("buf_8", "A")
@@ -149,16 +149,6 @@ def fitted(models, cell, related, edge, transition, pick, point, terminations, l
     ceff = effective_capacitance(driver_at, lambda s: pair_chain(line, s), terminations, which,
                                  models.vdd, window, point.total, f"{cell} {related} {edge}")
     return table, table.at(transition, ceff), ceff
-
-
-def holder_window(case, holder, total):
-    """Settling time of the linear pair without its skew reach, and then the time for the
-    holder's half-supply current to move the victim's capacitance through the supply."""
-    capacitance = total + holder.capacitance
-    current = abs(holder.current(case.vdd / 2.0))
-    if not current > 0:
-        raise DriverCheckError(f"{holder.name}: no holding current at half the supply")
-    return case.window - case.reach + capacitance * case.vdd / current
 
 
 def engine_glitch(models, table, point, level):

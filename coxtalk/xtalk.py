@@ -148,6 +148,20 @@ class Superposition:
 
 
 # ----------------------------------------------------------------------
+# Quiet victim with a holder
+# ----------------------------------------------------------------------
+
+def holder_window(case, holder, total):
+    """Settling time of the linear pair without its skew reach, and then the time for the
+    holder's half-supply current to move the victim's capacitance through the supply."""
+    capacitance = total + holder.capacitance
+    current = abs(holder.current(case.vdd / 2.0))
+    if not current > 0:
+        raise DriveError(f"holder at {holder.rail:g} V: no holding current at half the supply")
+    return case.window - case.reach + capacitance * case.vdd / current
+
+
+# ----------------------------------------------------------------------
 # Effective capacitance
 # ----------------------------------------------------------------------
 

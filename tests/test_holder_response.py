@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from coxtalk.drivers import holders_of
+from coxtalk.xtalk import holder_window
 from coxtalk.extract import extract_cell
 from coxtalk.abcd_check import (DRIVER_OHM, LEAD, RAMP, RECEIVER, library_path, make_case,
                                 peak_fifth, time_fifth)
@@ -341,14 +342,9 @@ def cases(tmp_path_factory):
 
 
 def window(case, holder):
-    """The case's settling time without its skew reach, and then the time for
-    the holder's half-supply current to move the victim's capacitance
-    through the whole supply."""
     line = case.line
-    capacitance = ((line.cg + line.cc) * line.length_um + case.terminations.victim_load
-                   + holder.capacitance)
-    return (case.window - case.reach
-            + capacitance * case.vdd / abs(holder.current(case.vdd / 2.0)))
+    return holder_window(case, holder,
+                         (line.cg + line.cc) * line.length_um + case.terminations.victim_load)
 
 
 @pytest.fixture(scope="module")

@@ -254,3 +254,28 @@ def test_r4_swapped_directions_fail_both_direction_rows():
         for direction in DIRECTIONS:
             assert f"least delay, victim {edge}, aggressor {direction}" in failed
     assert not [row for row in rows if "quiet" in row.figure and not row.passed]
+
+
+class Holding:
+    def __init__(self, current, capacitance=3e-15, rail=0.0):
+        self.half, self.capacitance, self.rail = current, capacitance, rail
+
+    def current(self, voltage):
+        return self.half
+
+
+class Window:
+    vdd, window, reach = VDD, 900e-12, 400e-12
+
+
+@pytest.mark.parametrize("current", [-100e-6, 100e-6])
+def test_holder_window_by_hand(current):
+    # 500 ps settling, then 33 fF moved through 1.8 V by 100 uA, 594 ps
+    from coxtalk.xtalk import holder_window
+    assert holder_window(Window(), Holding(current), 30e-15) == pytest.approx(1094e-12)
+
+
+def test_holder_window_without_current_fails():
+    from coxtalk.xtalk import holder_window
+    with pytest.raises(DriveError, match="no holding current"):
+        holder_window(Window(), Holding(0.0), 30e-15)
