@@ -1,4 +1,4 @@
-* nand2_1 stand-in holding a voltage source, written by hand for test_drivers.py
+* nand2_1 stand-in holding a voltage source, written for test_drivers.py
 .subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
 X1 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
