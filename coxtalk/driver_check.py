@@ -9,8 +9,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from .abcd_check import (DRIVER_OHM, LEAD, RAMP, ModelSide, RECEIVER, Figures, peak_fifth, time_fifth, library_path, make_case, quiet_figures,
-                         run_head, run_record)
+from .abcd_check import (DRIVER_OHM, LEAD, RAMP, RECEIVER, Figures, ModelSide, library_path,
+                         make_case, peak_fifth, quiet_figures, run_head, run_record, time_fifth)
 from .drivers import DriverError, read_driver_file
 from .extract import ExtractError, netlist_ports
 from .figures import FigureError, coupled_delay, delay_limit, glitch, is_number, skew_window
@@ -21,7 +21,7 @@ from .modal import Line, ModelError, Terminations, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
                         holder_analysis, holder_deck, number, run_decks)
 from .stimulus import Condition, slew_span, supply_lines, thresholds
-from .thevenin import TheveninError, fastest, read_tables, slowest
+from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
 from .wires import WireError, read_table
 from .xtalk import (DIRECTIONS, EDGES, Drive, DriveError, Drives, aggressor_edge,
                     effective_capacitance, holder_window, inputs)
@@ -81,7 +81,7 @@ def load_models(corner, cells, drivers=Path("build/drivers"), library=None):
     for cell in cells:
         name = kit.cell_name(cell)
         models.holders[cell] = read_driver_file(Path(drivers) / corner / f"{name}.toml")
-        models.tables[cell] = read_tables(Path(drivers) / corner / "thevenin" / f"{name}.toml")
+        models.tables[cell] = read_tables(table_path(drivers, corner, name))
     return models
 
 
@@ -114,18 +114,23 @@ class Point:
     seconds:     float = 0.0
 
 
+def line_load(entry, spacing, receiver):
+    """Ground and coupling capacitance of a line with its receiver, the coupling grounded."""
+    return (spacing.cg + spacing.cc) * entry.length_um + receiver
+
+
 def applicability(models, table, lengths, cells=CANDIDATES, library_root=Path("lib")):
     """Rows (cell, level, line load, max_capacitance, applicable) of every candidate victim."""
     rows = []
+    kit = Kit()
     for cell in cells:
-        name = Kit().cell_name(cell)
+        name = kit.cell_name(cell)
         lib = library_root / models.corner / f"{name}.lib"
         kit_cell = read_cell(lib, name)
         limit = max(kit_cell.pins[output].max_capacitance for output in kit_cell.outputs) * 1e-12
         for level in lengths:
             entry = table.level(level)
-            point = entry.at_multiple(1.0)
-            total = (point.cg + point.cc) * entry.length_um + models.load
+            total = line_load(entry, entry.at_multiple(1.0), models.load)
             rows.append((cell, level, total, limit, total <= limit))
     return rows
 
@@ -236,7 +241,7 @@ def condition_of(corner, kit):
 
 def input_source(bench, edge, half, transition):
     """PWL of an input edge crossing 50% at half, transition between its slew thresholds."""
-    full = transition / slew_span(bench, edge)
+    full = input_full(bench, transition, edge)
     low, high = (0.0, bench.vdd) if edge == "rise" else (bench.vdd, 0.0)
     start = half - full / 2.0
     if start < 0:
@@ -310,7 +315,7 @@ def point_of(models, table, level):
     entry = table.level(level)
     spacing = entry.at_multiple(1.0)
     line = Line.from_table(table, level, spacing.spacing_um)
-    total = (spacing.cg + spacing.cc) * entry.length_um + models.load
+    total = line_load(entry, spacing, models.load)
     aggressor_axis = models.arc(AGGRESSOR[0], AGGRESSOR[1], "rise")[0].index_1
     victim_axis = models.arc(victim, related, "rise")[0].index_1
     return Point(level=level, victim=victim, related=related, line=line,
