@@ -65,6 +65,15 @@ drivers: extract
 drivers-check: drivers wires
 	$(PYTHON) -m coxtalk.driver_check --workers $(WORKERS) --doc docs/drivers.md
 
+# The transistor-level victim path through OpenSTA at one point per length, with
+# the drivers of its two cells, against the models, and its datasheet page
+REFERENCE_CELLS := buf_8 nand3_1
+
+reference: extract wires
+	$(PYTHON) -m coxtalk.drivers $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) -m coxtalk.thevenin $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) -m coxtalk.reference_check --workers $(WORKERS) --doc docs/reference.md
+
 print-sample:
 	@echo $(SAMPLE)
 
@@ -123,4 +132,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders drivers drivers-check print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders drivers drivers-check reference print-sample study histograms test signoff

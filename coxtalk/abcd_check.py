@@ -21,7 +21,8 @@ from .laplace import TERMS, LinearPair, TransformError
 from .libread import LibertyError, pin_capacitance
 from .modal import Line, ModelError, Terminations, far_end, transfer
 from .reference import (ACCURACY, SECTIONS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
-                        TIGHTENED, coupled_line, ladder_deck, run_deck, run_decks, tightened, tran_analysis)
+                        ac_reader, TIGHTENED, coupled_line, ladder_deck, tightened, tran_analysis)
+from .runs import RunError, run_deck, run_decks
 from .wires import LEVELS, WireError, read_table
 from .xtalk import Drive, DriveError, Drives, Superposition, inputs
 
@@ -47,7 +48,7 @@ class CheckError(Exception):
     pass
 
 
-ERRORS = (CheckError, FigureError, ModelError, TransformError, ReferenceError, WireError,
+ERRORS = (CheckError, FigureError, ModelError, TransformError, ReferenceError, RunError, WireError,
           LibertyError, BoundError, DriveError)
 
 
@@ -507,7 +508,7 @@ def check_length(case, runs, workers, log=print):
                           0.0, Phasor(0.0), case.terminations.victim_ohm,
                           case.terminations.aggressor_ohm, case.terminations.victim_load,
                           case.terminations.aggressor_load, ac_analysis(AC_HZ))
-    ac_run = run_deck(ac_deck, folder / "ac", frequency=AC_HZ)
+    ac_run = run_deck(ac_deck, folder / "ac", reader=ac_reader(AC_HZ))
 
     # the model in its own window; a model whose figures cannot be taken misses
     model, model_error = model_figures(lambda: ModelSide(case), found.floor)

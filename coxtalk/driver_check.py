@@ -19,7 +19,8 @@ from .laplace import HolderGlitch, TransformError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
 from .modal import Line, ModelError, Terminations, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
-                        holder_analysis, holder_deck, number, run_decks)
+                        holder_analysis, holder_deck, number)
+from .runs import RunError, run_decks
 from .stimulus import Condition, slew_span, supply_lines, thresholds
 from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
 from .wires import WireError, read_table
@@ -43,7 +44,7 @@ class DriverCheckError(Exception):
 
 
 ERRORS = (DriverCheckError, DriverError, TheveninError, DriveError, FigureError, ModelError,
-          TransformError, ReferenceError, WireError, LibertyError, KitError, ExtractError)
+          TransformError, ReferenceError, RunError, WireError, LibertyError, KitError, ExtractError)
 
 
 # ----------------------------------------------------------------------
@@ -156,11 +157,13 @@ def fitted(models, cell, related, edge, transition, pick, point, terminations, l
     return table, table.at(transition, ceff), ceff
 
 
-def engine_glitch(models, table, point, level):
+def engine_glitch(models, table, point, level, chain=None):
     """Glitch of the engine with the victim's holder and the fitted aggressor, its lead and window.
 
     The windows are those of the linear pair with the holder's resistance at
-    its rail on the victim, first with a slow guess for the aggressor.
+    its rail on the victim, first with a slow guess for the aggressor. chain(s)
+    is the line's four-port chain matrix, by default the ABCD model's; the
+    aggressor is fitted on the ABCD model either way.
     """
     holder = models.holder(point.victim, level)
     holding = Drive.linear(holding_ohm(models, point.victim, level), RAMP)
@@ -178,8 +181,8 @@ def engine_glitch(models, table, point, level):
     window = holder_window(case, holder, point.total)
     swing = models.vdd if edge == "rise" else -models.vdd
     lead = INPUT_MARGIN + max(0.0, -thevenin.start)
-    model = HolderGlitch(lambda s: pair_chain(point.line, s), thevenin.resistance, models.load,
-                         models.load, holder, window)
+    model = HolderGlitch(chain or (lambda s: pair_chain(point.line, s)), thevenin.resistance,
+                         models.load, models.load, holder, window)
     response = model.response((lead + thevenin.start, thevenin.duration, swing))
     return (glitch(response.time, response.far, holder.rail,
                    f"engine glitch, {point.victim} held {level}"), lead, window)

@@ -171,10 +171,16 @@ def search(evaluate, centre, width, quiet, floor, name="point", coarse=COARSE_SK
     evaluate(skew) gives (delay, crossings). Each extremum is refined until its
     skew bracket is under a quarter of the limit at its delay, by golden-section
     steps, or by bisection where a neighbour differs in its crossing count.
+    quiet is the delay with no interaction, or (early, late) where it differs
+    by the aggressor's level: early at the low end of a window, where the
+    aggressor has switched before the victim, and late at the high end.
     """
     if not (is_number(centre) and is_number(width) and width > 0) or coarse < 3:
         raise SearchError(f"{name}: window of {width!r} s about {centre!r} s with {coarse} skews "
                           f"cannot be searched")
+    ends = quiet if isinstance(quiet, tuple) else (quiet,)
+    if len(ends) not in (1, 2) or not all(is_number(value) for value in ends):
+        raise SearchError(f"{name}: quiet delay {quiet!r} is neither a number nor two")
     if not (floor >= 0):
         raise SearchError(f"{name}: noise floor {floor!r} s must not be negative")
     probe = Prober(evaluate, name)
@@ -236,18 +242,21 @@ def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves
         at_end = best.skew in (grid[0].skew, grid[-1].skew)
         if not at_end:
             break
-        if abs(best.delay - quiet) <= floor:
+        baseline = quiet
+        if isinstance(quiet, tuple):
+            baseline = quiet[0] if best.skew == grid[0].skew else quiet[1]
+        if abs(best.delay - baseline) <= floor:
             return Extremum(sense, best.skew, best.delay, best.crossings, 0.0, 0, move,
                             no_interaction=True, window=(low, high))
-        if move == moves and beyond(sense, best.delay, quiet):
+        if move == moves and beyond(sense, best.delay, baseline):
             # every probe lies past the quiet delay, which a slow tail only nears, so
             # the aggressor far off in skew sets the extremum
-            return Extremum(sense, best.skew, quiet, best.crossings, 0.0, 0, move,
+            return Extremum(sense, best.skew, baseline, best.crossings, 0.0, 0, move,
                             no_interaction=True, window=(low, high), at_quiet=True)
         if move == moves:
             raise SearchError(f"{name}: {sense} delay still at a window end after {moves} moves "
                               f"(skew {best.skew * 1e12:.2f} ps, {best.delay * 1e12:.3f} ps against "
-                              f"{quiet * 1e12:.3f} ps quiet)")
+                              f"{baseline * 1e12:.3f} ps quiet)")
         low += width / 2.0 if best.skew == grid[-1].skew else -width / 2.0
 
     for step in range(steps + 1):

@@ -20,7 +20,8 @@ from .abcd_check import (CORNER, DRIVER_OHM, ERRORS, LEAD, RAMP, CheckError,
 from .figures import PEAK_LIMIT_V, delay_limit, glitch
 from .laplace import TERMS
 from .ladder import COUNTS, Ladder
-from .reference import ACCURACY, Ramp, pi_line, run_decks, tightened
+from .reference import ACCURACY, Ramp, pi_line, tightened
+from .runs import run_decks
 from .wires import LEVELS
 
 # engine against ngspice on the same ladder

@@ -3,17 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import shutil
-import subprocess
-import time
-from concurrent.futures import ThreadPoolExecutor
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
 from .figures import is_number
-from .measure import MeasureError, check_log, read_wrdata
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -246,13 +241,6 @@ def ladder_deck(title, line, victim, aggressor, victim_ohm, aggressor_ohm,
 # Runs
 # ----------------------------------------------------------------------
 
-@dataclass
-class Run:
-    folder:  Path
-    wave:    dict
-    seconds: float
-
-
 def read_ac(path, frequency):
     """Victim far end as a complex number from the one-row file of ac_analysis."""
     path = Path(path)
@@ -272,46 +260,11 @@ def read_ac(path, frequency):
     return complex(real, imaginary)
 
 
-def run_deck(text, folder, frequency=None):
-    """One ngspice run in its own folder, its log checked and its waveform read.
-
-    With a frequency the run is the one-point AC analysis, and its result is
-    the victim's complex far-end voltage.
-    """
-    folder = Path(folder)
-    if shutil.which("ngspice") is None:
-        raise ReferenceError("ngspice not found on PATH")
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    deck = folder / "ladder.sp"
-    deck.write_text(text)
-    log = folder / "ngspice.log"
-    start = time.monotonic()
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(log, "w") as stream:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
-                                env=env).returncode
-    seconds = time.monotonic() - start
-    if status != 0:
-        raise ReferenceError(f"ngspice failed (exit {status}): deck {deck}, log {log}")
-    try:
-        check_log(log)
-        if frequency is not None:
-            return Run(folder, {"victim_far": read_ac(folder / "ac.txt", frequency)}, seconds)
-        wave = read_wrdata(folder / "wave.txt")
-    except MeasureError as error:
-        raise ReferenceError(f"ngspice run failed: {error} (deck {deck})") from None
-    return Run(folder, {name.lower(): values for name, values in wave.items()}, seconds)
-
-
-def run_decks(decks, workers=1):
-    """[(text, folder)] run on workers threads, each run one ngspice process."""
-    if not (isinstance(workers, int) and workers >= 1):
-        raise ReferenceError(f"worker count {workers!r} must be a positive integer")
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda item: run_deck(*item), decks))
+def ac_reader(frequency):
+    """Reader of a one-point AC run for runs.run_deck: the victim's complex far end."""
+    def read(folder):
+        return {"victim_far": read_ac(Path(folder) / "ac.txt", frequency)}
+    return read
 
 
 # ----------------------------------------------------------------------
@@ -375,3 +328,55 @@ def holder_deck(title, line, holder, aggressor, aggressor_ohm, victim_load, aggr
               "analysis": analysis,
               **{name: number(value) for name, value in accuracy_options(accuracy).items()}}
     return Template((DECKS / "holder_ladder.sp").read_text()).substitute(values)
+
+
+# ----------------------------------------------------------------------
+# Design of a reference point
+# ----------------------------------------------------------------------
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+
+
+@dataclass(frozen=True)
+class Instance:
+    name:  str
+    cell:  str
+    pins:  tuple          # ((pin, net or a tied level 0 or 1), ...)
+
+
+def verilog_netlist(module, inputs, outputs, wires, instances):
+    """Structural Verilog of one module; a pin given 0 or 1 is tied to that constant."""
+    names = [module, *inputs, *outputs, *wires] + [instance.name for instance in instances]
+    for name in names:
+        if not (isinstance(name, str) and NAME.fullmatch(name)):
+            raise ReferenceError(f"'{name}' is not a plain Verilog name")
+    if len(set(names)) != len(names):
+        raise ReferenceError(f"names given twice in module {module}")
+    nets = set(inputs) | set(outputs) | set(wires)
+    ports = list(inputs) + list(outputs)
+    lines = [f"module {module} ({', '.join(ports)});"]
+    lines += [f"  input {name};" for name in inputs]
+    lines += [f"  output {name};" for name in outputs]
+    lines += [f"  wire {name};" for name in wires]
+    for instance in instances:
+        connections = []
+        for pin, net in instance.pins:
+            if isinstance(net, bool) or net in (0, 1):
+                connections.append(f".{pin}(1'b{int(net)})")
+            elif net in nets:
+                connections.append(f".{pin}({net})")
+            else:
+                raise ReferenceError(f"{instance.name}.{pin}: net {net!r} is not declared")
+        lines.append(f"  {instance.cell} {instance.name} ({', '.join(connections)});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
+def stub_subckts(cells):
+    """Empty subcircuits in the given port order, {cell: ports}, for write_path_spice."""
+    lines = ["* coxtalk stub subcircuits for write_path_spice"]
+    for cell, ports in cells.items():
+        if not ports:
+            raise ReferenceError(f"{cell}: no ports for its stub")
+        lines += [f".subckt {cell} {' '.join(ports)}", ".ends"]
+    return "\n".join(lines) + "\n"

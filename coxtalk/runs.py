@@ -7,11 +7,11 @@ import os
 import shutil
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from .measure import MeasureError, check_log
+from .measure import MeasureError, check_log, read_wrdata
 
 MIN_JOB_POINTS = 20
 
@@ -112,12 +112,49 @@ def run_batch(deck):
     start = time.monotonic()
     with open(log, "w") as stream:
         status = subprocess.run([program, "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                stderr=subprocess.STDOUT, env=single_thread()).returncode
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                env=single_thread()).returncode
     seconds = time.monotonic() - start
     if status != 0:
         raise RunError(f"ngspice failed (exit {status}): deck {deck}, log {log}")
     checked_log(log, deck)
     return seconds, log
+
+
+def read_wave(folder):
+    """wave.txt of a run folder, its columns keyed by lower-case vector name."""
+    try:
+        wave = read_wrdata(Path(folder) / "wave.txt")
+    except MeasureError as error:
+        raise RunError(f"ngspice run failed: {error}") from None
+    return {name.lower(): values for name, values in wave.items()}
+
+
+@dataclass
+class Run:
+    folder:  Path
+    wave:    dict
+    seconds: float
+
+
+def run_deck(text, folder, reader=read_wave, name="ladder.sp"):
+    """One deck in batch mode in its own fresh folder, its log checked and its result read.
+
+    reader(folder) gives the run's result, by default the columns of wave.txt.
+    """
+    folder = fresh_folder(folder)
+    deck = folder / name
+    deck.write_text(text)
+    seconds, _ = run_batch(deck)
+    return Run(folder, reader(folder), seconds)
+
+
+def run_decks(decks, workers=1, reader=read_wave):
+    """[(text, folder)] on workers threads, each run one ngspice process."""
+    if not (isinstance(workers, int) and not isinstance(workers, bool) and workers >= 1):
+        raise RunError(f"worker count {workers!r} must be a positive integer")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda item: run_deck(item[0], item[1], reader), decks))
 
 
 class Session:
@@ -148,6 +185,7 @@ class Session:
             self.process.stdin.flush()
         except BrokenPipeError:
             raise RunError(f"ngspice ended early, log {self.log.name}") from None
+        said = []
         while True:
             line = self.process.stdout.readline()
             if not line:
@@ -155,7 +193,8 @@ class Session:
                 raise RunError(f"ngspice ended before {mark}, log {self.log.name}")
             self.log.write(line)
             if line.strip() == mark:
-                return
+                return said
+            said.append(line.rstrip("\n"))
 
     def close(self):
         try:

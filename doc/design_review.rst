@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P14 are the project's own findings, seen while building steps 1 to 5a
+Rows P1 to P18 are the project's own findings, seen while building steps 1 to 5b1
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -97,8 +97,15 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Stub subcircuits for write_path_spice, the extracted netlists
        swapped in, empty report_dcalc output a failure, and a 'tool:' row
        for the wire delay (section 12).
-     - Step 5, not built. Pending rows xtalk:victim_path_deck and
-       tool:sta:report_dcalc_wire.
+     - sta/victim_path.tcl with the stub file of coxtalk/reference.py
+       (stub_subckts, in the kit's port order) and the deck editing of
+       coxtalk/pathdeck.py. tests/test_sta.py fails empty output, a
+       warning, an unparsed line and a missing row. tests/test_reference_check.py
+       reads an edited deck back and fails a stub left in place, a missing
+       subcircuit and an aggressor source on another pin. The wire delay is
+       the Delay of report_checks' receiver input row, held to ngspice at
+       4000 um (*Transistor-level reference*, section 4), and pending row
+       tool:sta:report_dcalc_wire stays.
    * - L1
      - Constraint probes that leave Q unswitched stop the run, and a range
        sized at tt converges on its own end at ss.
@@ -119,9 +126,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - Last 50% crossing with the crossing count recorded, and least and
        greatest taken over every skew of both directions and the quiet
        case (sections 6.3 and 7).
-     - The arc measurement already takes the last crossing
-       (tests/test_measure.py, test_last_crossing_is_taken). The coupled
-       figures come in step 5, pending row xtalk:worst_case_selection.
+     - The arc measurement takes the last crossing
+       (tests/test_measure.py, test_last_crossing_is_taken), and so does
+       every reference run and model of step 5b1, with the count recorded
+       (*Transistor-level reference*, sections 6 and 7).
+       tests/test_reference_check.py runs the reference's search with
+       unequal extrema in both orders of the directions. The pick over
+       the cases for the views comes with step 6, pending row
+       xtalk:worst_case_selection.
    * - L4
      - A 2 to 3 mV glitch width sits inside ngspice's default slack, and
        disagreeing reference points were dropped.
@@ -215,8 +227,10 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        the check of the ABCD model against the converged ladder, whose
        equal drivers put its centre at zero (*The ABCD model against the
        ngspice ladder*, section 6). tests/test_figures.py holds the centre
-       and width with unequal delays in both orders. Run owed with a buf_8
-       aggressor at 200 um (step 5), pending row xtalk:skew_window.
+       and width with unequal delays in both orders. The run owed is the
+       200 um point of *Transistor-level reference* (section 6), with a
+       buf_8 aggressor and a nand3_1 victim, which gives each window's
+       centre, the ends searched and the skew of each extremum.
    * - R3
      - A 30 mV miss seen only by the full validation set writes a build
        file, and no row, no CI failure and no omission follow.
@@ -659,6 +673,52 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        (coxtalk/drivers.py).
      - tests/test_drivers.py, test_sdfxtp_1_tables_cross_zero_at_the_rails
        and test_sdfxtp_1_wrong_bit_nodeset_fails.
+   * - P15
+     - OpenSTA 3.1.0 prints Warning 1140 (library already exists) for
+       every committed Liberty file after the first, because the files of
+       one corner share their library name, so a victim path run that reads
+       them one by one fails.
+     - medium
+     - The committed files of the corner are merged into one library
+       (coxtalk/liberty.py, merge_written) before OpenSTA reads them.
+     - tests/test_spef.py and tests/test_sta.py read the merged library
+       with no warning.
+   * - P16
+     - spicelib's SpiceEditor 1.6.4 refuses the deck of write_path_spice:
+       it takes only upper-case element names (v1, xstage1) and its node
+       pattern has no colon, which every inner SPEF node holds (victim:1).
+     - low
+     - coxtalk/pathdeck.py reads and edits the deck by its own line reader
+       and reads the edited deck back (README, section 7).
+     - tests/test_reference_check.py, test_edited_deck_reads_back and the
+       read-back failures.
+   * - P17
+     - Reference decks of two extracted cells stopped in ngspice. At the
+       ladder's chgtol of 1e-18 a search run at 200 um ended with a timestep
+       too small at an aggressor ramp corner, a held input whose unchanging
+       ramp had corners inside the run did the same at the other input's
+       first corner. In the converged deck abstol 1e-16 failed gmin and
+       source stepping, whose runs went on for over 8 minutes, and abstol
+       1e-15 stopped quiet runs at the victim's first ramp corner.
+     - medium
+     - The reference decks run at reltol 1e-5, abstol 1e-13, vntol 1e-8
+       and chgtol 1e-16, the converged deck at a tenth of reltol, abstol and
+       chgtol, and a held input's corners lie after the run ends. A failed
+       converged run or search names its point and fails the check.
+     - The run of *Transistor-level reference* (section 5).
+       tests/test_reference_check.py, test_reference_search_at_window_end_is_named.
+   * - P18
+     - write_path_spice wrote the victim net of the SPEF with its coupling
+       grounded: 20 resistors and 21 capacitors, each of the ground and
+       coupling capacitance of its segment, with no element to the aggressor.
+     - high
+     - The whole block is removed and the coupled line of the netlist writer
+       takes its place at the top level of the deck, between the driver
+       output and the receiver input, which are ports of the stage that held
+       the block.
+     - tests/test_reference_check.py, test_edited_deck_reads_back (the 41
+       elements removed, coupling only between facing nodes, one K element
+       a section).
 
 3. Reading of the early drop
 ============================

@@ -474,3 +474,35 @@ def test_pick_bad_input_fails(values, message):
 def test_pick_of_garbled_pair_fails():
     with pytest.raises(FigureError):
         pick([("same", 85 * PS, 90 * PS)])
+
+
+# ----------------------------------------------------------------------
+# Quiet delay that differs by the aggressor's level
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_ends_judged_against_their_own_quiet(order):
+    # the aggressor far off in skew sits at its final level at the low end and
+    # its first level at the high end, and the victim's delay differs by 4 ps
+    early, late = (QUIET - 4 * PS, QUIET)[::order]
+
+    def evaluate(skew):
+        step = (late - early) / (1.0 + math.exp(-skew / (20 * PS)))
+        bump = 10 * PS * math.exp(-((skew - 30 * PS) / (25 * PS)) ** 2)
+        return early + step + bump, 1
+
+    found = search(evaluate, 0.0, 400 * PS, (early, late), FLOOR)
+    assert found.least.no_interaction and not found.greatest.no_interaction
+    assert found.least.skew == close(-order * 200 * PS)
+    assert abs(found.least.delay - min(early, late)) <= FLOOR
+    assert abs(found.greatest.skew - 30 * PS) < PS
+    # with one quiet delay the low end's 4 ps reads as an interaction that never ends
+    if order == 1:
+        with pytest.raises(SearchError, match="still at a window end"):
+            search(evaluate, 0.0, 400 * PS, late, FLOOR)
+
+
+@pytest.mark.parametrize("quiet", [(QUIET,) * 3, (QUIET, float("nan")), "quiet"])
+def test_garbled_quiet_fails(quiet):
+    with pytest.raises(SearchError, match="quiet delay"):
+        search(lambda skew: (QUIET, 1), 0.0, 400 * PS, quiet, FLOOR)

@@ -20,7 +20,8 @@ from coxtalk.laplace import (NEWTON_LIMIT, NEWTON_TOLERANCE, OVERSAMPLE, TERMS, 
 from coxtalk.libread import pin_capacitance
 from coxtalk.modal import Line, Terminations, pair_chain, terminate
 from coxtalk.reference import (SECTIONS, ReferenceError, Ramp, coupled_line, holder_analysis,
-                               holder_deck, run_decks)
+                               holder_deck)
+from coxtalk.runs import run_decks
 from coxtalk.wires import build_table
 
 ROOT    = Path(__file__).resolve().parent.parent

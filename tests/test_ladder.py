@@ -23,7 +23,8 @@ from coxtalk.laplace import TERMS
 from coxtalk.libread import pin_capacitance
 from coxtalk.modal import Line, ModelError, Terminations, transfer
 from coxtalk.reference import (PI_COUNTS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
-                               ladder_deck, pi_line, run_deck, tran_analysis)
+                               ac_reader, ladder_deck, pi_line, tran_analysis)
+from coxtalk.runs import run_deck
 from coxtalk.wires import build_table, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -257,7 +258,7 @@ def test_ngspice_ac_of_the_pi_line_against_the_engine(global_case, tmp_path, cou
     deck = ladder_deck(f"{count}pi AC", pi_line(case.wire, count), 0.0, Phasor(0.0),
                        ends.victim_ohm, ends.aggressor_ohm, ends.victim_load,
                        ends.aggressor_load, ac_analysis(AC_HZ))
-    ngspice = run_deck(deck, tmp_path / "ac", frequency=AC_HZ).wave["victim_far"]
+    ngspice = run_deck(deck, tmp_path / "ac", reader=ac_reader(AC_HZ)).wave["victim_far"]
     engine = Ladder(case.line, count).transfer(ends, [AC_HZ])[0][0]
     assert abs(engine - ngspice) <= 1e-3 * abs(ngspice)
 

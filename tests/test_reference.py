@@ -8,8 +8,9 @@ from pathlib import Path
 import pytest
 
 from coxtalk.reference import (ACCURACY, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
-                               coupled_line, ladder_deck, read_ac, run_deck, source_text,
+                               coupled_line, ladder_deck, read_ac, source_text,
                                tightened, tran_analysis)
+from coxtalk.runs import RunError, run_deck
 
 CASES = Path(__file__).parent / "cases" / "reference"
 WIRE = Wire(r=0.168, l=0.5483e-12, m=0.3804e-12, cg=46.63e-18, cc=105.72e-18, length_um=200.0)
@@ -190,5 +191,5 @@ def test_short_line_follows_its_driver(tmp_path):
 
 def test_broken_deck_fails(tmp_path):
     text = (CASES / "broken_ladder.sp").read_text()
-    with pytest.raises(ReferenceError):
+    with pytest.raises(RunError):
         run_deck(text, tmp_path / "run")

@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference and the views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length. The views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -78,7 +78,15 @@ The holder is joined to the open-port responses of the ABCD model or a ladder by
 
 scipy fits the drivers (least_squares, and brentq for the crossings of the closed-form ramp) and adds the holder current's history by FFT convolution. The new decks are written whole from templates, so spicelib is not used there either.
 
-## 7. Continuous integration
+## 7. Transistor-level reference
+
+Each reference point is a small design of the victim driver, the victim net and its inv_1 receiver, and the buf_8 aggressor, its net and its inv_1 receiver, with each receiver output loaded by the A pin capacitance of inv_1. coxtalk/reference.py writes its Verilog netlist and coxtalk/spef.py its SPEF, each net a chain of 20 RC segments with coupling capacitors between facing nodes. spef.py is the project's one SPEF writer. sta/victim_path.tcl reads the committed Liberty of the corner, merged into one library because OpenSTA warns when several files name the same library, with the netlist and the SPEF. It runs report_checks and report_dcalc and writes the victim path deck with write_path_spice against a stub subcircuit file in the kit's port order. coxtalk/sta.py fails a run whose output is empty or holds a warning, an error or a line it cannot parse.
+
+coxtalk/pathdeck.py edits that deck. The victim net's parasitic block is replaced whole by the coupled line of the netlist writer (64, 64 and 128 sections), the aggressor driver, its source, its conductor and its receiver are added, the extracted netlists replace the stubs, and each net without parasitics is joined by 1 ohm in place of 0.1 mohm. The edited deck is read back before it runs. spicelib is not used here either, because SpiceEditor (1.6.4) refuses the deck that write_path_spice writes: it takes only upper-case element names (v1 and xstage1 are refused) and its node pattern has no colon, which every inner SPEF node holds (victim:1).
+
+`make reference` writes the holders and Thevenin drivers of buf_8 and nand3_1, and then `python -m coxtalk.reference_check` rewrites *Transistor-level reference* (docs/reference.md). Every run goes through coxtalk/runs.py, one ngspice process in pipe mode for each job, and the skews of one victim edge and aggressor direction run in one process with alterparam and reset. The figures, the quiet path against OpenSTA, the convergence reruns and the models beside the reference are given on that page with the run that made them.
+
+## 8. Continuous integration
 
 .ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
