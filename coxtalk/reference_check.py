@@ -1432,16 +1432,17 @@ def markdown(check, run):
         "The noise floor of each glitch, its peak over the floor and whether its width is "
         "judged are given in the table below.",
         "",
-        "| level | victim held | peak (mV) | noise floor (mV) | peak over floor | width judged |",
+        "| level | victim held | peak (mV) | noise floor (uV) | peak over floor | width judged |",
         "|---|---|---|---|---|---|",
     ]
     for reference in references:
         for level in ("low", "high"):
             peak = abs(reference.glitches[level].peak)
             noise = reference.noise[level]
-            ratio = peak / noise if noise > 0 else math.inf
-            lines.append(f"| {reference.level} | {level} | {peak * 1e3:.2f} | {noise * 1e3:.4f} "
-                         f"| {ratio:.0f} | {'yes' if ratio >= WIDTH_FLOOR else 'no'} |")
+            ratio = f"{peak / noise:.3g}" if noise > 0 else "no deviation written"
+            judged = noise == 0 or peak >= WIDTH_FLOOR * noise
+            lines.append(f"| {reference.level} | {level} | {peak * 1e3:.2f} | {noise * 1e6:.3g} "
+                         f"| {ratio} | {'yes' if judged else 'no'} |")
     lines += [
         "",
         "## 8. Cost of a model evaluation",
@@ -1467,6 +1468,19 @@ def markdown(check, run):
     return "\n".join(lines) + "\n", flagged
 
 
+def read_run(path):
+    """(Check, run record) of an earlier run's check.pickle."""
+    try:
+        with open(path, "rb") as stream:
+            found = pickle.load(stream)
+    except (OSError, pickle.UnpicklingError, EOFError) as error:
+        raise ReferenceCheckError(f"{path}: no run of the check can be read ({error})") from None
+    if not (isinstance(found, tuple) and len(found) == 2 and isinstance(found[0], Check)
+            and isinstance(found[1], dict)):
+        raise ReferenceCheckError(f"{path}: not a run of the check")
+    return found
+
+
 def failures(check):
     found = []
     for reference in check.references:
@@ -1487,15 +1501,22 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--doc", help="write the datasheet page here")
+    parser.add_argument("--page", metavar="RUN",
+                        help="write the page again from the check.pickle of an earlier run, "
+                             "running nothing")
     arguments = parser.parse_args(argv)
     command = ("python -m coxtalk.reference_check" + f" --workers {arguments.workers}"
                + (f" --doc {arguments.doc}" if arguments.doc else ""))
     try:
-        check = run_check(arguments.corner, Path(arguments.drivers), Path(arguments.netlists),
-                          arguments.table, arguments.workers, Path(arguments.runs))
-        with open(Path(arguments.runs) / "check.pickle", "wb") as stream:
-            pickle.dump(check, stream)
-        text, flagged = markdown(check, run_record(command))
+        if arguments.page:
+            check, record = read_run(Path(arguments.page))
+        else:
+            record = run_record(command)
+            check = run_check(arguments.corner, Path(arguments.drivers), Path(arguments.netlists),
+                              arguments.table, arguments.workers, Path(arguments.runs))
+            with open(Path(arguments.runs) / "check.pickle", "wb") as stream:
+                pickle.dump((check, record), stream)
+        text, flagged = markdown(check, record)
     except ERRORS as error:
         print(f"reference check: {error}", file=sys.stderr)
         return 2
@@ -1510,4 +1531,7 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    # Run from the imported module, so that a pickled run names its classes there and
+    # not in __main__.
+    from coxtalk.reference_check import main as module_main
+    sys.exit(module_main())

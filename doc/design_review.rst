@@ -165,8 +165,9 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - The ladder with linear drivers is built (coxtalk/reference.py,
        decks/coupled_ladder.sp) and converged at the three lengths at tt
        (tests/test_abcd_check.py, test_ladder_converged, and *The ABCD
-       model against the ngspice ladder*, section 5). The reference deck's
-       line comes in step 5, pending row xtalk:victim_path_deck.
+       model against the ngspice ladder*, section 5). The same writer draws
+       the line of the reference deck, converged at one point per length
+       with both cells (*Transistor-level reference*, section 5).
    * - B3
      - One buf_8 job of 169 points ran 215 s of a 468 s build, and CI
        could not rebuild the libraries at all.
@@ -402,7 +403,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        (section 6.1).
      - Step 5b2, not built. Test owed: each victim edge of sdfxtp_1 gives
        exactly its one expected Q crossing. Pending row
-       xtalk:victim_path_deck.
+       xtalk:clocked_victim.
    * - R17
      - The ss and ff benches of step 5c need the ss and ff Liberty, driver
        files and receiver pin capacitances, which only step 7 builds, and an

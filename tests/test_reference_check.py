@@ -451,3 +451,16 @@ def test_search_quiet_ends_follow_the_aggressor_edge():
     reference = stated_point("intermediate")
     assert check.search_quiet(reference, "rise", "rise") == (296e-12, 300e-12)
     assert check.search_quiet(reference, "rise", "fall") == (300e-12, 296e-12)
+
+
+def test_page_of_an_unreadable_run_fails(tmp_path):
+    with pytest.raises(check.ReferenceCheckError, match="no run of the check"):
+        check.read_run(tmp_path / "none.pickle")
+    other = tmp_path / "other.pickle"
+    other.write_bytes(__import__("pickle").dumps({"not": "a run"}))
+    with pytest.raises(check.ReferenceCheckError, match="not a run of the check"):
+        check.read_run(other)
+    garbled = tmp_path / "garbled.pickle"
+    garbled.write_bytes(b"garbled")
+    with pytest.raises(check.ReferenceCheckError, match="no run of the check"):
+        check.read_run(garbled)
