@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P18 are the project's own findings, seen while building steps 1 to 5b1
+Rows P1 to P20 are the project's own findings, seen while building steps 1 to 5b1
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -720,6 +720,33 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - tests/test_reference_check.py, test_edited_deck_reads_back (the 41
        elements removed, coupling only between facing nodes, one K element
        a section).
+   * - P19
+     - At 200 um the glitch on nand3_1 held high (919.8 mV) passes half the
+       supply, so an opposite buf_8 aggressor after a rising victim pulls it
+       back across 50% at any skew. The greatest delay follows the aggressor
+       out of every window, 1696.0 ps at a skew of 1529.3 ps after three
+       moves against a quiet delay of 290.6 ps.
+     - high
+     - None yet. The search names the case and fails, the case has no
+       figure, and how such a delay is bounded for the views is for the
+       plan to say.
+     - *Transistor-level reference*, section 6, run of 2026-12-24 03:48
+       UTC. Pending row xtalk:search:intermediate/rise_opposite.
+   * - P20
+     - The quiet delay depends on the level at which the aggressor's line
+       is held: 528.6 ps with buf_8 held low against 485.6 ps held high for
+       the rising buf_8 victim at 4000 um. An aggressor that switched long
+       before the victim leaves its line at its final level, so a window end
+       judged against the delay with the aggressor held low read as an
+       interaction that never ends (200 um, falling victim, opposite
+       aggressor, 287.2 ps at a skew of -1176.1 ps against 291.1 ps, in the
+       run of the check of 2026-12-24 03:32 UTC, before the fix).
+     - medium
+     - The search takes the quiet delay of each window end, with the
+       aggressor held at its final level at the low end and at its first
+       level at the high end (coxtalk/figures.py, search).
+     - tests/test_figures.py, test_window_ends_judged_against_their_own_quiet
+       in both orders, and *Transistor-level reference*, section 6.
 
 3. Reading of the early drop
 ============================

@@ -98,19 +98,19 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
-The count of the CI run on a clean clone of commit 8caa23f (step 5a), with an empty HOME and 8 cores, is given below. That run passed 990 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all four faults, and ended with SIGNOFF OPEN after 19.3 minutes of wall time. signoff took 480.4 s of CPU in 141.0 s of wall time, counted as 4.0 minutes on 2 cores. The tests took 6.1 minutes against 2.2 in the run of e56d0db, because the holder, Thevenin and coupled-delay tests run the extracted cells and the converged ladders in ngspice.
+The count of the CI run on a clean clone of commit 6d93790 (step 5b1), with an empty HOME and 8 cores, is given below. That run passed 1093 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all four faults, and ended with SIGNOFF OPEN after 20.1 minutes of wall time. signoff took 450.9 s of CPU in 130.9 s of wall time, counted as 3.8 minutes on 2 cores. The tests took 6.7 minutes against 6.1 in the run of 8caa23f (step 5a), with the reference's tests (OpenSTA on the point design, the deck read-back, and one quiet path at 20 um in ngspice against OpenSTA) added.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 35.12 | 1 | 0.6 |
-| tests | 1 | 368.01 | 1 | 6.1 |
-| wires | 69 | 0.52 | 2 | 0.3 |
-| extract | 9 | 2.29 | 2 | 0.2 |
-| characterise | 46 | 25.23 | 2 | 9.7 |
-| lib-setup | 1 | 5.60 | 1 | 0.1 |
-| signoff | 1 | 480.37 | 2 | 4.0 |
-| total | | | 2 | 21.0 |
+| setup | 1 | 31.94 | 1 | 0.5 |
+| tests | 1 | 399.70 | 1 | 6.7 |
+| wires | 69 | 0.44 | 2 | 0.3 |
+| extract | 9 | 2.11 | 2 | 0.2 |
+| characterise | 46 | 26.49 | 2 | 10.2 |
+| lib-setup | 1 | 5.72 | 1 | 0.1 |
+| signoff | 1 | 450.85 | 2 | 3.8 |
+| total | | | 2 | 21.6 |
 
-In that run the characterisation of the sample spent 490.6 s inside ngspice on nand3_1, 517.0 s on ebufn_2 and 152.9 s on inv_1, 1160.5 s in all, with 592.4 s of wall time. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
+In that run the characterisation of the sample spent 511.8 s inside ngspice on nand3_1, 547.9 s on ebufn_2 and 158.6 s on inv_1, 1218.3 s in all, with 626.5 s of wall time, against 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s of wall time in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
 
-The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s in the run of e56d0db with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. With the 3.9 minutes of tests that step 5a added in the run of 8caa23f, the slowest of these comes to about 30.4 minutes, which leaves about 14.6 minutes for the benches of step 5c against the 20 minutes that the plan gives them, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
+The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s in the run of e56d0db with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. With the 3.9 minutes of tests that step 5a added in the run of 8caa23f and the 0.6 minutes that step 5b1 added in the run of 6d93790, the slowest of these comes to about 31.0 minutes, which leaves about 14.0 minutes for the benches of step 5c against the 20 minutes that the plan gives them, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
