@@ -254,7 +254,7 @@ def edit_deck(text, design, kit, sections, accuracy, vdd, temp, options=()):
     join_bare_nets(deck)
     drop_commands(deck)
     replace_includes(deck, design.models,
-                     [f'.lib "{kit.models}" {CORNERS[CORNER]["process"]}']
+                     [f'.include "{design.models.resolve()}"']
                      + [f'.include "{path}"' for path in design.netlists.values()]
                      + [f".temp {temp:g}",
                         ".option " + " ".join(f"{name}={number(value)}"
@@ -420,13 +420,13 @@ def session_run(session, folder, setting, keep, vectors):
     for line in said:
         if LOG_FAILURES.search(line):
             raise RunError(f"{setting.name}: {line.strip()} (log {Path(folder) / 'ngspice.log'})")
-    wave = read_wave(wave_file)
+    wave = read_columns(wave_file)
     if not keep:
         wave_file.unlink()
     return wave
 
 
-def read_wave(path):
+def read_columns(path):
     wave = read_wrdata(path)
     return {name.lower(): values for name, values in wave.items()}
 
@@ -471,7 +471,7 @@ def wave_of(result):
     """The one waveform of a single-run job."""
     if len(result.waves) != 1:
         raise ReferenceCheckError(f"job gave {len(result.waves)} waveforms, not one")
-    return read_wave(next(iter(result.waves.values())))
+    return read_columns(next(iter(result.waves.values())))
 
 
 @dataclass(frozen=True)
@@ -694,10 +694,12 @@ def model_search(models, table, point, network, drives, edge, direction, floor, 
         result.skews[name] = extremum.skew
 
 
-def model_point(models, table, point, model, floor):
+def model_point(models, table, point, model, floor, drives):
     """Every figure of one line model with the drivers of step 5a, each search in its own window.
 
-    A part whose figures cannot be taken is kept with its error, and the others go on.
+    drives holds the Thevenin drivers of each victim edge and aggressor direction, fitted
+    once a point on the ABCD line. A part whose figures cannot be taken is kept with its
+    error, and the others go on.
     """
     result = ModelResult(model_name(model))
     start = time.monotonic()
@@ -706,15 +708,8 @@ def model_point(models, table, point, model, floor):
         model_glitches(models, table, point, chain, result)
     except MODEL_ERRORS as error:
         result.errors["glitch"] = str(error)
-    try:
-        drives = engine_delays(models, table, point)
-    except MODEL_ERRORS as error:
-        result.errors["drivers"] = str(error)
-        drives = None
     for edge in EDGES:
         for direction in DIRECTIONS:
-            if drives is None:
-                continue
             try:
                 if direction == "same":
                     model_quiet(models, table, point, network, drives[(edge, direction)], edge,
@@ -786,7 +781,7 @@ def model_error(result, figure):
     key = "glitch" if figure.startswith("glitch") else case_of(figure)
     if key is None:
         key = (figure.split()[-1], "same")
-    return result.errors.get(key) or result.errors.get("drivers") or "no figure"
+    return result.errors.get(key) or "no figure"
 
 
 def budget_of(figure, value):
@@ -1154,8 +1149,9 @@ def run_check(corner=CORNER, drivers=Path("build/drivers"), netlists=Path("build
 
     # models at the same points
     found_models = {}
-    for point, reference, _ in prepared:
-        found_models[reference.level] = [model_point(models, table, point, model, reference.floor)
+    for point, reference, drives in prepared:
+        found_models[reference.level] = [model_point(models, table, point, model, reference.floor,
+                                                     drives)
                                          for model in MODELS]
         log(f"{reference.level}: models in "
             f"{sum(result.seconds for result in found_models[reference.level]):.1f} s")
@@ -1448,7 +1444,8 @@ def markdown(check, run):
         "## 8. Cost of a model evaluation",
         "",
         "The seconds of one model's whole evaluation at a point (both glitches, the quiet "
-        "delays and the four searches, on one core) are set beside the mean seconds of one "
+        "delays and the four searches, on one core, with the Thevenin drivers of the coupled "
+        "delays fitted once a point beforehand) are set beside the mean seconds of one "
         "reference run of the same point in the table below.",
         "",
         "| level | reference run (s) | ABCD (s) | 2π (s) | 4π (s) | 8π (s) |",

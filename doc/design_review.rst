@@ -730,7 +730,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - None yet. The search names the case and fails, the case has no
        figure, and how such a delay is bounded for the views is for the
        plan to say.
-     - *Transistor-level reference*, section 6, run of 2026-12-24 03:48
+     - *Transistor-level reference*, section 6, run of 2026-12-24 04:42
        UTC. Pending row xtalk:search:intermediate/rise_opposite.
    * - P20
      - The quiet delay depends on the level at which the aggressor's line

@@ -106,6 +106,7 @@ def test_edited_deck_reads_back(design):
     for path in design.netlists.values():
         assert f'.include "{path}"' in lines
     assert not [line for line in lines if "victim_1.subckt" in line]
+    assert f'.include "{design.models.resolve()}"' in lines
     assert "v1 victim_driver/B 0 {victim_side_b}" in lines
 
 

@@ -86,7 +86,7 @@ coxtalk/pathdeck.py edits that deck. The victim net's parasitic block is replace
 
 `make reference` writes the holders and Thevenin drivers of buf_8 and nand3_1, and then `python -m coxtalk.reference_check` rewrites *Transistor-level reference* (docs/reference.md), or with `--page build/runs/reference/check.pickle` writes the page again from the last run without running anything. Every run goes through coxtalk/runs.py, one ngspice process in pipe mode for each job, and the skews of one victim edge and aggressor direction run in one process with alterparam and reset. The reference decks run at reltol 1e-5, abstol 1e-13, vntol 1e-8 and chgtol 1e-16, because the ladder's tighter abstol and chgtol stopped runs of two extracted cells with a timestep too small (*coxtalk design review*, row P17).
 
-The run of 2026-12-24 03:48 UTC on 7 workers (367 ngspice runs, 459 s of wall time) put nand3_1 at 20 and 200 um and buf_8 at 4000 um, each at minimum spacing beside a buf_8 aggressor with 0.0531 ns input transitions. The quiet path of every point lies within 10% of OpenSTA's arrival, from -0.9% (200 um, rising) to -8.7% (4000 um, falling), and at 4000 um the wire delay of report_checks lies within 3.7% of ngspice's. Every figure moved by less than a fifth of its budget on the converged deck. One search ended without an extremum: at 200 um the glitch on nand3_1 held high (919.8 mV) passes half the supply, so an opposite aggressor after a rising victim pulls it back across 50% at any skew, and that case stands in signoff/pending. These are the drivers' own spacing and grid transitions, so the models' figures beside the reference are a first look that gates nothing, and 26 of the 40 figures that both sides give take more than half their budget with the ABCD model and the drivers of step 5a.
+The run of 2026-12-24 04:42 UTC on 7 workers (367 ngspice runs, 437 s of wall time) put nand3_1 at 20 and 200 um and buf_8 at 4000 um, each at minimum spacing beside a buf_8 aggressor with 0.0531 ns input transitions. The quiet path of every point lies within 10% of OpenSTA's arrival, from -0.9% (200 um, rising) to -8.7% (4000 um, falling), and at 4000 um the wire delay of report_checks lies within 3.7% of ngspice's. Every figure moved by less than a fifth of its budget on the converged deck. One search ended without an extremum: at 200 um the glitch on nand3_1 held high (919.8 mV) passes half the supply, so an opposite aggressor after a rising victim pulls it back across 50% at any skew, and that case stands in signoff/pending. These are the drivers' own spacing and grid transitions, so the models' figures beside the reference are a first look that gates nothing, and 26 of the 40 figures that both sides give take more than half their budget with the ABCD model and the drivers of step 5a.
 
 ## 8. Continuous integration
 

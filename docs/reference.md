@@ -19,10 +19,10 @@ The run that made the figures is given in the table below.
 | item | value |
 |---|---|
 | command | `python -m coxtalk.reference_check --workers 7 --doc docs/reference.md` |
-| date | 2026-12-24 03:48 UTC |
+| date | 2026-12-24 04:42 UTC |
 | ngspice | ngspice-45 : Circuit level simulation program |
 | OpenSTA | 3.1.0 |
-| ngspice runs | 367 runs, 1748.8 s inside ngspice (sessions, model loads included), on 7 workers, 459 s wall in all |
+| ngspice runs | 367 runs, 1735.6 s inside ngspice (sessions, model loads included), on 7 workers, 437 s wall in all |
 | wire table | build/wires/tt_025C_1v80.toml, Magic style ngspice() |
 
 ## 3. Points
@@ -31,9 +31,9 @@ The points and the states of their cells are given in the table below.
 
 | level | length (um) | victim | victim switching | victim held low | victim held high | aggressor held | settle (ps) | runs | seconds in ngspice |
 |---|---|---|---|---|---|---|---|---|---|
-| local | 20 | nand3_1 | B=1 C=1 | A=1 B=1 C=1 | A=0 B=1 C=1 | A=0 | 612 | 115 | 197.1 |
-| intermediate | 200 | nand3_1 | B=1 C=1 | A=1 B=1 C=1 | A=0 B=1 C=1 | A=0 | 2232 | 143 | 514.5 |
-| global | 4000 | buf_8 | none | A=0 | A=1 | A=0 | 4064 | 109 | 1037.2 |
+| local | 20 | nand3_1 | B=1 C=1 | A=1 B=1 C=1 | A=0 B=1 C=1 | A=0 | 612 | 115 | 206.9 |
+| intermediate | 200 | nand3_1 | B=1 C=1 | A=1 B=1 C=1 | A=0 B=1 C=1 | A=0 | 2232 | 143 | 497.4 |
+| global | 4000 | buf_8 | none | A=0 | A=1 | A=0 | 4064 | 109 | 1031.4 |
 
 ## 4. Quiet path against OpenSTA
 
@@ -333,13 +333,13 @@ The noise floor of each glitch, its peak over the floor and whether its width is
 
 ## 8. Cost of a model evaluation
 
-The seconds of one model's whole evaluation at a point (both glitches, the quiet delays and the four searches, on one core) are set beside the mean seconds of one reference run of the same point in the table below.
+The seconds of one model's whole evaluation at a point (both glitches, the quiet delays and the four searches, on one core, with the Thevenin drivers of the coupled delays fitted once a point beforehand) are set beside the mean seconds of one reference run of the same point in the table below.
 
 | level | reference run (s) | ABCD (s) | 2π (s) | 4π (s) | 8π (s) |
 |---|---|---|---|---|---|
-| local | 1.7 | 3.2 | 4.2 | 3.1 | 3.1 |
-| intermediate | 3.6 | 4.2 | 4.8 | 4.7 | 4.8 |
-| global | 9.5 | 14.7 | 15.7 | 14.8 | 14.6 |
+| local | 1.8 | 1.7 | 1.6 | 1.7 | 1.7 |
+| intermediate | 3.5 | 3.7 | 3.9 | 4.1 | 4.8 |
+| global | 9.5 | 10.5 | 11.1 | 11.1 | 11.7 |
 
 ## 9. Figures over half their budget
 
