@@ -74,6 +74,28 @@ reference: extract wires
 	$(PYTHON) -m coxtalk.thevenin $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
 	$(PYTHON) -m coxtalk.reference_check --workers $(WORKERS) --doc docs/reference.md
 
+# Stage models of the pair's cells, the holders of their cells as stage slices, and
+# the playback of the stages against the cells at the three levels with its page
+STAGE_CELLS := buf_8 nand3_1 inv_1
+
+stages: extract
+	$(PYTHON) -m coxtalk.stages $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) $(budget_flag)
+
+playback: stages wires
+	$(PYTHON) -m coxtalk.drivers $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) -m coxtalk.stages $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) \
+	    --outer-step 0.075 --out build/stages_halved --runs build/runs/stages_halved
+	$(PYTHON) -m coxtalk.playback --workers $(WORKERS) --halved build/stages_halved \
+	    --doc docs/stages.md
+
+# The 200 um glitch with the victim held high, every stage model not left out against
+# the cells, as CI runs it after the extraction and the wire tables
+playback-ci:
+	$(PYTHON) -m coxtalk.stages $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) $(budget_flag)
+	$(PYTHON) -m coxtalk.drivers $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) \
+	    --stages build/stages
+	$(PYTHON) -m coxtalk.playback --ci --workers $(WORKERS) $(budget_flag)
+
 print-sample:
 	@echo $(SAMPLE)
 
@@ -132,4 +154,4 @@ test: $(VENV)
 signoff:
 	signoff run signoff/coxtalk.toml
 
-.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders drivers drivers-check reference print-sample study histograms test signoff
+.PHONY: all venv extract lib sample wires wires-doc abcd-check ladders drivers drivers-check reference stages playback playback-ci print-sample study histograms test signoff

@@ -19,7 +19,7 @@ from .laplace import HolderGlitch, TransformError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
 from .modal import Line, ModelError, Terminations, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
-                        holder_analysis, holder_deck, number)
+                        holder_analysis, holder_deck, line_nodesets, number)
 from .runs import RunError, run_decks
 from .stimulus import Condition, slew_span, supply_lines, thresholds
 from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
@@ -274,19 +274,6 @@ def cell_lines(prefix, name, ports, output, sources, pg):
 
 def held(bench, state):
     return {pin: f"dc {number(bench.vdd if value else 0.0)}" for pin, value in state}
-
-
-def line_nodesets(sections, victim_level, aggressor_level):
-    """Starting levels of the line's nodes, because the operating point of both cells on a
-    ladder of inductors failed dynamic gmin stepping without them."""
-    values = []
-    for side, level in (("v", victim_level), ("a", aggressor_level)):
-        prefix = "victim" if side == "v" else "aggressor"
-        values += [f"v({prefix}_near)={number(level)}", f"v({prefix}_far)={number(level)}"]
-        values += [f"v(xline.{side}{node})={number(level)}" for node in range(1, sections)]
-        values += [f"v(xline.{side}m{node})={number(level)}" for node in range(1, sections + 1)]
-    return "\n".join(".nodeset " + " ".join(values[index:index + 8])
-                     for index in range(0, len(values), 8))
 
 
 def cells_deck(bench, title, netlists, victim, aggressor, wire, sections, load, stop, max_step,

@@ -216,12 +216,12 @@ def sweep_voltages(vdd):
 
 
 def check_sweep(holder):
-    """A table that spans the sweep and holds a point at half the supply."""
+    """A table that spans at least the sweep and holds a point at half the supply."""
     voltages = holder.voltages
     low, high = -OVERDRIVE_V, holder.vdd + OVERDRIVE_V
-    if abs(voltages[0] - low) > GRID_V or abs(voltages[-1] - high) > GRID_V:
-        raise DriverError(f"{holder.name}: sweep runs from {voltages[0]:g} to {voltages[-1]:g} V, "
-                          f"not {low:g} to {high:g} V")
+    if voltages[0] > low + GRID_V or voltages[-1] < high - GRID_V:
+        raise DriverError(f"{holder.name}: sweep runs from {voltages[0]:g} to {voltages[-1]:g} V "
+                          f"and does not cover {low:g} to {high:g} V")
     if not np.any(np.abs(voltages - holder.vdd / 2) <= GRID_V):
         raise DriverError(f"{holder.name}: sweep has no point at half the supply "
                           f"({holder.vdd / 2:g} V)")
@@ -626,44 +626,72 @@ def small_signal(bench, holds, voltages, run_dir):
     return ac_figures(run_deck(run_dir, text), holds, voltages)
 
 
-def sweep(bench, holds, run_dir):
+def sweep(bench, holds, run_dir, slices=None):
     """Holder tables of each hold: output current from an operating point at every
     sweep voltage, and the capacitance by CAPACITANCE_RULE.
 
     Each point is a fresh operating point with the holds' nodesets, because a
     DC transfer curve in ngspice 45 lets a latch lose its bit after the first
-    point.
+    point.  A hold given a stage slice, (voltages, currents), is not swept: its
+    operating point at half the supply must agree with the slice within the
+    stages' SLICE_SHARE, and the slice becomes its table.
     """
+    slices = list(slices) if slices is not None else [None] * len(holds)
+    if len(slices) != len(holds):
+        raise DriverError(f"{bench.cell}: {len(slices)} slices given for {len(holds)} holds")
+    swept = [number for number, found in enumerate(slices) if found is None]
+    sliced = [number for number, found in enumerate(slices) if found is not None]
     voltages = sweep_voltages(bench.vdd)
     rails = [bench.vdd if hold.level == "high" else 0.0 for hold in holds]
     cap_points = [np.linspace(rail, bench.vdd / 2, CAP_POINTS) for rail in rails]
-    analyses = [f"foreach volt {' '.join(f'{volts:.9g}' for volts in voltages)}"]
-    analyses += [f"  alter vout{number} dc = $volt" for number in range(len(holds))]
-    analyses += ["  op"] + [f"  print i(vout{number})" for number in range(len(holds))]
-    analyses += ["  destroy all", "end"]
+    analyses = []
+    if sliced:
+        analyses += ["op"] + [f"print i(vout{number})" for number in sliced] + ["destroy all"]
+    if swept:
+        analyses += [f"foreach volt {' '.join(f'{volts:.9g}' for volts in voltages)}"]
+        analyses += [f"  alter vout{number} dc = $volt" for number in range(len(holds))]
+        analyses += ["  op"] + [f"  print i(vout{number})" for number in swept]
+        analyses += ["  destroy all", "end"]
     analyses += ac_lines(holds, cap_points)
     text = deck_text(bench, f"output sweeps of {len(holds)} placements", placements_of(bench, holds),
                      analyses, nodeset_lines(holds))
     log = run_deck(run_dir, text)
-    found = printed(log, r"i\(vout(?P<number>\d+)\) = (?P<value>\S+)", [len(voltages)] * len(holds),
-                    "sweep currents")
+    counts = [1 if number in sliced else len(voltages) for number in range(len(holds))]
+    found = printed(log, r"i\(vout(?P<number>\d+)\) = (?P<value>\S+)", counts, "sweep currents")
     figures = ac_figures(log, holds, cap_points)
 
     holders = []
     for number, hold in enumerate(holds):
-        currents = np.array(found[number])
         where = f"{bench.cell} {hold.output} held {hold.level}"
+        table = voltages, np.array(found[number])
+        if number in sliced:
+            table = sliced_table(where, slices[number], found[number][0], bench.vdd)
         capacitance = figures[number][:, 2]
         if np.any(capacitance <= 0):
             raise DriverError(f"{where}: small-signal capacitance {capacitance.min():g} F is not "
                               f"positive (log {log})")
-        rail = zero_current_voltage(voltages, currents, where)
+        rail = zero_current_voltage(*table, where)
         holder = Holder(cell=bench.cell, output=hold.output, level=hold.level, state=hold.state,
-                        stored=hold.stored, clock=hold.clock, vdd=bench.vdd, voltages=voltages,
-                        currents=currents, capacitance=float(np.mean(capacitance)), rail=rail)
+                        stored=hold.stored, clock=hold.clock, vdd=bench.vdd, voltages=table[0],
+                        currents=table[1], capacitance=float(np.mean(capacitance)), rail=rail)
         check_sweep(holder)
         holders.append(holder)
     return holders
+
+
+def sliced_table(where, found, half_current, vdd):
+    """A stage slice as a holder table, once it agrees with the operating point at half
+    the supply."""
+    slice_voltages, slice_currents = (np.asarray(values, dtype=float) for values in found)
+    at_half = np.flatnonzero(np.abs(slice_voltages - vdd / 2) <= GRID_V)
+    if len(at_half) != 1:
+        raise DriverError(f"{where}: the stage slice has no point at half the supply")
+    from .stages import StageError, check_slice
+    try:
+        check_slice(float(slice_currents[at_half[0]]), half_current, where)
+    except StageError as error:
+        raise DriverError(str(error)) from None
+    return slice_voltages, slice_currents
 
 
 def charge_capacitance(bench, hold, holder, run_dir, ramp_ps=CHARGE_RAMP_PS):
@@ -724,7 +752,7 @@ def charge_capacitance(bench, hold, holder, run_dir, ramp_ps=CHARGE_RAMP_PS):
 # Holders of a cell
 # ----------------------------------------------------------------------
 
-def combinational_holders(bench, kit_cell, run_root):
+def combinational_holders(bench, kit_cell, run_root, slicer=None):
     """Weakest state of each output and level, from one run at half supply, then its sweep."""
     options = {(output, level): holding_states(kit_cell, output, level)
                for output in kit_cell.outputs for level in LEVELS}
@@ -739,7 +767,8 @@ def combinational_holders(bench, kit_cell, run_root):
                                   f"gives {current:.4g} A at half the supply")
             chosen[(output, level)] = state
     holds = [Hold(output, level, state) for (output, level), state in chosen.items()]
-    return sweep(bench, holds, run_root / "sweep")
+    slices = [slicer(hold.output, hold.state) if slicer else None for hold in holds]
+    return sweep(bench, holds, run_root / "sweep", slices)
 
 
 def flip_flop_holders(bench, kit_cell, run_root):
@@ -760,8 +789,12 @@ def flip_flop_holders(bench, kit_cell, run_root):
     return kept
 
 
-def holders_of(cell, corner, netlist, run_dir, kit=None):
-    """Holder of every output of a cell at both levels, from its extracted netlist."""
+def holders_of(cell, corner, netlist, run_dir, kit=None, slicer=None):
+    """Holder of every output of a cell at both levels, from its extracted netlist.
+
+    slicer(output, state) gives a stage slice (voltages, currents) that replaces the
+    sweep of a combinational cell's hold, or None where the state is no slice.
+    """
     try:
         kit = kit or Kit()
         name = kit.cell_name(cell)
@@ -776,7 +809,7 @@ def holders_of(cell, corner, netlist, run_dir, kit=None):
     run_root = Path(run_dir) / name
     if kit_cell.ff:
         return flip_flop_holders(bench, kit_cell, run_root)
-    return combinational_holders(bench, kit_cell, run_root)
+    return combinational_holders(bench, kit_cell, run_root, slicer)
 
 
 def state_text(state):
@@ -830,7 +863,10 @@ def write_driver_file(path, holders, corner):
                   f"clock       = {json.dumps(holder.clock)}"]
         if holder.stored is not None:
             lines.append(f"stored      = {holder.stored}")
-        lines += [f"rail        = {number_text(holder.rail)}",
+        swept = len(holder.voltages) == len(sweep_voltages(holder.vdd)) and \
+            np.allclose(holder.voltages, sweep_voltages(holder.vdd))
+        lines += [f"table       = {json.dumps('sweep' if swept else 'stage slice')}",
+                  f"rail        = {number_text(holder.rail)}",
                   f"capacitance = {number_text(holder.capacitance)}",
                   f"voltages    = {row_text(holder.voltages)}",
                   f"currents    = {row_text(holder.currents)}"]
@@ -839,7 +875,7 @@ def write_driver_file(path, holders, corner):
 
 
 HOLDER_KEYS = {"output", "level", "state", "clock", "stored", "rail", "capacitance", "voltages",
-               "currents"}
+               "currents", "table"}
 
 
 def read_driver_file(path):
@@ -919,8 +955,12 @@ def read_driver_file(path):
 # ----------------------------------------------------------------------
 
 def cell_holders(job):
-    cell, corner, netlist, runs = job
-    return holders_of(cell, corner, netlist, runs)
+    cell, corner, netlist, runs, stage_file = job
+    slicer = None
+    if stage_file:
+        from .stages import slicer_of
+        slicer = slicer_of(stage_file, netlist)
+    return holders_of(cell, corner, netlist, runs, slicer=slicer)
 
 
 def holder_line(holder):
@@ -942,6 +982,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/drivers"))
     parser.add_argument("--runs", type=Path, default=Path("build/runs/drivers"))
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--stages", type=Path,
+                        help="stage tables whose slices replace the sweeps of the cells they hold")
     parser.add_argument("--workers", type=int, default=2)
     arguments = parser.parse_args(argv)
     if arguments.workers < 1:
@@ -957,8 +999,12 @@ def main(argv=None):
             netlist = arguments.netlists / f"{kit.cell_name(cell)}.spice"
             if not netlist.is_file():
                 raise DriverError(f"netlist {netlist} not found (run make extract)")
+            stage_file = ""
+            if arguments.stages:
+                found = arguments.stages / arguments.corner / f"{kit.cell_name(cell)}.toml"
+                stage_file = str(found.resolve()) if found.is_file() else ""
             jobs.append((cell, arguments.corner, str(netlist.resolve()),
-                         str(arguments.runs.resolve() / arguments.corner)))
+                         str(arguments.runs.resolve() / arguments.corner), stage_file))
         results = run_pool(jobs, arguments.workers, cell_holders)
         folder = arguments.out / arguments.corner
         for holders in results:

@@ -79,6 +79,19 @@ def coupled_line(wire, sections, name="coupled_line"):
                 f"{sections} sections of {piece:.6g} um")
 
 
+def line_nodesets(sections, victim_level, aggressor_level):
+    """Starting levels of the line's nodes, because the operating point of both cells on a
+    ladder of inductors failed dynamic gmin stepping without them."""
+    values = []
+    for side, level in (("v", victim_level), ("a", aggressor_level)):
+        prefix = "victim" if side == "v" else "aggressor"
+        values += [f"v({prefix}_near)={number(level)}", f"v({prefix}_far)={number(level)}"]
+        values += [f"v(xline.{side}{node})={number(level)}" for node in range(1, sections)]
+        values += [f"v(xline.{side}m{node})={number(level)}" for node in range(1, sections + 1)]
+    return "\n".join(".nodeset " + " ".join(values[index:index + 8])
+                     for index in range(0, len(values), 8))
+
+
 PI_COUNTS = (2, 4, 8)
 
 

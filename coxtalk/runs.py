@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import multiprocessing
 import os
 import shutil
 import subprocess
@@ -32,10 +33,17 @@ def usable_cores():
         return os.cpu_count() or 1
 
 
+# Workers start from a fork server, not by forking the caller, because a caller that
+# already runs threads (a thread pool of ngspice runs, or the test runner) may deadlock in
+# a forked child.  Jobs and the function must therefore be importable and picklable.
+START_METHOD = "forkserver"
+
+
 def run_pool(jobs, workers, function):
     if workers <= 1 or len(jobs) <= 1:
         return [function(job) for job in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+    context = multiprocessing.get_context(START_METHOD)
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as pool:
         return list(pool.map(function, jobs))
 
 

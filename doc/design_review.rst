@@ -6,8 +6,8 @@ coxtalk design review
 ========
 
 This table follows the findings of the *Design review of the architecture*
-(sections 2, 4, 5 and 6), whose second, third and fourth rounds are the
-findings R1 to R20. Each row gives the failing case in one line, its
+(sections 2, 4, 5, 6 and 7), whose second to fifth rounds are the
+findings R1 to R26. Each row gives the failing case in one line, its
 severity, the fix that the plan or the code now carries (or the reason for
 none), and the test or run that covers it. Where the part is not built yet,
 the row names the step of the plan (*coxtalk architecture*, section 13) that
@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P20 are the project's own findings, seen while building steps 1 to 5b1
+Rows P1 to P25 are the project's own findings, seen while building steps 1 to 5a2
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -456,6 +456,89 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        peak, 0.645 mV), and *The ABCD model against the ngspice ladder* was
        rewritten from it. Step 5b1,
        not built: the reference deck's convergence check.
+   * - R21
+     - Two extracted cells on the converged 200 um ladder took 9.5 to 13.8 s
+       a run at a hundredth of the aggressor's edge and reltol 1e-5, not
+       the 1 to 2 s that the plan counted, so the full validation set would
+       take about 20 core-hours a corner and the 200 um delay bench with a
+       full search 21 to 37 core-minutes.
+     - medium
+     - The validation set is cut to about 8 core-hours a corner before step
+       5b2 (two diagonal delay points, the cheapest sections, step and
+       tolerance that pass the convergence check, probes counted from step
+       5b1), and the delay bench runs the reference at the recorded skews
+       (R26).
+     - Steps 5a3, 5b2 and 5c, not built. The seconds a run and the probes
+       a search are measured by the run of step 5b1 (*Transistor-level
+       reference*, run of 2026-12-24 04:42 UTC, 367 ngspice runs). Pending
+       rows xtalk:full_set_table and xtalk:benches.
+   * - R22
+     - At 200 um a nand3_1 victim's near end reached -0.825 V and 2.516 V
+       at the ends of the skew windows at tt (-0.754 V and 2.578 V at
+       ff_n40C_1v95), past stage tables that end 0.5 V outside the rails,
+       and a receiver table of 0 to VDD ends inside the far end's swing.
+     - high
+     - Both axes of every stage run from -VDD to 2 VDD (coxtalk/stages.py,
+       stage_axis), and the reader refuses a table that does not.
+     - tests/test_stages.py (the axes of 1.6, 1.8 and 1.95 V reach -VDD and
+       2 VDD, the inv_1 tables built from its netlist reach both ends, and
+       a garbled axis fails), and *Stage models against the cells*, section
+       5, which gives the least and greatest near-end voltage of every
+       variant. The engine at both ends of the 200 um skew window is step
+       5a3, not built (pending row model:current_source_drivers).
+   * - R23
+     - inv_1's A pin has 1.60 fF of device capacitance at tt, of which only
+       0.57 fF goes to Y, and with the Miller share alone at the far end a
+       200 um glitch read 1027 mV against 994 mV with the cell. buf_8's last
+       stage puts 15.3 fF on its internal node, 8.6 fF of it to the rails.
+     - high
+     - Each stage holds a third charge table, the input node's charge to
+       the rails, integrated from the small-signal capacitances with the
+       node's capacitance split between the stages by their own supply
+       sources.
+     - tests/test_stages.py, test_inv_1_input_charge_gives_the_library_pin_capacitance
+       (the input and Miller charges of the inv_1 stage over a full swing,
+       against the A pin capacitance of the committed tt library within
+       5%), and the receiver-model runs of *Stage models against the
+       cells*, section 6.
+   * - R24
+     - Liberty's CCS noise groups hold dc_current and scalar miller_cap_rise
+       and miller_cap_fall but no charge table, so the written groups carry
+       only the constant form, which a probe put at 162% of the peak
+       budget, while the playback ran the full tables.
+     - high
+     - The groups are played back as written and held to the limits, and a
+       stage whose Liberty form misses stays out of Liberty and is listed.
+     - Stage part in this step: the full charge form is built and played
+       back (*Stage models against the cells*). The playback of the written
+       groups is step 6, not built (pending rows views:liberty_ccsn and
+       ngspice:playback).
+   * - R25
+     - inv_1 at ff_n40C_1v95 sank current within a 7.2% median of the kit's
+       CCS noise table and sourced 35.8% less (0.160 mA against 0.251 mA at
+       0 V in and out), a 15.6% median over the entries above 10 uA, so a
+       comparison held like the kit median fails every cell with that
+       pull-up.
+     - medium
+     - The comparison is reported with sourcing and sinking apart, not
+       gated, and the pull-up's offset is named beside it.
+     - The ff corner, step 7, not built (pending rows
+       coxtalk:liberty:ff_n40C_1v95/present and model:stages:kit_ccsn).
+   * - R26
+     - A 200 um delay bench with a full search takes 21 to 37 core-minutes
+       a corner, 42 to 74 minutes on 2 cores over three corners with the
+       aggressor-edge fault's rerun, and 1% of a point's reference is 13 to
+       22 s while about 160 stepped engine runs at four ports would take
+       over a minute.
+     - medium
+     - The tt delay bench runs the quiet delays and the 8 recorded extremes
+       (10 runs), the 200 um coupled delays at ss and ff are held by the
+       committed table, and step 5a3 times the stepped run and cuts steps,
+       Newton work or probes where the share is over 1%.
+     - Steps 5a3 (the engine's seconds a point) and 5c (the count), not
+       built. This step adds the stage build and the 200 um playback to CI
+       (README, section 9). Pending rows model:current_source_drivers and
+       xtalk:benches.
    * - P1
      - Yosys given one ``-liberty`` per written file of a corner fails to
        map: its merged conversion fails and ABC then refuses each one-cell
@@ -747,6 +830,62 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        level at the high end (coxtalk/figures.py, search).
      - tests/test_figures.py, test_window_ends_judged_against_their_own_quiet
        in both orders, and *Transistor-level reference*, section 6.
+   * - P21
+     - ngspice's table2d changes its slope at a grid point. With the rails
+       on grid points, the 20 um glitch with nand3_1 held low (its stage's
+       input at exactly 1.8 V) failed dynamic gmin stepping, and with that
+       input at 1.7999 V the same deck found its operating point.
+     - medium
+     - The stage grid puts each rail midway between two points (0.025 V
+       either side), with half the supply a point of its own, so a held
+       input and a quiet line lie inside an interval (coxtalk/stages.py,
+       stage_axis).
+     - tests/test_stages.py, test_axis_runs_from_minus_vdd_to_twice_vdd at
+       1.6, 1.8 and 1.95 V, and every run of *Stage models against the
+       cells*.
+   * - P22
+     - With stage models in the deck, Newton iteration, gmin stepping and
+       source stepping all failed to find the operating point of the 200 um
+       glitch with the victim held high, and the deck ran only on ngspice's
+       fallback, a transient with the sources held, after warnings that the
+       log check refuses.
+     - medium
+     - A deck with stage models asks for that transient operating point
+       directly (`optran 0 0 0 10p 20n 0`), and a deck of cells alone keeps
+       Newton iteration first (coxtalk/playback.py).
+     - Every run of *Stage models against the cells* and the CI playback,
+       whose logs the run check reads.
+   * - P23
+     - buf_8's internal node is held only by the charge tables of its two
+       stages, and every run of the buf_8 model stopped at its first step
+       with a timestep too small at that node. A 10 fF plain capacitor on
+       the node let it run.
+     - medium
+     - The median slope of each charge table between the rails is taken out
+       into a plain capacitor (input to ground, output to ground, input to
+       output), and the table keeps the rest, so the total charge is
+       unchanged.
+     - tests/test_playback.py, test_linear_part_of_a_capacitor_charge and
+       test_stage_model_in_ngspice_against_the_hand_figure (a ramp on the
+       input of a table stage holds its output at (CM - CX) S R within 1%).
+   * - P24
+     - The ladder's abstol 1e-15 and chgtol 1e-18 stopped the 200 um glitch
+       of the stage models with a timestep too small at the first ramp
+       corner, as they stopped reference runs of two extracted cells (P17).
+       At abstol 1e-13 and chgtol 1e-16 the same deck ran.
+     - medium
+     - Every variant of the playback, the cells among them, runs at the
+       reference's tolerances (reltol 1e-5, abstol 1e-13, vntol 1e-8,
+       chgtol 1e-16).
+     - Every run of *Stage models against the cells*.
+   * - P25
+     - At 4000 um the victim and the aggressor are both buf_8, so the skew
+       at the window centre came out as 0.06 fs, and the two ramp corners
+       0.06 fs apart stopped a run with a timestep too small.
+     - low
+     - The skew of the coupled runs is rounded to 0.1 ps, and every variant
+       runs at the same rounded skew.
+     - The 4000 um coupled delays of *Stage models against the cells*.
 
 3. Reading of the early drop
 ============================

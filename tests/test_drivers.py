@@ -364,7 +364,7 @@ def test_driver_file_no_point_at_half_supply(tmp_path):
     ("\"B\" = true", "\"B\" = 1", "not true or false"),
     ("vdd              = 1.8", "vdd              = 1.6", "not a known corner"),
     ("clock       = \"\"", "clock       = 0", "clock is garbled"),
-    ("rail        = ", "rail        = 0.001 + ", "line 14"),
+    ("rail        = ", "rail        = 0.001 + ", "line 15"),
 ])
 def test_driver_file_garbled(tmp_path, old, new, message):
     path = tmp_path / "garbled.toml"

@@ -94,3 +94,28 @@ def test_batch_run_without_ngspice_fails(tmp_path, monkeypatch):
     deck.write_text("* any\n.end\n")
     with pytest.raises(runs.RunError, match="ngspice not found on PATH"):
         runs.run_batch(deck)
+
+
+# ----------------------------------------------------------------------
+# Process pool
+# ----------------------------------------------------------------------
+
+def test_pool_does_not_fork_its_caller():
+    assert runs.START_METHOD != "fork"
+
+
+def test_pool_under_a_running_thread_raises_no_fork_warning():
+    import math
+    import threading
+    import warnings
+
+    stop = threading.Event()
+    thread = threading.Thread(target=stop.wait)
+    thread.start()
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error", DeprecationWarning)
+            assert runs.run_pool([1.0, 4.0, 9.0], 2, math.sqrt) == [1.0, 2.0, 3.0]
+    finally:
+        stop.set()
+        thread.join()

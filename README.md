@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length. The views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, while the engine still runs the holders and Thevenin drivers until it takes the stages at all four ports. The views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -88,9 +88,19 @@ coxtalk/pathdeck.py edits that deck. The victim net's parasitic block is replace
 
 The run of 2026-12-24 04:42 UTC on 7 workers (367 ngspice runs, 437 s of wall time) put nand3_1 at 20 and 200 um and buf_8 at 4000 um, each at minimum spacing beside a buf_8 aggressor with 0.0531 ns input transitions. The quiet path of every point lies within 10% of OpenSTA's arrival, from -0.9% (200 um, rising) to -8.7% (4000 um, falling), and at 4000 um the wire delay of report_checks lies within 3.7% of ngspice's. Every figure moved by less than a fifth of its budget on the converged deck. One search ended without an extremum: at 200 um the glitch on nand3_1 held high (919.8 mV) passes half the supply, so an opposite aggressor after a rising victim pulls it back across 50% at any skew, and that case stands in signoff/pending. These are the drivers' own spacing and grid transitions, so the models' figures beside the reference are a first look that gates nothing, and 26 of the 40 figures that both sides give take more than half their budget with the ABCD model and the drivers of step 5a.
 
-## 8. Continuous integration
+## 8. Stage models
 
-.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+Every cell on the coupled pair becomes a current-source model of its stages (coxtalk/stages.py, decks/stage_tables.sp), in the form of Liberty's ccsn_first_stage and ccsn_last_stage. A stage holds the DC current into its output node against its input and output voltage and three charge tables over the same voltages: the Miller charge between input and output, the output node's charge to the rails and the input node's charge to the rails. Both axes run from -VDD to 2 VDD, in 0.05 V steps from 0.025 V below ground to 0.025 V above the supply, with half the supply a point of its own, and in 0.15 V steps outside (63 points an axis at tt). Each rail lies midway between two points, because ngspice's table2d changes its slope at a point and an input held exactly on one failed its operating point (*coxtalk design review*, row P21). One ngspice run a stage sweeps the currents with every terminal held by a source, and takes the small-signal currents at 1 MHz at every grid point with the input and then the output driven. The input and output node charges are the least-squares integrals of those slopes over the grid, and the Miller charge the integral of the mean of the two transcapacitances. A cell whose output stage is gated by one internal node, buf_8 at a_27_47#, is split by its channel-connected groups into a first and a last stage, and each stage gets its own supply sources in the run, so that the node's capacitance divides between them. `make stages` writes build/stages/CORNER/CELL.toml for buf_8, nand3_1 and inv_1, the cells of the pair that the first look uses, in about a minute on 2 workers.
+
+A quiet victim is its stage with the input held in the weakest state of step 5a. `python -m coxtalk.drivers CELLS --stages build/stages` takes each holder's table from the stage's slice once the slice agrees within 0.1% with the cell's own operating point at half the supply, and the holder's sweep is not run. For the first look's cells the slices lie within 0.05% of the holders' own sweeps (*Stage models against the cells*, section 4).
+
+coxtalk/playback.py plays the stages back in ngspice on the converged ladder (decks/stage_ladder.sp), each current table an XSPICE table2d source and each charge a table2d voltage in fC across a 1 fF capacitor whose current is copied onto the stage's nodes, because ddt() in a B source beside the table models aborted every run. The median slope of each charge table between the rails is taken out into a plain capacitor, because buf_8's internal node, held by table charges alone, stopped every run (row P23). A deck with stage models finds its operating point by a transient with the sources held (row P22), and every variant runs at the reference's tolerances (row P24). The receivers are inv_1 with the A pin capacitance of inv_1 on the output, as a cell and as its stage. `make playback` writes the holders, the stages with the outer steps halved and then *Stage models against the cells* (docs/stages.md), which sets the cells beside every model, the aggressor model alone, the victim model alone and the receivers alone at the three levels. Its run of 2026-12-24 06:43 UTC (168 ngspice runs, 4014.4 s inside ngspice on 7 workers) put every figure within its limit. Only two figures take more than half their budget, both the 20 um falling quiet delay (51% with every model, 52% with the victim model alone), and the 200 um glitch with the victim held high lies 2.44 mV under the cells' 920.01 mV with every model, against the 14.96 mV of the plan's probe with capacitance tables. Halving the outer steps moved no figure by more than 45% of a fifth of its budget. A run with every cell a model took 0.6 to 2.4 times as long as a run of the cells, and a run with one model among cells up to 6.3 times, because ngspice lowers trtol to 1 beside XSPICE devices.
+
+scipy's sparse solver integrates the charges, and the stage and playback decks are written whole from templates, so spicelib is not used there.
+
+## 9. Continuous integration
+
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, plays the stage models back (`make playback-ci`), runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. `make playback-ci` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices (which fails on a slice more than 0.1% from the operating point at half the supply), and plays back the 200 um glitch with nand3_1 held high and a falling buf_8 aggressor, every stage model that signoff/pending does not leave out (rows model:stage:CELL/ARC/USE) against the cells. It fails when the peak misses by more than 15 mV or the width by more than 5% or 2 ps, the larger. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice, and mux2i_1. It keeps nand3_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The committed files of the cells left out, mux2i_1 among them, are still judged by signoff's arcs and reference checks, and their code by the tests (the non-unate select arc of mux2i_1 by tests/test_arcs.py, the clocked code by its own tests).
 
