@@ -572,9 +572,11 @@ def read_dc(path, axis, vdd, inner):
     return table
 
 
-def measure_stage(job):
-    """Stage tables of one stage from one ngspice run: a DC sweep and the small signal
-    at every grid point."""
+def run_stage_deck(job, folder, placements_count, analyses):
+    """A deck of the job's cell split into stages, placements_count placements (the first
+    with ac 1 on the stage's input, the second on its output); analyses(owns) gives the
+    control lines from the names of each placement's own sources.  Returns the split,
+    the seconds and the log."""
     kit = Kit()
     facts = CORNERS[job.corner]
     vdd = facts["vdd"]
@@ -584,26 +586,51 @@ def measure_stage(job):
     ports, elements = read_elements(job.netlist, job.cell)
     split = split_cell(job.cell, ports, elements, rails, kit_cell.inputs, kit_cell.outputs[0])
     split_ports, text = split_netlist(split, elements)
-    folder = fresh_folder(job.run_dir)
+    folder = fresh_folder(folder)
     (folder / "split.spice").write_text(text)
 
-    axis = stage_axis(vdd, job.inner, job.outer)
     placements, owns = [], []
-    for number, excite in ((0, job.input), (1, job.output)):
+    for number, excite in list(((0, job.input), (1, job.output)))[:placements_count]:
         lines, own = placement_lines(job, split, split_ports, number, vdd, pg_types, excite)
         placements += lines
         owns.append(own)
     values = {"cell": job.cell, "task": f"{job.kind} stage {job.input} to {job.output}",
               "models": str(kit.models), "process": facts["process"],
               "netlist": str((folder / "split.spice").resolve()), "temp": f"{facts['temp']:g}",
-              "placements": "\n".join(placements),
-              "analyses": analyses_text(job, axis, owns, vdd), **ACCURACY}
+              "placements": "\n".join(placements), "analyses": analyses(owns), **ACCURACY}
     deck = folder / "stage_tables.sp"
     deck.write_text(Template((DECKS / "stage_tables.sp").read_text()).substitute(values))
     try:
         seconds, log = run_batch(deck)
     except RunError as error:
         raise StageError(str(error)) from None
+    return split, seconds, log
+
+
+def operating_points(job, points, folder):
+    """Current into the stage's output from a fresh operating point at each (vin, vout),
+    to hold the DC sweep's table against."""
+    a0, b0 = source_of(0, job.input), source_of(0, job.output)
+    lines = []
+    for vin, vout in points:
+        lines += [f"alter {a0} dc = {vin:.9g}", f"alter {b0} dc = {vout:.9g}", "op",
+                  f"print i({b0})", "destroy all"]
+    _, _, log = run_stage_deck(job, folder, 1, lambda owns: "\n".join(lines))
+    found = [float(match["value"]) for line in Path(log).read_text().splitlines()
+             if (match := re.fullmatch(rf"i\({b0}\) = (?P<value>\S+)", line.strip()))]
+    if len(found) != len(points):
+        raise StageError(f"{log}: {len(found)} currents printed, {len(points)} expected")
+    return found
+
+
+def measure_stage(job):
+    """Stage tables of one stage from one ngspice run: a DC sweep and the small signal
+    at every grid point."""
+    vdd = CORNERS[job.corner]["vdd"]
+    axis = stage_axis(vdd, job.inner, job.outer)
+    folder = Path(job.run_dir)
+    split, seconds, log = run_stage_deck(job, folder, 2,
+                                         lambda owns: analyses_text(job, axis, owns, vdd))
     current = read_dc(folder / "dc.txt", axis, vdd, job.inner)
     (folder / "dc.txt").unlink()
     found = read_small_signal(log, len(axis) ** 2)

@@ -333,3 +333,32 @@ def test_slice_against_the_operating_point_just_past_and_inside(half, passes):
     else:
         with pytest.raises(DriverError, match="apart"):
             sliced_table("x", (voltages, currents), half, VDD)
+
+
+# ----------------------------------------------------------------------
+# nand3_1: the DC sweep against fresh operating points
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nand3_1(tmp_path_factory):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice not found on PATH")
+    netlist = extract_cell("nand3_1", tmp_path_factory.mktemp("extracted"))
+    runs = tmp_path_factory.mktemp("runs")
+    job = st.stage_jobs("nand3_1", TT, netlist, runs)[0]
+    stage, _, _, _ = st.measure_stage(job)
+    return job, stage, runs
+
+
+def test_nand3_1_sweep_keeps_no_state(nand3_1):
+    """Every terminal of the stage is held, so the sweep's currents equal fresh operating
+    points at corners, rails and inner points of the grid."""
+    job, stage, runs = nand3_1
+    points = [(-1.8, 3.6), (3.6, -1.8), (0.025, 0.9), (1.775, 0.475), (0.9, -0.325),
+              (-0.325, 1.825)]
+    for vin, vout in points:
+        assert np.min(np.abs(stage.inputs - vin)) < 1e-9 and np.min(np.abs(stage.outputs - vout)) < 1e-9
+    found = st.operating_points(job, points, runs / "ops")
+    for (vin, vout), current in zip(points, found):
+        assert stage.dc(vin, vout) == pytest.approx(current, rel=1e-3, abs=1e-9)
+    assert stage.state == (("B", True), ("C", True))
