@@ -19,7 +19,7 @@ from .laplace import HolderGlitch, TransformError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
 from .modal import Line, ModelError, Terminations, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
-                        holder_analysis, holder_deck, line_nodesets, number)
+                        cell_lines, holder_analysis, holder_deck, line_nodesets, number)
 from .runs import RunError, run_decks
 from .stimulus import Condition, slew_span, supply_lines, thresholds
 from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
@@ -251,25 +251,6 @@ def input_source(bench, edge, half, transition):
         raise DriverCheckError(f"input ramp would start at {start:g} s, before the run")
     return (f"pwl(0 {number(low)} {number(start)} {number(low)} {number(start + full)} "
             f"{number(high)})")
-
-
-def cell_lines(prefix, name, ports, output, sources, pg):
-    """Sources of a cell's inputs and its instance, output on PREFIX_near."""
-    lines = []
-    for pin, text in sources.items():
-        lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 {text}")
-    nodes = []
-    for port in ports:
-        if port in pg:
-            nodes.append(port.lower())
-        elif port == output:
-            nodes.append(f"{prefix}_near")
-        elif port in sources:
-            nodes.append(f"{prefix}_{port.lower()}")
-        else:
-            raise DriverCheckError(f"{name}: port {port} is neither driven nor the output")
-    lines.append(f"x{prefix} {' '.join(nodes)} {name}")
-    return "\n".join(lines)
 
 
 def held(bench, state):

@@ -23,7 +23,8 @@ from .extract import ExtractError, netlist_ports
 from .figures import FigureError, coupled_delay, delay_limit, glitch, is_number
 from .kit import CORNERS, Kit, KitError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
-from .reference import DECKS, SECTIONS, ReferenceError, Wire, coupled_line, line_nodesets, number
+from .reference import (DECKS, SECTIONS, ReferenceError, Wire, cell_lines, coupled_line,
+                        line_nodesets, number)
 from .runs import RunError, run_decks
 from .stages import (SLICE_SHARE, StageError, held_input, read_stage_file, slice_share,
                      stage_path)
@@ -310,21 +311,7 @@ def driver_lines(setup, part, prefix, drive, model):
             text = sources[part.related]
         return (f"v{prefix}_in {prefix}_in 0 {text}\n"
                 f"x{prefix} {prefix}_in {prefix}_near model_{part.short}")
-    pg = dict(part.pg)
-    lines, nodes = [], []
-    for pin, text in sources.items():
-        lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 {text}")
-    for port in part.ports:
-        if port in pg:
-            nodes.append(port.lower())
-        elif port == part.output:
-            nodes.append(f"{prefix}_near")
-        elif port in sources:
-            nodes.append(f"{prefix}_{port.lower()}")
-        else:
-            raise PlaybackError(f"{part.name}: port {port} is neither driven nor the output")
-    lines.append(f"x{prefix} {' '.join(nodes)} {part.name}")
-    return "\n".join(lines)
+    return cell_lines(prefix, part.name, part.ports, part.output, sources, dict(part.pg))
 
 
 def receiver_lines(setup, model):

@@ -92,6 +92,25 @@ def line_nodesets(sections, victim_level, aggressor_level):
                      for index in range(0, len(values), 8))
 
 
+def cell_lines(prefix, name, ports, output, sources, pg):
+    """Sources of a cell's inputs and its instance, output on PREFIX_near."""
+    lines = []
+    for pin, text in sources.items():
+        lines.append(f"v{prefix}_{pin.lower()} {prefix}_{pin.lower()} 0 {text}")
+    nodes = []
+    for port in ports:
+        if port in pg:
+            nodes.append(port.lower())
+        elif port == output:
+            nodes.append(f"{prefix}_near")
+        elif port in sources:
+            nodes.append(f"{prefix}_{port.lower()}")
+        else:
+            raise ReferenceError(f"{name}: port {port} is neither driven nor the output")
+    lines.append(f"x{prefix} {' '.join(nodes)} {name}")
+    return "\n".join(lines)
+
+
 PI_COUNTS = (2, 4, 8)
 
 

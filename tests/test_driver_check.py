@@ -9,6 +9,7 @@ import pytest
 from coxtalk.driver_check import (PEAK_BUDGET, DriverCheckError, Point, budget_of, cell_lines,
                                   held, input_source, line_nodesets, over_half)
 from coxtalk.figures import delay_limit
+from coxtalk.reference import ReferenceError
 from coxtalk.stimulus import Condition
 
 PS = 1e-12
@@ -30,7 +31,7 @@ def test_cell_lines_map_ports_in_order():
 
 
 def test_cell_lines_refuse_a_loose_port():
-    with pytest.raises(DriverCheckError, match="port C"):
+    with pytest.raises(ReferenceError, match="port C"):
         cell_lines("victim", "sky130_fd_sc_hd__nand3_1", ["A", "B", "C", "VGND", "Y"], "Y",
                    {"A": "dc 0", "B": "dc 0"}, PG)
 
