@@ -92,7 +92,7 @@ The run of 2026-12-24 04:42 UTC on 7 workers (367 ngspice runs, 437 s of wall ti
 
 Every cell on the coupled pair becomes a current-source model of its stages (coxtalk/stages.py, decks/stage_tables.sp), in the form of Liberty's ccsn_first_stage and ccsn_last_stage. A stage holds the DC current into its output node against its input and output voltage and three charge tables over the same voltages: the Miller charge between input and output, the output node's charge to the rails and the input node's charge to the rails. Both axes run from -VDD to 2 VDD, in 0.05 V steps from 0.025 V below ground to 0.025 V above the supply, with half the supply a point of its own, and in 0.15 V steps outside (63 points an axis at tt). Each rail lies midway between two points, because ngspice's table2d changes its slope at a point and an input held exactly on one failed its operating point (*coxtalk design review*, row P21). One ngspice run a stage sweeps the currents with every terminal held by a source, so the sweep has no state to lose (tests/test_stages.py holds nand3_1's sweep to fresh operating points at six grid points within 0.1%), and takes the small-signal currents at 1 MHz at every grid point with the input and then the output driven. The input and output node charges are the least-squares integrals of those slopes over the grid, and the Miller charge the integral of the mean of the two transcapacitances. A cell whose output stage is gated by one internal node, buf_8 at a_27_47#, is split by its channel-connected groups into a first and a last stage, and each stage gets its own supply sources in the run, so that the node's capacitance divides between them. `make stages` writes build/stages/CORNER/CELL.toml for buf_8, nand3_1 and inv_1, the cells of the pair that the first look uses, in about a minute on 2 workers.
 
-A quiet victim is its stage with the input held in the weakest state of step 5a. `python -m coxtalk.drivers CELLS --stages build/stages` takes each holder's table from the stage's slice once the slice agrees within 0.1% with the cell's own operating point at half the supply, and the holder's sweep is not run. For the first look's cells the slices lie within 0.05% of the holders' own sweeps (*Stage models against the cells*, section 4).
+A quiet victim is its stage with the input held in the weakest state of step 5a. `python -m coxtalk.drivers CELLS --stages build/stages` takes each holder's table from the stage's slice once the slice agrees within 0.1% with the cell's own operating point at half the supply, and the holder's sweep is not run. For the first look's cells the slices lie within 0.051% of the holders' own sweeps (*Stage models against the cells*, section 4).
 
 coxtalk/playback.py plays the stages back in ngspice on the converged ladder (decks/stage_ladder.sp), each current table an XSPICE table2d source and each charge a table2d voltage in fC across a 1 fF capacitor whose current is copied onto the stage's nodes, because ddt() in a B source beside the table models aborted every run. The median slope of each charge table between the rails is taken out into a plain capacitor, because buf_8's internal node, held by table charges alone, stopped every run (row P23). A deck with stage models finds its operating point by a transient with the sources held (row P22), and every variant runs at the reference's tolerances (row P24). The receivers are inv_1 with the A pin capacitance of inv_1 on the output, as a cell and as its stage. `make playback` writes the holders, the stages with the outer steps halved and then *Stage models against the cells* (docs/stages.md), which sets the cells beside every model, the aggressor model alone, the victim model alone and the receivers alone at the three levels. Its run of 2026-12-24 06:43 UTC (168 ngspice runs, 4014.4 s inside ngspice on 7 workers) put every figure within its limit. Only two figures take more than half their budget, both the 20 um falling quiet delay (51% with every model, 52% with the victim model alone), and the 200 um glitch with the victim held high lies 2.44 mV under the cells' 920.01 mV with every model, against the 14.96 mV of the plan's probe with capacitance tables. Halving the outer steps moved no figure by more than 45% of a fifth of its budget. A run with every cell a model took 0.6 to 2.4 times as long as a run of the cells, and a run with one model among cells up to 6.3 times, because ngspice lowers trtol to 1 beside XSPICE devices.
 
