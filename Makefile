@@ -74,8 +74,8 @@ reference: extract wires
 	$(PYTHON) -m coxtalk.thevenin $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
 	$(PYTHON) -m coxtalk.reference_check --workers $(WORKERS) --doc docs/reference.md
 
-# Stage models of the pair's cells, the holders of their cells as stage slices, and
-# the playback of the stages against the cells at the three levels with its page
+# Stage models of the pair's cells, their holders from their own sweeps, the stages
+# with the outer steps halved, and the playback against the cells with its page
 STAGE_CELLS := buf_8 nand3_1 inv_1
 
 stages: extract
