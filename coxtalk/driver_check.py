@@ -19,7 +19,8 @@ from .laplace import HolderGlitch, TransformError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
 from .modal import Line, ModelError, Terminations, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
-                        cell_lines, holder_analysis, holder_deck, line_nodesets, number)
+                        cell_lines, holder_analysis, holder_deck, input_ramp, line_nodesets,
+                        number)
 from .runs import RunError, run_decks
 from .stimulus import Condition, slew_span, supply_lines, thresholds
 from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
@@ -244,13 +245,7 @@ def condition_of(corner, kit):
 
 def input_source(bench, edge, half, transition):
     """PWL of an input edge crossing 50% at half, transition between its slew thresholds."""
-    full = input_full(bench, transition, edge)
-    low, high = (0.0, bench.vdd) if edge == "rise" else (bench.vdd, 0.0)
-    start = half - full / 2.0
-    if start < 0:
-        raise DriverCheckError(f"input ramp would start at {start:g} s, before the run")
-    return (f"pwl(0 {number(low)} {number(start)} {number(low)} {number(start + full)} "
-            f"{number(high)})")
+    return input_ramp(bench.vdd, edge, half, input_full(bench, transition, edge))
 
 
 def held(bench, state):

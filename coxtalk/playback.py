@@ -24,7 +24,7 @@ from .figures import FigureError, coupled_delay, delay_limit, glitch, is_number
 from .kit import CORNERS, Kit, KitError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
 from .reference import (DECKS, SECTIONS, ReferenceError, Wire, cell_lines, coupled_line,
-                        line_nodesets, number)
+                        input_ramp, line_nodesets, number)
 from .runs import RunError, run_decks
 from .stages import (SLICE_SHARE, StageError, held_input, read_stage_file, slice_share,
                      stage_path)
@@ -279,16 +279,6 @@ def input_full(setup, part, edge):
     return part.transition / setup.spans[edge]
 
 
-def ramp(setup, part, edge, half):
-    full = input_full(setup, part, edge)
-    low, high = (0.0, setup.vdd) if edge == "rise" else (setup.vdd, 0.0)
-    start = half - full / 2.0
-    if start < 0:
-        raise PlaybackError(f"input ramp would start at {start:g} s, before the run")
-    return (f"pwl(0 {number(low)} {number(start)} {number(low)} {number(start + full)} "
-            f"{number(high)})")
-
-
 def sources_of(setup, part, drive):
     levels = dict(drive.state)
     sources = {pin: f"dc {number(setup.vdd if value else 0.0)}" for pin, value in levels.items()}
@@ -297,7 +287,8 @@ def sources_of(setup, part, drive):
                 != dict(part.state):
             raise PlaybackError(f"{part.name}: side state {drive.state!r} is not the arc's")
         sources = {pin: f"dc {number(setup.vdd if value else 0.0)}" for pin, value in part.state}
-        sources[part.related] = ramp(setup, part, drive.edge, drive.half)
+        sources[part.related] = input_ramp(setup.vdd, drive.edge, drive.half,
+                                           input_full(setup, part, drive.edge))
     return sources
 
 

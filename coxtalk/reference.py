@@ -111,6 +111,16 @@ def cell_lines(prefix, name, ports, output, sources, pg):
     return "\n".join(lines)
 
 
+def input_ramp(vdd, edge, half, full):
+    """PWL of a straight input edge of full swing time full, crossing 50% at half."""
+    low, high = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    start = half - full / 2.0
+    if start < 0:
+        raise ReferenceError(f"input ramp would start at {start:g} s, before the run")
+    return (f"pwl(0 {number(low)} {number(start)} {number(low)} {number(start + full)} "
+            f"{number(high)})")
+
+
 PI_COUNTS = (2, 4, 8)
 
 

@@ -49,7 +49,7 @@ def test_input_ramp_crosses_half_at_its_time(edge, first, last):
 
 
 def test_input_ramp_before_zero_fails():
-    with pytest.raises(DriverCheckError, match="before"):
+    with pytest.raises(ReferenceError, match="before"):
         input_source(BENCH, "rise", 20 * PS, 30 * PS)
 
 
