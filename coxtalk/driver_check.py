@@ -5,38 +5,35 @@
 import argparse
 import sys
 import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
-from .abcd_check import (DRIVER_OHM, LEAD, RAMP, RECEIVER, Figures, ModelSide, library_path,
-                         make_case, peak_fifth, quiet_figures, run_head, run_record, time_fifth)
-from .drivers import DriverError, read_driver_file
+from .drivers import DriverError
 from .extract import ExtractError, netlist_ports
-from .figures import FigureError, coupled_delay, delay_limit, glitch, is_number, skew_window
-from .kit import CORNERS, Kit, KitError
+from .figures import FigureError, coupled_delay, glitch, skew_window
+from .kit import Kit, KitError
 from .laplace import HolderGlitch, TransformError
-from .libread import LibertyError, pin_capacitance, read_cell, read_header
-from .modal import Line, ModelError, Terminations, pair_chain
+from .libread import LibertyError, read_cell
+from .modal import Line, ModelError, pair_chain
 from .reference import (ACCURACY, DECKS, SECTIONS, Ramp, ReferenceError, Wire, coupled_line,
-                        cell_lines, holder_analysis, holder_deck, input_ramp, line_nodesets,
-                        number)
+                        cell_lines, condition_of, holder_analysis, holder_deck, input_ramp,
+                        line_nodesets, number)
+from .report import budget_of, run_head, run_record
 from .runs import RunError, run_decks
-from .stimulus import Condition, slew_span, supply_lines, thresholds
-from .thevenin import TheveninError, fastest, read_tables, slowest, table_path
+from .stimulus import slew_span, supply_lines
+from .thevenin import TheveninError
 from .wires import WireError, read_table
-from .xtalk import (DIRECTIONS, EDGES, Drive, DriveError, Drives, aggressor_edge,
-                    effective_capacitance, holder_window, inputs)
+from .xtalk import (AGGRESSOR, DIRECTIONS, DRIVER_OHM, EDGES, INPUT_MARGIN, LEAD, RAMP, Drive,
+                    DriveError, Drives, Figures, ModelSide, Point, aggressor_edge, engine_delays,
+                    engine_glitch, holder_window, holding_ohm, inputs, line_load, load_models,
+                    make_case, peak_fifth, quiet_figures, time_fifth)
 
-CORNER    = "tt_025C_1v80"
-AGGRESSOR = ("buf_8", "A")
-VICTIMS   = {"local": ("nand3_1", "A"), "intermediate": ("nand3_1", "A"),
-             "global": ("buf_8", "A")}
+CORNER     = "tt_025C_1v80"
+VICTIMS    = {"local": ("nand3_1", "A"), "intermediate": ("nand3_1", "A"),
+              "global": ("buf_8", "A")}
 CANDIDATES = ("buf_8", "nand3_1", "a221oi_1", "mux2i_1", "ebufn_2", "sdfxtp_1")
 TRANSITION_INDEX = 1         # the grid's second input transition
-PEAK_BUDGET  = 15e-3         # V
-INPUT_MARGIN = 20e-12        # s, before an input ramp starts
-GUESS_OHM    = 10e3          # ohm, a slow driver that sizes the first windows
 RUNS = Path("build/runs/drivers")
 
 
@@ -49,77 +46,8 @@ ERRORS = (DriverCheckError, DriverError, TheveninError, DriveError, FigureError,
 
 
 # ----------------------------------------------------------------------
-# Models of a corner
-# ----------------------------------------------------------------------
-
-@dataclass
-class Models:
-    corner:   str
-    vdd:      float
-    load:     float                       # F, receiver pin
-    holders:  dict = field(default_factory=dict)     # short cell -> [Holder]
-    tables:   dict = field(default_factory=dict)     # short cell -> [DriverTable]
-
-    def holder(self, cell, level):
-        found = [holder for holder in self.holders[cell] if holder.level == level]
-        if len(found) != 1:
-            raise DriverCheckError(f"{cell}: {len(found)} holders held {level}")
-        return found[0]
-
-    def arc(self, cell, related, edge):
-        found = [table for table in self.tables[cell]
-                 if table.related == related and table.edge == edge]
-        if not found:
-            raise DriverCheckError(f"{cell}: no Thevenin table of {related} with the output {edge}")
-        return found
-
-
-def load_models(corner, cells, drivers=Path("build/drivers"), library=None):
-    if corner not in CORNERS:
-        raise DriverCheckError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    load = pin_capacitance(library or library_path(corner), *RECEIVER)
-    models = Models(corner, CORNERS[corner]["vdd"], load)
-    kit = Kit()
-    for cell in cells:
-        name = kit.cell_name(cell)
-        models.holders[cell] = read_driver_file(Path(drivers) / corner / f"{name}.toml")
-        models.tables[cell] = read_tables(table_path(drivers, corner, name))
-    return models
-
-
-def drive_of(thevenin):
-    return Drive(thevenin.resistance, thevenin.start, thevenin.duration)
-
-
-# ----------------------------------------------------------------------
 # Points
 # ----------------------------------------------------------------------
-
-@dataclass
-class Point:
-    level:       str
-    victim:      str
-    related:     str
-    line:        Line
-    wire:        Wire
-    total:       float        # F, line and receiver with the coupling grounded
-    load:        float        # F, receiver pin
-    aggressor_transition: float
-    victim_transition:    float
-    drivers:     dict = field(default_factory=dict)   # name -> (table, thevenin, ceff)
-    engine:      dict = field(default_factory=dict)   # figure -> value
-    cells:       dict = field(default_factory=dict)   # figure -> value
-    crossings:   dict = field(default_factory=dict)   # figure -> (engine, cells)
-    skews:       dict = field(default_factory=dict)   # (edge, direction) -> s
-    holder_rows: list = field(default_factory=list)   # second simulation of the holder
-    runs:        int = 0
-    seconds:     float = 0.0
-
-
-def line_load(entry, spacing, receiver):
-    """Ground and coupling capacitance of a line with its receiver, the coupling grounded."""
-    return (spacing.cg + spacing.cc) * entry.length_um + receiver
-
 
 def applicability(models, table, lengths, cells=CANDIDATES, library_root=Path("lib")):
     """Rows (cell, level, line load, max_capacitance, applicable) of every candidate victim."""
@@ -138,110 +66,8 @@ def applicability(models, table, lengths, cells=CANDIDATES, library_root=Path("l
 
 
 # ----------------------------------------------------------------------
-# Engine
-# ----------------------------------------------------------------------
-
-def fitted(models, cell, related, edge, transition, pick, point, terminations, line, window,
-           which):
-    """(table, Thevenin, Ceff) of a cell's arc in its picked side state at the line's Ceff."""
-    tables = models.arc(cell, related, edge)
-    table = pick(tables, transition, min(point.total, tables[0].max_capacitance))
-    usable, reason = table.applicable(point.total)
-    if not usable:
-        raise DriverCheckError(f"{cell} at {point.level}: {reason}")
-
-    def driver_at(load):
-        return drive_of(table.at(transition, load))
-
-    ceff = effective_capacitance(driver_at, lambda s: pair_chain(line, s), terminations, which,
-                                 models.vdd, window, point.total, f"{cell} {related} {edge}")
-    return table, table.at(transition, ceff), ceff
-
-
-def engine_glitch(models, table, point, level, chain=None):
-    """Glitch of the engine with the victim's holder and the fitted aggressor, its lead and window.
-
-    The windows are those of the linear pair with the holder's resistance at
-    its rail on the victim, first with a slow guess for the aggressor. chain(s)
-    is the line's four-port chain matrix, by default the ABCD model's; the
-    aggressor is fitted on the ABCD model either way.
-    """
-    holder = models.holder(point.victim, level)
-    holding = Drive.linear(holding_ohm(models, point.victim, level), RAMP)
-    first = make_case(table, point.level, models.vdd, models.load,
-                      drives=Drives(holding, Drive.linear(GUESS_OHM, RAMP)))
-    edge = "rise" if level == "low" else "fall"
-    terminations = Terminations(holding.resistance, GUESS_OHM, models.load, models.load)
-    found, thevenin, ceff = fitted(models, AGGRESSOR[0], AGGRESSOR[1], edge,
-                                   point.aggressor_transition, fastest, point, terminations,
-                                   point.line, holder_window(first, holder, point.total),
-                                   "aggressor")
-    point.drivers[f"aggressor, victim {level}"] = (found, thevenin, ceff)
-    case = make_case(table, point.level, models.vdd, models.load,
-                     drives=Drives(holding, drive_of(thevenin)))
-    window = holder_window(case, holder, point.total)
-    swing = models.vdd if edge == "rise" else -models.vdd
-    lead = INPUT_MARGIN + max(0.0, -thevenin.start)
-    model = HolderGlitch(chain or (lambda s: pair_chain(point.line, s)), thevenin.resistance,
-                         models.load, models.load, holder, window)
-    response = model.response((lead + thevenin.start, thevenin.duration, swing))
-    return (glitch(response.time, response.far, holder.rail,
-                   f"engine glitch, {point.victim} held {level}"), lead, window)
-
-
-def holding_ohm(models, cell, level):
-    """A quiet line's driver, the holder's resistance at its rail."""
-    conductance = models.holder(cell, level).conductance_at_rail
-    if not conductance > 0:
-        raise DriverCheckError(f"{cell} held {level}: conductance {conductance!r} S at the rail "
-                               f"must be positive")
-    return 1.0 / conductance
-
-
-def starting(edge):
-    return "low" if edge == "rise" else "high"
-
-
-def engine_delays(models, table, point):
-    """Thevenin drivers of both lines for each victim edge and aggressor direction.
-
-    Each line's driver is fitted at its own Ceff, taken with the other line
-    quiet: the aggressor held low by its holder, as in the cells' quiet runs,
-    and the victim held by its holder at the rail its edge starts from.
-    """
-    vdd = models.vdd
-    drives = {}
-    guess = make_case(table, point.level, vdd, models.load,
-                      drives=Drives(Drive.linear(GUESS_OHM, RAMP), Drive.linear(GUESS_OHM, RAMP)))
-    quiet_aggressor = holding_ohm(models, AGGRESSOR[0], "low")
-    for edge in EDGES:
-        quiet_victim = holding_ohm(models, point.victim, starting(edge))
-        victim = fitted(models, point.victim, point.related, edge, point.victim_transition,
-                        slowest, point,
-                        Terminations(GUESS_OHM, quiet_aggressor, models.load, models.load),
-                        point.line, guess.window, "victim")
-        point.drivers[f"victim {edge}"] = victim
-        for direction in DIRECTIONS:
-            other = aggressor_edge(edge, direction)
-            aggressor = fitted(models, AGGRESSOR[0], AGGRESSOR[1], other,
-                               point.aggressor_transition, fastest, point,
-                               Terminations(quiet_victim, GUESS_OHM, models.load, models.load),
-                               point.line, guess.window, "aggressor")
-            point.drivers[f"aggressor {other}, victim {edge}"] = aggressor
-            drives[(edge, direction)] = Drives(drive_of(victim[1]), drive_of(aggressor[1]))
-    return drives
-
-
-# ----------------------------------------------------------------------
 # Cells on the ladder
 # ----------------------------------------------------------------------
-
-def condition_of(corner, kit):
-    settings = CORNERS[corner]
-    return Condition(corner=corner, process=settings["process"], vdd=settings["vdd"],
-                     temp=settings["temp"], models=str(kit.models),
-                     thresholds=thresholds(read_header(kit.liberty(corner))))
-
 
 def input_source(bench, edge, half, transition):
     """PWL of an input edge crossing 50% at half, transition between its slew thresholds."""
@@ -473,10 +299,6 @@ def check_level(models, table, level, kit, bench, netlists, runs, workers, log=p
     log(f"{level}: {point.runs} ngspice runs, {point.seconds:.1f} s inside ngspice, "
         f"{time.monotonic() - start:.1f} s wall")
     return point
-
-
-def budget_of(figure, cells):
-    return PEAK_BUDGET if figure.startswith("glitch peak") else delay_limit(cells)
 
 
 def holder_failures(points):

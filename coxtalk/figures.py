@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass, field
+from collections.abc import Mapping
+from dataclasses import MISSING, dataclass, field, fields
 
 import numpy as np
 
@@ -164,6 +165,31 @@ class SearchError(FigureError):
     pass
 
 
+SENSES = ("least", "greatest")
+
+
+@dataclass(frozen=True)
+class SearchJob:
+    name:   str
+    centre: float
+    width:  float
+    quiet:  object               # s, or (early, late)
+    floor:  float
+    coarse: int    = COARSE_SKEWS
+    steps:  int    = REFINE_STEPS
+    moves:  int    = WINDOW_MOVES
+    limit:  object = delay_limit
+
+
+class Searches(list):
+    """Searches in job order, with the rounds and probes they cost."""
+
+    def __init__(self, searches, rounds, probes):
+        super().__init__(searches)
+        self.rounds = rounds
+        self.probes = probes
+
+
 def search(evaluate, centre, width, quiet, floor, name="point", coarse=COARSE_SKEWS,
            steps=REFINE_STEPS, moves=WINDOW_MOVES, limit=delay_limit):
     """Least and greatest delay over skew, each refined from shared coarse skews.
@@ -175,6 +201,22 @@ def search(evaluate, centre, width, quiet, floor, name="point", coarse=COARSE_SK
     by the aggressor's level: early at the low end of a window, where the
     aggressor has switched before the victim, and late at the high end.
     """
+    job = SearchJob(name, centre, width, quiet, floor, coarse, steps, moves, limit)
+    check_job(job)
+    prober = Prober(evaluate, name)
+    found = {}
+    for sense in SENSES:
+        track = Track(prober, sense, job)
+        while skews := track.needs():
+            for skew in skews:
+                prober(skew)
+        found[sense] = track.extremum
+    return Search(found["least"], found["greatest"], prober.sorted())
+
+
+def check_job(job):
+    name, centre, width, quiet, floor, coarse = (job.name, job.centre, job.width, job.quiet,
+                                                 job.floor, job.coarse)
     if not (is_number(centre) and is_number(width) and width > 0) or coarse < 3:
         raise SearchError(f"{name}: window of {width!r} s about {centre!r} s with {coarse} skews "
                           f"cannot be searched")
@@ -183,10 +225,6 @@ def search(evaluate, centre, width, quiet, floor, name="point", coarse=COARSE_SK
         raise SearchError(f"{name}: quiet delay {quiet!r} is neither a number nor two")
     if not (floor >= 0):
         raise SearchError(f"{name}: noise floor {floor!r} s must not be negative")
-    probe = Prober(evaluate, name)
-    found = {sense: refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves, limit)
-             for sense in ("least", "greatest")}
-    return Search(found["least"], found["greatest"], probe.sorted())
 
 
 class Prober:
@@ -200,17 +238,51 @@ class Prober:
     def __call__(self, skew):
         skew = float(skew)
         if skew not in self.probes:
-            found = self.evaluate(skew)
-            if not (isinstance(found, tuple) and len(found) == 2):
-                raise SearchError(f"{self.name}: evaluate gave {found!r}, not a delay and a count")
-            delay, count = found
-            if not is_number(delay):
-                raise SearchError(f"{self.name}: delay at skew {skew * 1e12:.3f} ps is not a number")
-            self.probes[skew] = Probe(skew, float(delay), int(count))
+            self.record(skew, self.evaluate(skew))
         return self.probes[skew]
+
+    def record(self, skew, found):
+        if not (isinstance(found, tuple) and len(found) == 2):
+            raise SearchError(f"{self.name}: evaluate gave {found!r}, not a delay and a count")
+        delay, count = found
+        if not is_number(delay):
+            raise SearchError(f"{self.name}: delay at skew {skew * 1e12:.3f} ps is not a number")
+        self.probes[skew] = Probe(skew, float(delay), int(count))
+
+    def missing(self, skews):
+        """Skews not yet probed, each once, in the order given."""
+        wanted = []
+        for skew in skews:
+            if skew not in self.probes and skew not in wanted:
+                wanted.append(skew)
+        return wanted
 
     def sorted(self, low=-math.inf, high=math.inf):
         return sorted((p for p in self.probes.values() if low <= p.skew <= high), key=lambda p: p.skew)
+
+
+class Track:
+    """One extremum's refinement and the skews it waits on."""
+
+    def __init__(self, prober, sense, job):
+        self.prober = prober
+        self.sense = sense
+        self.steps = refine(prober, sense, job.centre, job.width, job.quiet, job.floor, job.name,
+                            job.coarse, job.steps, job.moves, job.limit)
+        self.wanted = []
+        self.extremum = None
+
+    def needs(self):
+        """Skews to probe before the refinement can go on, none once it is done."""
+        while self.extremum is None:
+            missing = self.prober.missing(self.wanted)
+            if missing:
+                return missing
+            try:
+                self.wanted = next(self.steps)
+            except StopIteration as stop:
+                self.extremum = stop.value
+        return []
 
 
 def better(sense, first, second):
@@ -233,11 +305,18 @@ def beyond(sense, delay, quiet):
     return delay > quiet if sense == "least" else delay < quiet
 
 
-def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves, limit):
+def refine(prober, sense, centre, width, quiet, floor, name, coarse, steps, moves, limit):
+    """Generator of one extremum, which it returns.
+
+    Every yield is the list of skews needed next. The generator is resumed
+    once each of them is in the prober's cache, and it reads them from there.
+    """
     low = centre - width / 2.0
     for move in range(moves + 1):
         high = low + width
-        grid = [probe(skew) for skew in np.linspace(low, high, coarse)]
+        skews = [float(skew) for skew in np.linspace(low, high, coarse)]
+        yield skews
+        grid = [prober.probes[skew] for skew in skews]
         best = best_of(sense, grid)
         at_end = best.skew in (grid[0].skew, grid[-1].skew)
         if not at_end:
@@ -260,7 +339,7 @@ def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves
         low += width / 2.0 if best.skew == grid[-1].skew else -width / 2.0
 
     for step in range(steps + 1):
-        inside = probe.sorted(low, high)
+        inside = prober.sorted(low, high)
         best = best_of(sense, inside)
         index = inside.index(best)
         left = inside[index - 1] if index > 0 else best
@@ -273,7 +352,7 @@ def refine(probe, sense, centre, width, quiet, floor, name, coarse, steps, moves
         if step == steps:
             raise SearchError(f"{name}: {sense} delay not resolved in {steps} steps "
                               f"(bracket {bracket * 1e12:.3f} ps at skew {best.skew * 1e12:.2f} ps)")
-        probe(next_skew(left, best, right))
+        yield [float(next_skew(left, best, right))]
 
 
 def next_skew(left, best, right):
@@ -287,6 +366,101 @@ def next_skew(left, best, right):
     if side.crossings != best.crossings:
         return (side.skew + best.skew) / 2.0
     return best.skew + GOLDEN * (side.skew - best.skew)
+
+
+# ----------------------------------------------------------------------
+# Searches in lockstep
+# ----------------------------------------------------------------------
+
+class Lockstep:
+    """One job's tracks, started one after the other or together."""
+
+    def __init__(self, job, together):
+        self.job = job
+        self.prober = Prober(None, job.name)
+        self.waiting = [] if together else list(SENSES[1:])
+        started = SENSES if together else SENSES[:1]
+        self.tracks = [Track(self.prober, sense, job) for sense in started]
+
+    def needs(self):
+        while True:
+            wanted = self.prober.missing(skew for track in self.tracks for skew in track.needs())
+            if wanted or not self.waiting:
+                return wanted
+            self.tracks.append(Track(self.prober, self.waiting.pop(0), self.job))
+
+    def result(self):
+        found = {track.sense: track.extremum for track in self.tracks}
+        return Search(found["least"], found["greatest"], self.prober.sorted())
+
+
+def search_many(jobs, evaluate_many, together=False):
+    """Searches of several jobs, their probes batched round by round.
+
+    evaluate_many(requests) takes a list of (job index, skew) and gives a list
+    of (delay, crossings) in the same order. Each round is one call, holding
+    every skew the unfinished searches need next. With together false a job
+    refines its least delay and then its greatest, exactly as search does.
+    With together true both refine at once on the job's probes, which takes
+    fewer rounds, and an extremum can then settle on another skew of equal
+    standing. The result is a Searches list with its rounds and probes.
+    """
+    jobs = [job_of(index, job) for index, job in enumerate(jobs)]
+    for job in jobs:
+        check_job(job)
+    locksteps = [Lockstep(job, together) for job in jobs]
+
+    rounds = probes = 0
+    while True:
+        requests = [(index, skew) for index, lockstep in enumerate(locksteps)
+                    for skew in lockstep.needs()]
+        if not requests:
+            break
+        replies = evaluate_many(requests)
+        rounds += 1
+        probes += len(requests)
+
+        # replies, matched to their requests
+        if not isinstance(replies, (list, tuple)):
+            index, skew = requests[0]
+            raise SearchError(f"{jobs[index].name}: evaluate_many gave {replies!r}, not a list of "
+                              f"replies, in the round from skew {skew * 1e12:.3f} ps")
+        if len(replies) != len(requests):
+            index, skew = requests[min(len(replies), len(requests) - 1)]
+            raise SearchError(f"{jobs[index].name}: evaluate_many gave {len(replies)} replies to "
+                              f"{len(requests)} requests, unmatched at skew {skew * 1e12:.3f} ps")
+        for (index, skew), found in zip(requests, replies):
+            if not (isinstance(found, tuple) and len(found) == 2 and is_count(found[1])):
+                raise SearchError(f"{jobs[index].name}: evaluate_many gave {found!r} at skew "
+                                  f"{skew * 1e12:.3f} ps, not a delay and a count")
+            locksteps[index].prober.record(skew, found)
+
+    return Searches([lockstep.result() for lockstep in locksteps], rounds, probes)
+
+
+def job_of(index, job):
+    """A SearchJob from itself or from a mapping of its fields."""
+    if isinstance(job, SearchJob):
+        return job
+    if not isinstance(job, Mapping):
+        raise SearchError(f"job {index}: {job!r} is not a search job")
+    known = {item.name: item for item in fields(SearchJob)}
+    missing = [name for name, item in known.items()
+               if item.default is MISSING and name not in job]
+    if missing:
+        raise SearchError(f"job {index} ({job.get('name', 'unnamed')}): no {', '.join(missing)}")
+    unknown = [str(name) for name in job if name not in known]
+    if unknown:
+        raise SearchError(f"job {index} ({job['name']}): unknown {', '.join(unknown)}")
+    return SearchJob(**job)
+
+
+def is_count(value):
+    if isinstance(value, bool):
+        return False
+    if isinstance(value, (int, np.integer)):
+        return True
+    return is_number(value) and float(value).is_integer()
 
 
 # ----------------------------------------------------------------------

@@ -12,17 +12,18 @@ from pathlib import Path
 
 import numpy as np
 
-from .abcd_check import (CORNER, DRIVER_OHM, ERRORS, LEAD, RAMP, CheckError,
-                         Figures, LadderSide, ModelSide, edge_levels, figure_rows, ladder_figures,
-                         ladder_sides, make_case, model_figures, options,
-                         peak_fifth, quiet_figures, run_head, run_record, scale,
-                         setting, side_failures)
 from .figures import PEAK_LIMIT_V, delay_limit, glitch
 from .laplace import TERMS
 from .ladder import COUNTS, Ladder
-from .reference import ACCURACY, Ramp, pi_line, tightened
-from .runs import run_decks
-from .wires import LEVELS
+from .ladder_side import LadderSide, ladder_figures, ladder_sides
+from .libread import LibertyError
+from .reference import ACCURACY, Ramp, ReferenceError, pi_line, tightened
+from .report import (ReportError, figure_rows, options, run_head, run_record, scale,
+                     side_failures)
+from .runs import RunError, run_decks
+from .wires import LEVELS, WireError
+from .xtalk import (CORNER, DRIVER_OHM, ENGINE_ERRORS, LEAD, RAMP, Figures, ModelSide,
+                    edge_levels, make_case, model_figures, peak_fifth, quiet_figures, setting)
 
 # engine against ngspice on the same ladder
 GATE_PEAK = 0.5e-3           # V
@@ -45,8 +46,12 @@ SHAPE_COLUMNS   = ("Vp-Cadence", "Vp-Hspice")
 RUNS = Path("build/runs/ladders")
 
 
-class LadderCheckError(CheckError):
+class LadderCheckError(Exception):
     pass
+
+
+ERRORS = (LadderCheckError, ReportError, ReferenceError, RunError, WireError,
+          LibertyError) + ENGINE_ERRORS
 
 
 def gate_peak(_value):

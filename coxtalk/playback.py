@@ -23,6 +23,7 @@ from .extract import ExtractError, netlist_ports
 from .figures import FigureError, coupled_delay, delay_limit, glitch, is_number
 from .kit import CORNERS, Kit, KitError
 from .libread import LibertyError, pin_capacitance, read_cell, read_header
+from .modal import Line
 from .reference import (DECKS, SECTIONS, ReferenceError, Wire, cell_lines, coupled_line,
                         input_ramp, line_nodesets, number)
 from .runs import RunError, run_decks
@@ -147,6 +148,7 @@ class Setup:
     process:   str
     spans:     dict            # edge -> share of the swing between the slew thresholds
     wire:      Wire
+    line:      object          # modal.Line of the pair
     sections:  int
     load:      float           # F, the receiver's own input pin capacitance
     victim:    Part
@@ -171,7 +173,9 @@ def setup_of(corner, level, netlists=Path("build/extracted"), stages=STAGES,
                            receiver.related)
     return Setup(corner=corner, level=level, vdd=facts["vdd"], temp=facts["temp"],
                  models=str(kit.models), process=facts["process"], spans=spans,
-                 wire=Wire.from_table(entry, spacing), sections=SECTIONS[level], load=load,
+                 wire=Wire.from_table(entry, spacing),
+                 line=Line.from_table(table, level, spacing.spacing_um),
+                 sections=SECTIONS[level], load=load,
                  victim=part_of(kit, corner, VICTIMS[level], netlists, stages, drivers,
                                 library_root),
                  aggressor=part_of(kit, corner, AGGRESSOR, netlists, stages, drivers,

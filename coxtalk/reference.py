@@ -9,6 +9,9 @@ from pathlib import Path
 from string import Template
 
 from .figures import is_number
+from .kit import CORNERS
+from .libread import read_header
+from .stimulus import Condition, thresholds
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 
@@ -119,6 +122,13 @@ def input_ramp(vdd, edge, half, full):
         raise ReferenceError(f"input ramp would start at {start:g} s, before the run")
     return (f"pwl(0 {number(low)} {number(start)} {number(low)} {number(start + full)} "
             f"{number(high)})")
+
+
+def condition_of(corner, kit):
+    settings = CORNERS[corner]
+    return Condition(corner=corner, process=settings["process"], vdd=settings["vdd"],
+                     temp=settings["temp"], models=str(kit.models),
+                     thresholds=thresholds(read_header(kit.liberty(corner))))
 
 
 PI_COUNTS = (2, 4, 8)

@@ -5,7 +5,6 @@
 import argparse
 import math
 import pickle
-import subprocess
 import sys
 import time
 from dataclasses import dataclass, field, replace
@@ -13,15 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .abcd_check import (Figures, ModelSide, make_case, peak_fifth, quiet_figures, run_head,
-                         run_record, time_fifth)
-from .driver_check import (AGGRESSOR, INPUT_MARGIN, PEAK_BUDGET, DriverCheckError, Point,
-                           condition_of, engine_delays, engine_glitch, holding_ohm, line_load,
-                           load_models)
 from .drivers import DriverError
 from .extract import ExtractError, netlist_ports
-from .figures import (FigureError, SearchError, coupled_delay, delay_limit, full_swing, glitch,
-                      search, skew_window)
+from .figures import (FigureError, SearchError, coupled_delay, full_swing, glitch, search,
+                      skew_window)
 from .kit import CORNERS, Kit, KitError
 from .ladder import Ladder
 from .laplace import TransformError
@@ -31,15 +25,20 @@ from .measure import LOG_FAILURES, MeasureError, crossings, read_wrdata
 from .modal import Line, ModelError, far_end, pair_chain
 from .pathdeck import (DeckError, Expected, append, check_edited, drop_commands, join_bare_nets,
                        read_deck, remove_net, replace_includes, replace_source, set_side_inputs)
-from .reference import (SECTIONS, Instance, ReferenceError, Wire, coupled_line, number,
-                        stub_subckts, tightened, verilog_netlist)
+from .reference import (SECTIONS, Instance, ReferenceError, Wire, condition_of, coupled_line,
+                        number, stub_subckts, tightened, verilog_netlist)
+from .report import (ReportError, budget_of, ngspice_version, run_head, run_record,
+                     tool_version)
 from .runs import RunError, Session, checked_log, fresh_folder, run_pool
 from .spef import Chain, Coupling, SpefError, write_spef
 from .sta import PathSettings, StaError, victim_path
 from .stimulus import slew_span
 from .thevenin import TheveninError
 from .wires import WireError, read_table
-from .xtalk import DIRECTIONS, EDGES, Drive, DriveError, Drives, aggressor_edge, inputs
+from .xtalk import (AGGRESSOR, DIRECTIONS, EDGES, ENGINE_ERRORS, INPUT_MARGIN, Drive,
+                    DriveError, Drives, Figures, ModelSide, Point, aggressor_edge, engine_delays,
+                    engine_glitch, holding_ohm, inputs, line_load, load_models, make_case,
+                    peak_fifth, quiet_figures, time_fifth)
 
 CORNER     = "tt_025C_1v80"
 POINTS     = (("local", "nand3_1", "A"), ("intermediate", "nand3_1", "A"),
@@ -84,7 +83,7 @@ class ReferenceCheckError(Exception):
     pass
 
 
-ERRORS = (ReferenceCheckError, DriverCheckError, DriverError, TheveninError, DriveError,
+ERRORS = (ReferenceCheckError, ReportError, DriverError, TheveninError, DriveError,
           FigureError, ModelError, TransformError, ReferenceError, RunError, WireError,
           LibertyError, LibertyWriteError, KitError, ExtractError, SpefError, StaError, DeckError,
           MeasureError)
@@ -626,8 +625,7 @@ class ModelResult:
     seconds:  float = 0.0
 
 
-MODEL_ERRORS = (ReferenceCheckError, DriverCheckError, DriveError, FigureError, ModelError,
-                TransformError, TheveninError, DriverError)
+MODEL_ERRORS = (ReferenceCheckError, TheveninError, DriverError) + ENGINE_ERRORS
 
 
 def model_name(model):
@@ -782,10 +780,6 @@ def model_error(result, figure):
     if key is None:
         key = (figure.split()[-1], "same")
     return result.errors.get(key) or "no figure"
-
-
-def budget_of(figure, value):
-    return PEAK_BUDGET if figure.startswith("glitch peak") else delay_limit(value)
 
 
 def allowed_fifth(figure, value):
@@ -1156,19 +1150,8 @@ def run_check(corner=CORNER, drivers=Path("build/drivers"), netlists=Path("build
         log(f"{reference.level}: models in "
             f"{sum(result.seconds for result in found_models[reference.level]):.1f} s")
     return Check(corner, models.vdd, models.load, table, references, found_models, workers,
-                 time.monotonic() - start, tool_version(["ngspice", "-v"], "ngspice-"),
+                 time.monotonic() - start, ngspice_version(),
                  tool_version(["sta", "-version"], ""))
-
-
-def tool_version(command, marker):
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    except FileNotFoundError:
-        raise ReferenceCheckError(f"{command[0]} not found on PATH") from None
-    for line in result.stdout.splitlines():
-        if marker in line and line.strip(" *"):
-            return line.strip(" *")
-    raise ReferenceCheckError(f"{' '.join(command)} gave no version")
 
 
 # ----------------------------------------------------------------------

@@ -2,13 +2,22 @@
 # xtalk.py  Glitch and coupled delay with Thevenin drivers
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, replace
+import math
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
-from .figures import is_number
-from .laplace import TransformError, invert, ramp
-from .modal import ModelError, terminate
+from .drivers import read_driver_file
+from .figures import (PEAK_LIMIT_V, FigureError, coupled_delay, delay_limit, full_swing, glitch,
+                      is_number, search, skew_window)
+from .kit import CORNERS, Kit
+from .laplace import TERMS, HolderGlitch, LinearPair, TransformError, invert, ramp
+from .libread import pin_capacitance
+from .modal import Line, ModelError, Terminations, far_end, pair_chain, terminate
+from .reference import SECTIONS, Wire
+from .thevenin import fastest, read_tables, slowest, table_path
+from .wires import read_table
 
 
 class DriveError(Exception):
@@ -232,3 +241,385 @@ def effective_capacitance(driver_at, chain, terminations, line, vdd, window, tot
         load = float(updated)
     raise DriveError(f"{what}: effective capacitance not settled in {CEFF_ITERATIONS} iterations "
                      f"(last {load * 1e15:.4g} fF)")
+
+
+# ----------------------------------------------------------------------
+# Linear-driver case
+# ----------------------------------------------------------------------
+
+CORNER     = "tt_025C_1v80"
+DRIVER_OHM = 150.0
+RAMP       = 50e-12          # s, 0 to 100%
+LEAD       = 20e-12          # s, before the first edge
+RECEIVER   = ("sky130_fd_sc_hd__inv_1", "A")
+SETTLE     = 10.0            # time constants and flight times after the last edge
+REACH      = 2.0             # skew window widths either side of its centre
+SENSES     = ("least", "greatest")
+
+
+class CaseError(DriveError):
+    pass
+
+
+ENGINE_ERRORS = (DriveError, FigureError, ModelError, TransformError)
+
+
+def peak_fifth(_value):
+    return PEAK_LIMIT_V / 5.0
+
+
+def time_fifth(value):
+    return delay_limit(value) / 5.0
+
+
+@dataclass
+class Case:
+    level:        str
+    layer:        str
+    length_um:    float
+    spacing_um:   float
+    line:         Line
+    wire:         Wire
+    terminations: Terminations
+    vdd:          float
+    window:       float
+    reach:        float
+    sections:     int
+    max_step:     float
+    drives:       Drives
+    lead:         float         # s, the earliest input's 50% crossing
+
+
+def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, length_um=None,
+              sections=None, drives=None):
+    """The pair of one level at one spacing, its terminations, window and ladder.
+
+    length_um and sections, where given, replace the level's length and the
+    section count of its converged ladder. drives, where given, replaces the
+    linear drivers of driver_ohm and RAMP on both lines with Thevenin drivers.
+    """
+    entry = table.level(level)
+    spacing = entry.at_multiple(multiple)
+    line = Line.from_table(table, level, spacing.spacing_um)
+    if drives is None:
+        drives = Drives(Drive.linear(driver_ohm, RAMP), Drive.linear(driver_ohm, RAMP))
+    if not isinstance(drives, Drives):
+        raise CaseError(f"{level}: drivers must be Drives, not {type(drives).__name__}")
+    terminations = Terminations(drives.victim.resistance, drives.aggressor.resistance, load, load)
+    length = entry.length_um if length_um is None else length_um
+    if not (is_number(length) and length > 0):
+        raise CaseError(f"{level}: length {length!r} um must be positive")
+    line = replace(line, length_um=length)
+
+    # windows from the odd mode's time constant and the slower mode's flight
+    capacitance = (spacing.cg + 2.0 * spacing.cc) * length + load
+    ohm = max(drives.victim.resistance, drives.aggressor.resistance)
+    ramp = max(drives.victim.duration, drives.aggressor.duration)
+    tau = (ohm + entry.r * length) * capacitance
+    flight = length * max(math.sqrt((spacing.l + spacing.m) * spacing.cg),
+                          math.sqrt((spacing.l - spacing.m) * (spacing.cg + 2.0 * spacing.cc)))
+    swing = ramp + 2.5 * tau + flight
+    reach = REACH * 2.0 * swing
+    lead = drives.lead(LEAD)
+    late = max(drives.victim.start + drives.victim.duration,
+               drives.aggressor.start + drives.aggressor.duration)
+    window = lead + reach + late + SETTLE * (tau + flight)
+    return Case(level=level, layer=entry.layer, length_um=length, spacing_um=spacing.spacing_um,
+                line=line, wire=replace(Wire.from_table(entry, spacing), length_um=length),
+                terminations=terminations,
+                vdd=vdd, window=window, reach=reach,
+                sections=SECTIONS[level] if sections is None else sections,
+                max_step=min(drives.victim.duration, drives.aggressor.duration) / 100.0,
+                drives=drives, lead=lead)
+
+
+def edge_levels(edge, vdd):
+    """(level before, level after) of an edge."""
+    return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+
+
+def library_path(corner):
+    return Path("lib") / corner / f"{RECEIVER[0]}.lib"
+
+
+def setting(corner, table_path=None, library=None):
+    """(wire table, receiver load, supply) of a corner."""
+    if corner not in CORNERS:
+        raise CaseError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    table = read_table(table_path or Path("build/wires") / f"{corner}.toml")
+    if table.corner != corner:
+        raise CaseError(f"wire table is of corner {table.corner}, not {corner}")
+    load = pin_capacitance(library or library_path(corner), *RECEIVER)
+    return table, load, CORNERS[corner]["vdd"]
+
+
+# ----------------------------------------------------------------------
+# Figures of one side
+# ----------------------------------------------------------------------
+
+@dataclass
+class Figures:
+    glitches:  dict = field(default_factory=dict)     # victim level -> Glitch
+    quiet:     dict = field(default_factory=dict)     # victim edge -> Delay
+    swings:    dict = field(default_factory=dict)     # (line, edge) -> s
+    aggressor: dict = field(default_factory=dict)     # edge -> Delay of the aggressor alone
+    windows:   dict = field(default_factory=dict)     # (edge, direction) -> (centre, width)
+    searches:  dict = field(default_factory=dict)     # (edge, direction) -> Search
+    extrema:   dict = field(default_factory=dict)     # (edge, direction, sense) -> Delay
+
+
+class ModelSide:
+    """A network of the Laplace engine with linear drivers, each waveform from the transform.
+
+    network(s) gives the far ends per volt of source; by default it is the
+    ABCD model of the case's line.
+    """
+
+    def __init__(self, case, terms=TERMS, network=None, name="ABCD model"):
+        self.name = name
+        self.case = case
+        if network is None:
+            def network(s):
+                return far_end(case.line, case.terminations, s)
+        self.pair = LinearPair(network, case.vdd, case.window, terms=terms)
+        self.model = Superposition(self.pair, case.drives, case.vdd, case.lead)
+
+    def glitch_wave(self, level):
+        return self.model.glitch(level)
+
+    def quiet_wave(self, line, edge):
+        return self.model.quiet(line, edge)
+
+    def coupled_wave(self, edge, direction, skew):
+        return self.model.coupled(edge, direction, skew)
+
+
+def quiet_figures(side, result):
+    vdd = side.case.vdd
+    for level in ("low", "high"):
+        time, value = side.glitch_wave(level)
+        result.glitches[level] = glitch(time, value, 0.0 if level == "low" else vdd,
+                                        f"{side.name} glitch, victim {level}")
+    for edge in EDGES:
+        for line in ("victim", "aggressor"):
+            time, value = side.quiet_wave(line, edge)
+            what = f"{side.name} {line} {edge}, quiet"
+            delay = coupled_delay(time, value, side.case.lead, vdd, edge, what)
+            if line == "victim":
+                result.quiet[edge] = delay
+            else:
+                result.aggressor[edge] = delay
+            result.swings[(line, edge)] = full_swing(time, value, vdd, edge, what=what)
+
+
+def search_figures(side, result, floor):
+    case = side.case
+    for edge in EDGES:
+        for direction in DIRECTIONS:
+            other = aggressor_edge(edge, direction)
+            centre, width = skew_window(result.quiet[edge].delay, result.aggressor[other].delay,
+                                        result.swings[("victim", edge)],
+                                        result.swings[("aggressor", other)])
+            if abs(centre) + REACH * width > case.reach:
+                raise CaseError(f"{case.level}: skew window of {width * 1e12:.1f} ps about "
+                                 f"{centre * 1e12:.1f} ps reaches past the run's "
+                                 f"{case.reach * 1e12:.1f} ps")
+            result.windows[(edge, direction)] = (centre, width)
+
+            def evaluate(skew, edge=edge, direction=direction):
+                if abs(skew) > case.reach:
+                    raise CaseError(f"{case.level}: skew {skew * 1e12:.1f} ps past the run's reach")
+                time, value = side.coupled_wave(edge, direction, skew)
+                victim_input, _ = inputs(case.lead, skew)
+                found = coupled_delay(time, value, victim_input, case.vdd, edge,
+                                      f"{side.name} victim {edge}, aggressor {direction}")
+                return found.delay, found.crossings
+
+            name = f"{side.name}, {case.level}, victim {edge}, aggressor {direction}"
+            result.searches[(edge, direction)] = search(evaluate, centre, width,
+                                                        result.quiet[edge].delay, floor, name)
+
+
+def take_extrema(result):
+    """A side's extrema, each where its own search found it."""
+    for (edge, direction), found in result.searches.items():
+        for sense in SENSES:
+            result.extrema[(edge, direction, sense)] = getattr(found, sense)
+
+
+def model_figures(make_side, floor):
+    """(Figures, None) of a Laplace engine side in its own window, or (None, the error)."""
+    model = Figures()
+    try:
+        side = make_side()
+        quiet_figures(side, model)
+        search_figures(side, model, floor)
+        take_extrema(model)
+    except ENGINE_ERRORS as error:
+        return None, str(error)
+    return model, None
+
+
+# ----------------------------------------------------------------------
+# Cell drivers of a point
+# ----------------------------------------------------------------------
+
+AGGRESSOR    = ("buf_8", "A")
+INPUT_MARGIN = 20e-12        # s, before an input ramp starts
+GUESS_OHM    = 10e3          # ohm, a slow driver that sizes the first windows
+
+
+@dataclass
+class Models:
+    corner:   str
+    vdd:      float
+    load:     float                       # F, receiver pin
+    holders:  dict = field(default_factory=dict)     # short cell -> [Holder]
+    tables:   dict = field(default_factory=dict)     # short cell -> [DriverTable]
+
+    def holder(self, cell, level):
+        found = [holder for holder in self.holders[cell] if holder.level == level]
+        if len(found) != 1:
+            raise CaseError(f"{cell}: {len(found)} holders held {level}")
+        return found[0]
+
+    def arc(self, cell, related, edge):
+        found = [table for table in self.tables[cell]
+                 if table.related == related and table.edge == edge]
+        if not found:
+            raise CaseError(f"{cell}: no Thevenin table of {related} with the output {edge}")
+        return found
+
+
+def load_models(corner, cells, drivers=Path("build/drivers"), library=None):
+    if corner not in CORNERS:
+        raise CaseError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+    load = pin_capacitance(library or library_path(corner), *RECEIVER)
+    models = Models(corner, CORNERS[corner]["vdd"], load)
+    kit = Kit()
+    for cell in cells:
+        name = kit.cell_name(cell)
+        models.holders[cell] = read_driver_file(Path(drivers) / corner / f"{name}.toml")
+        models.tables[cell] = read_tables(table_path(drivers, corner, name))
+    return models
+
+
+def drive_of(thevenin):
+    return Drive(thevenin.resistance, thevenin.start, thevenin.duration)
+
+
+@dataclass
+class Point:
+    level:       str
+    victim:      str
+    related:     str
+    line:        Line
+    wire:        Wire
+    total:       float        # F, line and receiver with the coupling grounded
+    load:        float        # F, receiver pin
+    aggressor_transition: float
+    victim_transition:    float
+    drivers:     dict = field(default_factory=dict)   # name -> (table, thevenin, ceff)
+    engine:      dict = field(default_factory=dict)   # figure -> value
+    cells:       dict = field(default_factory=dict)   # figure -> value
+    crossings:   dict = field(default_factory=dict)   # figure -> (engine, cells)
+    skews:       dict = field(default_factory=dict)   # (edge, direction) -> s
+    holder_rows: list = field(default_factory=list)   # second simulation of the holder
+    runs:        int = 0
+    seconds:     float = 0.0
+
+
+def line_load(entry, spacing, receiver):
+    """Ground and coupling capacitance of a line with its receiver, the coupling grounded."""
+    return (spacing.cg + spacing.cc) * entry.length_um + receiver
+
+
+def fitted(models, cell, related, edge, transition, pick, point, terminations, line, window,
+           which):
+    """(table, Thevenin, Ceff) of a cell's arc in its picked side state at the line's Ceff."""
+    tables = models.arc(cell, related, edge)
+    table = pick(tables, transition, min(point.total, tables[0].max_capacitance))
+    usable, reason = table.applicable(point.total)
+    if not usable:
+        raise CaseError(f"{cell} at {point.level}: {reason}")
+
+    def driver_at(load):
+        return drive_of(table.at(transition, load))
+
+    ceff = effective_capacitance(driver_at, lambda s: pair_chain(line, s), terminations, which,
+                                 models.vdd, window, point.total, f"{cell} {related} {edge}")
+    return table, table.at(transition, ceff), ceff
+
+
+def engine_glitch(models, table, point, level, chain=None):
+    """Glitch of the engine with the victim's holder and the fitted aggressor, its lead and window.
+
+    The windows are those of the linear pair with the holder's resistance at
+    its rail on the victim, first with a slow guess for the aggressor. chain(s)
+    is the line's four-port chain matrix, by default the ABCD model's; the
+    aggressor is fitted on the ABCD model either way.
+    """
+    holder = models.holder(point.victim, level)
+    holding = Drive.linear(holding_ohm(models, point.victim, level), RAMP)
+    first = make_case(table, point.level, models.vdd, models.load,
+                      drives=Drives(holding, Drive.linear(GUESS_OHM, RAMP)))
+    edge = "rise" if level == "low" else "fall"
+    terminations = Terminations(holding.resistance, GUESS_OHM, models.load, models.load)
+    found, thevenin, ceff = fitted(models, AGGRESSOR[0], AGGRESSOR[1], edge,
+                                   point.aggressor_transition, fastest, point, terminations,
+                                   point.line, holder_window(first, holder, point.total),
+                                   "aggressor")
+    point.drivers[f"aggressor, victim {level}"] = (found, thevenin, ceff)
+    case = make_case(table, point.level, models.vdd, models.load,
+                     drives=Drives(holding, drive_of(thevenin)))
+    window = holder_window(case, holder, point.total)
+    swing = models.vdd if edge == "rise" else -models.vdd
+    lead = INPUT_MARGIN + max(0.0, -thevenin.start)
+    model = HolderGlitch(chain or (lambda s: pair_chain(point.line, s)), thevenin.resistance,
+                         models.load, models.load, holder, window)
+    response = model.response((lead + thevenin.start, thevenin.duration, swing))
+    return (glitch(response.time, response.far, holder.rail,
+                   f"engine glitch, {point.victim} held {level}"), lead, window)
+
+
+def holding_ohm(models, cell, level):
+    """A quiet line's driver, the holder's resistance at its rail."""
+    conductance = models.holder(cell, level).conductance_at_rail
+    if not conductance > 0:
+        raise CaseError(f"{cell} held {level}: conductance {conductance!r} S at the rail "
+                               f"must be positive")
+    return 1.0 / conductance
+
+
+def starting(edge):
+    return "low" if edge == "rise" else "high"
+
+
+def engine_delays(models, table, point):
+    """Thevenin drivers of both lines for each victim edge and aggressor direction.
+
+    Each line's driver is fitted at its own Ceff, taken with the other line
+    quiet: the aggressor held low by its holder, as in the cells' quiet runs,
+    and the victim held by its holder at the rail its edge starts from.
+    """
+    vdd = models.vdd
+    drives = {}
+    guess = make_case(table, point.level, vdd, models.load,
+                      drives=Drives(Drive.linear(GUESS_OHM, RAMP), Drive.linear(GUESS_OHM, RAMP)))
+    quiet_aggressor = holding_ohm(models, AGGRESSOR[0], "low")
+    for edge in EDGES:
+        quiet_victim = holding_ohm(models, point.victim, starting(edge))
+        victim = fitted(models, point.victim, point.related, edge, point.victim_transition,
+                        slowest, point,
+                        Terminations(GUESS_OHM, quiet_aggressor, models.load, models.load),
+                        point.line, guess.window, "victim")
+        point.drivers[f"victim {edge}"] = victim
+        for direction in DIRECTIONS:
+            other = aggressor_edge(edge, direction)
+            aggressor = fitted(models, AGGRESSOR[0], AGGRESSOR[1], other,
+                               point.aggressor_transition, fastest, point,
+                               Terminations(quiet_victim, GUESS_OHM, models.load, models.load),
+                               point.line, guess.window, "aggressor")
+            point.drivers[f"aggressor {other}, victim {edge}"] = aggressor
+            drives[(edge, direction)] = Drives(drive_of(victim[1]), drive_of(aggressor[1]))
+    return drives

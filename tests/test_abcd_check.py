@@ -7,11 +7,13 @@ from pathlib import Path
 
 import pytest
 
-from coxtalk.abcd_check import (RECEIVER, Row, check_length, ladder_sides, library_path, main,
-                                make_case, peak_fifth, time_fifth)
+from coxtalk.abcd_check import check_length, main
 from coxtalk.kit import Kit
+from coxtalk.ladder_side import ladder_sides
 from coxtalk.libread import pin_capacitance
+from coxtalk.report import Row
 from coxtalk.wires import build_table
+from coxtalk.xtalk import RECEIVER, library_path, make_case, peak_fifth, time_fifth
 
 ROOT = Path(__file__).resolve().parent.parent
 TT = "tt_025C_1v80"

@@ -6,11 +6,13 @@ import re
 
 import pytest
 
-from coxtalk.driver_check import (PEAK_BUDGET, DriverCheckError, Point, budget_of, cell_lines,
-                                  held, input_source, line_nodesets, over_half)
+from coxtalk.driver_check import (DriverCheckError, cell_lines, held, input_source,
+                                  line_nodesets, over_half)
 from coxtalk.figures import delay_limit
 from coxtalk.reference import ReferenceError
+from coxtalk.report import PEAK_BUDGET, budget_of
 from coxtalk.stimulus import Condition
+from coxtalk.xtalk import Point
 
 PS = 1e-12
 PG = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}

@@ -7,8 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from coxtalk.figures import (GOLDEN, FigureError, Probe, SearchError, coupled_delay, delay_limit,
-                             full_swing, glitch, next_skew, pick, search, skew_window)
+from coxtalk.figures import (GOLDEN, FigureError, Probe, SearchError, SearchJob, coupled_delay,
+                             delay_limit, full_swing, glitch, next_skew, pick, search, search_many,
+                             skew_window)
 
 PS = 1e-12
 VDD = 1.8
@@ -506,3 +507,98 @@ def test_window_ends_judged_against_their_own_quiet(order):
 def test_garbled_quiet_fails(quiet):
     with pytest.raises(SearchError, match="quiet delay"):
         search(lambda skew: (QUIET, 1), 0.0, 400 * PS, quiet, FLOOR)
+
+
+# ----------------------------------------------------------------------
+# Searches in lockstep
+# ----------------------------------------------------------------------
+
+def sine(sign):
+    return lambda skew: (QUIET + sign * 20 * PS * math.sin(2 * math.pi * skew / (400 * PS)), 1)
+
+
+def outside(skew):
+    return QUIET + bump(skew, 280 * PS, 20 * PS, spread=60 * PS), 1
+
+
+def slow_tail(skew):
+    return QUIET + 5 * PS * math.exp(-abs(skew - 50 * PS) / (1000 * PS)), 1
+
+
+LOCKSTEP = [
+    (SearchJob("sine", 0.0, 400 * PS, QUIET, FLOOR), sine(1)),
+    (SearchJob("same", 40 * PS, 400 * PS, QUIET, FLOOR), same_direction),
+    (SearchJob("cliff", 0.0, 532 * PS, STAGE_DELAY, FLOOR), single_pole_stage),
+    (SearchJob("outside", 0.0, 400 * PS, QUIET, FLOOR), outside),
+    (SearchJob("tail", 0.0, 400 * PS, QUIET, FLOOR), slow_tail),
+]
+
+
+def batched(curves):
+    return lambda requests: [curves[index](skew) for index, skew in requests]
+
+
+def run_many(pairs, together=False):
+    jobs, curves = zip(*pairs)
+    return search_many(jobs, batched(curves), together)
+
+
+def test_search_many_equals_search_job_by_job():
+    found = run_many(LOCKSTEP)
+    alone = [run_many([pair]).rounds for pair in LOCKSTEP]
+    assert len(set(alone)) > 2
+    assert found.rounds == max(alone)
+    assert found.probes == sum(len(each.probes) for each in found)
+    for (job, curve), each in zip(LOCKSTEP, found):
+        assert each == search(curve, job.centre, job.width, job.quiet, job.floor, job.name)
+
+
+@pytest.mark.parametrize("together", [False, True])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_many_in_both_orders(sign, together):
+    found = run_many([(SearchJob("sine", 0.0, 400 * PS, QUIET, FLOOR), sine(sign))], together)[0]
+    for extremum, skew in ((found.least, -sign * 100 * PS), (found.greatest, sign * 100 * PS)):
+        assert abs(extremum.skew - skew) < delay_limit(extremum.delay) / 4
+        assert extremum.bracket < delay_limit(extremum.delay) / 4
+
+
+def test_search_many_together_takes_fewer_rounds():
+    apart, together = run_many(LOCKSTEP), run_many(LOCKSTEP, together=True)
+    assert together.rounds < apart.rounds
+    for first, second in zip(apart, together):
+        for sense in ("least", "greatest"):
+            one, other = getattr(first, sense), getattr(second, sense)
+            assert (other.no_interaction, other.at_quiet) == (one.no_interaction, one.at_quiet)
+            assert other.no_interaction or other.bracket < delay_limit(other.delay) / 4
+            assert abs(other.delay - one.delay) < delay_limit(one.delay) / 4
+
+
+@pytest.mark.parametrize("together", [False, True])
+def test_search_many_names_job_at_window_end(together):
+    edge = (SearchJob("edge A", 0.0, 400 * PS, QUIET, FLOOR), lambda skew: (QUIET + 0.1 * skew, 1))
+    with pytest.raises(SearchError, match="edge A: least delay still at a window end"):
+        run_many([LOCKSTEP[0], edge], together)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda replies: replies[:-1], "replies to"),
+    (lambda replies: replies + [(QUIET, 1)], "replies to"),
+    (lambda replies: replies[:-1] + [list(replies[-1])], "not a delay and a count"),
+    (lambda replies: replies[:-1] + [(math.nan, 1)], "not a number"),
+])
+def test_search_many_garbled_reply_fails(garble, message):
+    def evaluate_many(requests):
+        return garble([smooth(skew) for _, skew in requests])
+
+    # the round's last request is the second job's coarse skew at 200 ps
+    jobs = [SearchJob(name, 0.0, 400 * PS, QUIET, FLOOR) for name in ("A7 rise", "A7 fall")]
+    with pytest.raises(SearchError, match="A7 fall: ") as failure:
+        search_many(jobs, evaluate_many)
+    assert message in str(failure.value) and "skew 200.000 ps" in str(failure.value)
+
+
+def test_search_many_job_without_floor_fails():
+    job = {"name": "A7 rise", "centre": 0.0, "width": 400 * PS, "quiet": QUIET}
+    with pytest.raises(SearchError, match=r"job 0 \(A7 rise\): no floor"):
+        search_many([job], batched([smooth]))
+    assert search_many([dict(job, floor=FLOOR)], batched([smooth]))[0].greatest.bracket > 0

@@ -8,10 +8,9 @@ import numpy as np
 import pytest
 
 from coxtalk.drivers import holders_of
-from coxtalk.xtalk import holder_window
+from coxtalk.xtalk import (DRIVER_OHM, LEAD, RAMP, RECEIVER, holder_window, library_path,
+                           make_case, peak_fifth, time_fifth)
 from coxtalk.extract import extract_cell
-from coxtalk.abcd_check import (DRIVER_OHM, LEAD, RAMP, RECEIVER, library_path, make_case,
-                                peak_fifth, time_fifth)
 from coxtalk.figures import glitch
 from coxtalk.kit import Kit
 from coxtalk.ladder import Ladder, shunt

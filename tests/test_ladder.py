@@ -10,8 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coxtalk.abcd_check import (AC_HZ, LEAD, RAMP, RECEIVER, CheckError, Row, library_path,
-                                make_case)
+from coxtalk.abcd_check import AC_HZ
 from coxtalk.figures import glitch
 from coxtalk.kit import Kit
 from coxtalk.ladder import COUNTS, Ladder, coupling, pi_section
@@ -24,8 +23,10 @@ from coxtalk.libread import pin_capacitance
 from coxtalk.modal import Line, ModelError, Terminations, transfer
 from coxtalk.reference import (PI_COUNTS, Phasor, Ramp, ReferenceError, Wire, ac_analysis,
                                ac_reader, ladder_deck, pi_line, tran_analysis)
+from coxtalk.report import Row
 from coxtalk.runs import run_deck
 from coxtalk.wires import build_table, read_table
+from coxtalk.xtalk import LEAD, RAMP, RECEIVER, CaseError, library_path, make_case
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "ladders"
@@ -214,7 +215,7 @@ def test_negative_length_fails(length):
     table = read_table(ROOT / "tests" / "cases" / "wires" / "table_one_spacing.toml")
     with pytest.raises(ModelError, match="must be positive"):
         Ladder.from_table(table, "local", 0.14, 8, length_um=length)
-    with pytest.raises(CheckError, match="must be positive"):
+    with pytest.raises(CaseError, match="must be positive"):
         make_case(table, "local", 1.8, 2e-15, length_um=length)
 
 

@@ -8,15 +8,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coxtalk.abcd_check import RECEIVER, check_length, library_path, make_case
+from coxtalk.abcd_check import check_length
 from coxtalk.kit import Kit
 from coxtalk.ladder import shunt
 from coxtalk.laplace import LinearPair
 from coxtalk.libread import pin_capacitance
 from coxtalk.modal import Line, Terminations, far_end, pair_chain
 from coxtalk.wires import LEVELS, build_table
-from coxtalk.xtalk import (CEFF_ITERATIONS, Drive, DriveError, Drives, Superposition,
-                           aggressor_edge, effective_capacitance, inputs)
+from coxtalk.xtalk import (CEFF_ITERATIONS, RECEIVER, Drive, DriveError, Drives, Superposition,
+                           aggressor_edge, effective_capacitance, inputs, library_path, make_case)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "xtalk"
@@ -226,8 +226,9 @@ def test_thevenin_ladder_converged_and_composed(outcome):
 
 def test_r4_swapped_directions_fail_both_direction_rows():
     # reference 90 ps same, 105 ps quiet, 130 ps opposite; the model has them swapped
-    from coxtalk.abcd_check import Figures, figure_rows
     from coxtalk.figures import Delay, Glitch, pick
+    from coxtalk.report import figure_rows
+    from coxtalk.xtalk import Figures
 
     def figures(same, opposite):
         found = Figures()
