@@ -55,23 +55,26 @@ abcd-check: wires
 ladders: wires
 	$(PYTHON) -m coxtalk.ladder_check --workers $(WORKERS) --doc docs/ladders.md
 
-# Holders and Thevenin drivers of every cell at one corner, under build/drivers/
+# Holders of every cell at one corner, under build/drivers/
 drivers: extract
 	$(PYTHON) -m coxtalk.drivers $(CELLS) --corner $(CORNER) --workers $(WORKERS)
-	$(PYTHON) -m coxtalk.thevenin $(CELLS) --corner $(CORNER) --workers $(WORKERS)
 
-# The engine with the cell drivers against both cells on the converged ladder
-# at tt, and its datasheet page
-drivers-check: drivers wires
+# The engine with the stage models of the pair against the cells and against the
+# playback of the same tables on the converged ladder at tt, and its datasheet page
+drivers-check: stages wires
+	$(PYTHON) -m coxtalk.drivers $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) \
+	    --stages build/stages
 	$(PYTHON) -m coxtalk.driver_check --workers $(WORKERS) --doc docs/drivers.md
 
-# The transistor-level victim path through OpenSTA at one point per length, with
-# the drivers of its two cells, against the models, and its datasheet page
+# The transistor-level victim path through OpenSTA at one point per length against
+# the engine with the stage models of its cells and the inv_1 receivers, and its
+# datasheet page
 REFERENCE_CELLS := buf_8 nand3_1
 
 reference: extract wires
-	$(PYTHON) -m coxtalk.drivers $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
-	$(PYTHON) -m coxtalk.thevenin $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS)
+	$(PYTHON) -m coxtalk.stages $(REFERENCE_CELLS) inv_1 --corner $(CORNER) --workers $(WORKERS) $(budget_flag)
+	$(PYTHON) -m coxtalk.drivers $(REFERENCE_CELLS) --corner $(CORNER) --workers $(WORKERS) \
+	    --stages build/stages
 	$(PYTHON) -m coxtalk.reference_check --workers $(WORKERS) --doc docs/reference.md
 
 # Stage models of the pair's cells, their holders from their own sweeps, the stages
@@ -95,6 +98,7 @@ playback-ci:
 	$(PYTHON) -m coxtalk.drivers $(STAGE_CELLS) --corner $(CORNER) --workers $(WORKERS) \
 	    --stages build/stages
 	$(PYTHON) -m coxtalk.playback --ci --workers $(WORKERS) $(budget_flag)
+	$(PYTHON) -m coxtalk.driver_check --ci --workers $(WORKERS)
 
 print-sample:
 	@echo $(SAMPLE)

@@ -16,10 +16,17 @@ PORTS = ("victim_near", "aggressor_near", "victim_far", "aggressor_far")
 DRIVERS = ("victim", "aggressor")
 
 NEWTON_LIMIT     = 20
-NEWTON_TOLERANCE = 1e-9         # V, last Newton update of a converged step
-OVERSAMPLE       = 4            # kernel grid points a step
+# V, last Newton update of a converged step. It was 1e-9 V until step 5a3, which cut the
+# Newton work by a fifth; Cell drivers against the cells, section 7, runs the full
+# evaluation's figures again at 1e-9 V and a 0.5 ps step.
+NEWTON_TOLERANCE = 1e-6
+# Sixteen kernel points a step, because four left the first step of a near-capacitive
+# line's kernel 2.2e-4 under h/C and a 200 um glitch 0.7 to 1 mV off the Laplace engine.
+OVERSAMPLE       = 16
 BLOCK            = 512          # steps whose history reaches later steps by one FFT
-STEP             = 0.5e-12      # s
+# s. It was 0.5 ps until step 5a3, which cut the steps by four; the page's doubled run takes
+# half of it, and its run before the cuts 0.5 ps.
+STEP             = 2e-12
 TABLE_SLACK      = 1e-12        # V, rounding allowed past a table's last point
 
 
@@ -240,11 +247,19 @@ class Engine:
     their internal nodes, stepped on a fixed grid by the trapezoidal rule. Each step solves
     the port and node voltages of every run at once by Newton iteration on the tables."""
 
-    def __init__(self, chain, pair, window, step=STEP, terms=TERMS, where="point"):
+    def __init__(self, chain, pair, window, step=STEP, terms=TERMS, where="point",
+                 tolerance=NEWTON_TOLERANCE, limit=NEWTON_LIMIT):
         if not isinstance(pair, Pair):
             raise EngineError(f"{where}: the stages must be a Pair, not {type(pair).__name__}")
+        if not (number_ok(tolerance) and tolerance > 0):
+            raise EngineError(f"{where}: Newton tolerance {tolerance!r} V must be positive")
+        if isinstance(limit, bool) or not (isinstance(limit, int) and limit >= 1):
+            raise EngineError(f"{where}: Newton limit {limit!r} must be a whole number of at "
+                              f"least 1")
         self.pair = pair
         self.where = where
+        self.tolerance = float(tolerance)
+        self.limit = limit
         self.chain = chain
         self.terms = terms
         self.kernels = kernels(chain, window, step, terms)
@@ -399,7 +414,7 @@ class Engine:
                         @ backward[steps - 1 - index + first:steps - 1].reshape(4 * span, 4)
                 now = sources[:, index]
                 when = time[index]
-                for iteration in range(1, NEWTON_LIMIT + 1):
+                for iteration in range(1, self.limit + 1):
                     dc, present, d_dc, d_charge = self.currents(x, now, when, labels)
                     flowing = rate * (present - charge) - flow
                     total = dc - dc_rest - flowing
@@ -417,12 +432,12 @@ class Engine:
                                           f"{when * 1e12:.3f} ps") from None
                     x = x - update
                     largest = np.max(np.abs(update))
-                    if largest <= NEWTON_TOLERANCE:
+                    if largest <= self.tolerance:
                         break
                 else:
                     run, node = np.unravel_index(np.argmax(np.abs(update)), update.shape)
                     raise EngineError(f"{self.where}, {labels[run]}: Newton iteration did not "
-                                      f"converge in {NEWTON_LIMIT} iterations at "
+                                      f"converge in {self.limit} iterations at "
                                       f"{when * 1e12:.3f} ps, {self.pair.nodes[node]} last at "
                                       f"{x[run, node]:.6f} V (update "
                                       f"{update[run, node] * 1e3:.4g} mV)")

@@ -165,6 +165,14 @@ class SearchError(FigureError):
     pass
 
 
+@dataclass
+class SearchFailure:
+    """A search of search_many that ended without its extrema."""
+    name:    str
+    message: str
+    probes:  list = field(default_factory=list)
+
+
 SENSES = ("least", "greatest")
 
 
@@ -381,15 +389,26 @@ class Lockstep:
         self.waiting = [] if together else list(SENSES[1:])
         started = SENSES if together else SENSES[:1]
         self.tracks = [Track(self.prober, sense, job) for sense in started]
+        self.error = None
 
     def needs(self):
-        while True:
-            wanted = self.prober.missing(skew for track in self.tracks for skew in track.needs())
-            if wanted or not self.waiting:
-                return wanted
-            self.tracks.append(Track(self.prober, self.waiting.pop(0), self.job))
+        """Skews to probe next, none once the job is done or has failed."""
+        if self.error is not None:
+            return []
+        try:
+            while True:
+                wanted = self.prober.missing(skew for track in self.tracks
+                                             for skew in track.needs())
+                if wanted or not self.waiting:
+                    return wanted
+                self.tracks.append(Track(self.prober, self.waiting.pop(0), self.job))
+        except SearchError as error:
+            self.error = error
+            return []
 
     def result(self):
+        if self.error is not None:
+            return SearchFailure(self.job.name, str(self.error), self.prober.sorted())
         found = {track.sense: track.extremum for track in self.tracks}
         return Search(found["least"], found["greatest"], self.prober.sorted())
 
@@ -404,6 +423,10 @@ def search_many(jobs, evaluate_many, together=False):
     With together true both refine at once on the job's probes, which takes
     fewer rounds, and an extremum can then settle on another skew of equal
     standing. The result is a Searches list with its rounds and probes.
+
+    A job whose refinement fails is given a SearchFailure in place of its
+    Search and asks for no more probes, while the other jobs go on. A reply
+    that is garbled or missing still raises at once.
     """
     jobs = [job_of(index, job) for index, job in enumerate(jobs)]
     for job in jobs:

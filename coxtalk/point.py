@@ -5,9 +5,9 @@
 import time
 from dataclasses import dataclass, field, replace
 
-from .engine import STEP, Edge, Engine, EngineError, Pair
-from .figures import (SENSES, FigureError, SearchJob, full_swing, glitch, search_many,
-                      skew_window)
+from .engine import NEWTON_TOLERANCE, STEP, Edge, Engine, EngineError, Pair
+from .figures import (SENSES, FigureError, SearchFailure, SearchJob, full_swing, glitch,
+                      search_many, skew_window)
 from .laplace import TERMS
 from .playback import (EDGES, DIRECTIONS, STOP, Drive, PlaybackError, coupled_case, figures_of,
                        glitch_case, held_state, input_full, lead_of, quiet_case)
@@ -44,13 +44,14 @@ class StageSide:
     kernels are taken once and lengthened only where a run reaches past them.
     """
 
-    def __init__(self, setup, chain, name="ABCD", step=STEP, terms=TERMS):
+    def __init__(self, setup, chain, name="ABCD", step=STEP, terms=TERMS,
+                 tolerance=NEWTON_TOLERANCE):
         self.setup = setup
         self.name = name
         self.pair = Pair(list(setup.victim.stages), list(setup.aggressor.stages),
                          setup.receiver.stages[0], setup.load)
         self.engine = Engine(chain, self.pair, lead_of(setup) + STOP[setup.level], step, terms,
-                             where=f"{name}, {setup.level}")
+                             where=f"{name}, {setup.level}", tolerance=tolerance)
         self.runs = 0
         self.batches = 0
         self.seconds = 0.0
@@ -121,6 +122,7 @@ class PointFigures:
     skews:      dict = field(default_factory=dict)     # figure -> s
     windows:    dict = field(default_factory=dict)     # (edge, direction) -> (centre, width)
     searches:   dict = field(default_factory=dict)     # (edge, direction) -> Search
+    errors:     dict = field(default_factory=dict)     # (edge, direction) -> message
     aggressor:  dict = field(default_factory=dict)     # aggressor edge -> (delay, full swing)
     swings:     dict = field(default_factory=dict)     # victim edge -> s
     quiet_high: dict = field(default_factory=dict)     # victim edge -> s
@@ -174,7 +176,12 @@ def search_quiet(result, edge, other):
 
 def evaluate(side, floor=0.0, together=False):
     """Every figure of a point: the glitches, the quiet delays, and the least and greatest
-    delay of each victim edge and aggressor direction, searched over its own skew window."""
+    delay of each victim edge and aggressor direction, searched over its own skew window.
+
+    A search that fails leaves its two delays out of the figures and its message in
+    errors. A failed base run raises, because no window can be set without it, and so does
+    a failed coupled run.
+    """
     start = time.monotonic()
     result = PointFigures(side.name)
     setup = side.setup
@@ -210,6 +217,9 @@ def evaluate(side, floor=0.0, together=False):
     searches = search_many(jobs, evaluate_many, together=together)
     rounds = searches.rounds
     for (edge, direction), found in zip(keys, searches):
+        if isinstance(found, SearchFailure):
+            result.errors[(edge, direction)] = found.message
+            continue
         result.searches[(edge, direction)] = found
         for sense in SENSES:
             extremum = getattr(found, sense)

@@ -320,69 +320,6 @@ def ac_reader(frequency):
 
 
 # ----------------------------------------------------------------------
-# Decks with a table-driven victim holder
-# ----------------------------------------------------------------------
-
-HOLDER_ROW = 4           # table points a deck line
-
-
-def holder_rows(holder):
-    """Continuation lines of the holder's table for a B source pwl, volts then amperes."""
-    try:
-        voltages = [float(value) for value in holder.voltages]
-        currents = [float(value) for value in holder.currents]
-    except (AttributeError, TypeError, ValueError) as error:
-        raise ReferenceError(f"holder {holder!r} is not a current table ({error})") from None
-    if len(voltages) != len(currents) or len(voltages) < 2:
-        raise ReferenceError(f"holder table needs equal rows of two points or more, "
-                             f"not {len(voltages)} voltages and {len(currents)} currents")
-    if not all(is_number(value) for value in voltages + currents):
-        raise ReferenceError("holder table holds values that are not finite")
-    if any(later <= earlier for earlier, later in zip(voltages, voltages[1:])):
-        raise ReferenceError("holder voltages are not strictly increasing")
-    pairs = [f"{number(voltage)}, {number(current + 0.0)}"
-             for voltage, current in zip(voltages, currents)]
-    rows = [", ".join(pairs[first:first + HOLDER_ROW])
-            for first in range(0, len(pairs), HOLDER_ROW)]
-    return ",\n".join(f"+ {row}" for row in rows)
-
-
-def holder_analysis(stop, max_step):
-    if not (stop > 0 and max_step > 0):
-        raise ReferenceError(f"transient needs a positive stop and step ({stop!r}, {max_step!r})")
-    return "\n".join([f"tran {number(max_step)} {number(stop)} 0 {number(max_step)}",
-                      "wrdata wave.txt v(victim_near) v(victim_far) v(aggressor_far)"])
-
-
-def holder_deck(title, line, holder, aggressor, aggressor_ohm, victim_load, aggressor_load,
-                analysis, accuracy=ACCURACY):
-    """Deck of a coupled line whose quiet victim is held by the holder's current table.
-
-    The holder is a B source with the table's current into the victim's near
-    end, and its node capacitance is placed beside it. The aggressor is a ramp
-    or a level behind its resistance.
-    """
-    if not (aggressor_ohm > 0):
-        raise ReferenceError(f"aggressor driver resistance {aggressor_ohm!r} must be positive")
-    for name, value in (("victim load", victim_load), ("aggressor load", aggressor_load)):
-        if not (value >= 0):
-            raise ReferenceError(f"{name} {value!r} must not be negative")
-    table = holder_rows(holder)
-    capacitance = getattr(holder, "capacitance", None)
-    if not (is_number(capacitance) and capacitance >= 0):
-        raise ReferenceError(f"holder capacitance {capacitance!r} must be a number, not negative")
-    if not (isinstance(line, str) and line.startswith(".subckt coupled_line ")):
-        raise ReferenceError("deck needs the coupled_line subcircuit of the netlist writer")
-    values = {"title": title, "line": line, "aggressor_source": source_text(aggressor),
-              "aggressor_ohm": number(aggressor_ohm), "holder_table": table,
-              "holder_capacitance": number(capacitance),
-              "victim_load": number(victim_load), "aggressor_load": number(aggressor_load),
-              "analysis": analysis,
-              **{name: number(value) for name, value in accuracy_options(accuracy).items()}}
-    return Template((DECKS / "holder_ladder.sp").read_text()).substitute(values)
-
-
-# ----------------------------------------------------------------------
 # Design of a reference point
 # ----------------------------------------------------------------------
 

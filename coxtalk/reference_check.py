@@ -22,9 +22,11 @@ from .laplace import TransformError
 from .liberty import LibertyWriteError, merge_written
 from .libread import LibertyError, read_cell
 from .measure import LOG_FAILURES, MeasureError, crossings, read_wrdata
-from .modal import Line, ModelError, far_end, pair_chain
+from .modal import ModelError, pair_chain
 from .pathdeck import (DeckError, Expected, append, check_edited, drop_commands, join_bare_nets,
                        read_deck, remove_net, replace_includes, replace_source, set_side_inputs)
+from .playback import ERRORS as PLAYBACK_ERRORS, held_state, setup_of
+from .point import ERRORS as POINT_ERRORS, StageSide, evaluate
 from .reference import (SECTIONS, Instance, ReferenceError, Wire, condition_of, coupled_line,
                         number, stub_subckts, tightened, verilog_netlist)
 from .report import (ReportError, budget_of, ngspice_version, run_head, run_record,
@@ -33,12 +35,9 @@ from .runs import RunError, Session, checked_log, fresh_folder, run_pool
 from .spef import Chain, Coupling, SpefError, write_spef
 from .sta import PathSettings, StaError, victim_path
 from .stimulus import slew_span
-from .thevenin import TheveninError
 from .wires import WireError, read_table
-from .xtalk import (AGGRESSOR, DIRECTIONS, EDGES, ENGINE_ERRORS, INPUT_MARGIN, Drive,
-                    DriveError, Drives, Figures, ModelSide, Point, aggressor_edge, engine_delays,
-                    engine_glitch, holding_ohm, inputs, line_load, load_models, make_case,
-                    peak_fifth, quiet_figures, time_fifth)
+from .xtalk import (AGGRESSOR, DIRECTIONS, EDGES, INPUT_MARGIN, DriveError, aggressor_edge,
+                    inputs, peak_fifth, time_fifth)
 
 CORNER     = "tt_025C_1v80"
 POINTS     = (("local", "nand3_1", "A"), ("intermediate", "nand3_1", "A"),
@@ -83,10 +82,10 @@ class ReferenceCheckError(Exception):
     pass
 
 
-ERRORS = (ReferenceCheckError, ReportError, DriverError, TheveninError, DriveError,
-          FigureError, ModelError, TransformError, ReferenceError, RunError, WireError,
-          LibertyError, LibertyWriteError, KitError, ExtractError, SpefError, StaError, DeckError,
-          MeasureError)
+ERRORS = (ReferenceCheckError, ReportError, DriverError, DriveError, FigureError, ModelError,
+          TransformError, ReferenceError, RunError, WireError, LibertyError, LibertyWriteError,
+          KitError, ExtractError, SpefError, StaError, DeckError,
+          MeasureError) + PLAYBACK_ERRORS + POINT_ERRORS
 
 
 # ----------------------------------------------------------------------
@@ -574,6 +573,7 @@ class Reference:
     floor:       float = 0.0                             # s, noise floor of the searches
     floor_source: str = ""
     states:      dict = field(default_factory=dict)      # use -> state text
+    held:        dict = field(default_factory=dict)      # (role, level) -> held input state
     runs:        int = 0
     seconds:     float = 0.0
 
@@ -616,108 +616,91 @@ def half_time(wave, vector, vdd, what):
 
 @dataclass
 class ModelResult:
-    name:     str
-    figures:  dict = field(default_factory=dict)        # figure -> value
+    name:      str
+    figures:   dict = field(default_factory=dict)       # figure -> value
     crossings: dict = field(default_factory=dict)       # figure -> count
-    skews:    dict = field(default_factory=dict)        # figure -> s
-    windows:  dict = field(default_factory=dict)        # (edge, direction) -> (centre, width)
-    errors:   dict = field(default_factory=dict)        # glitch or (edge, direction) -> message
-    seconds:  float = 0.0
+    skews:     dict = field(default_factory=dict)       # figure -> s
+    windows:   dict = field(default_factory=dict)       # (edge, direction) -> (centre, width)
+    errors:    dict = field(default_factory=dict)       # glitch or (edge, direction) -> message
+    runs:      int = 0                                   # engine runs of the evaluation
+    seconds:   float = 0.0                               # s, processor time of the evaluation
+    wall:      float = 0.0                               # s
 
 
-MODEL_ERRORS = (ReferenceCheckError, TheveninError, DriverError) + ENGINE_ERRORS
+MODEL_ERRORS = (ReferenceCheckError, ModelError, TransformError) + POINT_ERRORS
+PARTS = ("glitch",) + tuple((edge, direction) for edge in EDGES for direction in DIRECTIONS)
 
 
 def model_name(model):
     return "ABCD" if model == "ABCD" else f"{model}pi"
 
 
-def networks(model, line):
-    """(chain(s), far_end(terminations, s)) of a line model."""
+def chain_of(model, line):
+    """chain(s) of a line model, the four-port chain matrix of the pair."""
     if model == "ABCD":
-        return (lambda s: pair_chain(line, s)), (lambda terminations, s: far_end(line, terminations, s))
-    ladder = Ladder(line, model)
-    return ladder.chain, ladder.far_end
+        return lambda s: pair_chain(line, s)
+    return Ladder(line, model).chain
 
 
-def model_glitches(models, table, point, chain, result):
-    for level in ("low", "high"):
-        found, _, _ = engine_glitch(models, table, point, level, chain=chain)
-        result.figures[f"glitch peak, victim {level}"] = abs(found.peak)
-        result.figures[f"glitch width, victim {level}"] = found.width
-        result.crossings[f"glitch width, victim {level}"] = found.crossings
+def point_setup(setup, victim, related):
+    """A playback setup made the point's own: its victim, and TRANSITION at both drivers."""
+    for role, part, short, pin_name in (("victim", setup.victim, victim, related),
+                                        ("aggressor", setup.aggressor, *AGGRESSOR),
+                                        ("receiver", setup.receiver, *RECEIVER)):
+        if (part.short, part.related) != (short, pin_name):
+            raise ReferenceCheckError(f"{setup.level}: the setup's {role} is {part.short} "
+                                      f"{part.related}, not the point's {short} {pin_name}")
+    return replace(setup, victim=replace(setup.victim, transition=TRANSITION),
+                   aggressor=replace(setup.aggressor, transition=TRANSITION))
 
 
-def model_quiet(models, table, point, network, drives, edge, result):
-    """Quiet delay with the aggressor held low by its holder's resistance."""
-    held_low = Drives(drives.victim, Drive.linear(holding_ohm(models, AGGRESSOR[0], "low"),
-                                                  drives.aggressor.duration))
-    still = make_case(table, point.level, models.vdd, models.load, drives=held_low)
-    side = ModelSide(still, network=lambda s: network(still.terminations, s), name=result.name)
-    time_, value = side.quiet_wave("victim", edge)
-    found = coupled_delay(time_, value, still.lead, models.vdd, edge,
-                          f"{result.name}, victim {edge}, aggressor held low")
-    result.figures[f"quiet delay, victim {edge}"] = found.delay
-    result.crossings[f"quiet delay, victim {edge}"] = found.crossings
+@dataclass(frozen=True)
+class ModelJob:
+    model: object             # "ABCD", or the sections of a ladder
+    setup: object             # playback Setup of the point
+    floor: float              # s, noise floor of the searches
 
 
-def model_search(models, table, point, network, drives, edge, direction, floor, result):
-    """Least and greatest delay of one victim edge and aggressor direction in the model's window."""
-    other = aggressor_edge(edge, direction)
-    case = make_case(table, point.level, models.vdd, models.load, drives=drives)
-    side = ModelSide(case, network=lambda s: network(case.terminations, s), name=result.name)
-    own = Figures()
-    quiet_figures(side, own)
-    centre, width = skew_window(own.quiet[edge].delay, own.aggressor[other].delay,
-                                own.swings[("victim", edge)], own.swings[("aggressor", other)])
-    result.windows[(edge, direction)] = (centre, width)
+def model_point(job):
+    """Every figure of one line model at a point, from the one point evaluation.
 
-    def evaluate(skew):
-        if abs(skew) > case.reach:
-            raise ReferenceCheckError(f"{result.name}: skew {skew * 1e12:.1f} ps past the run's "
-                                      f"reach")
-        time_, value = side.coupled_wave(edge, direction, skew)
-        victim_input, _ = inputs(case.lead, skew)
-        found = coupled_delay(time_, value, victim_input, case.vdd, edge,
-                              f"{result.name}, victim {edge}, aggressor {direction}")
-        return found.delay, found.crossings
-
-    found = search(evaluate, centre, width, own.quiet[edge].delay, floor,
-                   f"{result.name}, {point.level}, victim {edge}, aggressor {direction}")
-    for sense in SENSES:
-        extremum = getattr(found, sense)
-        name = f"{sense} delay, victim {edge}, aggressor {direction}"
-        result.figures[name] = extremum.delay
-        result.crossings[name] = extremum.crossings
-        result.skews[name] = extremum.skew
-
-
-def model_point(models, table, point, model, floor, drives):
-    """Every figure of one line model with the drivers of step 5a, each search in its own window.
-
-    drives holds the Thevenin drivers of each victim edge and aggressor direction, fitted
-    once a point on the ABCD line. A part whose figures cannot be taken is kept with its
-    error, and the others go on.
+    A search that fails keeps its message under its victim edge and aggressor
+    direction while the other figures stand. A failed evaluation leaves no
+    figure, so its message is kept under every part.
     """
-    result = ModelResult(model_name(model))
-    start = time.monotonic()
-    chain, network = networks(model, point.line)
+    result = ModelResult(model_name(job.model))
+    wall, cpu = time.monotonic(), time.process_time()
     try:
-        model_glitches(models, table, point, chain, result)
+        side = StageSide(job.setup, chain_of(job.model, job.setup.line), result.name)
+        found = evaluate(side, job.floor)
     except MODEL_ERRORS as error:
-        result.errors["glitch"] = str(error)
-    for edge in EDGES:
-        for direction in DIRECTIONS:
-            try:
-                if direction == "same":
-                    model_quiet(models, table, point, network, drives[(edge, direction)], edge,
-                                result)
-                model_search(models, table, point, network, drives[(edge, direction)], edge,
-                             direction, floor, result)
-            except MODEL_ERRORS as error:
-                result.errors[(edge, direction)] = str(error)
-    result.seconds = time.monotonic() - start
+        result.errors = {part: str(error) for part in PARTS}
+    else:
+        result.figures = dict(found.figures)
+        result.crossings = dict(found.crossings)
+        result.skews = dict(found.skews)
+        result.windows = dict(found.windows)
+        result.errors = dict(getattr(found, "errors", {}))
+        result.runs = found.runs
+    result.seconds = time.process_time() - cpu
+    result.wall = time.monotonic() - wall
     return result
+
+
+def run_models(setups, references, workers, log=print):
+    """{level: [ModelResult of each of MODELS]}, the evaluations in one pool."""
+    start = time.monotonic()
+    jobs = [ModelJob(model, setups[reference.level], reference.floor)
+            for reference in references for model in MODELS]
+    results = run_pool(jobs, workers, model_point)
+    found = {}
+    for job, result in zip(jobs, results):
+        found.setdefault(job.setup.level, []).append(result)
+    for level, results in found.items():
+        log(f"{level}: models in {sum(result.seconds for result in results):.1f} s of "
+            f"processor time, {sum(result.runs for result in results)} engine runs")
+    log(f"models: {len(jobs)} evaluations, {time.monotonic() - start:.0f} s wall")
+    return found
 
 
 # ----------------------------------------------------------------------
@@ -786,42 +769,35 @@ def allowed_fifth(figure, value):
     return peak_fifth(value) if figure.startswith("glitch peak") else time_fifth(value)
 
 
-def point_of(models, table, level, victim, related):
-    entry = table.level(level)
-    spacing = entry.at_multiple(1.0)
-    line = Line.from_table(table, level, spacing.spacing_um)
-    return Point(level=level, victim=victim, related=related, line=line,
-                 wire=Wire.from_table(entry, spacing),
-                 total=line_load(entry, spacing, models.load), load=models.load,
-                 aggressor_transition=TRANSITION, victim_transition=TRANSITION)
+def held_states(setup):
+    """(role, level) -> held input state, from the holders of the setup's parts."""
+    return {(role, level): tuple(held_state(part, level))
+            for role, part in (("victim", setup.victim), ("aggressor", setup.aggressor))
+            for level in ("low", "high")}
 
 
-def prepare(kit, models, table, bench, level, victim, related, netlists, folder, log):
-    """Design, OpenSTA paths and edited decks of one point."""
-    point = point_of(models, table, level, victim, related)
-    vdd = models.vdd
+def state_text(state):
+    return " ".join(f"{name}={int(value)}" for name, value in state) or "none"
 
-    # the switching victim's state and the states of the holders, as the models take them
-    drives = engine_delays(models, table, point)
-    tables = {edge: point.drivers[f"victim {edge}"][0] for edge in EDGES}
-    ties = tables["rise"].state
-    if tables["fall"].state != ties:
-        raise ReferenceCheckError(f"{level}: the victim's rise and fall take other side states "
-                                  f"({tables['rise'].state} and {tables['fall'].state})")
-    design = write_design(kit, models.corner, level, victim, related, ties, point.wire,
-                          models.load, netlists, Path(folder) / "design")
+
+def prepare(kit, setup, bench, netlists, folder, log):
+    """Design, OpenSTA paths and edited decks of one point, in the states of the setup's parts."""
+    level, victim, vdd = setup.level, setup.victim, setup.vdd
+    ties = tuple(victim.state)
+    design = write_design(kit, setup.corner, level, victim.short, victim.related, ties,
+                          setup.wire, setup.load, netlists, Path(folder) / "design")
     full = TRANSITION / slew_span(bench, "rise")
     if not math.isclose(full, TRANSITION / slew_span(bench, "fall")):
         raise ReferenceCheckError("rise and fall slew thresholds differ; one ramp serves both")
-    senses = tuple(("victim", edge, tables[edge].input_edge) for edge in EDGES)
-    senses += tuple(("aggressor", edge, models.arc(AGGRESSOR[0], AGGRESSOR[1], edge)[0].input_edge)
-                    for edge in EDGES)
-    reference = Reference(level, victim, design, Timing(vdd, full, 0.0, full / STEPS, senses))
+    senses = tuple(("victim", edge, victim.input_edge(edge)) for edge in EDGES)
+    senses += tuple(("aggressor", edge, setup.aggressor.input_edge(edge)) for edge in EDGES)
+    reference = Reference(level, victim.short, design, Timing(vdd, full, 0.0, full / STEPS, senses))
+    reference.held = held_states(setup)
 
     # the victim path of each edge through OpenSTA
     for edge in EDGES:
-        reference.input_edges[edge] = tables[edge].input_edge
-        report = victim_path(path_settings(design, tables[edge].input_edge),
+        reference.input_edges[edge] = victim.input_edge(edge)
+        report = victim_path(path_settings(design, victim.input_edge(edge)),
                              Path(folder) / f"sta_{edge}")
         reference.sta[edge] = report
         text = report.deck.read_text()
@@ -835,24 +811,22 @@ def prepare(kit, models, table, bench, level, victim, related, netlists, folder,
     slowest = max(report.arrival + SETTLE * report.receiver_slew for report in reference.sta.values())
     reference.timing = replace(reference.timing, settle=slowest * 1e-9 + SETTLE_PAD)
     reference.states = {
-        "victim switching": " ".join(f"{name}={int(value)}" for name, value in ties) or "none",
-        "victim held low": " ".join(f"{name}={int(value)}" for name, value in
-                                    models.holder(victim, "low").state),
-        "victim held high": " ".join(f"{name}={int(value)}" for name, value in
-                                     models.holder(victim, "high").state),
-        "aggressor held": " ".join(f"{name}={int(value)}" for name, value in
-                                   models.holder(AGGRESSOR[0], "low").state),
+        "victim switching": state_text(ties),
+        "victim held low": state_text(reference.held[("victim", "low")]),
+        "victim held high": state_text(reference.held[("victim", "high")]),
+        "aggressor held": state_text(reference.held[("aggressor", "low")]),
     }
     log(f"{level}: design and OpenSTA paths in {folder}, settle {reference.timing.settle * 1e12:.0f} ps")
-    return point, reference, drives
+    return reference
 
 
-def base_jobs(reference, models, folder):
+def base_jobs(reference, folder):
     """Glitches, noise floors and quiet delays of every deck variant, one run a job."""
-    timing, victim, vdd = reference.timing, reference.victim, reference.timing.vdd
+    timing, vdd = reference.timing, reference.timing.vdd
     related = reference.design.related
-    aggressor_low = vdd * int(dict(models.holder(AGGRESSOR[0], "low").state)[AGGRESSOR[1]])
-    aggressor_high = vdd * int(dict(models.holder(AGGRESSOR[0], "high").state)[AGGRESSOR[1]])
+    held = reference.held
+    aggressor_low = vdd * int(dict(held[("aggressor", "low")])[AGGRESSOR[1]])
+    aggressor_high = vdd * int(dict(held[("aggressor", "high")])[AGGRESSOR[1]])
     switching = tuple((side_parameter(name), vdd * int(level))
                       for name, level in reference.design.ties)
     jobs, keys = [], []
@@ -860,7 +834,7 @@ def base_jobs(reference, models, folder):
         rerun = variant != "nominal"
         tight = replace(timing, step=timing.step / 2.0) if rerun else timing
         for level in ("low", "high"):
-            state = sides_of(models.holder(victim, level).state, related, vdd)
+            state = sides_of(held[("victim", level)], related, vdd)
             edge = "rise" if level == "low" else "fall"
             runs = [("glitch", glitch_setting(tight, state, level, edge, False, f"glitch_{level}"))]
             if not rerun:
@@ -1086,11 +1060,11 @@ def wire_agrees(ngspice, sta):
     return abs(ngspice - sta) <= max(PATH_LIMIT * abs(sta), WIRE_FLOOR)
 
 
-def phase(references, make_jobs, function, workers, runs, *more):
+def phase(references, make_jobs, function, workers, runs):
     """The jobs of every point in one pool, and (reference, labels, results) of each point."""
     jobs, owners = [], []
     for reference in references:
-        found, labels = make_jobs(reference, *more, Path(runs) / reference.level)
+        found, labels = make_jobs(reference, Path(runs) / reference.level)
         jobs += found
         owners.append((reference, labels, len(found)))
     results = run_pool(jobs, workers, function)
@@ -1100,24 +1074,32 @@ def phase(references, make_jobs, function, workers, runs, *more):
         start += count
 
 
+def load_setup(corner, level, victim, related, netlists, stages, drivers, table_path,
+               library_root=Path("lib")):
+    """The playback setup of a point, with its stage tables and holders."""
+    setup = setup_of(corner, level, Path(netlists), Path(stages), Path(drivers), table_path,
+                     Path(library_root))
+    return point_setup(setup, victim, related)
+
+
 def run_check(corner=CORNER, drivers=Path("build/drivers"), netlists=Path("build/extracted"),
-              table_path=None, workers=2, runs=RUNS, points=POINTS, log=print):
+              table_path=None, workers=2, runs=RUNS, points=POINTS, log=print,
+              stages=Path("build/stages")):
     start = time.monotonic()
     kit = Kit()
-    cells = sorted({AGGRESSOR[0]} | {victim for _, victim, _ in points})
-    models = load_models(corner, cells, drivers)
-    table = read_table(table_path or Path("build/wires") / f"{corner}.toml")
+    table_path = Path(table_path or Path("build/wires") / f"{corner}.toml")
+    table = read_table(table_path)
     if table.corner != corner:
         raise ReferenceCheckError(f"wire table is of corner {table.corner}, not {corner}")
+    setups = {level: load_setup(corner, level, victim, related, netlists, stages, drivers,
+                                table_path)
+              for level, victim, related in points}
     bench = condition_of(corner, kit)
-    prepared = [prepare(kit, models, table, bench, level, victim, related, netlists,
-                        Path(runs) / level, log)
-                for level, victim, related in points]
-    references = [reference for _, reference, _ in prepared]
+    references = [prepare(kit, setups[level], bench, netlists, Path(runs) / level, log)
+                  for level, _, _ in points]
 
     # glitches, noise floors and quiet delays, nominal and converged
-    for reference, labels, results in phase(references, base_jobs, run_session, workers, runs,
-                                            models):
+    for reference, labels, results in phase(references, base_jobs, run_session, workers, runs):
         take_base(reference, labels, results)
     log(f"base runs: {sum(reference.runs for reference in references)} ngspice runs, "
         f"{time.monotonic() - start:.0f} s wall")
@@ -1141,15 +1123,10 @@ def run_check(corner=CORNER, drivers=Path("build/drivers"), netlists=Path("build
     log(f"convergence: {sum(reference.runs for reference in references)} ngspice runs in all, "
         f"{time.monotonic() - start:.0f} s wall")
 
-    # models at the same points
-    found_models = {}
-    for point, reference, drives in prepared:
-        found_models[reference.level] = [model_point(models, table, point, model, reference.floor,
-                                                     drives)
-                                         for model in MODELS]
-        log(f"{reference.level}: models in "
-            f"{sum(result.seconds for result in found_models[reference.level]):.1f} s")
-    return Check(corner, models.vdd, models.load, table, references, found_models, workers,
+    # models at the same points, each with the reference's noise floor
+    found_models = run_models(setups, references, workers, log)
+    first = next(iter(setups.values()))
+    return Check(corner, first.vdd, first.load, table, references, found_models, workers,
                  time.monotonic() - start, ngspice_version(),
                  tool_version(["sta", "-version"], ""))
 
@@ -1166,14 +1143,17 @@ def markdown(check, run):
     references = check.references
     runs = sum(reference.runs for reference in references)
     seconds = sum(reference.seconds for reference in references)
+    results = [result for found in check.models.values() for result in found]
+    evaluations, engine_runs = len(results), sum(result.runs for result in results)
+    model_seconds = sum(result.seconds for result in results)
     lines = [
         "# Transistor-level reference",
         "",
         f"This page is generated by `{run['command']}`, which rewrites it whole. It gives the "
         f"transistor-level reference at {check.corner} at one point per length, each at the "
-        "minimum spacing of its level, and sets the models beside it. These are fit points of "
-        "the drivers' spacing, so the comparison is a first look that is reported and gates "
-        "nothing.",
+        "minimum spacing of its level, and sets the models beside it. There is one point per "
+        "length and none of the validation set, so the comparison is a first look that is "
+        "reported and gates nothing.",
         "",
         "## 1. Method",
         "",
@@ -1214,15 +1194,22 @@ def markdown(check, run):
         "of half a width where an extremum lies at an end). Every figure is measured at the "
         "receiver input pin, a coupled delay to its last 50% crossing.",
         "",
-        "The models are the ABCD model and the engine's 2π, 4π and 8π ladders, each with the "
-        "holder of the quiet victim and the Thevenin drivers of step 5a, fitted at the ABCD "
-        "line's effective capacitance. Each model searches its own window, and is compared at "
-        "its own extrema.",
+        "The models are the stepped engine of architecture section 5.4 on the ABCD line and on "
+        "the 2π, 4π and 8π ladders. Every cell at the four ports of the line is its "
+        "current-source stage model of section 5.3, with the DC current and charge tables of "
+        "build/stages: the victim and aggressor drivers at the near ends, and an inv_1 receiver "
+        "at each far end with the same A pin load on its output. A held driver is its stage "
+        "with the inputs in the state of its holder, given in section 3, and a switching driver "
+        "takes the same input ramp as the reference. Each model takes its own glitches and "
+        "quiet delays, sets and searches its own windows in the same way with the reference's "
+        "noise floor, and is compared at its own extrema.",
         "",
         *run_head(run),
         f"| OpenSTA | {check.sta} |",
         f"| ngspice runs | {runs} runs, {seconds:.1f} s inside ngspice (sessions, model loads "
         f"included), on {check.workers} workers, {check.seconds:.0f} s wall in all |",
+        f"| model evaluations | {evaluations} evaluations, {engine_runs} engine runs, "
+        f"{model_seconds:.1f} s of processor time, on the same workers |",
         f"| wire table | build/wires/{check.corner}.toml, Magic style {check.table.style} |",
         "",
         "## 3. Points",
@@ -1426,18 +1413,25 @@ def markdown(check, run):
         "",
         "## 8. Cost of a model evaluation",
         "",
-        "The seconds of one model's whole evaluation at a point (both glitches, the quiet "
-        "delays and the four searches, on one core, with the Thevenin drivers of the coupled "
-        "delays fitted once a point beforehand) are set beside the mean seconds of one "
-        "reference run of the same point in the table below.",
+        "A model's full evaluation of a point takes both glitches, the quiet delays with the "
+        "aggressor held low and high, and the least and greatest delay of each victim edge and "
+        "aggressor direction with its search, from the line's kernels on. Each evaluation runs "
+        "in one worker process on one core, and its processor seconds are set beside the "
+        "seconds inside ngspice of the reference of the same point (section 3) in the table "
+        "below. The share is the first over the second, and its target is 1%. The wall seconds "
+        "were taken on a machine shared with other work.",
         "",
-        "| level | reference run (s) | ABCD (s) | 2π (s) | 4π (s) | 8π (s) |",
-        "|---|---|---|---|---|---|",
+        "| level | model | engine runs | evaluation (s, CPU) | evaluation (s, wall) "
+        "| reference in ngspice (s) | share |",
+        "|---|---|---|---|---|---|---|",
     ]
     for reference in references:
-        mean = reference.seconds / max(reference.runs, 1)
-        costs = " | ".join(f"{result.seconds:.1f}" for result in check.models[reference.level])
-        lines.append(f"| {reference.level} | {mean:.1f} | {costs} |")
+        for result in check.models[reference.level]:
+            share = (f"{100 * result.seconds / reference.seconds:.1f}%"
+                     if reference.seconds > 0 else "no reference seconds")
+            lines.append(f"| {reference.level} | {result.name} | {result.runs} "
+                         f"| {result.seconds:.1f} | {result.wall:.1f} "
+                         f"| {reference.seconds:.1f} | {share} |")
     lines += ["", "## 9. Figures over half their budget", ""]
     if flagged:
         lines.append("The figures below take more than half of their budget.")
@@ -1477,6 +1471,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--drivers", default="build/drivers")
     parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--stages", default="build/stages")
     parser.add_argument("--table", help="wire table (default build/wires/CORNER.toml)")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--runs", default=str(RUNS))
@@ -1493,7 +1488,8 @@ def main(argv=None):
         else:
             record = run_record(command)
             check = run_check(arguments.corner, Path(arguments.drivers), Path(arguments.netlists),
-                              arguments.table, arguments.workers, Path(arguments.runs))
+                              arguments.table, arguments.workers, Path(arguments.runs),
+                              stages=Path(arguments.stages))
             with open(Path(arguments.runs) / "check.pickle", "wb") as stream:
                 pickle.dump((check, record), stream)
         text, flagged = markdown(check, record)

@@ -197,7 +197,9 @@ class Stage:
 
     def rail(self, vin):
         """Output voltage at which the current at a held input is zero."""
-        currents = np.array([self.dc(vin, vout) for vout in self.outputs])
+        outputs = np.asarray(self.outputs, dtype=float)
+        currents, _, _ = bilinear(self.current, self.inputs, outputs,
+                                  np.full(outputs.shape, float(vin)), outputs, self.name)
         try:
             return zero_current_voltage(self.outputs, currents, f"{self.name} at {vin:g} V")
         except DriverError as error:

@@ -1,22 +1,18 @@
 # ----------------------------------------------------------------------
-# xtalk.py  Glitch and coupled delay with Thevenin drivers
+# xtalk.py  Glitch and coupled delay with linear drivers
 # ----------------------------------------------------------------------
 
 import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-import numpy as np
-
-from .drivers import read_driver_file
 from .figures import (PEAK_LIMIT_V, FigureError, coupled_delay, delay_limit, full_swing, glitch,
                       is_number, search, skew_window)
-from .kit import CORNERS, Kit
-from .laplace import TERMS, HolderGlitch, LinearPair, TransformError, invert, ramp
+from .kit import CORNERS
+from .laplace import TERMS, LinearPair, TransformError
 from .libread import pin_capacitance
-from .modal import Line, ModelError, Terminations, far_end, pair_chain, terminate
+from .modal import Line, ModelError, Terminations, far_end
 from .reference import SECTIONS, Wire
-from .thevenin import fastest, read_tables, slowest, table_path
 from .wires import read_table
 
 
@@ -54,7 +50,7 @@ def edge_swing(edge, vdd):
 
 @dataclass(frozen=True)
 class Drive:
-    """Thevenin driver, a ramp behind a resistance.
+    """Linear driver, a ramp behind a resistance.
 
     start is the ramp's start after the driver input's 50% crossing and may
     be negative; duration is the ramp's 0 to 100% time.
@@ -102,7 +98,7 @@ def inputs(lead, skew):
 # ----------------------------------------------------------------------
 
 class Superposition:
-    """Far-end waveforms of a linear pair with Thevenin drivers on both lines.
+    """Far-end waveforms of a linear pair with linear drivers on both lines.
 
     pair is a laplace.LinearPair whose network carries the two drivers'
     resistances; each line's ramp is transformed on its own and the far ends
@@ -154,93 +150,6 @@ class Superposition:
         return self.pair.victim(victim_ramp=self.ramp("victim", victim_input, edge),
                                 aggressor_ramp=self.ramp("aggressor", aggressor_input, other),
                                 level=level)
-
-
-# ----------------------------------------------------------------------
-# Quiet victim with a holder
-# ----------------------------------------------------------------------
-
-def holder_window(case, holder, total):
-    """Settling time of the linear pair without its skew reach, and then the time for the
-    holder's half-supply current to move the victim's capacitance through the supply."""
-    capacitance = total + holder.capacitance
-    current = abs(holder.current(case.vdd / 2.0))
-    if not current > 0:
-        raise DriveError(f"holder at {holder.rail:g} V: no holding current at half the supply")
-    return case.window - case.reach + capacitance * case.vdd / current
-
-
-# ----------------------------------------------------------------------
-# Effective capacitance
-# ----------------------------------------------------------------------
-
-CEFF_ITERATIONS = 20
-CEFF_TOLERANCE  = 1e-3       # relative change that ends the iteration
-
-
-def near_end(chain, terminations, s):
-    """Near-end voltages per volt of near-end source, [victim, aggressor] by [victim, aggressor]."""
-    chain = np.asarray(chain)
-    solution = terminate(chain, terminations, s)
-    s = np.asarray(s, dtype=complex)
-    load = np.zeros(s.shape + (2, 2), dtype=complex)
-    load[..., 0, 0] = s * terminations.victim_load
-    load[..., 1, 1] = s * terminations.aggressor_load
-    return (chain[..., :2, :2] + chain[..., :2, 2:] @ load) @ solution
-
-
-def effective_capacitance(driver_at, chain, terminations, line, vdd, window, total, what="driver"):
-    """Capacitance that takes the same charge to the driver's 50% point as the line.
-
-    driver_at(load) gives the Drive of the switching line's driver at a lumped
-    load, and chain(s) the line's four-port chain matrix. Starting from the
-    total capacitance, the driver's ramp is run into the line with the other
-    line's driver resistance in place, and the charge delivered up to the near
-    end's 50% crossing, over half the swing, is the next load. The iteration
-    ends when the load moves by less than CEFF_TOLERANCE, and fails after
-    CEFF_ITERATIONS.
-    """
-    if line not in ("victim", "aggressor"):
-        raise DriveError(f"line {line!r} is neither victim nor aggressor")
-    if not (is_number(total) and total > 0):
-        raise DriveError(f"{what}: total capacitance {total!r} F must be positive")
-    if not (is_number(vdd) and vdd > 0):
-        raise DriveError(f"{what}: supply {vdd!r} V must be positive")
-    index = 0 if line == "victim" else 1
-    key = "victim_ohm" if index == 0 else "aggressor_ohm"
-    load = total
-    for _ in range(CEFF_ITERATIONS):
-        drive = driver_at(load)
-        if not isinstance(drive, Drive):
-            raise DriveError(f"{what}: driver_at gave {drive!r}, not a Drive")
-        network = replace(terminations, **{key: drive.resistance})
-
-        # source E, near end V = H E, driver charge (E - V) / (R s)
-        def near(s, network=network, drive=drive):
-            return near_end(chain(s), network, s)[..., index, index] * ramp(s, 0.0, drive.duration, vdd)
-
-        def charge(s, network=network, drive=drive):
-            source = ramp(s, 0.0, drive.duration, vdd)
-            return (source - near_end(chain(s), network, s)[..., index, index] * source) \
-                / (drive.resistance * s)
-        try:
-            _, voltage = invert(near, window)
-            _, delivered = invert(charge, window)
-        except (TransformError, ModelError) as error:
-            raise DriveError(f"{what}: {error}") from None
-        above = np.nonzero(voltage >= 0.5 * vdd)[0]
-        if above.size == 0 or above[0] == 0:
-            raise DriveError(f"{what}: the near end does not cross 50% inside {window:.4g} s")
-        at = above[0]
-        share = (0.5 * vdd - voltage[at - 1]) / (voltage[at] - voltage[at - 1])
-        updated = (delivered[at - 1] + share * (delivered[at] - delivered[at - 1])) / (0.5 * vdd)
-        if not (is_number(updated) and updated > 0):
-            raise DriveError(f"{what}: charge to the 50% point gave {updated!r} F")
-        if abs(updated - load) <= CEFF_TOLERANCE * load:
-            return float(updated)
-        load = float(updated)
-    raise DriveError(f"{what}: effective capacitance not settled in {CEFF_ITERATIONS} iterations "
-                     f"(last {load * 1e15:.4g} fF)")
 
 
 # ----------------------------------------------------------------------
@@ -296,7 +205,7 @@ def make_case(table, level, vdd, load, driver_ohm=DRIVER_OHM, multiple=1.0, leng
 
     length_um and sections, where given, replace the level's length and the
     section count of its converged ladder. drives, where given, replaces the
-    linear drivers of driver_ohm and RAMP on both lines with Thevenin drivers.
+    linear drivers of driver_ohm and RAMP on both lines.
     """
     entry = table.level(level)
     spacing = entry.at_multiple(multiple)
@@ -461,165 +370,13 @@ def model_figures(make_side, floor):
 
 
 # ----------------------------------------------------------------------
-# Cell drivers of a point
+# Cells of a point
 # ----------------------------------------------------------------------
 
 AGGRESSOR    = ("buf_8", "A")
 INPUT_MARGIN = 20e-12        # s, before an input ramp starts
-GUESS_OHM    = 10e3          # ohm, a slow driver that sizes the first windows
-
-
-@dataclass
-class Models:
-    corner:   str
-    vdd:      float
-    load:     float                       # F, receiver pin
-    holders:  dict = field(default_factory=dict)     # short cell -> [Holder]
-    tables:   dict = field(default_factory=dict)     # short cell -> [DriverTable]
-
-    def holder(self, cell, level):
-        found = [holder for holder in self.holders[cell] if holder.level == level]
-        if len(found) != 1:
-            raise CaseError(f"{cell}: {len(found)} holders held {level}")
-        return found[0]
-
-    def arc(self, cell, related, edge):
-        found = [table for table in self.tables[cell]
-                 if table.related == related and table.edge == edge]
-        if not found:
-            raise CaseError(f"{cell}: no Thevenin table of {related} with the output {edge}")
-        return found
-
-
-def load_models(corner, cells, drivers=Path("build/drivers"), library=None):
-    if corner not in CORNERS:
-        raise CaseError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
-    load = pin_capacitance(library or library_path(corner), *RECEIVER)
-    models = Models(corner, CORNERS[corner]["vdd"], load)
-    kit = Kit()
-    for cell in cells:
-        name = kit.cell_name(cell)
-        models.holders[cell] = read_driver_file(Path(drivers) / corner / f"{name}.toml")
-        models.tables[cell] = read_tables(table_path(drivers, corner, name))
-    return models
-
-
-def drive_of(thevenin):
-    return Drive(thevenin.resistance, thevenin.start, thevenin.duration)
-
-
-@dataclass
-class Point:
-    level:       str
-    victim:      str
-    related:     str
-    line:        Line
-    wire:        Wire
-    total:       float        # F, line and receiver with the coupling grounded
-    load:        float        # F, receiver pin
-    aggressor_transition: float
-    victim_transition:    float
-    drivers:     dict = field(default_factory=dict)   # name -> (table, thevenin, ceff)
-    engine:      dict = field(default_factory=dict)   # figure -> value
-    cells:       dict = field(default_factory=dict)   # figure -> value
-    crossings:   dict = field(default_factory=dict)   # figure -> (engine, cells)
-    skews:       dict = field(default_factory=dict)   # (edge, direction) -> s
-    holder_rows: list = field(default_factory=list)   # second simulation of the holder
-    runs:        int = 0
-    seconds:     float = 0.0
 
 
 def line_load(entry, spacing, receiver):
     """Ground and coupling capacitance of a line with its receiver, the coupling grounded."""
     return (spacing.cg + spacing.cc) * entry.length_um + receiver
-
-
-def fitted(models, cell, related, edge, transition, pick, point, terminations, line, window,
-           which):
-    """(table, Thevenin, Ceff) of a cell's arc in its picked side state at the line's Ceff."""
-    tables = models.arc(cell, related, edge)
-    table = pick(tables, transition, min(point.total, tables[0].max_capacitance))
-    usable, reason = table.applicable(point.total)
-    if not usable:
-        raise CaseError(f"{cell} at {point.level}: {reason}")
-
-    def driver_at(load):
-        return drive_of(table.at(transition, load))
-
-    ceff = effective_capacitance(driver_at, lambda s: pair_chain(line, s), terminations, which,
-                                 models.vdd, window, point.total, f"{cell} {related} {edge}")
-    return table, table.at(transition, ceff), ceff
-
-
-def engine_glitch(models, table, point, level, chain=None):
-    """Glitch of the engine with the victim's holder and the fitted aggressor, its lead and window.
-
-    The windows are those of the linear pair with the holder's resistance at
-    its rail on the victim, first with a slow guess for the aggressor. chain(s)
-    is the line's four-port chain matrix, by default the ABCD model's; the
-    aggressor is fitted on the ABCD model either way.
-    """
-    holder = models.holder(point.victim, level)
-    holding = Drive.linear(holding_ohm(models, point.victim, level), RAMP)
-    first = make_case(table, point.level, models.vdd, models.load,
-                      drives=Drives(holding, Drive.linear(GUESS_OHM, RAMP)))
-    edge = "rise" if level == "low" else "fall"
-    terminations = Terminations(holding.resistance, GUESS_OHM, models.load, models.load)
-    found, thevenin, ceff = fitted(models, AGGRESSOR[0], AGGRESSOR[1], edge,
-                                   point.aggressor_transition, fastest, point, terminations,
-                                   point.line, holder_window(first, holder, point.total),
-                                   "aggressor")
-    point.drivers[f"aggressor, victim {level}"] = (found, thevenin, ceff)
-    case = make_case(table, point.level, models.vdd, models.load,
-                     drives=Drives(holding, drive_of(thevenin)))
-    window = holder_window(case, holder, point.total)
-    swing = models.vdd if edge == "rise" else -models.vdd
-    lead = INPUT_MARGIN + max(0.0, -thevenin.start)
-    model = HolderGlitch(chain or (lambda s: pair_chain(point.line, s)), thevenin.resistance,
-                         models.load, models.load, holder, window)
-    response = model.response((lead + thevenin.start, thevenin.duration, swing))
-    return (glitch(response.time, response.far, holder.rail,
-                   f"engine glitch, {point.victim} held {level}"), lead, window)
-
-
-def holding_ohm(models, cell, level):
-    """A quiet line's driver, the holder's resistance at its rail."""
-    conductance = models.holder(cell, level).conductance_at_rail
-    if not conductance > 0:
-        raise CaseError(f"{cell} held {level}: conductance {conductance!r} S at the rail "
-                               f"must be positive")
-    return 1.0 / conductance
-
-
-def starting(edge):
-    return "low" if edge == "rise" else "high"
-
-
-def engine_delays(models, table, point):
-    """Thevenin drivers of both lines for each victim edge and aggressor direction.
-
-    Each line's driver is fitted at its own Ceff, taken with the other line
-    quiet: the aggressor held low by its holder, as in the cells' quiet runs,
-    and the victim held by its holder at the rail its edge starts from.
-    """
-    vdd = models.vdd
-    drives = {}
-    guess = make_case(table, point.level, vdd, models.load,
-                      drives=Drives(Drive.linear(GUESS_OHM, RAMP), Drive.linear(GUESS_OHM, RAMP)))
-    quiet_aggressor = holding_ohm(models, AGGRESSOR[0], "low")
-    for edge in EDGES:
-        quiet_victim = holding_ohm(models, point.victim, starting(edge))
-        victim = fitted(models, point.victim, point.related, edge, point.victim_transition,
-                        slowest, point,
-                        Terminations(GUESS_OHM, quiet_aggressor, models.load, models.load),
-                        point.line, guess.window, "victim")
-        point.drivers[f"victim {edge}"] = victim
-        for direction in DIRECTIONS:
-            other = aggressor_edge(edge, direction)
-            aggressor = fitted(models, AGGRESSOR[0], AGGRESSOR[1], other,
-                               point.aggressor_transition, fastest, point,
-                               Terminations(quiet_victim, GUESS_OHM, models.load, models.load),
-                               point.line, guess.window, "aggressor")
-            point.drivers[f"aggressor {other}, victim {edge}"] = aggressor
-            drives[(edge, direction)] = Drives(drive_of(victim[1]), drive_of(aggressor[1]))
-    return drives

@@ -6,8 +6,8 @@ coxtalk design review
 ========
 
 This table follows the findings of the *Design review of the architecture*
-(sections 2, 4, 5, 6 and 7), whose second to fifth rounds are the
-findings R1 to R26. Each row gives the failing case in one line, its
+(sections 2, 4, 5, 6, 7 and 8), whose second to sixth rounds are the
+findings R1 to R40. Each row gives the failing case in one line, its
 severity, the fix that the plan or the code now carries (or the reason for
 none), and the test or run that covers it. Where the part is not built yet,
 the row names the step of the plan (*coxtalk architecture*, section 13) that
@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P25 are the project's own findings, seen while building steps 1 to 5a2
+Rows P1 to P31 are the project's own findings, seen while building steps 1 to 5a3
 and in the repairs after steps 2 and 3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -193,12 +193,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - medium
      - A driver is used only within its table range, the others listed as
        not applicable at 4000 um with the reason (section 5.3).
-     - The Thevenin driver tables refuse a load past their max_capacitance
-       and report it as not applicable with its reason
-       (tests/test_thevenin.py, test_load_past_max_capacitance_is_not_applicable,
-       0.1% past and 0.1% inside). *Cell drivers against the cells*,
-       section 4, lists each candidate victim at each length. The
-       validation set that skips the points comes in step 5b.
+     - The Thevenin drivers that refused such a load were removed in step
+       5a3, and the stage models have no load range of their own.
+       *Cell drivers against the cells*, section 8, lists each candidate
+       victim at each length against its max_capacitance
+       (coxtalk/driver_check.py, applicability; tests/test_driver_check.py,
+       test_applicability_just_past_max_capacitance, 0.1% past and 0.1%
+       inside, in both orders). The validation set that skips the points
+       comes in step 5b2.
    * - R1
      - nand3_1 holding high with A, B and C low has three PMOS on, with
        one input low only one, so a holder and reference taken all low give
@@ -212,10 +214,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        tests/test_drivers.py, test_nand3_1_weakest_high_is_one_pmos: 109.23
        uA with A low and B, C high against 327.68 uA all low (0.333) at
        half the supply, and test_weakest_unequal_in_both_orders for the
-       pick. Glitch aggressors take the fastest side state and switching
-       victims the slowest (coxtalk/thevenin.py,
-       test_fastest_and_slowest_in_both_orders). The reference in the same
-       states comes in step 5b.
+       pick. The reference runs each held victim in its holder's state
+       (*Transistor-level reference*, section 3). The Thevenin drivers that
+       took the fastest and slowest side states were removed in step 5a3,
+       and each arc of the stage models built so far has one sensitizing
+       state, so the side-state pick for stages comes with the other cells
+       in step 5b2 (pending row model:stages:other_cells).
    * - R2
      - A skew window that starts at zero or is centred on zero misses a
        200 ps buf_8 aggressor against a 60 ps victim, and every run gives
@@ -248,12 +252,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        direction, least and greatest taken for the views only
        (section 6.3).
      - tests/test_xtalk.py, test_r4_swapped_directions_fail_both_direction_rows
-       holds the case above, and test_thevenin_delay_against_ladder holds
-       the engine with unequal Thevenin drivers to the ngspice ladder of the
-       same drivers for each victim edge and aggressor direction on its
-       own. The fault tests/faults/aggressor_edge_reversed.patch inverts
-       the aggressor's edge in the model's superposition and fails all
-       four of those tests (signoff's faults check). It moves to the
+       holds the case above. `python -m coxtalk.driver_check --ci` holds the
+       engine with stage models to the ngspice playback of the same tables
+       for each victim edge and aggressor direction on its own, at one skew
+       each, and the fault tests/faults/aggressor_edge_reversed.patch
+       inverts the aggressor drive's edge in the engine's coupled runs
+       (coxtalk/point.py, StageSide.play), which fails all four direction
+       rows at 200 um (signoff's faults check, row P28). It moves to the
        coupled-delay row with the benches of step 5c.
    * - R5
      - A negative least net delay becomes zero as a Verilog specify delay,
@@ -343,8 +348,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        with the victim-low peak 120.944 mV off the model; without it the
        test passes. The fault moves to the binding row of the ABCD peak
        with the benches of step 5c (pending row xtalk:benches). The
-       aggressor-edge fault is a [[fault]] of step 5a against the
-       coupled-delay comparison with Thevenin drivers (row R4).
+       aggressor-edge fault is a [[fault]] against the stage-model engine's
+       check with the ngspice playback at 200 um (rows R4 and P28).
    * - R13
      - With the clock held low the slave of sdfxtp_1 keeps Q and with it
        held high the master does, so no input state sets the level and a
@@ -470,8 +475,10 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        (R26).
      - Steps 5a3, 5b2 and 5c, not built. The seconds a run and the probes
        a search are measured by the run of step 5b1 (*Transistor-level
-       reference*, run of 2026-12-24 04:42 UTC, 367 ngspice runs). Pending
-       rows xtalk:full_set_table and xtalk:benches.
+       reference*, run of 2026-12-24 04:42 UTC, 367 ngspice runs on 7
+       workers, and run of 2026-12-24 22:32 UTC, 377 ngspice runs on 2
+       workers). Pending rows xtalk:full_set_table and
+       xtalk:benches.
    * - R22
      - At 200 um a nand3_1 victim's near end reached -0.825 V and 2.516 V
        at the ends of the skew windows at tt (-0.754 V and 2.578 V at
@@ -484,8 +491,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        2 VDD, the inv_1 tables built from its netlist reach both ends, and
        a garbled axis fails), and *Stage models against the cells*, section
        5, which gives the least and greatest near-end voltage of every
-       variant. The engine at both ends of the 200 um skew window is step
-       5a3, not built (pending row model:current_source_drivers).
+       variant. The engine at both ends of the 200 um skew window of each
+       victim edge and aggressor direction, with the window and skews of
+       its own point evaluation, is run by `python -m coxtalk.driver_check
+       --ci` in CI (`make playback-ci`), which fails on a victim near end
+       or receiver input outside its table, and *Cell drivers against the
+       cells*, section 6, gives the least and greatest voltage there.
+       tests/test_driver_check.py, test_ends_just_inside_and_past_the_tables
+       and test_window_ends_run_both_ends_of_every_window.
    * - R23
      - inv_1's A pin has 1.60 fF of device capacitance at tt, of which only
        0.57 fF goes to Y, and with the Miller share alone at the far end a
@@ -535,10 +548,144 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        (10 runs), the 200 um coupled delays at ss and ff are held by the
        committed table, and step 5a3 times the stepped run and cuts steps,
        Newton work or probes where the share is over 1%.
-     - Steps 5a3 (the engine's seconds a point) and 5c (the count), not
-       built. This step adds the stage build and the 200 um playback to CI
-       (README, section 9). Pending rows model:current_source_drivers and
-       xtalk:benches.
+     - *Cell drivers against the cells*, section 7, gives the seconds of
+       one stepped run and of a point's full evaluation on one core beside
+       the reference's seconds inside ngspice. After the cuts of row P30 the
+       share is 1.6%, 2.0% and 2.4% at 20, 200 and 4000 um (run of
+       2026-12-24 23:07 UTC, against the reference's run of 2026-12-24
+       22:32 UTC), still over 1% (row R30), and the compiled loop is step 5a5 (pending
+       row model:engine_share). The count is step 5c (pending row
+       xtalk:benches). CI runs the stage build, the 200 um playback and the
+       engine's check against the playback (README, section 10).
+   * - R27
+     - At a held-out 200 um point a moved window's skews differed from the
+       earlier probes in their last bits, the best probe's near twin became
+       one side of its bracket, and the least same-direction falling delay
+       came out 4.3 ps above the model's own minimum (1.20 times the limit).
+     - high
+     - Coarse skews from whole-number indices on one lattice, compared by
+       index (architecture, section 6.3).
+     - Step 5a4, not built. The searches of this step still take the
+       skews of numpy's linspace (coxtalk/figures.py).
+   * - R28
+     - At 200 um the nand3_1 victim held high reaches 919.8 mV, past half
+       the supply, so the greatest delay with an opposite aggressor still
+       lies at a window end after three moves.
+     - high
+     - Such a point is a functional noise failure, and its greatest delay
+       of that edge and direction is compared on neither side (section 6.3,
+       with R36 and R37).
+     - Step 5a4, not built. Pending row
+       xtalk:search:intermediate/rise_opposite, where the engine's search of
+       this step ends the same way.
+   * - R29
+     - The validation set was costed at 8 to 14 s a run, where step 5b1
+       measured 1.8, 3.5 and 9.5 s a run at 20, 200 and 4000 um.
+     - medium
+     - Sections 6.2 and 11 give the measured cost, and the validation set
+       is filed again as step 5b2b.
+     - The run of *Transistor-level reference* of 2026-12-24 04:42 UTC
+       (section 2), on 7 workers; its run of 2026-12-24 22:32 UTC on 2
+       workers measured 1.2, 2.3 and 6.2 s a run (section 3). The set itself is step 5b2b, not built (pending row
+       xtalk:full_set_table).
+   * - R30
+     - The stepped engine with stage models takes 8 to 15% of the
+       reference's seconds inside ngspice for a whole point, not 1%, most
+       of it numpy's overhead in each Newton iteration.
+     - medium
+     - The step loop is compiled with numba (section 5.4, R34, R35).
+     - *Cell drivers against the cells*, section 7, gives the share of this
+       step's engine, 1.6%, 2.0% and 2.4% at 20, 200 and 4000 um after the
+       cuts of row P30 (run of 2026-12-24 23:07 UTC, against the reference's
+       run of 2026-12-24 22:32 UTC). A run of 2026-12-24 21:45 UTC put it
+       at 3.5%, 5.9% and 6.8% against the reference's run of 04:42 UTC on
+       7 workers, with a full evaluation of 7.2, 29.1 and 70.5 s where the
+       later run took 2.2, 7.0 and 15.9 s; the cause of that difference is
+       not traced. The compiled loop is step 5a5, not built (pending row
+       model:engine_share).
+   * - R31
+     - a221oi_1's 2 ns rise window at 200 um with a twin tolerance of a
+       thousandth of an interval left 500 of 500 simulated searches
+       unresolved, and a fixed cap of 16 refining steps is marginal there.
+     - medium
+     - No tolerance; lattice skews compared by index, and the refining cap
+       taken from the window (section 6.3).
+     - Step 5a4, not built.
+   * - R32
+     - An edit of the Liberty writer or step 6's CCS noise groups stale
+       every validation table at once, about 10 core-hours to refresh.
+     - medium
+     - The hash covers the Liberty values that validation reads, the merge
+       moves to a module of its own, and results are kept per pair under
+       the pair's own hash (section 6.2).
+     - Step 5b2, not built (pending row xtalk:full_set_table).
+   * - R33
+     - Two diagonal points give two extremum skews under one row key, so a
+       replay of the other point's skew reads a least delay 16 to 65 ps
+       high, and the bench runs at every corner.
+     - medium
+     - Rows keyed by spacing and aggressor transition, the bench pinned to
+       the first diagonal point, and the bench and fault counted at three
+       corners (section 9.4).
+     - Step 5c, not built (pending row xtalk:benches).
+   * - R34
+     - numba's disk cache freezes module globals at compile time and does
+       not see an edit in another file, so a lowered Newton limit or a fault
+       patch could run stale code.
+     - high
+     - Every compiled function in coxtalk/engine.py with its limits as
+       arguments, nothing cached on disk (section 5.4).
+     - Step 5a5, not built. The engine of this step is not compiled, and
+       its limits are read at run time (tests/test_engine.py,
+       test_newton_that_cycles_names_the_point_run_and_time).
+   * - R35
+     - At 4000 um the history transform took about 73 ms a run, 8.8 s of
+       the 10 s target over 120 runs.
+     - medium
+     - Each block's transform sized to the steps that remain, and the
+       4000 um step coarsened where the fifth-of-budget rule allows
+       (section 5.4).
+     - Step 5a5, not built (pending row model:engine_share).
+   * - R36
+     - A noise-failure rule decided by the reference alone scores a model
+       that misses the failure as clean, and the delay moves about 44 ps
+       per mV just under half the supply.
+     - high
+     - Each side decides from its own glitch, and a band of the peak limit
+       around half the supply is compared on neither side (section 6.3).
+     - Step 5a4, not built.
+   * - R37
+     - A search still at a window end after its moves raised, so a point
+       lost all eight delay figures, and a fault could count as caught by a
+       crash.
+     - high
+     - The search returns an unbounded extremum named by its row, a miss
+       where a value is expected (sections 6.3, 9.4).
+     - Step 5a4, not built. This step keeps a failed search's message
+       under its own row while the other figures stand (row P27).
+   * - R38
+     - A rebuild that moves buf_8's cell_fall by 1.5% at the 4000 um load
+       flips the reference's path check while a hash of the header, pin
+       capacitances and max_capacitance stays the same.
+     - high
+     - The hash takes the parsed header and the NLDM and capacitance
+       groups of the pair's cells and of the receiver, without the CCS
+       noise groups (section 6.2).
+     - Step 5b2, not built (pending row xtalk:full_set_table).
+   * - R39
+     - A replay at the recorded skew of a crossing-count jump reads the
+       other side, about 290 ps against 752 ps.
+     - medium
+     - The table records the skew a quarter bracket inside the jump on the
+       best's side, and the bench checks its crossing count (section 9.4).
+     - Step 5c, not built (pending row xtalk:benches).
+   * - R40
+     - The delay bench and the glitch faults' reruns at three corners come
+       to about 200 runs, not 170.
+     - low
+     - The count takes every fault rerun at all three corners, printed per
+       bench (section 9.4).
+     - Step 5c, not built (pending row xtalk:benches).
    * - P1
      - Yosys given one ``-liberty`` per written file of a corner fails to
        map: its merged conversion fails and ABC then refuses each one-cell
@@ -743,8 +890,9 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        one, which a review of the change caught.
      - tests/test_figures.py, test_tail_that_only_nears_quiet_is_no_interaction
        (both senses, tails on both sides) and
-       test_tail_on_the_sought_side_still_fails. tests/test_xtalk.py, the
-       case above, where model and ladder both give 115.936 ps.
+       test_tail_on_the_sought_side_still_fails. The test of the case
+       above, where model and ladder both gave 115.936 ps, left
+       tests/test_xtalk.py with the Thevenin drivers in step 5a3.
    * - P14
      - A dc sweep of the output of dfxtp_1 with the clock held low lost
        the stored bit at its second point and settled at 0.78 V, with no
@@ -813,8 +961,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - None yet. The search names the case and fails, the case has no
        figure, and how such a delay is bounded for the views is for the
        plan to say.
-     - *Transistor-level reference*, section 6, run of 2026-12-24 04:42
-       UTC. Pending row xtalk:search:intermediate/rise_opposite.
+     - *Transistor-level reference*, section 6, runs of 2026-12-24 04:42
+       and 22:32 UTC. Pending row xtalk:search:intermediate/rise_opposite.
    * - P20
      - The quiet delay depends on the level at which the aggressor's line
        is held: 528.6 ps with buf_8 held low against 485.6 ps held high for
@@ -886,6 +1034,104 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - The skew of the coupled runs is rounded to 0.1 ps, and every variant
        runs at the same rounded skew.
      - The 4000 um coupled delays of *Stage models against the cells*.
+   * - P26
+     - With four kernel points a step, the first step of a near-capacitive
+       line's kernel lay 2.2e-4 under h/C, and the stepped engine's 200 um
+       glitch with linear stages lay 0.7 to 1 mV off the Laplace engine.
+     - medium
+     - Sixteen kernel points a step (coxtalk/engine.py, OVERSAMPLE), which
+       cost 0.35 s of kernels a point at 200 um and 0.69 s at 4000 um.
+     - tests/test_engine.py, test_linear_stages_give_the_laplace_far_ends
+       (exactly linear stages against the Laplace engine's far ends at one
+       point), and the engine against the playback in *Cell drivers
+       against the cells*, section 4.
+   * - P27
+     - At 200 um the greatest delay of the rising nand3_1 victim with an
+       opposite aggressor still lay at a window end after three moves in
+       the engine as in the reference, and the error of that one search
+       ended the batch of all four, so the point lost every coupled delay.
+     - medium
+     - A search that fails keeps its message under its own victim edge and
+       aggressor direction and asks for no more probes, while the others
+       go on (coxtalk/figures.py, SearchFailure; coxtalk/point.py,
+       PointFigures.errors). A garbled or missing reply still raises.
+     - tests/test_figures.py (a failing job beside passing ones in both
+       orders) and tests/test_point.py,
+       test_failed_search_keeps_the_other_figures. The case stays in
+       pending row xtalk:search:intermediate/rise_opposite until step 5a4.
+   * - P28
+     - The aggressor-edge fault's patch changed the Thevenin superposition,
+       which step 5a3 removes, so it would no longer apply.
+     - medium
+     - The patch is cut again onto the engine's coupled runs
+       (coxtalk/point.py, StageSide.play), where it inverts the aggressor
+       drive's edge, and its check is the engine against the playback at
+       200 um (`python -m coxtalk.driver_check --ci --levels intermediate`).
+     - signoff's faults check with the fault's [[fault]] entry. Applied to
+       a copy of the tree, the patch failed all four direction rows of the
+       check (exit 1), and the check passes without it in CI
+       (`make playback-ci`).
+   * - P29
+     - The ABCD and ladder checks still evaluate a point with linear
+       drivers by the Laplace engine's superposition (coxtalk/xtalk.py,
+       model_figures), not by the stage-model point evaluation
+       (coxtalk/point.py, evaluate) that the driver check and the
+       reference's models call, so the project has two point evaluations.
+     - low
+     - None in this step. The linear-driver rows check the line models
+       against the ngspice ladder with resistive drivers and capacitive
+       receivers, which the stage-model evaluation does not take; a linear
+       stage with a capacitive receiver stage in coxtalk/point.py would
+       serve both, with the pages of both checks run again.
+     - Open. tests/test_layering.py, test_no_check_module_imports_another,
+       holds the part of the layering that is built: no check module
+       imports another.
+   * - P30
+     - At a 0.5 ps step and a Newton tolerance of 1e-9 V the engine's
+       batches took 4.1 to 4.3 times the seconds of the same batches at
+       2 ps and 1e-6 V (0.8 against 0.2 s at 20 um, 3.2 against 0.8 s at
+       200 um, 6.6 against 1.6 s at 4000 um), and a stage's zero-current
+       voltage was found by one table lookup a grid point at the start of
+       every run.
+     - low
+     - The step is 2 ps and the Newton tolerance 1 uV (coxtalk/engine.py).
+       Every figure of each length's full evaluation is run again at
+       0.5 ps and 1e-9 V at its own skew and may not move by a fifth of its
+       budget, which fails the check. The most was 14% of a fifth, the
+       least same-direction rising delay at 200 um (18.93 against
+       18.98 ps), with one figure taken at a jump of the crossing count
+       (row P31). The zero-current voltage takes one vectorised lookup a
+       stage.
+     - *Cell drivers against the cells*, sections 5 and 7 (run of
+       2026-12-24 23:07 UTC). tests/test_driver_check.py,
+       test_uncut_rows_just_inside_and_past_a_fifth and
+       test_uncut_run_lacking_a_figure_fails. tests/test_engine.py,
+       test_linear_stages_give_the_laplace_far_ends at 0.5 ps within 0.5 mV
+       and at the engine's step within 3 mV, and
+       test_newton_limit_and_tolerance_are_the_engines_own.
+   * - P31
+     - The 200 um least same-direction falling delay of the full evaluation
+       lies at a jump of the crossing count (3 crossings before the skew of
+       -162.77 ps, 1 after), and the run before the cuts at that one skew
+       fell on the other side of the jump: -0.38 ps with 3 crossings
+       against the cut run's -28.19 ps with 1, 69.5 times a fifth of the
+       budget, which failed the check (a run started at 2026-12-24 22:54
+       UTC, whose page the run of 23:07 UTC replaced). A scan
+       of both runs over -166 to -158.5 ps in 0.5 ps steps put the jump
+       between -163.0 and -162.5 ps in both, and the two within 0.05 ps of
+       each other on the side with 1 crossing.
+     - medium
+     - Where the run before the cuts gives another crossing count than the
+       cut run at an extremum's skew, it is taken on the cut run's side of
+       the jump, at the edge found by steps of 0.25 ps outward (8 on each
+       side) and 10 halvings, and the page gives the figure at the skew
+       and at the edge. No side within 2 ps fails the check.
+     - *Cell drivers against the cells*, section 7 (run of 2026-12-24
+       23:07 UTC): -28.21 ps at the edge, -162.731 ps, against -28.19 ps.
+       tests/test_driver_check.py,
+       test_branch_edge_finds_the_edge_on_either_side,
+       test_branch_edge_just_inside_and_past_its_steps and
+       test_uncut_figure_at_a_jump_is_taken_at_the_edge.
 
 3. Reading of the early drop
 ============================

@@ -7,9 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from coxtalk.figures import (GOLDEN, FigureError, Probe, SearchError, SearchJob, coupled_delay,
-                             delay_limit, full_swing, glitch, next_skew, pick, search, search_many,
-                             skew_window)
+from coxtalk.figures import (GOLDEN, FigureError, Probe, Search, SearchError, SearchFailure,
+                             SearchJob, coupled_delay, delay_limit, full_swing, glitch, next_skew,
+                             pick, search, search_many, skew_window)
 
 PS = 1e-12
 VDD = 1.8
@@ -573,11 +573,56 @@ def test_search_many_together_takes_fewer_rounds():
             assert abs(other.delay - one.delay) < delay_limit(one.delay) / 4
 
 
+def edge_a(skew):
+    return QUIET + 0.1 * skew, 1
+
+
+EDGE_A = (SearchJob("edge A", 0.0, 400 * PS, QUIET, FLOOR), edge_a)
+
+
 @pytest.mark.parametrize("together", [False, True])
 def test_search_many_names_job_at_window_end(together):
-    edge = (SearchJob("edge A", 0.0, 400 * PS, QUIET, FLOOR), lambda skew: (QUIET + 0.1 * skew, 1))
-    with pytest.raises(SearchError, match="edge A: least delay still at a window end"):
-        run_many([LOCKSTEP[0], edge], together)
+    found = run_many([LOCKSTEP[0], EDGE_A], together)
+    assert isinstance(found[1], SearchFailure) and found[1].name == "edge A"
+    assert found[1].message.startswith("edge A: least delay still at a window end after 3 moves")
+    assert isinstance(found[0], Search)
+
+
+def test_search_many_keeps_the_jobs_around_a_failed_one():
+    probed = []
+
+    def recorded(skew):
+        probed.append(skew)
+        return edge_a(skew)
+
+    pairs = [LOCKSTEP[0], (EDGE_A[0], recorded), LOCKSTEP[1]]
+    found = run_many(pairs)
+    for index in (0, 2):
+        job, curve = pairs[index]
+        assert found[index] == search(curve, job.centre, job.width, job.quiet, job.floor, job.name)
+
+    # the failed job asked for exactly the probes that search made before it raised
+    failed = found[1]
+    assert isinstance(failed, SearchFailure)
+    with pytest.raises(SearchError) as alone:
+        search(edge_a, 0.0, 400 * PS, QUIET, FLOOR, name="edge A")
+    assert failed.message == str(alone.value)
+    assert [probe.skew for probe in failed.probes] == sorted(set(probed))
+    assert found.probes == sum(len(each.probes) for each in found)
+
+
+def test_search_many_with_a_failed_job_still_fails_a_garbled_reply():
+    # the third job's delays turn to NaN once edge A has failed and asks for no more
+    def evaluate_many(requests):
+        failed = all(index != 1 for index, _ in requests)
+        replies = [(edge_a if index == 1 else smooth)(skew) for index, skew in requests]
+        return [(math.nan, 1) if index == 2 and failed else reply
+                for (index, _), reply in zip(requests, replies)]
+
+    jobs = [SearchJob(name, 0.0, 400 * PS, QUIET, FLOOR)
+            for name in ("A7 rise", "edge A", "A7 fall")]
+    with pytest.raises(SearchError, match="A7 fall: delay at skew .* is not a number"):
+        search_many(jobs, evaluate_many)
 
 
 @pytest.mark.parametrize("garble, message", [

@@ -465,3 +465,135 @@ def test_page_of_an_unreadable_run_fails(tmp_path):
     garbled.write_bytes(b"garbled")
     with pytest.raises(check.ReferenceCheckError, match="no run of the check"):
         check.read_run(garbled)
+
+
+# ----------------------------------------------------------------------
+# Models of a point
+# ----------------------------------------------------------------------
+
+from coxtalk.engine import EngineError
+from coxtalk.playback import Part, PlaybackError, Setup
+from coxtalk.point import PointFigures
+
+
+def part(short, related, transition, levels=("low", "high")):
+    holders = {level: SimpleNamespace(state=((related, level == "high"), ("B", True)))
+               for level in levels}
+    return Part(short=short, name=f"sky130_fd_sc_hd__{short}", netlist=Path(), ports=(),
+                related=related, output="Y", pg=(), state=(("B", True), ("C", True)),
+                inverting=True, transition=transition, stages=(), holders=holders)
+
+
+def model_setup(victim="nand3_1", aggressor="buf_8", receiver="inv_1", levels=("low", "high")):
+    return Setup(corner=CORNER, level="intermediate", vdd=VDD, temp=25.0, models="",
+                 process="tt", spans={"rise": 0.6, "fall": 0.6}, wire=WIRE, line="line",
+                 sections=64, load=2.4e-15, victim=part(victim, "A", 0.0231e-9, levels),
+                 aggressor=part(aggressor, "A", 0.0282e-9, levels),
+                 receiver=part(receiver, "A", 0.0231e-9, ()))
+
+
+def test_point_setup_takes_the_points_victim_and_transition():
+    setup = model_setup()
+    found = check.point_setup(setup, "nand3_1", "A")
+    assert found.victim.transition == check.TRANSITION
+    assert found.aggressor.transition == check.TRANSITION
+    assert found.receiver.transition == 0.0231e-9
+    assert setup.victim.transition == 0.0231e-9 and setup.aggressor.transition == 0.0282e-9
+    assert found.victim.state == setup.victim.state and found.line == "line"
+    held = check.held_states(found)
+    assert held[("victim", "high")] == (("A", True), ("B", True))
+    assert held[("aggressor", "low")] == (("A", False), ("B", True))
+
+
+@pytest.mark.parametrize("victim, related, role", [
+    ("buf_8", "A", "victim"), ("nand3_1", "B", "victim")])
+def test_point_setup_refuses_another_victim(victim, related, role):
+    with pytest.raises(check.ReferenceCheckError,
+                       match=f"setup's {role} is nand3_1 A, not the point's {victim} {related}"):
+        check.point_setup(model_setup(), victim, related)
+
+
+def test_point_setup_refuses_another_aggressor_or_receiver():
+    with pytest.raises(check.ReferenceCheckError, match="setup's aggressor is nand3_1 A"):
+        check.point_setup(model_setup(aggressor="nand3_1"), "nand3_1", "A")
+    with pytest.raises(check.ReferenceCheckError, match="setup's receiver is buf_8 A"):
+        check.point_setup(model_setup(receiver="buf_8"), "nand3_1", "A")
+
+
+def test_held_states_without_a_holder_fail():
+    with pytest.raises(PlaybackError, match="no holder held high"):
+        check.held_states(model_setup(levels=("low",)))
+
+
+class StatedSide:
+    def __init__(self, setup, chain, name):
+        self.setup, self.chain, self.name = setup, chain, name
+
+
+def stated_evaluation(failing, floors):
+    """evaluate() of a stand-in side: the model named failing raises, 2pi loses one search."""
+
+    def evaluate(side, floor):
+        floors.append((side.name, side.chain, floor))
+        if side.name == failing:
+            raise EngineError(f"{side.name}: Newton iteration did not converge")
+        found = PointFigures(side.name, runs=90, seconds=1.0)
+        for figure in check.figure_names():
+            found.figures[figure] = 100e-12
+            found.crossings[figure] = 1
+        found.windows = {("rise", "same"): (-1e-11, 2e-10)}
+        if side.name == "2pi":
+            for sense in check.SENSES:
+                del found.figures[f"{sense} delay, victim fall, aggressor opposite"]
+            found.errors = {("fall", "opposite"): "greatest delay still at a window end"}
+        return found
+
+    return evaluate
+
+
+@pytest.mark.parametrize("failing", ["ABCD", "8pi"])
+def test_failed_evaluation_keeps_its_error_and_the_others_go_on(monkeypatch, failing):
+    floors = []
+    monkeypatch.setattr(check, "StageSide", StatedSide)
+    monkeypatch.setattr(check, "chain_of", lambda model, line: f"chain {model} of {line}")
+    monkeypatch.setattr(check, "evaluate", stated_evaluation(failing, floors))
+    reference = SimpleNamespace(level="intermediate", floor=0.3e-12)
+    found = check.run_models({"intermediate": model_setup()}, [reference], 1, log=lambda _: None)
+
+    results = {result.name: result for result in found["intermediate"]}
+    assert list(results) == ["ABCD", "2pi", "4pi", "8pi"]
+    assert floors == [(name, f"chain {model} of line", 0.3e-12)
+                      for name, model in zip(results, check.MODELS)]
+    failed = results[failing]
+    assert failed.figures == {} and set(failed.errors) == set(check.PARTS)
+    assert all("did not converge" in message for message in failed.errors.values())
+    assert failed.seconds >= 0.0
+    lost = results["2pi"]
+    assert lost.errors == {("fall", "opposite"): "greatest delay still at a window end"}
+    assert len(lost.figures) == len(check.figure_names()) - 2
+    assert lost.runs == 90 and lost.windows == {("rise", "same"): (-1e-11, 2e-10)}
+    for name in set(results) - {failing, "2pi"}:
+        assert results[name].errors == {}
+        assert set(results[name].figures) == set(check.figure_names())
+    assert check.model_error(failed, "quiet delay, victim fall").endswith("did not converge")
+    assert check.model_error(lost, "least delay, victim fall, aggressor opposite") == \
+        "greatest delay still at a window end"
+
+
+def test_page_gives_each_evaluation_beside_the_reference():
+    reference = stated_point("intermediate")
+    evaluated = check.ModelResult("ABCD", runs=103, seconds=4.0, wall=5.5)
+    failed = check.ModelResult("2pi", seconds=0.5, wall=0.6,
+                               errors={part: "x: Newton iteration did not converge"
+                                       for part in check.PARTS})
+    stated = check.Check(CORNER, VDD, 2.4e-15, SimpleNamespace(style="ngspice()"), [reference],
+                         {"intermediate": [evaluated, failed]}, 3, 600.0, "ngspice-45", "3.1.0")
+    text, flagged = check.markdown(stated, {"command": "python -m coxtalk.reference_check",
+                                            "date": "a date", "ngspice": "ngspice-45"})
+    assert "| intermediate | ABCD | 103 | 4.0 | 5.5 | 100.0 | 4.0% |" in text
+    assert "| intermediate | 2pi | 0 | 0.5 | 0.6 | 100.0 | 0.5% |" in text
+    assert "| intermediate | 2pi | victim fall, aggressor opposite | x: Newton iteration" in text
+    assert "| model evaluations | 2 evaluations, 103 engine runs, 4.5 s of processor time" in text
+    assert "reported and gates nothing" in text
+    assert "Thevenin" not in text and "holder of the quiet victim" not in text
+    assert any("2pi, glitch peak, victim low: no figure (x: Newton" in item for item in flagged)

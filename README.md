@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. The cells drive the lines through their own models, a nonlinear holder for a quiet victim and a Thevenin driver for a switching line, both taken from the project's ngspice runs of the extracted netlists. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, while the engine still runs the holders and Thevenin drivers until it takes the stages at all four ports. The views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, and the engine steps the line as a four-port with the stage models at all four ports, drivers at the near ends and receivers at the far ends, held to that playback. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length, with the same engine beside it. The views are not built yet, and signoff/pending lists every part that is missing.
 
 Three-state and clocked cells are measured as follows.
 
@@ -24,7 +24,7 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 | `make` | builds the Python environment, extracts the nine cells of the tt library, characterises them at tt_025C_1v80 into build/lib/ (about 55 minutes on 8 cores), and writes the wire tables of the three corners into build/wires/ |
 | `make test` | builds the Python environment and runs the tests |
 
-`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/. `make ladders` writes the wire tables and then rewrites *The 2π, 4π and 8π ladders* (docs/ladders.md), 162 ngspice runs in about a minute on 2 workers. `make drivers` writes the holders and Thevenin drivers of the nine cells at tt into build/drivers/tt_025C_1v80/ (in the runs of 2026-12-23, 55 s for the holders and 1874 s for the Thevenin runs on 2 workers, 3517 s inside ngspice, most of it a221oi_1 and sdfxtp_1), and `make drivers-check` then rewrites *Cell drivers against the cells* (docs/drivers.md), 30 ngspice runs in about 3.5 minutes on 2 workers.
+`make wires` writes the wire tables alone (build/wires/CORNER.toml, 69 Magic runs in about 6 s on 8 cores), and `make wires-doc` rewrites *Wire parameters of the coupled pair* (docs/wires.md) from a fresh tt run. `make abcd-check` writes the wire tables and then rewrites *The ABCD model against the ngspice ladder* (docs/abcd-check.md), 51 ngspice runs in about a minute on 2 workers (WORKERS sets the count), with the victim's far-end transfer against frequency for each length in build/abcd/. `make ladders` writes the wire tables and then rewrites *The 2π, 4π and 8π ladders* (docs/ladders.md), 162 ngspice runs in about a minute on 2 workers. `make drivers` writes the holders of the nine cells at tt into build/drivers/tt_025C_1v80/ (55 s on 2 workers in the run of 2026-12-23), and `make drivers-check` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices and rewrites *Cell drivers against the cells* (docs/drivers.md), 48 ngspice runs and the engine's runs in about 12 minutes on 2 workers.
 
 The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
@@ -70,13 +70,7 @@ spicelib is not used to edit the ladder decks, because the project writes them w
 
 A quiet victim is held by its holder (coxtalk/drivers.py, decks/holder_dc.sp): the current of its output against the output voltage, from -0.5 V to 0.5 V past the supply in 5 mV steps, with the inputs held in the weakest state for that level, and the output node capacitance, the mean small-signal capacitance from the rail to half the supply. The weakest state is found by comparing the holding current at half the supply over every input state that gives the level, and ebufn_2 is held only while enabled. A flip-flop's bit is written by a short clocked transient, and the sweep starts from it with .nodeset, once with the clock low and once high, the weaker kept. Every sweep point is an operating point of its own, because a dc sweep of dfxtp_1 in ngspice 45 lost the stored bit at its second point (*coxtalk design review*, row P14). A table whose zero-current voltage lies more than 10 mV from its rail stops the run. The run of `python -m coxtalk.drivers` on 2026-12-23 wrote the 18 holders of the nine cells in 55 s on 2 workers. nand3_1 holding high sources 109.23 uA at half the supply with A low against 327.68 uA with all inputs low, and the slopes of its tables at the rails lie within 0.3% of an ngspice AC analysis of the same netlist (tests/test_drivers.py).
 
-A switching line is driven by a Thevenin model (coxtalk/thevenin.py), a ramp with a start after the input's 50% crossing and a duration behind a resistance. Each arc, side state and edge of a cell is run at every point of its NLDM grid, and the delay and transition of each run are kept with a waveform fit of the ramp behind R into the grid load, which the command reports. At a line the driver is fitted at the line's effective capacitance. The delay, the transition and the delay's load slope there are bilinear between the grid points, the ramp's start and duration give the delay and the transition exactly, and R is the resistance whose own delay slope matches the runs', kept under 0.9 of what makes R C alone as slow as the transition. The fitted parameters themselves are not interpolated, because at the lightest loads R C is far under the ramp and the waveform fit leaves R loose (17.9 kohm for buf_8 at 0.5 fF). The effective capacitance takes the charge that the driver delivers into the line up to its own 50% crossing, with the other line held by its holder's resistance (coxtalk/xtalk.py). A glitch aggressor takes the fastest side state of its arc and a switching victim the slowest, and a driver is used only where the line's load lies within its max_capacitance, other points being not applicable (*coxtalk design review*, row B6).
-
-The holder is joined to the open-port responses of the ABCD model or a ladder by a convolution with the holder current linear between steps, and each step is solved by Newton iteration on the holder's table, at most 20 iterations and an error after (coxtalk/laplace.py). With Thevenin drivers on both lines a coupled delay is the sum of the two ramps' responses (coxtalk/xtalk.py). The holder's own table as a B source on the converged ladder (decks/holder_ladder.sp) agrees with the engine within 0.12 mV and 0.05 ps at the three lengths, against the fifth of each budget that tests/test_holder_response.py holds (*Cell drivers against the cells*, section 5). The engine with unequal Thevenin drivers on the 200 um pair agrees with the ngspice ladder of the same drivers within 0.02 ps for each victim edge and aggressor direction (tests/test_xtalk.py), and signoff's faults check inverts the aggressor's edge in the model's superposition (tests/faults/aggressor_edge_reversed.patch), which fails all four of those tests.
-
-*Cell drivers against the cells* sets the engine with these models beside ngspice with the extracted netlists of both cells on the converged ladder, one point per length, as a first look that gates nothing. In its run of 2026-12-23 the quiet delays agree within 4.6 ps (0.2 ps for nand3_1 at 200 um), but 14 of the 24 glitch and coupled-delay figures with an aggressor take more than half of their budget. The opposite-direction delays of nand3_1 at 200 um take 3.6 and 4.0 times their budget, the same-direction rising delay of buf_8 at 4000 um, where two equal buf_8 lines switch together, 6.6 times, and the 200 um glitch on nand3_1 held high lies 85 mV under the cells' 909 mV. Section 5.3 of the plan then calls for the current-source model of the output stage, which stands in signoff/pending.
-
-scipy fits the drivers (least_squares, and brentq for the crossings of the closed-form ramp) and adds the holder current's history by FFT convolution. The new decks are written whole from templates, so spicelib is not used there either.
+A switching line and the receivers are the stage models of section 8, and the engine that joins them to the line is given in section 9. The Thevenin drivers of step 5a (ramps behind a resistance fitted to each arc's NLDM runs), the one-port holder convolution and their ngspice check on the ladder were removed once the engine took the stages. Their figures of the run of 2026-12-23 22:48 UTC stay quoted beside the engine in *Cell drivers against the cells*, section 3, from docs/first-look-2026-12-23.tsv, whose header gives the command that cut it from the earlier page.
 
 ## 7. Transistor-level reference
 
@@ -84,9 +78,9 @@ Each reference point is a small design of the victim driver, the victim net and 
 
 coxtalk/pathdeck.py edits that deck. The victim net's parasitic block is replaced whole by the coupled line of the netlist writer (64, 64 and 128 sections), the aggressor driver, its source, its conductor and its receiver are added, the extracted netlists replace the stubs, and each net without parasitics is joined by 1 ohm in place of 0.1 mohm. The edited deck is read back before it runs. spicelib is not used here either, because SpiceEditor (1.6.4) refuses the deck that write_path_spice writes: it takes only upper-case element names (v1 and xstage1 are refused) and its node pattern has no colon, which every inner SPEF node holds (victim:1).
 
-`make reference` writes the holders and Thevenin drivers of buf_8 and nand3_1, and then `python -m coxtalk.reference_check` rewrites *Transistor-level reference* (docs/reference.md), or with `--page build/runs/reference/check.pickle` writes the page again from the last run without running anything. Every run goes through coxtalk/runs.py, one ngspice process in pipe mode for each job, and the skews of one victim edge and aggressor direction run in one process with alterparam and reset. The reference decks run at reltol 1e-5, abstol 1e-13, vntol 1e-8 and chgtol 1e-16, because the ladder's tighter abstol and chgtol stopped runs of two extracted cells with a timestep too small (*coxtalk design review*, row P17).
+`make reference` builds the stages of buf_8, nand3_1 and inv_1, takes the holders of buf_8 and nand3_1 as stage slices, and then `python -m coxtalk.reference_check` rewrites *Transistor-level reference* (docs/reference.md), or with `--page build/runs/reference/check.pickle` writes the page again from the last run without running anything. Every run goes through coxtalk/runs.py, one ngspice process in pipe mode for each job, and the skews of one victim edge and aggressor direction run in one process with alterparam and reset. The reference decks run at reltol 1e-5, abstol 1e-13, vntol 1e-8 and chgtol 1e-16, because the ladder's tighter abstol and chgtol stopped runs of two extracted cells with a timestep too small (*coxtalk design review*, row P17).
 
-The run of 2026-12-24 04:42 UTC on 7 workers (367 ngspice runs, 437 s of wall time) put nand3_1 at 20 and 200 um and buf_8 at 4000 um, each at minimum spacing beside a buf_8 aggressor with 0.0531 ns input transitions. The quiet path of every point lies within 10% of OpenSTA's arrival, from -0.9% (200 um, rising) to -8.7% (4000 um, falling), and at 4000 um the wire delay of report_checks lies within 3.7% of ngspice's. Every figure moved by less than a fifth of its budget on the converged deck. One search ended without an extremum: at 200 um the glitch on nand3_1 held high (919.8 mV) passes half the supply, so an opposite aggressor after a rising victim pulls it back across 50% at any skew, and that case stands in signoff/pending. These are the drivers' own spacing and grid transitions, so the models' figures beside the reference are a first look that gates nothing, and 26 of the 40 figures that both sides give take more than half their budget with the ABCD model and the drivers of step 5a.
+The run of 2026-12-24 22:32 UTC on 2 workers (377 ngspice runs, 1158.2 s inside ngspice, 659 s of wall time) put nand3_1 at 20 and 200 um and buf_8 at 4000 um, each at minimum spacing beside a buf_8 aggressor with 0.0531 ns input transitions. The quiet path of every point lies within 10% of OpenSTA's arrival, from -0.9% (200 um, rising) to -8.7% (4000 um, falling), and at 4000 um the wire delay of report_checks lies within 3.7% of ngspice's. Every figure moved by less than a fifth of its budget on the converged deck. One search ended without an extremum: at 200 um the glitch on nand3_1 held high (919.8 mV) passes half the supply, so an opposite aggressor after a rising victim pulls it back across 50% at any skew, and that case stands in signoff/pending. These are the drivers' own spacing and grid transitions, so the models' figures beside the reference are a first look that gates nothing. The models are the engine with stage models on the ABCD line and the three ladders (section 9), and 12 of the 160 figures that both sides give take more than half their budget: the 20 um least same-direction falling delay (68% with every model), the 200 um least same-direction rising delay (101% to 102% with the ladders, 14.66 ps against 16.70 ps, and 614% with the ABCD model, whose search stopped at 28.97 ps; the cause is not traced, and the search of step 5a4 is the first suspect, row R27) and the 4000 um least opposite-direction falling delay (119% to 146%), where the reference's least lies at its window's high end at the quiet delay with the aggressor held low (311.94 ps) and the models' at 289.2 to 293.4 ps. The run of 2026-12-24 04:42 UTC, with the holders and Thevenin drivers of step 5a, put 26 of the 40 figures of the ABCD model over half their budget. A model's full evaluation took 1.8 to 15.7 s of processor time, 1.3% to 2.6% of the reference's seconds inside ngspice at the same point (*Transistor-level reference*, section 8).
 
 ## 8. Stage models
 
@@ -98,13 +92,23 @@ coxtalk/playback.py plays the stages back in ngspice on the converged ladder (de
 
 scipy's sparse solver integrates the charges, and the stage and playback decks are written whole from templates, so spicelib is not used there.
 
-## 9. Continuous integration
+## 9. Engine with stage models
 
-.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, plays the stage models back (`make playback-ci`), runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. `make playback-ci` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices (which fails on a slice more than 0.1% from the operating point at half the supply), and plays back the 200 um glitch with nand3_1 held high and a falling buf_8 aggressor, every stage model that signoff/pending does not leave out (rows model:stage:CELL/ARC/USE) against the cells. It fails when the peak misses by more than 15 mV or the width by more than 5% or 2 ps, the larger. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+coxtalk/engine.py joins the stage models to the line (architecture section 5.4). The line, by the ABCD model or a ladder, is a four-port whose ports are the near and far ends of both conductors. Its open-port impedance kernels are taken once a point by the inverse transform, on a grid 16 times finer than the step and sampled at the step (*coxtalk design review*, row P26), and the response is stepped on a fixed grid with the trapezoidal rule and the port currents linear between steps; the history of each block of 512 steps reaches later steps by one FFT convolution. The driver stages sit at the near ends (buf_8 with its first and last stage at its internal node), and an inv_1 receiver stage at each far end with the A pin capacitance of inv_1 on its output. Each step solves every port and node voltage by Newton iteration on the bilinear current and charge tables, at most 20 iterations, and the error after names the point, the run and the time. A voltage that leaves a table stops the run with an error, never a clamp. A glitch is one run with the victim held in its weakest state and the aggressor switching, a coupled delay one run with both switching, and the runs of one batch step together.
+
+coxtalk/point.py evaluates a point: the glitches, the quiet delays with the aggressor held low and high, and the least and greatest delay of each victim edge and aggressor direction, each searched over its own skew window with the probes of the four searches batched round by round (coxtalk/figures.py). A search that ends without an extremum keeps its message under its own row while the other figures stand (row P27). The driver check and the models beside the transistor-level reference call it. The checks of the ABCD model and the ladders still evaluate their points with linear drivers by the Laplace engine's superposition (coxtalk/xtalk.py), so the project has two point evaluations (row P29). No check module imports another (tests/test_layering.py).
+
+`python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-24 23:07 UTC (48 ngspice runs, 341.0 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 2.2, 7.0 and 15.9 s on one core at 20, 200 and 4000 um, 1.6%, 2.0% and 2.4% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The same figures run again before the cuts moved by at most 14% of a fifth of their budget (row P30). One of them, the 200 um least same-direction falling delay, lies at a jump of the crossing count, so the run before the cuts gave 3 crossings at the cut run's skew, and it is taken at the edge of the cut run's side of the jump (-28.21 against -28.19 ps, row P31). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
+
+numpy vectorises the step loop over the runs of a batch, and scipy takes the FFTs of the kernels and the history. The step loop is not compiled yet (step 5a5).
+
+## 10. Continuous integration
+
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, plays the stage models back (`make playback-ci`), runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. `make playback-ci` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices (which fails on a slice more than 0.1% from the operating point at half the supply), and plays back the 200 um glitch with nand3_1 held high and a falling buf_8 aggressor, every stage model that signoff/pending does not leave out (rows model:stage:CELL/ARC/USE) against the cells. It fails when the peak misses by more than 15 mV or the width by more than 5% or 2 ps, the larger. It then runs `python -m coxtalk.driver_check --ci`, which holds the engine with stage models to the ngspice playback of the same tables at one point per length, within a fifth of each budget, at the window centres of the engine's own runs, with the terms doubled and the step halved too, and fails when a victim near end or receiver input leaves its table at either end of a skew window. Its run of 2026-12-24 22:29 UTC on 2 workers (24 ngspice runs, 200.7 s inside ngspice, 124.4 s wall) put every engine figure within 10% of a fifth of its budget from the playback. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice, and mux2i_1. It keeps nand3_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The committed files of the cells left out, mux2i_1 among them, are still judged by signoff's arcs and reference checks, and their code by the tests (the non-unate select arc of mux2i_1 by tests/test_arcs.py, the clocked code by its own tests).
 
-The budget is counted as runs times the measured seconds per run divided by the workers (*coxtalk architecture*, sections 9.4 and 11). Serial stages (set-up, tests and the library set-up) are counted whole. signoff runs its checks in parallel, so its CPU time, read from its time file by `python -m coxtalk.budget record-time`, is counted over the same 2 workers as the other stages and never below its measured wall time. The tests run the check of the ABCD model against the ngspice ladder, each ladder against the same ladder in ngspice and the linear-driver case on 2 workers, and signoff's faults check runs the model-against-ladder test again for three planted faults, twice at 200 um and once at 4000 um, and the coupled-delay comparison with Thevenin drivers at 200 um for the fourth. The sample is characterised on the 2 workers that it is counted on (SAMPLE_WORKERS=2 in .ci/run), because eight runs at once take longer each.
+The budget is counted as runs times the measured seconds per run divided by the workers (*coxtalk architecture*, sections 9.4 and 11). Serial stages (set-up, tests and the library set-up) are counted whole. signoff runs its checks in parallel, so its CPU time, read from its time file by `python -m coxtalk.budget record-time`, is counted over the same 2 workers as the other stages and never below its measured wall time. The tests run the check of the ABCD model against the ngspice ladder, each ladder against the same ladder in ngspice and the linear-driver case on 2 workers, and signoff's faults check runs the model-against-ladder test again for three planted faults, twice at 200 um and once at 4000 um, and the engine against the playback of the same stage tables at 200 um (`python -m coxtalk.driver_check --ci --levels intermediate`) for the fourth, whose patch inverts the aggressor drive's edge in the engine's coupled runs and fails all four direction rows (row P28). The sample is characterised on the 2 workers that it is counted on (SAMPLE_WORKERS=2 in .ci/run), because eight runs at once take longer each.
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
