@@ -112,20 +112,20 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
-The count of the CI run on a clean clone of commit ced0a16 (step 5a2), with an empty HOME and 8 cores, is given below. That run passed 1170 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, and ended with SIGNOFF OPEN after 20.6 minutes of wall time. signoff took 487.6 s of CPU in 140.1 s of wall time, counted as 4.1 minutes on 2 cores. The stage playback (`make playback-ci`: the stages of three cells, 71.9 s inside ngspice, their holders as slices and the two playback runs, 10.7 s inside ngspice) took 82.0 s of wall time, counted whole as 1.4 minutes. The tests took 6.2 minutes against 6.7 in the run of 6d93790 (step 5b1), with the stage tests (the inv_1 and nand3_1 stages built from their netlists) added.
+The count of the CI run on a clean clone of commit cae9bc4 (step 5a3), with an empty HOME and 8 cores, is given below. That run passed 1202 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 195 of 195 arcs items and all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, held the engine within 10% of a fifth of each budget of the playback, and ended with SIGNOFF OPEN after about 17 minutes of wall time. signoff took 370.9 s of CPU in 95.3 s of wall time, counted as 3.1 minutes on 2 cores. The stage playback (`make playback-ci`: the stages of three cells, 85.4 s inside ngspice, their holders as slices, the two playback runs, 13.9 s inside ngspice, and `driver_check --ci`, 24 runs, 264.3 s inside ngspice and 160.2 s of wall time) took 262.5 s of wall time, counted whole as 4.4 minutes. The tests took 3.9 minutes against 6.2 in the run of ced0a16 (step 5a2); this step removed the Thevenin and holder-response tests and added those of the engine, the point evaluation and the layering.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 30.16 | 1 | 0.5 |
-| tests | 1 | 370.82 | 1 | 6.2 |
-| wires | 69 | 0.36 | 2 | 0.2 |
-| extract | 9 | 1.90 | 2 | 0.1 |
-| characterise | 46 | 25.11 | 2 | 9.6 |
-| lib-setup | 1 | 5.24 | 1 | 0.1 |
-| playback | 1 | 82.01 | 1 | 1.4 |
-| signoff | 1 | 487.60 | 2 | 4.1 |
-| total | | | 2 | 22.2 |
+| setup | 1 | 24.31 | 1 | 0.4 |
+| tests | 1 | 231.97 | 1 | 3.9 |
+| wires | 69 | 0.37 | 2 | 0.2 |
+| extract | 9 | 1.42 | 2 | 0.1 |
+| characterise | 46 | 17.27 | 2 | 6.6 |
+| lib-setup | 1 | 3.65 | 1 | 0.1 |
+| playback | 1 | 262.47 | 1 | 4.4 |
+| signoff | 1 | 370.91 | 2 | 3.1 |
+| total | | | 2 | 18.7 |
 
-In that run the characterisation of the sample spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
+In the run of cae9bc4 the characterisation of the sample spent 342.1 s inside ngspice on nand3_1, 338.2 s on ebufn_2 and 113.9 s on inv_1, 794.3 s in all, with 408.3 s of wall time. In the run of ced0a16 it spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
 
 The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s in the run of e56d0db with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. With the 3.9 minutes of tests that step 5a added in the run of 8caa23f, the 0.6 minutes that step 5b1 added in the run of 6d93790 and the 1.4 minutes of stage playback that step 5a2 added in the run of ced0a16, the slowest of these comes to about 32.4 minutes, which leaves about 12.6 minutes for the benches of step 5c against the 20 minutes that the plan gives them, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
