@@ -1083,9 +1083,10 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        receivers, which the stage-model evaluation does not take; a linear
        stage with a capacitive receiver stage in coxtalk/point.py would
        serve both, with the pages of both checks run again.
-     - Open. tests/test_layering.py, test_no_check_module_imports_another,
-       holds the part of the layering that is built: no check module
-       imports another.
+     - Open (pending row model:point_evaluation).
+       tests/test_layering.py, test_no_check_module_imports_another, holds
+       the part of the layering that is built: no check module imports
+       another.
    * - P30
      - At a 0.5 ps step and a Newton tolerance of 1e-9 V the engine's
        batches took 4.1 to 4.3 times the seconds of the same batches at

@@ -96,7 +96,7 @@ scipy's sparse solver integrates the charges, and the stage and playback decks a
 
 coxtalk/engine.py joins the stage models to the line (architecture section 5.4). The line, by the ABCD model or a ladder, is a four-port whose ports are the near and far ends of both conductors. Its open-port impedance kernels are taken once a point by the inverse transform, on a grid 16 times finer than the step and sampled at the step (*coxtalk design review*, row P26), and the response is stepped on a fixed grid with the trapezoidal rule and the port currents linear between steps; the history of each block of 512 steps reaches later steps by one FFT convolution. The driver stages sit at the near ends (buf_8 with its first and last stage at its internal node), and an inv_1 receiver stage at each far end with the A pin capacitance of inv_1 on its output. Each step solves every port and node voltage by Newton iteration on the bilinear current and charge tables, at most 20 iterations, and the error after names the point, the run and the time. A voltage that leaves a table stops the run with an error, never a clamp. A glitch is one run with the victim held in its weakest state and the aggressor switching, a coupled delay one run with both switching, and the runs of one batch step together.
 
-coxtalk/point.py evaluates a point: the glitches, the quiet delays with the aggressor held low and high, and the least and greatest delay of each victim edge and aggressor direction, each searched over its own skew window with the probes of the four searches batched round by round (coxtalk/figures.py). A search that ends without an extremum keeps its message under its own row while the other figures stand (row P27). The driver check and the models beside the transistor-level reference call it. The checks of the ABCD model and the ladders still evaluate their points with linear drivers by the Laplace engine's superposition (coxtalk/xtalk.py), so the project has two point evaluations (row P29). No check module imports another (tests/test_layering.py).
+coxtalk/point.py evaluates a point: the glitches, the quiet delays with the aggressor held low and high, and the least and greatest delay of each victim edge and aggressor direction, each searched over its own skew window with the probes of the four searches batched round by round (coxtalk/figures.py). A search that ends without an extremum keeps its message under its own row while the other figures stand (row P27). The driver check and the models beside the transistor-level reference call it. The checks of the ABCD model and the ladders still evaluate their points with linear drivers by the Laplace engine's superposition (coxtalk/xtalk.py), so the project has two point evaluations (row P29, pending row model:point_evaluation). No check module imports another (tests/test_layering.py).
 
 `python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-24 23:07 UTC (48 ngspice runs, 341.0 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 2.2, 7.0 and 15.9 s on one core at 20, 200 and 4000 um, 1.6%, 2.0% and 2.4% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The same figures run again before the cuts moved by at most 14% of a fifth of their budget (row P30). One of them, the 200 um least same-direction falling delay, lies at a jump of the crossing count, so the run before the cuts gave 3 crossings at the cut run's skew, and it is taken at the edge of the cut run's side of the jump (-28.21 against -28.19 ps, row P31). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
 
