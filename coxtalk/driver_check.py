@@ -19,11 +19,11 @@ from .kit import Kit
 from .laplace import TERMS
 from .libread import read_cell
 from .modal import pair_chain
-from .figures import skew_window
 from .playback import (DIRECTIONS, EDGES, ERRORS as PLAYBACK_ERRORS, LEVELS, ROLES, SKEW_STEP,
                        STAGES, budget_of, coupled_case, figures_of, glitch_case, model_file,
                        ngspice_version, play_level, quiet_case, setup_of, variant_decks)
-from .point import ERRORS as POINT_ERRORS, PointFigures, StageSide, base_figures, evaluate
+from .point import (ERRORS as POINT_ERRORS, PointFigures, StageSide, base_figures,
+                    evaluate, windows_of)
 from .runs import run_decks
 from .wires import read_table
 from .xtalk import aggressor_edge, line_load
@@ -331,6 +331,22 @@ def full_point(setup):
     return found, side, time.process_time() - cpu, time.monotonic() - wall
 
 
+def engine_runs(level, side):
+    """The engine at the level's skews, and the same with its terms doubled and step
+    halved."""
+    level.engine = engine_at(side, level.skews)
+    level.doubled = engine_at(engine_side(level.setup, STEP / 2.0, 2 * TERMS), level.skews)
+
+
+def ends_of(level, side, windows):
+    """The coupled runs at both ends of every window, and the runs at the skews and at the
+    ends each inside the stage tables."""
+    setup = level.setup
+    level.ends = window_ends(side, windows)
+    ends_inside(setup, level.engine.extremes, f"{setup.level} engine")
+    ends_inside(setup, level.ends, f"{setup.level} window ends")
+
+
 def check_level(setup, runs, workers, log=print):
     """Cells and the playback of every model at the cells' window centres, and the engine at
     the same skews, with its terms doubled and step halved, its window ends and its full
@@ -340,14 +356,11 @@ def check_level(setup, runs, workers, log=print):
     level = Level(setup, skews=dict(played.skews), cells=played.figures["cells"],
                   playback=played.figures["models"],
                   ngspice=[value for values in played.seconds.values() for value in values])
-    level.engine = engine_at(engine_side(setup), level.skews)
-    level.doubled = engine_at(engine_side(setup, STEP / 2.0, 2 * TERMS), level.skews)
+    engine_runs(level, engine_side(setup))
     level.point, side, level.point_cpu, level.point_wall = full_point(setup)
-    level.errors = dict(getattr(level.point, "errors", {}))
-    level.ends = window_ends(side, level.point.windows)
+    level.errors = dict(level.point.errors)
+    ends_of(level, side, level.point.windows)
     level.uncut, level.cut_seconds, level.jumps = uncut_of(setup, level.point)
-    ends_inside(setup, level.engine.extremes, f"{setup.level} engine")
-    ends_inside(setup, level.ends, f"{setup.level} window ends")
     log(f"{setup.level}: engine at the skews {level.engine.seconds:.1f} s, doubled "
         f"{level.doubled.seconds:.1f} s, full point {level.point_wall:.1f} s "
         f"({level.point.runs} runs), {time.monotonic() - start:.1f} s wall")
@@ -362,24 +375,15 @@ def ci_level(setup, runs, workers, log=print):
     side = engine_side(setup)
     own = PointFigures(side.name)
     base_figures(side, own)
-    windows = {}
-    for edge in EDGES:
-        for direction in DIRECTIONS:
-            other = aggressor_edge(edge, direction)
-            windows[(edge, direction)] = skew_window(
-                own.figures[f"quiet delay, victim {edge}"], own.aggressor[other][0],
-                own.swings[edge], own.aggressor[other][1])
-            level.skews[(edge, direction)] = SKEW_STEP * round(
-                windows[(edge, direction)][0] / SKEW_STEP)
+    windows = windows_of(own)
+    level.skews = {key: SKEW_STEP * round(centre / SKEW_STEP)
+                   for key, (centre, _) in windows.items()}
     found, level.ngspice = playback_runs(setup, first_cases(setup)
                                          + coupled_cases(setup, level.skews), runs, workers,
                                          {"models": ROLES})
     level.playback = found["models"]
-    level.engine = engine_at(side, level.skews)
-    level.doubled = engine_at(engine_side(setup, STEP / 2.0, 2 * TERMS), level.skews)
-    level.ends = window_ends(side, windows)
-    ends_inside(setup, level.engine.extremes, f"{setup.level} engine")
-    ends_inside(setup, level.ends, f"{setup.level} window ends")
+    engine_runs(level, side)
+    ends_of(level, side, windows)
     log(f"{setup.level}: {len(level.ngspice)} ngspice runs, {sum(level.ngspice):.1f} s inside "
         f"ngspice, engine {level.engine.seconds + level.doubled.seconds:.1f} s, "
         f"{time.monotonic() - start:.1f} s wall")

@@ -16,8 +16,8 @@ PORTS = ("victim_near", "aggressor_near", "victim_far", "aggressor_far")
 DRIVERS = ("victim", "aggressor")
 
 NEWTON_LIMIT     = 20
-# V, last Newton update of a converged step. It was 1e-9 V until step 5a3, which cut the
-# Newton work by a fifth; Cell drivers against the cells, section 7, runs the full
+# V, last Newton update of a converged step. It was 1e-9 V until step 5a3, which loosened it
+# with the longer step; Cell drivers against the cells, section 7, runs the full
 # evaluation's figures again at 1e-9 V and a 0.5 ps step.
 NEWTON_TOLERANCE = 1e-6
 # Sixteen kernel points a step, because four left the first step of a near-capacitive

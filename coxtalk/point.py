@@ -89,28 +89,6 @@ def quiet_high_case(setup, edge):
 
 
 # ----------------------------------------------------------------------
-# Figures at given skews
-# ----------------------------------------------------------------------
-
-def figures_at(side, skews):
-    """{figure: (value, crossings)} of the glitches, the quiet delays and the coupled delays
-    at the skew given for each victim edge and aggressor direction, in two batches, and the
-    least and greatest victim near-end voltage of every run."""
-    setup = side.setup
-    first = [glitch_case(setup, level) for level in ("low", "high")] + \
-        [quiet_case(setup, edge) for edge in EDGES]
-    second = [coupled_case(setup, edge, direction, skews[(edge, direction)])
-              for edge in EDGES for direction in DIRECTIONS]
-    found, least, greatest = {}, float("inf"), float("-inf")
-    for cases in (first, second):
-        for case, run in zip(cases, side.play(cases)):
-            found.update(figures_of(setup, case[0], run))
-            near = run.wave["v(victim_near)"]
-            least, greatest = min(least, float(near.min())), max(greatest, float(near.max()))
-    return found, (least, greatest)
-
-
-# ----------------------------------------------------------------------
 # Whole point with its searches
 # ----------------------------------------------------------------------
 
@@ -174,6 +152,20 @@ def search_quiet(result, edge, other):
     return (high, low) if other == "rise" else (low, high)
 
 
+def windows_of(result):
+    """{(edge, direction): (centre, width)}: the skew window of each victim edge and aggressor
+    direction, from the quiet delays, the aggressor's own delays and the swings of
+    base_figures."""
+    windows = {}
+    for edge in EDGES:
+        for direction in DIRECTIONS:
+            other = aggressor_edge(edge, direction)
+            windows[(edge, direction)] = skew_window(
+                result.figures[f"quiet delay, victim {edge}"], result.aggressor[other][0],
+                result.swings[edge], result.aggressor[other][1])
+    return windows
+
+
 def evaluate(side, floor=0.0, together=False):
     """Every figure of a point: the glitches, the quiet delays, and the least and greatest
     delay of each victim edge and aggressor direction, searched over its own skew window.
@@ -190,18 +182,14 @@ def evaluate(side, floor=0.0, together=False):
     greatest = max(float(run.wave["v(victim_near)"].max()) for run in base)
 
     # one search a victim edge and aggressor direction, their probes batched
+    result.windows = windows_of(result)
     jobs, keys = [], []
-    for edge in EDGES:
-        for direction in DIRECTIONS:
-            other = aggressor_edge(edge, direction)
-            centre, width = skew_window(result.figures[f"quiet delay, victim {edge}"],
-                                        result.aggressor[other][0], result.swings[edge],
-                                        result.aggressor[other][1])
-            result.windows[(edge, direction)] = (centre, width)
-            jobs.append(SearchJob(name=f"{side.name}, {setup.level}, victim {edge}, aggressor "
-                                       f"{direction}", centre=centre, width=width,
-                                  quiet=search_quiet(result, edge, other), floor=floor))
-            keys.append((edge, direction))
+    for (edge, direction), (centre, width) in result.windows.items():
+        jobs.append(SearchJob(name=f"{side.name}, {setup.level}, victim {edge}, aggressor "
+                                   f"{direction}", centre=centre, width=width,
+                              quiet=search_quiet(result, edge, aggressor_edge(edge, direction)),
+                              floor=floor))
+        keys.append((edge, direction))
 
     def evaluate_many(requests):
         nonlocal least, greatest

@@ -558,10 +558,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        xtalk:benches). CI runs the stage build, the 200 um playback and the
        engine's check against the playback (README, section 10).
    * - R27
-     - At a held-out 200 um point a moved window's skews differed from the
-       earlier probes in their last bits, the best probe's near twin became
-       one side of its bracket, and the least same-direction falling delay
-       came out 4.3 ps above the model's own minimum (1.20 times the limit).
+     - *Design review of the architecture*, section 8, reports a 200 um
+       point, run against the reviewers' own transistor-level reference,
+       where a moved window's skews differed from the earlier probes in
+       their last bits, the best probe's near twin became one side of its
+       bracket, and the least same-direction falling delay came out 4.3 ps
+       above the model's own minimum (1.20 times the limit). That run was
+       not repeated here.
      - high
      - Coarse skews from whole-number indices on one lattice, compared by
        index (architecture, section 6.3).
