@@ -680,7 +680,7 @@ def model_point(job):
         result.crossings = dict(found.crossings)
         result.skews = dict(found.skews)
         result.windows = dict(found.windows)
-        result.errors = dict(getattr(found, "errors", {}))
+        result.errors = dict(found.errors)
         result.runs = found.runs
     result.seconds = time.process_time() - cpu
     result.wall = time.monotonic() - wall
