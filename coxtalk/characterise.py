@@ -83,6 +83,7 @@ class Job:
     run_dir:   str
     keep:      bool = False
     owner:     int = -1          # index of the (group, state) that the points belong to
+    pin_capacitance: float = 0.0 # pF of the output pin that the load index counts
 
 
 @dataclass
@@ -137,7 +138,7 @@ def load_lines(key):
     output = key.output.lower()
     if key.timing_type == CAPACITANCE:
         return "* none", "* none"
-    load = f"CLOAD {output} 0 {{cl}}"
+    load = f"CLOAD {output} 0 {{cl-cpin}}"
     if key.timing_type == ENABLE:
         far = "0" if key.output_edge == "rise" else "{vdd}"
         return load, (f"VPULLG pullg 0 PWL(0 {PULL_SIEMENS:g} {{t0/4}} {PULL_SIEMENS:g} {{t0/2}} 0)\n"
@@ -163,6 +164,9 @@ def deck_text(job):
     points = []
     for index, point in enumerate(job.points):
         tin, cl, tstop, tmax = point[:4]
+        if key.timing_type != CAPACITANCE and cl < job.pin_capacitance:
+            raise CharacteriseError(f"{key.cell} {key.name}: load index {cl:.9g} pF lies below "
+                                    f"the {key.output} capacitance {job.pin_capacitance:.9g} pF")
         points += [f"alterparam tin={tin:.9g}n",
                    f"alterparam cl={cl:.9g}p"]
         if key.timing_type == RISING_EDGE:
@@ -178,6 +182,7 @@ def deck_text(job):
         "models": condition.models, "process": condition.process,
         "netlist": job.netlist, "temp": f"{condition.temp:g}",
         "vdd": f"{condition.vdd:g}", "tin": f"{first[0]:.9g}n", "cl": f"{first[1]:.9g}p",
+        "cpin": f"{job.pin_capacitance:.9g}p",
         "t0": f"{T0_NS:g}n", "lead": f"{lead_of(first):.9g}n", "te": f"{INIT_EDGE_NS:g}n",
         "supplies": "\n".join(supplies), "sides": "\n".join(sides) or "* none",
         "stimulus": stimulus, "load": load, "fixture": fixture,
@@ -300,6 +305,7 @@ class Group:
     related_edge: str = ""       # input edge where the sense does not give it
     inits:       dict = field(default_factory=dict)     # state -> stored state before it
     figures:     tuple = ("delay", "transition")        # tables refined and written as tables
+    pin_capacitance: float = 0.0                        # pF of the output that index_2 counts
 
     def key(self, entry):
         sense, state = entry
@@ -373,6 +379,7 @@ class CellSetup:
     groups:   list
     probes:   list = field(default_factory=list)      # [(ArcKey, tin_ns)] of capacitance runs
     charges:  dict = field(default_factory=dict)      # (pin, edge) -> pC from the probes
+    counted:  dict = field(default_factory=dict)      # output -> pF that the kit's index counts
     clock:    str = ""
     next_state: str = ""
     constraints: list = field(default_factory=list)   # clocked.ConstraintJob
@@ -380,8 +387,8 @@ class CellSetup:
 
 
 def characterise(setups, condition, run_root, workers, stats, keep=False, log=print):
-    """Simulate every group of every cell through sizing, the refinement passes and the
-    capacitance runs, adding each run to stats."""
+    """Simulate every group of every cell through the capacitance runs, sizing and the
+    refinement passes, adding each run to stats."""
     run_root = Path(run_root)
     setup_of = {setup.cell: setup for setup in setups}
     groups = [group for setup in setups for group in setup.groups]
@@ -393,7 +400,7 @@ def characterise(setups, condition, run_root, workers, stats, keep=False, log=pr
         return Job(key=key, netlist=setup.netlist, ports=setup.ports, pg_types=setup.pg_types,
                    condition=condition, points=points,
                    run_dir=str(run_root / condition.corner / group.cell / f"{key.name}_{tag}"),
-                   keep=keep, owner=owner)
+                   keep=keep, owner=owner, pin_capacitance=group.pin_capacitance)
 
     def execute(jobs, what):
         log(f"{what}: {len(jobs)} ngspice runs, {sum(len(job.points) for job in jobs)} points")
@@ -401,6 +408,33 @@ def characterise(setups, condition, run_root, workers, stats, keep=False, log=pr
         for job, result in zip(jobs, results):
             stats.add(result, len(job.points))
         return results
+
+    # capacitance runs, first because an output's own capacitance moves its load index
+    jobs, owners = [], []
+    for setup in setups:
+        for key, tin in setup.probes:
+            swing = full_swing(tin, spans[key.input_edge])
+            jobs.append(Job(key=key, netlist=setup.netlist, ports=setup.ports,
+                            pg_types=setup.pg_types, condition=condition,
+                            points=[(tin, 0.0, T0_NS + swing + CAPACITANCE_TAIL_NS,
+                                     swing / STEPS_PER_EDGE)],
+                            run_dir=str(run_root / condition.corner / setup.cell / f"{key.name}_cap"),
+                            keep=keep, owner=len(owners)))
+            owners.append(setup)
+    if jobs:
+        for result in execute(jobs, "capacitance"):
+            if result.failed:
+                raise CharacteriseError(f"{result.key.cell}: capacitance run failed: "
+                                        f"{result.failed[0][2]}")
+            point = next(iter(result.points.values()))
+            owners[result.owner].charges[(result.key.related, result.key.input_edge)] = point.charge
+    for setup in setups:
+        for output, kit_capacitance in setup.counted.items():
+            own = output_capacitance(setup.charges, setup.cell, output, condition.vdd)
+            for group in setup.groups:
+                if group.output == output:
+                    group.index_2 = counted_index(group, kit_capacitance, own)
+                    group.pin_capacitance = own
 
     # sizing
     jobs, owners = [], []
@@ -461,25 +495,6 @@ def characterise(setups, condition, run_root, workers, stats, keep=False, log=pr
             group.passes = pass_no
             group.check(last_pass=pass_no == gridmod.MAX_PASSES)
 
-    # capacitance runs
-    jobs, owners = [], []
-    for setup in setups:
-        for key, tin in setup.probes:
-            swing = full_swing(tin, spans[key.input_edge])
-            jobs.append(Job(key=key, netlist=setup.netlist, ports=setup.ports,
-                            pg_types=setup.pg_types, condition=condition,
-                            points=[(tin, 0.0, T0_NS + swing + CAPACITANCE_TAIL_NS,
-                                     swing / STEPS_PER_EDGE)],
-                            run_dir=str(run_root / condition.corner / setup.cell / f"{key.name}_cap"),
-                            keep=keep, owner=len(owners)))
-            owners.append(setup)
-    if jobs:
-        for result in execute(jobs, "capacitance"):
-            if result.failed:
-                raise CharacteriseError(f"{result.key.cell}: capacitance run failed: "
-                                        f"{result.failed[0][2]}")
-            point = next(iter(result.points.values()))
-            owners[result.owner].charges[(result.key.related, result.key.input_edge)] = point.charge
     return stats
 
 
@@ -625,6 +640,10 @@ def setup_cell(kit_cell, netlist, ports):
             groups, probes = three_state_groups(kit_cell, output)
             setup.groups += groups
             setup.probes += probes
+            if pin.capacitance is None:
+                raise CharacteriseError(f"{kit_cell.name}: three-state output {output} declares "
+                                        f"no capacitance in the kit, so its load index is unknown")
+            setup.counted[output] = pin.capacitance
 
     if kit_cell.ff:
         setup.next_state = kit_cell.ff.next_state
@@ -653,6 +672,33 @@ def capacitance_probes(kit_cell, clock):
 def pending_row(cell, corner, reasons):
     """The signoff/pending row that a cell left out of a corner's library must have."""
     return f"coxtalk:liberty:{cell}/{corner}/present  left out: {'; '.join(reasons)}"
+
+
+def output_capacitance(charges, cell, output, vdd):
+    """pF of an output with its driver off, the mean of its rise and fall charges over the
+    supply, at the precision that the library is written with."""
+    from .liberty import number
+
+    missing = [edge for edge in EDGES if (output, edge) not in charges]
+    if missing:
+        raise CharacteriseError(f"{cell}: no {'/'.join(missing)} charge for output {output} "
+                                f"with the driver off")
+    return float(number(0.5 * (abs(charges[(output, "rise")]) + abs(charges[(output, "fall")]))
+                        / vdd))
+
+
+def counted_index(group, kit_capacitance, capacitance):
+    """The load index moved from the kit's output capacitance to the measured one.
+
+    A timer looks a table up at the net's total capacitance, which counts the
+    output pin itself, and the kit's index counts its own value of that pin.
+    The external loads of the kit stay as they are.
+    """
+    index = [round(value - kit_capacitance + capacitance, 12) for value in group.index_2]
+    if index[0] < capacitance:
+        raise CharacteriseError(f"{group.name}: load index {index[0]:.9g} pF lies below the "
+                                f"{group.output} capacitance {capacitance:.9g} pF")
+    return index
 
 
 def capacitance_point(group):
@@ -747,11 +793,7 @@ def assemble_cell(kit_cell, setup, area, vdd):
         limit = max(group.index_1[-1] for group in groups)
         capacitance = None
         if pin.three_state:
-            missing = [edge for edge in EDGES if (output, edge) not in charges]
-            if missing:
-                raise CharacteriseError(f"{kit_cell.name}: no {'/'.join(missing)} charge for "
-                                        f"output {output} with the driver off")
-            capacitance = 0.5 * (abs(charges[(output, "rise")]) + abs(charges[(output, "fall")])) / vdd
+            capacitance = output_capacitance(charges, kit_cell.name, output, vdd)
         outputs.append(OutputPin(name=output, function=pin.function,
                                  max_capacitance=max(group.index_2[-1] for group in groups),
                                  max_transition=min(limit, largest), timings=timings,

@@ -113,6 +113,7 @@ class Pin:
     max_transition:  float | None
     max_capacitance: float | None
     timings:         tuple
+    capacitance:     float | None = None
 
 
 @dataclass(frozen=True)
@@ -425,6 +426,10 @@ def read_pin(group, name, where, grids):
         if value is not None and value <= 0:
             raise LibertyError(f"{where}: attribute {limit} = {value} is not positive")
 
+    capacitance = number_of(group, "capacitance", where, required=False)
+    if capacitance is not None and capacitance < 0:
+        raise LibertyError(f"{where}: attribute capacitance = {capacitance} is negative")
+
     timings = []
     for number, timing in enumerate(group.get_groups("timing")):
         timings.append(read_timing(timing, f"{where}: timing {number}", grids))
@@ -433,7 +438,7 @@ def read_pin(group, name, where, grids):
                function=text_of(group, "function", where, required=False),
                three_state=text_of(group, "three_state", where, required=False),
                max_transition=max_transition, max_capacitance=max_capacitance,
-               timings=tuple(timings))
+               timings=tuple(timings), capacitance=capacitance)
 
 
 def read_timing(group, where, grids):

@@ -10,7 +10,7 @@
 * accuracy
 .option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol
 
-.param vdd=$vdd tin=$tin cl=$cl t0=$t0 lead=$lead te=$te
+.param vdd=$vdd tin=$tin cl=$cl cpin=$cpin t0=$t0 lead=$lead te=$te
 
 * supplies
 $supplies
@@ -21,7 +21,7 @@ $sides
 * input, slew thresholds of its measured edge crossed tin apart
 $stimulus
 
-* load and pull
+* load, the index less the output's own capacitance, and pull
 $load
 $fixture
 

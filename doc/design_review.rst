@@ -23,8 +23,8 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P31 are the project's own findings, seen while building steps 1 to 5a3
-and in the repairs after steps 2 and 3.
+Rows P1 to P32 are the project's own findings, seen while building steps 1 to 5a3
+and in the repairs after steps 2, 3 and 5a3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
 resistance keeps B5, and the drivers outside their table range are now B6.
@@ -551,8 +551,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - *Cell drivers against the cells*, section 7, gives the seconds of
        one stepped run and of a point's full evaluation on one core beside
        the reference's seconds inside ngspice. After the cuts of row P30 the
-       share is 1.6%, 2.0% and 2.4% at 20, 200 and 4000 um (run of
-       2026-12-24 23:07 UTC, against the reference's run of 2026-12-24
+       share is 2.6%, 3.5% and 3.4% at 20, 200 and 4000 um (run of
+       2026-12-25 07:08 UTC, against the reference's run of 2026-12-24
        22:32 UTC), still over 1% (row R30), and the compiled loop is step 5a5 (pending
        row model:engine_share). The count is step 5c (pending row
        xtalk:benches). CI runs the stage build, the 200 um playback and the
@@ -598,13 +598,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - medium
      - The step loop is compiled with numba (section 5.4, R34, R35).
      - *Cell drivers against the cells*, section 7, gives the share of this
-       step's engine, 1.6%, 2.0% and 2.4% at 20, 200 and 4000 um after the
-       cuts of row P30 (run of 2026-12-24 23:07 UTC, against the reference's
-       run of 2026-12-24 22:32 UTC). A run of 2026-12-24 21:45 UTC put it
-       at 3.5%, 5.9% and 6.8% against the reference's run of 04:42 UTC on
-       7 workers, with a full evaluation of 7.2, 29.1 and 70.5 s where the
-       later run took 2.2, 7.0 and 15.9 s; the cause of that difference is
-       not traced. The compiled loop is step 5a5, not built (pending row
+       step's engine, 2.6%, 3.5% and 3.4% at 20, 200 and 4000 um after the
+       cuts of row P30 (run of 2026-12-25 07:08 UTC, against the reference's
+       run of 2026-12-24 22:32 UTC). Runs of 2026-12-24 21:45 and 23:07 UTC
+       put it at 3.5%, 5.9% and 6.8% (against the reference's run of
+       04:42 UTC on 7 workers) and at 1.6%, 2.0% and 2.4%. A full
+       evaluation took 7.2, 29.1 and 70.5 s, 2.2, 7.0 and 15.9 s, and 3.6,
+       12.1 and 23.1 s in the three runs, and the cause of these
+       differences is not traced. The compiled loop is step 5a5, not built (pending row
        model:engine_share).
    * - R31
      - a221oi_1's 2 ns rise window at 200 um with a twin tolerance of a
@@ -1101,13 +1102,15 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - The step is 2 ps and the Newton tolerance 1 uV (coxtalk/engine.py).
        Every figure of each length's full evaluation is run again at
        0.5 ps and 1e-9 V at its own skew and may not move by a fifth of its
-       budget, which fails the check. The most was 14% of a fifth, the
-       least same-direction rising delay at 200 um (18.93 against
-       18.98 ps), with one figure taken at a jump of the crossing count
-       (row P31). The zero-current voltage takes one vectorised lookup a
+       budget, which fails the check. In the run of 2026-12-24 23:07 UTC
+       the most was 14% of a fifth, the least same-direction rising delay
+       at 200 um (18.93 against 18.98 ps), with one figure taken at a jump
+       of the crossing count (row P31). In the run of 2026-12-25 07:08 UTC
+       it was 58%, the least same-direction falling delay at 200 um (3.00
+       against 3.23 ps). The zero-current voltage takes one vectorised lookup a
        stage.
      - *Cell drivers against the cells*, sections 5 and 7 (run of
-       2026-12-24 23:07 UTC). tests/test_driver_check.py,
+       2026-12-25 07:08 UTC). tests/test_driver_check.py,
        test_uncut_rows_just_inside_and_past_a_fifth and
        test_uncut_run_lacking_a_figure_fails. tests/test_engine.py,
        test_linear_stages_give_the_laplace_far_ends at 0.5 ps within 0.5 mV
@@ -1130,12 +1133,20 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        the jump, at the edge found by steps of 0.25 ps outward (8 on each
        side) and 10 halvings, and the page gives the figure at the skew
        and at the edge. No side within 2 ps fails the check.
-     - *Cell drivers against the cells*, section 7 (run of 2026-12-24
-       23:07 UTC): -28.21 ps at the edge, -162.731 ps, against -28.19 ps.
+     - The run of 2026-12-24 23:07 UTC of *Cell drivers against the
+       cells*, section 7: -28.21 ps at the edge, -162.731 ps, against
+       -28.19 ps. In the page's run of 2026-12-25 07:08 UTC the search of
+       that figure ended at 3.00 ps, and no figure lay at a jump (row R27).
        tests/test_driver_check.py,
        test_branch_edge_finds_the_edge_on_either_side,
        test_branch_edge_just_inside_and_past_its_steps and
        test_uncut_figure_at_a_jump_is_taken_at_the_edge.
+   * - P32
+     - ebufn_2 tables took the index as Z's external load, but OpenSTA
+       adds the 4.503 fF Z pin, so paths ran up to 24.6% slow.
+     - high
+     - Entries are simulated with the index less C(Z) on Z.
+     - tests/test_timed.py
 
 3. Reading of the early drop
 ============================

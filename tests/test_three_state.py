@@ -211,19 +211,21 @@ def test_disable_delay_against_second_deck(tmp_path):
         pytest.fail("ngspice not found on PATH")
     netlist = extract_cell("ebufn_2", tmp_path / "extracted")
     models = str(Kit("sky130hd").models)
-    tin, load = 0.0531329, 0.0106732
+    tin, index, own = 0.0531329, 0.0106732, 0.0045
     swing = tin / 0.6
     key = ch.ArcKey(CELL, "Z", "TE_B", "positive_unate", (("A", False),), "rise",
                     timing_type=ch.DISABLE, edge_out="rise")
-    point = (tin, load, ch.T0_NS + swing + 1.0, swing / 100)
-    own = ch.Job(key=key, netlist=str(netlist), ports=PORTS, pg_types=PG,
-                 condition=condition(models), points=[point], run_dir=str(tmp_path / "own"))
-    result = ch.run_job(own)
+    point = (tin, index, ch.T0_NS + swing + 1.0, swing / 100)
+    job = ch.Job(key=key, netlist=str(netlist), ports=PORTS, pg_types=PG,
+                 condition=condition(models), points=[point], run_dir=str(tmp_path / "own"),
+                 pin_capacitance=own)
+    result = ch.run_job(job)
     assert not result.failed
-    delay = result.points[(tin, load)].delay * 1000
+    delay = result.points[(tin, index)].delay * 1000
 
+    # the second deck carries the external load, the index less the Z capacitance
     deck = tmp_path / "second.sp"
-    deck.write_text(SECOND_DECK.format(models=models, netlist=netlist, load=load,
+    deck.write_text(SECOND_DECK.format(models=models, netlist=netlist, load=index - own,
                                        ramp_end=20 + 1000 * swing, step=1000 * swing / 100,
                                        stop=1000 * point[2]))
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
@@ -232,6 +234,84 @@ def test_disable_delay_against_second_deck(tmp_path):
     assert found, run.stdout[-2000:]
     assert delay == pytest.approx(float(found[1]), abs=0.5)
     assert 10 < delay < 200
+
+
+# ----------------------------------------------------------------------
+# Load index counting the Z capacitance
+# ----------------------------------------------------------------------
+
+def enable_key(output_edge="rise"):
+    return ch.ArcKey(CELL, "Z", "TE_B", "negative_unate", (("A", output_edge == "rise"),), "fall",
+                     timing_type=ch.ENABLE, edge_out=output_edge)
+
+
+def test_deck_loads_index_less_output_capacitance():
+    own = ch.Job(key=enable_key(), netlist="cell.spice", ports=PORTS, pg_types=PG,
+                 condition=condition(), points=[(TIN, 0.0065, 2.0, 0.002)], run_dir="run",
+                 pin_capacitance=0.0045)
+    text = ch.deck_text(own)
+    assert re.search(r"^CLOAD z 0 \{cl-cpin\}$", text, re.MULTILINE)
+    assert re.search(r"^\.param .* cl=0\.0065p cpin=0\.0045p ", text, re.MULTILINE)
+
+
+@pytest.mark.parametrize("index, fails", [(0.0045, False), (0.0045 * (1 - 1e-6), True)])
+def test_index_at_and_just_below_output_capacitance(index, fails):
+    own = ch.Job(key=enable_key(), netlist="cell.spice", ports=PORTS, pg_types=PG,
+                 condition=condition(), points=[(TIN, 0.01, 2.0, 0.002), (TIN, index, 2.0, 0.002)],
+                 run_dir="run", pin_capacitance=0.0045)
+    if fails:
+        with pytest.raises(ch.CharacteriseError, match="lies below the Z capacitance"):
+            ch.deck_text(own)
+    else:
+        ch.deck_text(own)
+
+
+def index_group(index_2):
+    return ch.Group(cell=CELL, output="Z", related="A", output_edge="rise", entries=[],
+                    index_1=[0.01], index_2=list(index_2))
+
+
+@pytest.mark.parametrize("kit, own", [(0.002754, 0.004503), (0.004503, 0.002754)])
+def test_index_moves_from_kit_to_own_capacitance(kit, own):
+    loads = [0.0005, 0.0012, 0.0035]
+    moved = ch.counted_index(index_group([load + kit for load in loads]), kit, own)
+    assert moved == pytest.approx([load + own for load in loads], abs=1e-12)
+
+
+def test_index_moved_below_own_capacitance_fails():
+    with pytest.raises(ch.CharacteriseError, match="lies below the Z capacitance"):
+        ch.counted_index(index_group([0.0020, 0.0030]), 0.0025, 0.0045)
+
+
+def test_output_capacitance_is_mean_charge_over_supply():
+    # (8.1 + 8.1256) / 2 fC over 1.8 V is 4.50711 fF
+    charges = {("Z", "rise"): 0.0081, ("Z", "fall"): -0.0081256}
+    assert ch.output_capacitance(charges, CELL, "Z", 1.8) == 0.004507
+
+
+def test_output_capacitance_without_both_charges_fails():
+    with pytest.raises(ch.CharacteriseError, match="no fall charge for output Z"):
+        ch.output_capacitance({("Z", "rise"): 0.0081}, CELL, "Z", 1.8)
+
+
+def test_setup_counts_kit_output_capacitance():
+    from coxtalk.libread import read_cell
+
+    kit_cell = read_cell(Kit("sky130hd").liberty("tt_025C_1v80"), CELL)
+    setup = ch.setup_cell(kit_cell, "cell.spice", PORTS)
+    assert setup.counted == {"Z": 0.002754}
+    assert all(group.pin_capacitance == 0.0 for group in setup.groups)
+
+
+def test_three_state_output_without_kit_capacitance_fails():
+    from dataclasses import replace
+
+    from coxtalk.libread import read_cell
+
+    kit_cell = read_cell(Kit("sky130hd").liberty("tt_025C_1v80"), CELL)
+    pins = dict(kit_cell.pins, Z=replace(kit_cell.pins["Z"], capacitance=None))
+    with pytest.raises(ch.CharacteriseError, match="declares no capacitance"):
+        ch.setup_cell(replace(kit_cell, pins=pins), "cell.spice", PORTS)
 
 
 # ----------------------------------------------------------------------

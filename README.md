@@ -9,11 +9,12 @@ Three-state and clocked cells are measured as follows.
 | three_state_enable | the output is held at the opposite rail through 1 mS while the driver is off, and the pull is released before the enable edge |
 | three_state_disable | the output is pulled through 100 ohm to the rail it is released toward, and the delay runs from the input threshold until the driver's offset from that rail has fallen to 10%; the transition is a scalar, the slowest 80 to 20% fall of the offset |
 | output capacitance | charge over swing of a ramp on the output with the driver off (TE_B high) |
+| load index of a three-state output | the net's total capacitance, which counts the output pin itself, as a timer looks the table up. Each entry is simulated with the index less the pin's measured capacitance on the output, and the index is the kit's external loads plus that capacitance (ebufn_2's Z: 4.503 fF, first index point 5.003 fF) |
 | rising_edge | a first clock edge stores the opposite state, and the measured edge follows |
 | setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value) |
 | min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
 
-signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row.
+signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs check puts the index itself on the output, so it times ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them, and those items stand in signoff/pending as tool rows. tests/test_timed.py stands in for them. It runs each of the four tables of those arcs with the index less the Z capacitance on Z, in a deck of its own that starts Z at the far rail by an initial condition, at a grid point, a point between grid points in both axes and a light load, within 5% or 2 ps. It also times two paths through ebufn_2 in OpenSTA and in ngspice (tests/cases/timed/), within 10%.
 
 ## 1. Set-up
 
@@ -32,19 +33,32 @@ The project needs `signoff`, the sign-off command of this machine, run as `make 
 
 ## 2. Results at tt_025C_1v80
 
-The committed library lib/tt_025C_1v80/ was made by three runs of the characterisation on 2026-12-22, and its report.txt holds the lines of each. The first run made nand3_1 and buf_8 on 8 workers, the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`), and the third made ebufn_2, sdfxtp_1 and dfxtp_1 on 8 workers (`python -m coxtalk.cli characterise ebufn_2 sdfxtp_1 dfxtp_1 --out build/lib_new/tt_025C_1v80 --runs build/runs_new`). The table below gives the three runs.
+The committed library lib/tt_025C_1v80/ was made by four runs of the characterisation, and its report.txt holds the lines of each. On 2026-12-22 the first run made nand3_1 and buf_8 on 8 workers, the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`), and the third made ebufn_2, sdfxtp_1 and dfxtp_1 on 8 workers (`python -m coxtalk.cli characterise ebufn_2 sdfxtp_1 dfxtp_1 --out build/lib_new/tt_025C_1v80 --runs build/runs_new`). On 2026-12-25 the fourth made ebufn_2 again, with the load index of Z counting the Z capacitance, on 2 workers (`python -m coxtalk.cli characterise ebufn_2 --workers 2 --out build/lib_ebufn/tt_025C_1v80 --runs build/runs_ebufn`), and its file replaced that of the third run. The table below gives the four runs.
 
-| figure | nand3_1, buf_8 | a221oi_1, mux2i_1, inv_1, nand2_1 | ebufn_2, sdfxtp_1, dfxtp_1 |
-|---|---|---|---|
-| ngspice runs | 65 (4042 points) | 171 (20826 points) | 154 (6074 points and probes) |
-| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers | 1622.5 s on 8 workers |
-| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time | 12156.3 s, 94% of worker time |
-| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) | 235.5 s (sdfxtp_1 D hold, fall, first clock transition) |
-| passes | nand3_1 2, buf_8 3 | a221oi_1 2, mux2i_1 2, inv_1 3, nand2_1 2 | ebufn_2 2, sdfxtp_1 1, dfxtp_1 1 |
+| figure | nand3_1, buf_8 | a221oi_1, mux2i_1, inv_1, nand2_1 | ebufn_2, sdfxtp_1, dfxtp_1 | ebufn_2 again |
+|---|---|---|---|---|
+| ngspice runs | 65 (4042 points) | 171 (20826 points) | 154 (6074 points and probes) | 20 (1632 points and probes) |
+| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers | 1622.5 s on 8 workers | 242.7 s on 2 workers |
+| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time | 12156.3 s, 94% of worker time | 472.3 s, 97% of worker time |
+| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) | 235.5 s (sdfxtp_1 D hold, fall, first clock transition) | 56.5 s (ebufn_2 A to Z rise, first pass) |
+| passes | nand3_1 2, buf_8 3 | a221oi_1 2, mux2i_1 2, inv_1 3, nand2_1 2 | ebufn_2 2, sdfxtp_1 1, dfxtp_1 1 | ebufn_2 2 |
 
 Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
 
 A whole signoff run on the nine cells of the committed library, with the CI sample rebuilt into build/lib/, passed 195 of 195 arcs items and ended with SIGNOFF OPEN. The kit median error (extracted) was 6.91% against a limit of 10%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
+
+Two timed paths through ebufn_2 are timed by OpenSTA on the committed library, merged into one, and run in ngspice on the extracted cells with a straight input ramp (`python -m coxtalk.timed tests/cases/timed/ebufn_light.toml tests/cases/timed/ebufn_wired.toml`). In ebufn_light the input drives inv_1, which drives A of ebufn_2 with TE_B tied low, and Z drives one inv_1, whose output ends the path and drives one more inv_1. ebufn_wired adds a second inv_1 and 5 fF of wire on Z. The run of 2026-12-25 07:00 UTC gave the figures below, against the 10% limit of a timed path.
+
+| path | input edge | input transition (ns) | OpenSTA (ps) | ngspice (ps) | error |
+|---|---|---|---|---|---|
+| ebufn_light | fall | 0.05 | 201.00 | 199.90 | +0.6% |
+| ebufn_light | fall | 0.5 | 359.87 | 350.57 | +2.7% |
+| ebufn_light | rise | 0.05 | 212.56 | 209.17 | +1.6% |
+| ebufn_light | rise | 0.5 | 269.32 | 257.85 | +4.4% |
+| ebufn_wired | fall | 0.05 | 277.35 | 275.22 | +0.8% |
+| ebufn_wired | fall | 0.5 | 435.47 | 425.31 | +2.4% |
+| ebufn_wired | rise | 0.05 | 253.40 | 251.33 | +0.8% |
+| ebufn_wired | rise | 0.5 | 310.12 | 299.97 | +3.4% |
 
 ## 3. Wire parameters
 
@@ -98,7 +112,7 @@ coxtalk/engine.py joins the stage models to the line (architecture section 5.4).
 
 coxtalk/point.py evaluates a point: the glitches, the quiet delays with the aggressor held low and high, and the least and greatest delay of each victim edge and aggressor direction, each searched over its own skew window with the probes of the four searches batched round by round (coxtalk/figures.py). A search that ends without an extremum keeps its message under its own row while the other figures stand (row P27). The driver check and the models beside the transistor-level reference call it. The checks of the ABCD model and the ladders still evaluate their points with linear drivers by the Laplace engine's superposition (coxtalk/xtalk.py), so the project has two point evaluations (row P29, pending row model:point_evaluation). No check module imports another (tests/test_layering.py).
 
-`python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-24 23:07 UTC (48 ngspice runs, 341.0 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 2.2, 7.0 and 15.9 s on one core at 20, 200 and 4000 um, 1.6%, 2.0% and 2.4% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The same figures run again before the cuts moved by at most 14% of a fifth of their budget (row P30). One of them, the 200 um least same-direction falling delay, lies at a jump of the crossing count, so the run before the cuts gave 3 crossings at the cut run's skew, and it is taken at the edge of the cut run's side of the jump (-28.21 against -28.19 ps, row P31). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
+`python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-25 07:08 UTC (48 ngspice runs, 525.5 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 3.6, 12.1 and 23.1 s on one core at 20, 200 and 4000 um, 2.6%, 3.5% and 3.4% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The page's run of 2026-12-24 23:07 UTC, with the same engine, took 2.2, 7.0 and 15.9 s, and the cause of the difference is not traced. The same figures run again before the cuts moved by at most 58% of a fifth of their budget (row P30), the 200 um least same-direction falling delay (3.00 against 3.23 ps). In the run of 23:07 UTC the search of that figure ended at -28.19 ps instead, at a jump of the crossing count, where the figure before the cuts is taken at the edge of the cut run's side of the jump (row P31). The search does not find the same extremum of that figure in every run (row R27, step 5a4). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
 
 numpy vectorises the step loop over the runs of a batch, and scipy takes the FFTs of the kernels and the history. The step loop is not compiled yet (step 5a5).
 

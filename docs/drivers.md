@@ -15,9 +15,9 @@ The run that made the figures is given in the table below.
 | item | value |
 |---|---|
 | command | `python -m coxtalk.driver_check --doc docs/drivers.md` |
-| date | 2026-12-24 23:07 UTC |
+| date | 2026-12-25 07:08 UTC |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| ngspice runs | 48 runs, 341.0 s inside ngspice on 2 workers |
+| ngspice runs | 48 runs, 525.5 s inside ngspice on 2 workers |
 | engine | 4096 terms, 2 ps step, one process |
 | host | x86_64 |
 
@@ -127,23 +127,17 @@ A point's full evaluation takes both glitches, the quiet delays with the aggress
 
 | level | engine runs | batches | search rounds | seconds a run | point (s, wall) | point (s, CPU) | reference (s) | share |
 |---|---|---|---|---|---|---|---|---|
-| local | 109 | 22 | 21 | 0.02 | 2.2 | 2.2 | 137.0 | 1.6% |
-| intermediate | 151 | 26 | 25 | 0.05 | 7.0 | 7.0 | 350.2 | 2.0% |
-| global | 119 | 25 | 24 | 0.13 | 15.9 | 15.9 | 671.0 | 2.4% |
+| local | 110 | 23 | 22 | 0.03 | 3.6 | 3.6 | 137.0 | 2.6% |
+| intermediate | 146 | 26 | 25 | 0.08 | 12.1 | 12.1 | 350.2 | 3.5% |
+| global | 119 | 25 | 24 | 0.19 | 23.1 | 23.1 | 671.0 | 3.4% |
 
 Two cuts stand in these seconds: the step is 2 ps, where it was 0.5 ps, and a step's Newton iteration stops at an update of 1 uV, where it stopped at 0.001 uV. Every figure of the full evaluation is run again before the cuts, at its own skew (the skew of its extremum for a coupled delay), and may not move by a fifth of its budget. The table below gives, for each level, the figure that moved the most, and the engine's seconds for the same batches of runs with and without the cuts. The step alone is also halved, with the terms doubled, in section 5.
 
 | level | figure | cut | before the cuts | difference | allowed | share of the allowed | figures | batches cut (s) | batches before the cuts (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| local | glitch width, victim high (ps) | 53.25 | 53.20 | 0.05 | 0.53 | 9% | 14 | 0.2 | 0.8 |
-| intermediate | least delay, victim rise, aggressor same (ps) | 18.93 | 18.98 | -0.05 | 0.40 | 14% | 12 | 0.8 | 3.2 |
-| global | least delay, victim fall, aggressor same (ps) | 141.52 | 141.54 | -0.02 | 1.42 | 1% | 14 | 1.6 | 6.6 |
-
-Where the run before the cuts gives another crossing count than the cut run at an extremum's skew, the extremum lies at a jump of the count, and a run at that one skew falls on the other side of the jump. Such a figure is taken before the cuts on the cut run's side, at the edge of that side, found by steps of 0.25 ps outward and 10 halvings, and it is that value that the table above compares. The figures so taken are given in the table below.
-
-| level | figure | skew (ps) | cut (crossings) | before the cuts at the skew (crossings) | edge (ps) | before the cuts at the edge (crossings) |
-|---|---|---|---|---|---|---|
-| intermediate | least delay, victim fall, aggressor same | -162.77 | -28.19 (1) | -0.38 (3) | -162.731 | -28.21 (1) |
+| local | glitch width, victim high (ps) | 53.25 | 53.20 | 0.05 | 0.53 | 9% | 14 | 0.3 | 1.4 |
+| intermediate | least delay, victim fall, aggressor same (ps) | 3.00 | 3.23 | -0.23 | 0.40 | 58% | 12 | 1.1 | 4.9 |
+| global | least delay, victim fall, aggressor same (ps) | 141.52 | 141.54 | -0.02 | 1.42 | 1% | 14 | 2.0 | 10.1 |
 
 The share is still over 1% at local, intermediate, global. The plan puts most of such time in numpy's overhead on arrays of a few runs and nodes inside each Newton iteration, while the arithmetic of a step is a few microseconds (architecture section 5.4), and the compiled step loop that it calls for is step 5a5.
 
@@ -169,9 +163,9 @@ A driver is used only where the line's load, its ground and coupling capacitance
 | mux2i_1 | local | 5.60 | 68.67 | yes |
 | mux2i_1 | intermediate | 32.89 | 68.67 | yes |
 | mux2i_1 | global | 513.25 | 68.67 | not applicable, load past max_capacitance |
-| ebufn_2 | local | 5.60 | 128.19 | yes |
-| ebufn_2 | intermediate | 32.89 | 128.19 | yes |
-| ebufn_2 | global | 513.25 | 128.19 | not applicable, load past max_capacitance |
+| ebufn_2 | local | 5.60 | 129.94 | yes |
+| ebufn_2 | intermediate | 32.89 | 129.94 | yes |
+| ebufn_2 | global | 513.25 | 129.94 | not applicable, load past max_capacitance |
 | sdfxtp_1 | local | 5.60 | 162.97 | yes |
 | sdfxtp_1 | intermediate | 32.89 | 162.97 | yes |
 | sdfxtp_1 | global | 513.25 | 162.97 | not applicable, load past max_capacitance |

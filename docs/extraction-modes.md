@@ -28,7 +28,7 @@ The tables of section 3 were printed by `python -m coxtalk.study` from signoff's
 
 ## 3. Kit median error
 
-The median error of each cell over every entry of its delay and transition tables is given below, with the count of entries compared.
+The median error of each cell over every entry of its delay and transition tables is given below, with the count of entries compared. The ebufn_2 rows and the medians over all cells were made while the tables of ebufn_2 took the load index as the external load on Z, before the index counted the Z capacitance (*coxtalk design review*, row P32).
 
 | cell | C only median % (entries) | R and C median % (entries) | plain median % (entries) |
 |---|---|---|---|
