@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P32 are the project's own findings, seen while building steps 1 to 5a3
+Rows P1 to P33 are the project's own findings, seen while building steps 1 to 5a3
 and in the repairs after steps 2, 3 and 5a3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -1147,6 +1147,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - high
      - Entries are simulated with the index less C(Z) on Z.
      - tests/test_timed.py
+   * - P33
+     - The README did not say that the nine files are read merged, that
+       combinational edges start from the DC operating point, or which
+       clock timing the hold probes use.
+     - low
+     - Three statements added.
+     - README
 
 3. Reading of the early drop
 ============================

@@ -1,17 +1,18 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, and the engine steps the line as a four-port with the stage models at all four ports, drivers at the near ends and receivers at the far ends, held to that playback. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length, with the same engine beside it. The views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. The nine files share one library name, so OpenSTA and Yosys read them merged into one library (merge_written in coxtalk/liberty.py). Read as nine files, OpenSTA warns that the library already exists and Yosys's abc fails to map. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, and the engine steps the line as a four-port with the stage models at all four ports, drivers at the near ends and receivers at the far ends, held to that playback. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length, with the same engine beside it. The views are not built yet, and signoff/pending lists every part that is missing.
 
-Three-state and clocked cells are measured as follows.
+Arcs are measured as follows.
 
 | arc | measurement |
 |---|---|
+| combinational | the measured edge starts from the DC operating point with the side inputs held. An edge that closely follows the opposite edge is not characterised, and between grid points it can miss the table by more than 5% (mux2i_1 S to Y rise transition) |
 | three_state_enable | the output is held at the opposite rail through 1 mS while the driver is off, and the pull is released before the enable edge |
 | three_state_disable | the output is pulled through 100 ohm to the rail it is released toward, and the delay runs from the input threshold until the driver's offset from that rail has fallen to 10%; the transition is a scalar, the slowest 80 to 20% fall of the offset |
 | output capacitance | charge over swing of a ramp on the output with the driver off (TE_B high) |
 | load index of a three-state output | the net's total capacitance, which counts the output pin itself, as a timer looks the table up. Each entry is simulated with the index less the pin's measured capacitance on the output, and the index is the kit's external loads plus that capacitance (ebufn_2's Z: 4.503 fF, first index point 5.003 fF) |
 | rising_edge | a first clock edge stores the opposite state, and the measured edge follows |
-| setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value) |
+| setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value). The opposite state is stored by a clock pulse 1 ns high with 20 ps edges, and the measured edge comes at least 0.5 ns after the clock falls (later where the data edge needs 0.5 ns after the fall). A shorter low phase before the measured edge needs more hold than the tables give (sdfxtp_1 SCD and SCE at the fastest slews) |
 | min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
 
 signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs check puts the index itself on the output, so it times ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them, and those items stand in signoff/pending as tool rows. tests/test_timed.py stands in for them. It runs each of the four tables of those arcs with the index less the Z capacitance on Z, in a deck of its own that starts Z at the far rail by an initial condition, at a grid point, a point between grid points in both axes and a light load, within 5% or 2 ps. It also times two paths through ebufn_2 in OpenSTA and in ngspice (tests/cases/timed/), within 10%.
