@@ -2,7 +2,8 @@
 # characterise.py  NLDM characterisation runs in ngspice
 # ----------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import re
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from string import Template
 
@@ -667,6 +668,53 @@ def capacitance_probes(kit_cell, clock):
                          timing_type=CAPACITANCE, edge_out=edge)
             probes.append((key, index_2[len(index_2) // 2]))
     return probes
+
+
+LEFT_OUT_ROW = re.compile(r"^liberty:arc:([^/\s]+)/([^/\s]+)/(\w+)-(\w+)/(\w+)\s+left out:\s*\S")
+
+
+def left_out_arcs(pending, corner):
+    """(cell, related, output, timing_type) of every arc that the pending list leaves out of
+    the corner's library, from its rows liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE."""
+    path = Path(pending)
+    if not path.is_file():
+        raise CharacteriseError(f"pending list {path} not found")
+    found = set()
+    for line in path.read_text().splitlines():
+        if not line.startswith("liberty:arc:"):
+            continue
+        match = LEFT_OUT_ROW.match(line)
+        if match is None:
+            raise CharacteriseError(f"{path}: arc row of unknown form: {line[:100]}")
+        cell, row_corner, related, output, timing_type = match.groups()
+        if row_corner == corner:
+            found.add((cell, related, output, timing_type))
+    return found
+
+
+def leave_out(cell, arcs):
+    """The cell without the listed arcs, or None where no delay arc is left, and the
+    (related, output, timing_type) left out. A disable arc alone is no delay arc, because
+    its output has no edge to time."""
+    wanted = {(related, output, timing_type) for name, related, output, timing_type in arcs
+              if name == cell.name}
+    outputs, removed = [], []
+    for pin in cell.outputs:
+        kept = []
+        for timing in pin.timings:
+            key = (timing.related, pin.name, timing.timing_type)
+            if key in wanted:
+                removed.append(key)
+            else:
+                kept.append(timing)
+        outputs.append(replace(pin, timings=kept))
+    missing = sorted(wanted - set(removed))
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the pending list leaves out arcs that it does "
+                                f"not have: {missing}")
+    if removed and not any(timing.timing_type != DISABLE for pin in outputs for timing in pin.timings):
+        return None, removed
+    return replace(cell, outputs=outputs), removed
 
 
 def pending_row(cell, corner, reasons):

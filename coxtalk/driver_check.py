@@ -417,17 +417,23 @@ def failures(levels):
 # ----------------------------------------------------------------------
 
 def applicability(corner, table, load, lengths, cells=CANDIDATES, library_root=Path("lib")):
-    """Rows (cell, level, line load, max_capacitance, applicable) of every candidate victim."""
+    """Rows (cell, level, line load, max_capacitance, applicable) of every candidate victim,
+    max_capacitance None for a cell left out of the library."""
     rows = []
     kit = Kit()
     for cell in cells:
         name = kit.cell_name(cell)
-        written = read_cell(Path(library_root) / corner / f"{name}.lib", name)
-        limit = max(written.pins[output].max_capacitance for output in written.outputs) * 1e-12
+        path = Path(library_root) / corner / f"{name}.lib"
+
+        # a cell that the library leaves out keeps its tables in held/ and is no victim
+        limit = None
+        if path.is_file() or not (path.parent / "held" / path.name).is_file():
+            written = read_cell(path, name)
+            limit = max(written.pins[output].max_capacitance for output in written.outputs) * 1e-12
         for level in lengths:
             entry = table.level(level)
             total = line_load(entry, entry.at_multiple(1.0), load)
-            rows.append((cell, level, total, limit, total <= limit))
+            rows.append((cell, level, total, limit, limit is not None and total <= limit))
     return rows
 
 
@@ -692,6 +698,10 @@ def markdown(levels, run, rows_applicable, earlier):
         "|---|---|---|---|---|",
     ]
     for cell, name, total, limit, usable in rows_applicable:
+        if limit is None:
+            lines.append(f"| {cell} | {name} | {total * 1e15:.2f} |  "
+                         f"| not applicable, left out of the library |")
+            continue
         lines.append(f"| {cell} | {name} | {total * 1e15:.2f} | {limit * 1e15:.2f} "
                      f"| {'yes' if usable else 'not applicable, load past max_capacitance'} |")
     lines += ["", "## 9. Figures over half their budget", ""]

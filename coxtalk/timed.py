@@ -16,10 +16,10 @@ from .extract import ExtractError, netlist_ports
 from .grid import GridError, bilinear
 from .libread import (CAPACITANCE_SCALE, LibertyError, capacitance_unit, cell_pin, load,
                       number_of, own_table, read_header)
-from .liberty import LibertyWriteError, merge_written, split_written
-from .measure import MeasureError, crossings
-from .runs import RunError, run_batch, run_deck
-from .stimulus import ACCURACY, DECKS, full_swing
+from .liberty import LibertyWriteError, merge_written
+from .measure import MeasureError, crossings, read_wrdata
+from .runs import RunError, fresh_folder, run_batch, run_deck
+from .stimulus import ACCURACY, DECKS, Condition, full_swing, slew_span, thresholds
 
 SCRIPT = Path(__file__).resolve().parent.parent / "sta" / "timed_path.tcl"
 
@@ -70,7 +70,7 @@ def read_path(path_file):
         raise TimedError(f"path file {path_file} not found")
     try:
         data = tomllib.loads(path_file.read_text())
-    except tomllib.TOMLDecodeError as error:
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise TimedError(f"{path_file}: {error}") from None
 
     unknown = set(data) - {"name", "instance", "wire"}
@@ -132,18 +132,25 @@ def verilog_text(path):
     return "\n".join(lines + ["endmodule"]) + "\n"
 
 
+def library_files(folder):
+    """The written files of a library folder with those in its held/, which keep every table
+    of a cell whose arcs the library leaves out, a held file standing in for a written one."""
+    folder = Path(folder)
+    files = {lib.name: lib for lib in folder.glob("*.lib")}
+    files.update({lib.name: lib for lib in (folder / "held").glob("*.lib")})
+    if not files:
+        raise TimedError(f"no Liberty file in {folder}")
+    return [files[name] for name in sorted(files)]
+
+
 def merged_library(libs, folder):
     """The written files merged into one library, as OpenSTA reads them."""
     libs = [Path(lib) for lib in libs]
     if not libs:
         raise TimedError("no Liberty file given")
     try:
-        first = split_written(libs[0])[0][0]
-        name = re.fullmatch(r'library \("([^"]+)"\) \{', first)
-        if name is None:
-            raise TimedError(f"{libs[0]}: library line {first!r} has no name")
-        text = merge_written([str(lib) for lib in libs], name.group(1))
-    except LibertyWriteError as error:
+        text = merge_written([str(lib) for lib in libs], read_header(libs[0]).library)
+    except (LibertyError, LibertyWriteError) as error:
         raise TimedError(f"libraries cannot be merged: {error}") from None
     merged = Path(folder) / "merged.lib"
     merged.write_text(text)
@@ -220,46 +227,37 @@ def sta_arrival(path, libs, edge, transition, folder):
 # ngspice
 # ----------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Corner:
-    models:  str
-    process: str
-    vdd:     float
-    temp:    float
-    input:   float               # threshold fractions of the library
-    output:  float
-    lower:   float
-    upper:   float
-
-
 def corner_of(lib, models, process):
-    """Supply, temperature and thresholds of a written library's header."""
+    """Condition of a written library's header: supply, temperature and thresholds."""
     try:
         header = read_header(lib)
     except LibertyError as error:
         raise TimedError(str(error)) from None
-    fractions = {}
-    for name in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct",
-                 "slew_upper_threshold_pct"):
-        rise, fall = (getattr(header, f"{name}_{edge}") for edge in ("rise", "fall"))
-        if rise != fall:
-            raise TimedError(f"{lib}: {name} differs between rise ({rise}) and fall ({fall})")
-        fractions[name] = rise / 100.0
-    lower, upper = fractions["slew_lower_threshold_pct"], fractions["slew_upper_threshold_pct"]
     units = (header.time_unit, tuple(header.capacitive_load_unit), header.slew_derate_from_library)
     if units != ("1ns", (1.0, "pf"), 1.0):
         raise TimedError(f"{lib}: time unit, load unit and slew derate {units} are not "
                          f"1ns, 1 pf and 1")
-    return Corner(models=str(models), process=process, vdd=header.nom_voltage,
-                  temp=header.nom_temperature, input=fractions["input_threshold_pct"],
-                  output=fractions["output_threshold_pct"], lower=lower, upper=upper)
+    return Condition(corner=header.default_operating_conditions, process=process,
+                     vdd=header.nom_voltage, temp=header.nom_temperature, models=str(models),
+                     thresholds=thresholds(header))
 
 
-def ramp_line(name, node, edge, transition, corner):
-    full = full_swing(transition, corner.upper - corner.lower)
+def level(condition, edge, name):
+    """Voltage of one threshold of an edge."""
+    return dict(dict(condition.thresholds)[edge])[name] * condition.vdd
+
+
+def ramp(condition, edge, transition):
+    """Parameters of a straight ramp whose slew thresholds lie transition ns apart."""
+    full = full_swing(transition, slew_span(condition, edge))
     start, end = ("0", "{vdd}") if edge == "rise" else ("{vdd}", "0")
-    return (f"{name} {node} 0 PWL(0 {start} {T0_NS:g}n {start} {T0_NS + full:.9g}n {end})",
-            full)
+    return start, end, full
+
+
+def window(full):
+    """Step and stop of a run whose input ramp takes full ns."""
+    step = min(full / STEPS_PER_EDGE, MAX_STEP_NS)
+    return step, T0_NS + full + SETTLE_NS
 
 
 def instance_lines(path, netlists):
@@ -289,51 +287,73 @@ def instance_lines(path, netlists):
     return lines
 
 
-def path_deck(path, edge, transition, corner, netlists):
-    ramp, full = ramp_line("VIN", INPUT, edge, transition, corner)
-    step = min(full / STEPS_PER_EDGE, MAX_STEP_NS)
+def path_deck(path, cases, condition, netlists):
+    """One deck of a path over [(edge, transition)], each case written to wave_NNN.txt."""
+    if not cases:
+        raise TimedError(f"{path.name}: no case to run")
+    commands = []
+    for number, (edge, transition) in enumerate(cases):
+        if edge not in ("rise", "fall"):
+            raise TimedError(f"edge {edge!r} is neither rise nor fall")
+        _, _, full = ramp(condition, edge, transition)
+        step, stop = window(full)
+        low, high = (0.0, condition.vdd) if edge == "rise" else (condition.vdd, 0.0)
+        commands += [f"alterparam start={low:g}", f"alterparam end={high:g}",
+                     f"alterparam full={full:.9g}n", "reset",
+                     f"tran {step:.6g}n {stop:.9g}n 0 {step:.6g}n",
+                     f"wrdata wave_{number:03d}.txt v({INPUT}) v({OUTPUT})", "destroy all"]
     cells = sorted({f"{LIBRARY}__{instance.cell}" for instance in path.instances})
     values = {
-        "name": path.name, "edge": edge, "transition": f"{transition:g}",
-        "models": corner.models, "process": corner.process, "temp": f"{corner.temp:g}",
-        "vdd": f"{corner.vdd:g}",
+        "name": path.name, "cases": len(cases),
+        "models": condition.models, "process": condition.process, "temp": f"{condition.temp:g}",
+        "vdd": f"{condition.vdd:g}",
         "includes": "\n".join(f'.include "{Path(netlists[cell]).resolve()}"'
-                             for cell in cells if cell in netlists),
-        "ramp": ramp, "instances": "\n".join(instance_lines(path, netlists)),
+                              for cell in cells if cell in netlists),
+        "instances": "\n".join(instance_lines(path, netlists)),
         "wires": "\n".join(f"CWIRE{number} {net.lower()} 0 {value:.9g}p"
                            for number, (net, value) in enumerate(path.wires)) or "* none",
-        "step": f"{step:.6g}n", "stop": f"{T0_NS + full + SETTLE_NS:.9g}n",
-        "nodes": f"v({INPUT}) v({OUTPUT})",
+        "t0": f"{T0_NS:g}n", "commands": "\n".join(commands),
         **ACCURACY,
     }
     return Template((DECKS / "timed_path.sp").read_text()).substitute(values)
 
 
-def path_delay(wave, edge, corner):
+def path_delay(wave, edge, condition):
     """Delay from the input crossing to the one output crossing, and the output edge."""
     time = wave["time"]
-    level_in, level_out = corner.input * corner.vdd, corner.output * corner.vdd
+    level_in = level(condition, edge, "input")
     start = crossings(time, wave[f"v({INPUT})"], level_in)
     if len(start) != 1:
         raise TimedError(f"input crosses {level_in:.4g} V {len(start)} times, not once")
-    found = crossings(time, wave[f"v({OUTPUT})"], level_out)
+    out = wave[f"v({OUTPUT})"]
+    out_edge = "rise" if out[-1] > out[0] else "fall"
+    level_out = level(condition, out_edge, "output")
+    found = crossings(time, out, level_out)
     if len(found) != 1:
         raise TimedError(f"output crosses {level_out:.4g} V {len(found)} times, not once")
-    out_edge = "rise" if wave[f"v({OUTPUT})"][-1] > level_out else "fall"
     if found[0] <= start[0]:
         raise TimedError("the output crosses before the input")
     return found[0] - start[0], out_edge
 
 
-def spice_delay(path, edge, transition, corner, netlists, folder):
-    """(delay ns, output edge) of the path's transistor-level run."""
-    text = path_deck(path, edge, transition, corner, netlists)
+def spice_delays(path, cases, condition, netlists, folder):
+    """{(edge, transition): (delay ns, output edge)} of the path's transistor-level run,
+    every case in one ngspice process."""
+    def waves(run_folder):
+        return [read_wrdata(Path(run_folder) / f"wave_{number:03d}.txt")
+                for number in range(len(cases))]
+
+    text = path_deck(path, cases, condition, netlists)
     try:
-        run = run_deck(text, folder, name="timed_path.sp")
-        wave = {name: values * (1e9 if name == "time" else 1) for name, values in run.wave.items()}
-        return path_delay(wave, edge, corner)
+        run = run_deck(text, folder, reader=waves, name="timed_path.sp")
+        result = {}
+        for case, wave in zip(cases, run.wave):
+            wave = {name.lower(): values * (1e9 if name == "time" else 1)
+                    for name, values in wave.items()}
+            result[case] = path_delay(wave, case[0], condition)
+        return result
     except (RunError, MeasureError) as error:
-        raise TimedError(str(error)) from None
+        raise TimedError(f"{path.name}: {error}") from None
 
 
 # ----------------------------------------------------------------------
@@ -378,12 +398,14 @@ def output_capacitance(lib, entry):
     return value * scale * CAPACITANCE_SCALE[unit] * 1e12
 
 
-def entry_deck(entry, tin, load, corner, netlist):
-    """A second deck of one table entry: the output starts at the far rail by .ic and
-    carries the external load, the index less the output's own capacitance."""
+def entry_deck(entry, points, condition, netlist):
+    """A second deck of a table's entries at [(tin, load)]: the output starts at the far
+    rail by .ic and carries the external load, the index less the output's own capacitance."""
     cell = f"{LIBRARY}__{entry.cell}"
-    ports = netlist_ports(netlist, cell)
-    ramp, full = ramp_line("VIN", entry.related.lower(), entry.related_edge, tin, corner)
+    try:
+        ports = netlist_ports(netlist, cell)
+    except ExtractError as error:
+        raise TimedError(str(error)) from None
     sides = dict(entry.sides)
     nodes = []
     for port in ports:
@@ -395,24 +417,33 @@ def entry_deck(entry, tin, load, corner, netlist):
             nodes.append(TIES[str(int(sides[port]))][1])
         else:
             raise TimedError(f"{cell}: port {port} is neither driven nor loaded")
-    vdd = corner.vdd
-    far = 0.0 if entry.edge == "rise" else vdd
-    out = entry.output.lower()
-    step = min(full / STEPS_PER_EDGE, MAX_STEP_NS)
-    stop = T0_NS + full + SETTLE_NS
-    lower, upper = (corner.lower, corner.upper) if entry.edge == "rise" else (corner.upper,
-                                                                              corner.lower)
+
+    related, out = entry.related.lower(), entry.output.lower()
+    first, second = (("slew_lower", "slew_upper") if entry.edge == "rise"
+                     else ("slew_upper", "slew_lower"))
+    measured = {"t_in": (related, entry.related_edge, level(condition, entry.related_edge, "input")),
+                "t_out": (out, entry.edge, level(condition, entry.edge, "output")),
+                "t_first": (out, entry.edge, level(condition, entry.edge, first)),
+                "t_second": (out, entry.edge, level(condition, entry.edge, second))}
+    commands = []
+    for tin, load in points:
+        start, end, full = ramp(condition, entry.related_edge, tin)
+        step, stop = window(full)
+        commands += [f"alterparam full={full:.9g}n", f"alterparam cl={load:.9g}p", "reset",
+                     f"tran {step:.6g}n {stop:.9g}n 0 {step:.6g}n"]
+        for name, (node, edge, volts) in measured.items():
+            which = "1" if name == "t_in" else "last"
+            commands.append(f"meas tran {name} when v({node})={volts:.9g} {edge}={which}")
+        commands.append(f"meas tran v_end find v({out}) at={stop - step:.9g}n")
+    start, end, _ = ramp(condition, entry.related_edge, points[0][0])
     values = {
         "cell": cell, "related": entry.related, "output": entry.output, "edge": entry.edge,
-        "models": corner.models, "process": corner.process, "temp": f"{corner.temp:g}",
-        "vdd": f"{vdd:g}", "netlist": str(Path(netlist).resolve()), "ramp": ramp,
-        "instance": f"XDUT {' '.join(nodes)} {cell}",
-        "load": f"CLOAD {out} 0 {load:.9g}p", "initial": f".ic v({out})={far:g}",
-        "step": f"{step:.6g}n", "stop": f"{stop:.9g}n", "end": f"{stop - step:.9g}n",
-        "input": entry.related.lower(), "in_edge": entry.related_edge, "out": out,
-        "out_edge": entry.edge, "in_level": f"{corner.input * vdd:.9g}",
-        "out_level": f"{corner.output * vdd:.9g}",
-        "first_level": f"{lower * vdd:.9g}", "second_level": f"{upper * vdd:.9g}",
+        "models": condition.models, "process": condition.process, "temp": f"{condition.temp:g}",
+        "vdd": f"{condition.vdd:g}", "netlist": str(Path(netlist).resolve()),
+        "ramp": f"VIN {related} 0 PWL(0 {start} {{t0}} {start} {{t0+full}} {end})",
+        "instance": f"XDUT {' '.join(nodes)} {cell}", "out": out,
+        "initial": f".ic v({out})={0.0 if entry.edge == 'rise' else condition.vdd:g}",
+        "t0": f"{T0_NS:g}n", "commands": "\n".join(commands),
         **ACCURACY,
     }
     return Template((DECKS / "table_entry.sp").read_text()).substitute(values)
@@ -421,22 +452,24 @@ def entry_deck(entry, tin, load, corner, netlist):
 MEASURES = ("t_in", "t_out", "t_first", "t_second", "v_end")
 
 
-def parse_measures(text):
+def parse_measures(text, count):
+    """The measures of count points, in the order ngspice printed them."""
     found = {}
     for name in MEASURES:
         values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-        if len(values) != 1:
-            raise TimedError(f"ngspice printed {len(values)} values of {name}, not one")
+        if len(values) != count:
+            raise TimedError(f"ngspice printed {len(values)} values of {name}, not {count}")
         try:
-            found[name] = float(values[0])
+            found[name] = [float(value) for value in values]
         except ValueError:
-            raise TimedError(f"ngspice printed {name} = {values[0]!r}") from None
-    return found
+            raise TimedError(f"ngspice printed a value of {name} that is no number "
+                             f"({values})") from None
+    return [{name: found[name][number] for name in MEASURES} for number in range(count)]
 
 
-def entry_figures(measures, entry, corner):
+def entry_figures(measures, entry, condition):
     """(delay ns, transition ns) of a second-deck run; the output must end at its rail."""
-    vdd = corner.vdd
+    vdd = condition.vdd
     end = measures["v_end"]
     if (entry.edge == "rise" and end < 0.9 * vdd) or (entry.edge == "fall" and end > 0.1 * vdd):
         raise TimedError(f"output ends at {end:.4g} V, short of the {entry.edge} rail")
@@ -447,21 +480,26 @@ def entry_figures(measures, entry, corner):
     return delay, transition
 
 
-def spice_entry(entry, tin, index, capacitance, corner, netlist, folder):
-    """(delay ns, transition ns) at an index, run with the index less the output capacitance."""
-    load = index - capacitance
-    if load < 0:
-        raise TimedError(f"index {index:g} pF lies below the {entry.output} capacitance "
-                         f"{capacitance:g} pF")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
+def spice_entries(entry, points, capacitance, condition, netlist, folder):
+    """[(delay ns, transition ns)] at [(tin, index)], each run with the index less the output
+    capacitance, every point in one ngspice process."""
+    if not points:
+        raise TimedError("no point to run")
+    loads = []
+    for tin, index in points:
+        if index < capacitance:
+            raise TimedError(f"index {index:g} pF lies below the {entry.output} capacitance "
+                             f"{capacitance:g} pF")
+        loads.append((tin, index - capacitance))
+    folder = fresh_folder(folder)
     deck = folder / "entry.sp"
-    deck.write_text(entry_deck(entry, tin, load, corner, netlist))
+    deck.write_text(entry_deck(entry, loads, condition, netlist))
     try:
         _, log = run_batch(deck)
     except RunError as error:
         raise TimedError(str(error)) from None
-    return entry_figures(parse_measures(log.read_text(errors="replace")), entry, corner)
+    measures = parse_measures(log.read_text(errors="replace"), len(points))
+    return [entry_figures(found, entry, condition) for found in measures]
 
 
 # ----------------------------------------------------------------------
@@ -499,24 +537,24 @@ def main(argv=None):
     parser.add_argument("--out", default="build/timed")
     args = parser.parse_args(argv)
 
-    libs = sorted(Path(args.lib).glob("*.lib"))
-    if not libs:
-        raise TimedError(f"no Liberty file in {args.lib}")
-    corner = corner_of(libs[0], Kit().models, CORNERS[args.corner]["process"])
+    libs = library_files(args.lib)
+    condition = corner_of(libs[0], Kit().models, CORNERS[args.corner]["process"])
     netlists = {path.stem: path for path in Path(args.netlists).glob("*.spice")}
+    cases = [(edge, float(text)) for edge in ("fall", "rise")
+             for text in args.transitions.split(",")]
     rows = []
     for path_file in args.paths:
         path = read_path(path_file)
-        for edge in ("fall", "rise"):
-            for transition in (float(text) for text in args.transitions.split(",")):
-                folder = Path(args.out) / f"{path.name}_{edge}_{transition:g}"
-                sta, sta_edge = sta_arrival(path, libs, edge, transition, folder / "sta")
-                spice, spice_edge = spice_delay(path, edge, transition, corner, netlists,
-                                                folder / "spice")
-                if sta_edge != spice_edge:
-                    raise TimedError(f"{path.name}: OpenSTA ends on a {sta_edge} edge, "
-                                     f"ngspice on a {spice_edge} edge")
-                rows.append((path.name, edge, transition, sta, spice, path_error_pct(sta, spice)))
+        spice_runs = spice_delays(path, cases, condition, netlists,
+                                  Path(args.out) / path.name / "spice")
+        for edge, transition in cases:
+            folder = Path(args.out) / path.name / f"sta_{edge}_{transition:g}"
+            sta, sta_edge = sta_arrival(path, libs, edge, transition, folder)
+            spice, spice_edge = spice_runs[(edge, transition)]
+            if sta_edge != spice_edge:
+                raise TimedError(f"{path.name}: OpenSTA ends on a {sta_edge} edge, "
+                                 f"ngspice on a {spice_edge} edge")
+            rows.append((path.name, edge, transition, sta, spice, path_error_pct(sta, spice)))
 
     print("| path | input edge | transition (ns) | OpenSTA (ps) | ngspice (ps) | error |")
     print("|---|---|---|---|---|---|")

@@ -1,6 +1,6 @@
 * coxtalk table entry  $cell  $related to $output  $edge
 * ----------------------------------------------------------------------
-* table_entry.sp  One table entry, output started at the far rail
+* table_entry.sp  Table entries, output started at the far rail
 * ----------------------------------------------------------------------
 
 .lib "$models" $process
@@ -10,7 +10,7 @@
 * accuracy
 .option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol
 
-.param vdd=$vdd
+.param vdd=$vdd t0=$t0 full=1n cl=1f
 
 * supply
 VPWR vpwr 0 {vdd}
@@ -19,19 +19,14 @@ VPWR vpwr 0 {vdd}
 $ramp
 
 * external load, the index less the output's own capacitance
-$load
+CLOAD $out 0 {cl}
 $initial
 
 $instance
 
 .control
 set num_threads=1
-tran $step $stop 0 $step
-meas tran t_in when v($input)=$in_level $in_edge=1
-meas tran t_out when v($out)=$out_level $out_edge=last
-meas tran t_first when v($out)=$first_level $out_edge=last
-meas tran t_second when v($out)=$second_level $out_edge=last
-meas tran v_end find v($out) at=$end
+$commands
 quit
 .endc
 

@@ -1,4 +1,4 @@
-* coxtalk timed path  $name  input $edge  $transition ns
+* coxtalk timed path  $name  $cases cases
 * ----------------------------------------------------------------------
 * timed_path.sp  Whole timed path from an ideal input ramp
 * ----------------------------------------------------------------------
@@ -10,13 +10,13 @@ $includes
 * accuracy
 .option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol
 
-.param vdd=$vdd
+.param vdd=$vdd t0=$t0 start=0 end=0 full=1n
 
 * supply
 VPWR vpwr 0 {vdd}
 
 * input, slew thresholds crossed the transition apart
-$ramp
+VIN din 0 PWL(0 {start} {t0} {start} {t0+full} {end})
 
 * cells
 $instances
@@ -28,8 +28,7 @@ $wires
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran $step $stop 0 $step
-wrdata wave.txt $nodes
+$commands
 quit
 .endc
 

@@ -414,6 +414,17 @@ def test_applicability_just_past_max_capacitance(order):
     assert found["past"][1] == pytest.approx(0.146494e-12)
 
 
+def test_applicability_of_a_cell_left_out(tmp_path):
+    import shutil
+
+    folder = tmp_path / "tt_025C_1v80" / "held"
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__nand3_1.lib", folder)
+    rows = applicability("tt_025C_1v80", Table({"past": Level(10.0, 1e-18, 1e-18)}), 2e-15,
+                         ["past"], cells=("nand3_1",), library_root=tmp_path)
+    assert [(limit, usable) for *_, limit, usable in rows] == [(None, False)]
+
+
 def test_applicability_of_a_missing_library_fails(tmp_path):
     from coxtalk.libread import LibertyError
 

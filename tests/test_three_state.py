@@ -354,3 +354,82 @@ def test_disable_transition_is_slowest_of_the_table(slow_at):
     disable = next(timing for timing in timings if timing.timing_type == ch.DISABLE)
     assert disable.tables["rise_transition"] == ((), (), 0.6)
     assert disable.tables["fall_transition"] == ((), (), 0.7)
+
+
+# ----------------------------------------------------------------------
+# Arcs that the pending list leaves out
+# ----------------------------------------------------------------------
+
+PENDING_ROWS = """# pending
+views:sdf                          SDF view not built
+liberty:arc:{cell}/tt_025C_1v80/A-Z/combinational  left out: the tables miss by 12%
+liberty:arc:{cell}/ss_100C_1v60/TE_B-Z/three_state_enable  left out: the tables miss by 9%
+""".format(cell=CELL)
+
+
+def pending_file(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_left_out_arcs_of_one_corner(tmp_path):
+    assert ch.left_out_arcs(pending_file(tmp_path, PENDING_ROWS), "tt_025C_1v80") == {
+        (CELL, "A", "Z", "combinational")}
+    assert ch.left_out_arcs(pending_file(tmp_path, PENDING_ROWS), "ss_100C_1v60") == {
+        (CELL, "TE_B", "Z", "three_state_enable")}
+
+
+@pytest.mark.parametrize("row", [f"liberty:arc:{CELL}/tt_025C_1v80/A-Z  left out: no type",
+                                 f"liberty:arc:{CELL}/tt_025C_1v80/A-Z/combinational  the "
+                                 f"tables miss"], ids=["no timing type", "no left out"])
+def test_garbled_arc_row_fails(tmp_path, row):
+    with pytest.raises(ch.CharacteriseError, match="arc row of unknown form"):
+        ch.left_out_arcs(pending_file(tmp_path, PENDING_ROWS + row + "\n"), "tt_025C_1v80")
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(ch.CharacteriseError, match="not found"):
+        ch.left_out_arcs(tmp_path / "pending", "tt_025C_1v80")
+
+
+def three_state_result():
+    from coxtalk.liberty import CellResult, OutputPin, Timing
+
+    timings = [Timing(related="A", sense="positive_unate"),
+               Timing(related="TE_B", sense="negative_unate", timing_type=ch.ENABLE),
+               Timing(related="TE_B", sense="positive_unate", timing_type=ch.DISABLE)]
+    return CellResult(name=CELL, area=10.0, pg_pins=list(PG), inputs=[],
+                      outputs=[OutputPin(name="Z", function="(A)", max_capacitance=0.13,
+                                         max_transition=1.5, timings=timings, three_state="(TE_B)",
+                                         capacitance=0.0045)])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["given order", "reversed"])
+def test_leave_out_keeps_the_other_arcs(order):
+    arcs = [(CELL, "TE_B", "Z", ch.ENABLE), ("sky130_fd_sc_hd__inv_1", "A", "Y", "combinational")]
+    cell = three_state_result()
+    written, removed = ch.leave_out(cell, set(arcs[::order]))
+    assert [timing.timing_type for timing in written.outputs[0].timings] == ["combinational",
+                                                                             ch.DISABLE]
+    assert removed == [("TE_B", "Z", ch.ENABLE)]
+    assert len(cell.outputs[0].timings) == 3
+    assert written.outputs[0].capacitance == 0.0045
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["given order", "reversed"])
+def test_leave_out_of_every_delay_arc_leaves_the_cell_out(order):
+    arcs = [(CELL, "A", "Z", "combinational"), (CELL, "TE_B", "Z", ch.ENABLE)][::order]
+    written, removed = ch.leave_out(three_state_result(), set(arcs))
+    assert written is None
+    assert removed == [("A", "Z", "combinational"), ("TE_B", "Z", ch.ENABLE)]
+
+
+def test_leave_out_of_no_arc_keeps_the_cell():
+    written, removed = ch.leave_out(three_state_result(), set())
+    assert removed == [] and len(written.outputs[0].timings) == 3
+
+
+def test_leave_out_of_an_arc_the_cell_lacks_fails():
+    with pytest.raises(ch.CharacteriseError, match="does not have"):
+        ch.leave_out(three_state_result(), {(CELL, "B", "Z", "combinational")})

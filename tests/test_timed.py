@@ -7,14 +7,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coxtalk import timed
+from coxtalk import stimulus, timed
 from coxtalk.kit import Kit
 from coxtalk.libread import own_table
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).parent / "cases" / "timed"
-LIBS   = sorted((ROOT / "lib" / "tt_025C_1v80").glob("*.lib"))
-EBUFN  = ROOT / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__ebufn_2.lib"
+TT     = ROOT / "lib" / "tt_025C_1v80"
+LIBS   = timed.library_files(TT)
+EBUFN  = TT / "held" / "sky130_fd_sc_hd__ebufn_2.lib"
 PATHS  = sorted(CASES.glob("*.toml"))
 REPORT = CASES / "ebufn_light_fall.txt"
 
@@ -117,8 +118,7 @@ def test_output_row_off_the_arrival_fails():
 # Path delay from waveforms
 # ----------------------------------------------------------------------
 
-CORNER = timed.Corner(models="models.lib", process="tt", vdd=1.8, temp=25.0, input=0.5,
-                      output=0.5, lower=0.2, upper=0.8)
+CORNER = timed.corner_of(EBUFN, "models.lib", "tt")
 
 
 def ramp(time, start, width, rising):
@@ -193,49 +193,79 @@ MEASURED = "t_in = 2.5e-11\nt_out = 9.0e-11\nt_first = 7.0e-11\nt_second = 1.1e-
 
 
 def test_measures_read():
-    measures = timed.parse_measures(MEASURED)
-    delay, transition = timed.entry_figures(measures, ENABLE_RISE, CORNER)
+    measures = timed.parse_measures(MEASURED, 1)
+    delay, transition = timed.entry_figures(measures[0], ENABLE_RISE, CORNER)
     assert delay == pytest.approx(0.065)
     assert transition == pytest.approx(0.04)
+
+
+def test_measures_of_two_points_read_in_order():
+    second = MEASURED.replace("9.0e-11", "1.2e-10").replace("1.1e-10", "1.3e-10")
+    first, other = timed.parse_measures(MEASURED + second, 2)
+    assert (first["t_out"], other["t_out"]) == (9.0e-11, 1.2e-10)
+    assert (first["t_second"], other["t_second"]) == (1.1e-10, 1.3e-10)
 
 
 @pytest.mark.parametrize("text, message", [
     (MEASURED.replace("t_out = 9.0e-11\n", ""), "0 values of t_out"),
     (MEASURED + "t_out = 9.1e-11\n", "2 values of t_out"),
-    (MEASURED.replace("9.0e-11", "failed"), "t_out = 'failed'"),
+    (MEASURED.replace("9.0e-11", "failed"), "t_out that is no number"),
 ], ids=["missing", "twice", "garbled"])
 def test_garbled_measures_fail(text, message):
     with pytest.raises(timed.TimedError, match=message):
-        timed.parse_measures(text)
+        timed.parse_measures(text, 1)
 
 
 @pytest.mark.parametrize("edge, end", [("rise", 0.9 * 1.8 - 0.01), ("fall", 0.1 * 1.8 + 0.01)])
 def test_output_short_of_rail_fails(edge, end):
     entry = timed.Entry("ebufn_2", "Z", "A", "combinational", edge, edge, (("TE_B", False),))
-    measures = timed.parse_measures(MEASURED.replace("v_end = 1.8", f"v_end = {end}"))
+    measures = timed.parse_measures(MEASURED.replace("v_end = 1.8", f"v_end = {end}"), 1)
     with pytest.raises(timed.TimedError, match="short of the"):
-        timed.entry_figures(measures, entry, CORNER)
+        timed.entry_figures(measures[0], entry, CORNER)
 
 
 def test_slew_thresholds_out_of_order_fail():
-    measures = timed.parse_measures(MEASURED.replace("t_second = 1.1e-10", "t_second = 6.0e-11"))
+    measures = timed.parse_measures(MEASURED.replace("t_second = 1.1e-10", "t_second = 6.0e-11"),
+                                    1)
     with pytest.raises(timed.TimedError, match="out of order"):
-        timed.entry_figures(measures, ENABLE_RISE, CORNER)
+        timed.entry_figures(measures[0], ENABLE_RISE, CORNER)
 
 
 def test_index_below_output_capacitance_fails(tmp_path):
     with pytest.raises(timed.TimedError, match="lies below"):
-        timed.spice_entry(ENABLE_RISE, 0.01, 0.0044, 0.0045, CORNER, "cell.spice", tmp_path)
+        timed.spice_entries(ENABLE_RISE, [(0.01, 0.005), (0.01, 0.0044)], 0.0045, CORNER,
+                            "cell.spice", tmp_path)
 
 
 def test_entry_deck_loads_index_less_capacitance(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt sky130_fd_sc_hd__ebufn_2 A TE_B VGND VNB VPB VPWR Z\n.ends\n")
-    text = timed.entry_deck(ENABLE_RISE, 0.01, 0.0014, CORNER, netlist)
-    assert "CLOAD z 0 0.0014p" in text
+    text = timed.entry_deck(ENABLE_RISE, [(0.01, 0.0014), (0.06, 0.02)], CORNER, netlist)
+    assert "CLOAD z 0 {cl}" in text
+    assert "alterparam cl=0.0014p" in text and "alterparam cl=0.02p" in text
+    assert "alterparam full=0.0166666667n" in text and "alterparam full=0.1n" in text
     assert ".ic v(z)=0" in text
+    assert "VIN te_b 0 PWL(0 {vdd} {t0} {vdd} {t0+full} 0)" in text
     assert "XDUT vpwr te_b 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2" in text
-    assert "meas tran t_out when v(z)=0.9 rise=last" in text
+    assert text.count("meas tran t_out when v(z)=0.9 rise=last") == 2
+    assert text.count("meas tran t_first when v(z)=0.36 rise=last") == 2
+
+
+def test_path_deck_runs_every_case_once(tmp_path):
+    netlists = {}
+    for cell, ports in (("inv_1", "A VGND VNB VPB VPWR Y"),
+                        ("ebufn_2", "A TE_B VGND VNB VPB VPWR Z")):
+        netlists[f"sky130_fd_sc_hd__{cell}"] = tmp_path / f"{cell}.spice"
+        netlists[f"sky130_fd_sc_hd__{cell}"].write_text(
+            f".subckt sky130_fd_sc_hd__{cell} {ports}\n.ends\n")
+    path = timed.read_path(CASES / "ebufn_wired.toml")
+    text = timed.path_deck(path, [("fall", 0.05), ("rise", 0.5)], CORNER, netlists)
+    assert text.count(".include") == 2
+    assert "Xu2 n1 0 0 0 vpwr vpwr n2 sky130_fd_sc_hd__ebufn_2" in text
+    assert "CWIRE0 n2 0 0.005p" in text
+    assert "alterparam start=1.8\nalterparam end=0\nalterparam full=0.0833333333n" in text
+    assert "alterparam start=0\nalterparam end=1.8\nalterparam full=0.833333333n" in text
+    assert "wrdata wave_001.txt v(din) v(dout)" in text
 
 
 # ----------------------------------------------------------------------
@@ -245,8 +275,7 @@ def test_entry_deck_loads_index_less_capacitance(tmp_path):
 def test_output_capacitance_of_committed_library():
     inverter = timed.Entry("inv_1", "Y", "A", "combinational", "rise", "fall", ())
     assert timed.output_capacitance(EBUFN, ENABLE_RISE) == pytest.approx(0.004503, abs=1e-9)
-    assert timed.output_capacitance(ROOT / "lib" / "tt_025C_1v80" / "sky130_fd_sc_hd__inv_1.lib",
-                                    inverter) == 0.0
+    assert timed.output_capacitance(TT / "sky130_fd_sc_hd__inv_1.lib", inverter) == 0.0
 
 
 def test_output_capacitance_of_missing_library_fails(tmp_path):
@@ -256,8 +285,24 @@ def test_output_capacitance_of_missing_library_fails(tmp_path):
 
 def test_corner_of_committed_library():
     corner = timed.corner_of(EBUFN, "models.lib", "tt")
-    assert (corner.vdd, corner.temp) == (1.8, 25.0)
-    assert (corner.input, corner.output, corner.lower, corner.upper) == (0.5, 0.5, 0.2, 0.8)
+    assert (corner.vdd, corner.temp, corner.corner) == (1.8, 25.0, "tt_025C_1v80")
+    assert timed.level(corner, "rise", "input") == pytest.approx(0.9)
+    assert timed.level(corner, "fall", "slew_upper") == pytest.approx(1.44)
+    assert stimulus.slew_span(corner, "rise") == pytest.approx(0.6)
+
+
+def test_held_file_stands_in_for_the_written_one(tmp_path):
+    for name in ("a.lib", "b.lib", "held/b.lib", "held/c.lib"):
+        (tmp_path / name).parent.mkdir(exist_ok=True)
+        (tmp_path / name).write_text("")
+    assert timed.library_files(tmp_path) == [tmp_path / "a.lib", tmp_path / "held" / "b.lib",
+                                             tmp_path / "held" / "c.lib"]
+    assert EBUFN in LIBS
+
+
+def test_library_folder_without_files_fails(tmp_path):
+    with pytest.raises(timed.TimedError, match="no Liberty file"):
+        timed.library_files(tmp_path)
 
 
 def test_corner_of_derated_slews_fails(tmp_path):
@@ -287,18 +332,28 @@ def netlists(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def corner():
+def condition():
     return timed.corner_of(EBUFN, Kit("sky130hd").models, "tt")
 
 
-@pytest.mark.parametrize("transition", [0.05, 0.5])
-@pytest.mark.parametrize("edge", ["fall", "rise"])
+CASES_RUN = [(edge, transition) for edge in ("fall", "rise") for transition in (0.05, 0.5)]
+
+
+@pytest.fixture(scope="module")
+def spice_runs(netlists, condition, tmp_path_factory):
+    """Each path's cases in one ngspice run."""
+    folder = tmp_path_factory.mktemp("spice")
+    return {path_file.stem: timed.spice_delays(timed.read_path(path_file), CASES_RUN, condition,
+                                               netlists, folder / path_file.stem)
+            for path_file in PATHS}
+
+
+@pytest.mark.parametrize("edge, transition", CASES_RUN)
 @pytest.mark.parametrize("path_file", PATHS, ids=[path.stem for path in PATHS])
-def test_timed_path_against_ngspice(path_file, edge, transition, netlists, corner, tmp_path):
+def test_timed_path_against_ngspice(path_file, edge, transition, spice_runs, tmp_path):
     path = timed.read_path(path_file)
     sta, sta_edge = timed.sta_arrival(path, LIBS, edge, transition, tmp_path / "sta")
-    spice, spice_edge = timed.spice_delay(path, edge, transition, corner, netlists,
-                                          tmp_path / "spice")
+    spice, spice_edge = spice_runs[path_file.stem][(edge, transition)]
     assert sta_edge == spice_edge
     error = timed.path_error_pct(sta, spice)
     assert abs(error) <= timed.PATH_PCT, (f"OpenSTA {1000 * sta:.2f} ps, ngspice "
@@ -324,14 +379,14 @@ def entry_points(entry):
 
 @pytest.mark.parametrize("entry", ENTRIES,
                          ids=[f"{entry.timing_type}_{entry.edge}" for entry in ENTRIES])
-def test_table_entries_against_ngspice(entry, netlists, corner, tmp_path):
+def test_table_entries_against_ngspice(entry, netlists, condition, tmp_path):
     capacitance = timed.output_capacitance(EBUFN, entry)
     assert capacitance > 0
+    points = entry_points(entry)
+    figures = timed.spice_entries(entry, [(tin, index) for _, tin, index in points], capacitance,
+                                  condition, netlists["sky130_fd_sc_hd__ebufn_2"], tmp_path)
     misses = []
-    for name, tin, index in entry_points(entry):
-        delay, transition = timed.spice_entry(entry, tin, index, capacitance, corner,
-                                              netlists["sky130_fd_sc_hd__ebufn_2"],
-                                              tmp_path / name)
+    for (name, tin, index), (delay, transition) in zip(points, figures):
         for kind, simulated in ((f"cell_{entry.edge}", delay),
                                 (f"{entry.edge}_transition", transition)):
             table = timed.table_value(EBUFN, entry, kind, tin, index)
