@@ -46,7 +46,7 @@ The committed library lib/tt_025C_1v80/ was made by four runs of the characteris
 
 Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
 
-The whole signoff run of the CI run of commit b954dcd, on the nine cells of the committed library with the CI sample rebuilt into build/lib/, passed 181 of 195 arcs items and ended with SIGNOFF OPEN. The other 14 are the A to Z and three_state_enable items of ebufn_2, which stand in signoff/pending as tool rows. The kit median error (extracted) was 7.13% over 7642 entries against a limit of 10%, with ebufn_2 furthest at 13.4%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
+The whole signoff run of the CI run of commit fa2e795, on the eight cells of the committed library with the CI sample rebuilt into build/lib/, passed 177 of 177 arcs items and ended with SIGNOFF OPEN, with ebufn_2 left out of the library. The kit median error (extracted) was 6.81% over 7170 entries against a limit of 10%, with nand3_1 furthest at 9.17%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
 
 Two timed paths through ebufn_2 are timed by OpenSTA on the committed library, merged into one with ebufn_2's held file, and run in ngspice on the extracted cells with a straight input ramp (`python -m coxtalk.timed tests/cases/timed/ebufn_light.toml tests/cases/timed/ebufn_wired.toml`). In ebufn_light the input drives inv_1, which drives A of ebufn_2 with TE_B tied low, and Z drives one inv_1, whose output ends the path and drives one more inv_1. ebufn_wired adds a second inv_1 and 5 fF of wire on Z. The run of 2026-12-25 07:00 UTC gave the figures below, against the 10% limit of a timed path.
 
@@ -127,20 +127,20 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
-The count of the CI run on a clean clone of commit b954dcd, with an empty HOME and 8 cores, is given below. That run passed 1274 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 181 of 195 arcs items with the other 14 open as tool rows, passed all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, held the engine within 10% of a fifth of each budget of the playback, and ended with SIGNOFF OPEN after about 26 minutes of wall time. signoff took 468.4 s of CPU in 118.6 s of wall time, counted as 3.9 minutes on 2 cores. The stage playback (`make playback-ci`: the stages of three cells, 62.0 s inside ngspice, their holders as slices, the two playback runs, 9.9 s inside ngspice, and `driver_check --ci`, 24 runs, 314.6 s inside ngspice and 191.0 s of wall time) took 262.4 s of wall time, counted whole as 4.4 minutes. The tests took 6.5 minutes against 3.9 in the run of cae9bc4 (step 5a3). The timed paths and table entries of tests/test_timed.py, which this commit added, took 80 s of that in a run outside CI.
+The count of the CI run on a clean clone of commit fa2e795, with an empty HOME and 8 cores, is given below. That run passed 1285 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones (for ebufn_2 its held file), passed 177 of 177 arcs items and all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, held the engine within 10% of a fifth of each budget of the playback, and ended with SIGNOFF OPEN after about 26 minutes of wall time. signoff took 513.2 s of CPU in 127.4 s of wall time, counted as 4.3 minutes on 2 cores. The stage playback (`make playback-ci`: the stages of three cells, 78.1 s inside ngspice, their holders as slices, the two playback runs, 10.6 s inside ngspice, and `driver_check --ci`, 24 runs, 350.8 s inside ngspice and 211.7 s of wall time) took 297.0 s of wall time, counted whole as 4.9 minutes. The tests took 5.8 minutes against 3.9 in the run of cae9bc4 (step 5a3), with the timed paths and table entries of tests/test_timed.py added.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 26.03 | 1 | 0.4 |
-| tests | 1 | 390.14 | 1 | 6.5 |
-| wires | 69 | 0.37 | 2 | 0.2 |
+| setup | 1 | 26.18 | 1 | 0.4 |
+| tests | 1 | 346.01 | 1 | 5.8 |
+| wires | 69 | 0.38 | 2 | 0.2 |
 | extract | 9 | 1.95 | 2 | 0.1 |
-| characterise | 46 | 22.97 | 2 | 8.8 |
-| lib-setup | 1 | 5.25 | 1 | 0.1 |
-| playback | 1 | 262.37 | 1 | 4.4 |
-| signoff | 1 | 468.45 | 2 | 3.9 |
-| total | | | 2 | 24.5 |
+| characterise | 46 | 25.10 | 2 | 9.6 |
+| lib-setup | 1 | 5.22 | 1 | 0.1 |
+| playback | 1 | 296.99 | 1 | 4.9 |
+| signoff | 1 | 513.16 | 2 | 4.3 |
+| total | | | 2 | 25.5 |
 
-In the run of b954dcd the characterisation of the sample spent 439.9 s inside ngspice on nand3_1, 483.6 s on ebufn_2 and 132.9 s on inv_1, 1056.4 s in all, with 539.7 s of wall time. In the run of cae9bc4 it spent 342.1 s inside ngspice on nand3_1, 338.2 s on ebufn_2 and 113.9 s on inv_1, 794.3 s in all, with 408.3 s of wall time. In the run of ced0a16 it spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
+In the run of fa2e795 the characterisation of the sample spent 462.9 s inside ngspice on nand3_1, 536.2 s on ebufn_2 and 155.3 s on inv_1, 1154.4 s in all, with 588.1 s of wall time. In the run of cae9bc4 it spent 342.1 s inside ngspice on nand3_1, 338.2 s on ebufn_2 and 113.9 s on inv_1, 794.3 s in all, with 408.3 s of wall time. In the run of ced0a16 it spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
 
 The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s in the run of e56d0db with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. With the 3.9 minutes of tests that step 5a added in the run of 8caa23f, the 0.6 minutes that step 5b1 added in the run of 6d93790 and the 1.4 minutes of stage playback that step 5a2 added in the run of ced0a16, the slowest of these comes to about 32.4 minutes, which leaves about 12.6 minutes for the benches of step 5c against the 20 minutes that the plan gives them, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
