@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# test_library.py  The committed tt library holds the cells of the requirements
+# ----------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from coxtalk.liberty import merge_written
+from coxtalk.mapping import library_cells
+
+ROOT     = Path(__file__).resolve().parent.parent
+TT       = ROOT / "lib" / "tt_025C_1v80"
+PREFIX   = "sky130_fd_sc_hd__"
+REQUIRED = ["buf_8", "nand3_1", "a221oi_1", "mux2i_1", "ebufn_2", "sdfxtp_1"]
+
+
+def written_files():
+    """The library's own files, not those kept in held/."""
+    return sorted(TT.glob("*.lib"))
+
+
+@pytest.mark.parametrize("cell", REQUIRED)
+def test_required_cell_is_in_the_tt_library(cell):
+    assert f"{PREFIX}{cell}" in library_cells(written_files())
+
+
+def sta_messages(libraries, folder):
+    """Lines that OpenSTA prints while it reads the given files, one read_liberty each."""
+    program = shutil.which("sta")
+    assert program, "sta is not on PATH"
+    script = folder / "read.tcl"
+    script.write_text("".join(f"read_liberty {lib}\n" for lib in libraries))
+    result = subprocess.run([program, "-no_init", "-no_splash", "-exit", script.name], cwd=folder,
+                            stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    assert result.returncode == 0, result.stdout
+    return [line for line in result.stdout.splitlines() if line.strip()]
+
+
+def test_opensta_reads_the_tt_library_merged_without_message(tmp_path):
+    merged = tmp_path / "merged.lib"
+    merged.write_text(merge_written([str(lib) for lib in written_files()], "coxtalk_tt_025C_1v80"))
+    assert sta_messages([merged], tmp_path) == []
+
+
+def test_opensta_warns_on_the_files_read_apart(tmp_path):
+    """The message check sees a warning: the files read one by one share a library name."""
+    messages = sta_messages(written_files()[:2], tmp_path)
+    assert messages and all("Warning 1140" in line for line in messages)
