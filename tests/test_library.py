@@ -40,13 +40,39 @@ def sta_messages(libraries, folder):
     return [line for line in result.stdout.splitlines() if line.strip()]
 
 
-def test_opensta_reads_the_tt_library_merged_without_message(tmp_path):
-    merged = tmp_path / "merged.lib"
+def merged_library(folder):
+    merged = folder / "merged.lib"
     merged.write_text(merge_written([str(lib) for lib in written_files()], "coxtalk_tt_025C_1v80"))
-    assert sta_messages([merged], tmp_path) == []
+    return merged
+
+
+def test_opensta_reads_the_tt_library_merged_without_message(tmp_path):
+    assert sta_messages([merged_library(tmp_path)], tmp_path) == []
 
 
 def test_opensta_warns_on_the_files_read_apart(tmp_path):
     """The message check sees a warning: the files read one by one share a library name."""
     messages = sta_messages(written_files()[:2], tmp_path)
     assert messages and all("Warning 1140" in line for line in messages)
+
+
+def yosys_read(library, folder):
+    """Exit status and the lines that Yosys prints in quiet mode while it reads the file."""
+    assert shutil.which("yosys"), "yosys is not on PATH"
+    result = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {library.name}"],
+                            cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True)
+    return result.returncode, [line for line in result.stdout.splitlines() if line.strip()]
+
+
+def test_yosys_reads_the_tt_library_merged_without_message(tmp_path):
+    assert yosys_read(merged_library(tmp_path), tmp_path) == (0, [])
+
+
+def test_yosys_read_of_a_cut_library_fails(tmp_path):
+    """The read reports a file cut short: its status and lines are what the case above sees."""
+    whole = merged_library(tmp_path).read_text()
+    cut = tmp_path / "cut.lib"
+    cut.write_text(whole[: len(whole) // 2])
+    status, lines = yosys_read(cut, tmp_path)
+    assert status != 0 and lines
