@@ -425,9 +425,10 @@ def entry_deck(entry, points, condition, netlist):
                 "t_out": (out, entry.edge, level(condition, entry.edge, "output")),
                 "t_first": (out, entry.edge, level(condition, entry.edge, first)),
                 "t_second": (out, entry.edge, level(condition, entry.edge, second))}
+    start, end, _ = ramp(condition, entry.related_edge, points[0][0])
     commands = []
     for tin, load in points:
-        start, end, full = ramp(condition, entry.related_edge, tin)
+        _, _, full = ramp(condition, entry.related_edge, tin)
         step, stop = window(full)
         commands += [f"alterparam full={full:.9g}n", f"alterparam cl={load:.9g}p", "reset",
                      f"tran {step:.6g}n {stop:.9g}n 0 {step:.6g}n"]
@@ -435,7 +436,6 @@ def entry_deck(entry, points, condition, netlist):
             which = "1" if name == "t_in" else "last"
             commands.append(f"meas tran {name} when v({node})={volts:.9g} {edge}={which}")
         commands.append(f"meas tran v_end find v({out}) at={stop - step:.9g}n")
-    start, end, _ = ramp(condition, entry.related_edge, points[0][0])
     values = {
         "cell": cell, "related": entry.related, "output": entry.output, "edge": entry.edge,
         "models": condition.models, "process": condition.process, "temp": f"{condition.temp:g}",

@@ -5,13 +5,8 @@
 import re
 from pathlib import Path
 
-import pytest
-
-ROOT    = Path(__file__).resolve().parent.parent
-PENDING = ROOT / "signoff" / "pending"
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 GATES = re.compile(r":(arcs|reference)\b|accuracy|unseen|timed path|median", re.IGNORECASE)
-KEYS  = re.compile(r":(arcs|reference)\b")
-TESTS = re.compile(r"\btests/test_\w+\.py\b")
 
 
 def rows():
@@ -23,50 +18,15 @@ def test_every_row_has_a_reason():
         assert len(row.split(None, 1)) == 2, row
 
 
-def gate_rows(listed):
-    """Rows that hold a gate. A signoff item that the tool itself cannot judge may stand
-    as a row whose reason starts with 'tool:' and names the test that stands in for it."""
-    found = []
-    for row in listed:
-        key, reason = row.split(None, 1)
-        stand_in = [name for name in TESTS.findall(reason) if (ROOT / name).is_file()]
-        if reason.startswith("tool:") and stand_in:
-            if GATES.search(KEYS.sub("", key) + " " + reason):
-                found.append(row)
-        elif GATES.search(row):
-            found.append(row)
-    return found
-
-
 def test_no_gate_stands_pending():
-    assert not gate_rows(rows())
-
-
-@pytest.mark.parametrize("row, gate", [
-    ("coxtalk:arcs:cell/tt/*/A-Z/*  tool: the check loads Z otherwise; tests/test_timed.py "
-     "stands in", False),
-    ("coxtalk:arcs:cell/tt/*/A-Z/*  the tables miss by 12%; tests/test_timed.py stands in", True),
-    ("coxtalk:arcs:cell/tt/*/A-Z/*  tool: the check loads Z otherwise", True),
-    ("coxtalk:arcs:cell/tt/*/A-Z/*  tool: tests/test_none.py stands in", True),
-    ("coxtalk:arcs:cell/tt/*/A-Z/*  tool: the median misses; tests/test_timed.py stands in", True),
-    ("coxtalk:reference:tt/extracted  over the limit", True),
-    ("views:sdf  SDF view not built", False),
-], ids=["tool row", "no tool", "no stand-in", "missing stand-in", "gate word", "reference",
-        "plain"])
-def test_gate_rows(row, gate):
-    assert bool(gate_rows([row])) == gate
-
-
-def test_row_without_reason_fails():
-    with pytest.raises(ValueError):
-        gate_rows(["coxtalk:arcs:cell/tt/*/A-Z/*"])
+    assert not [row for row in rows() if GATES.search(row)]
 
 
 # ----------------------------------------------------------------------
 # Cells left out of a committed library
 # ----------------------------------------------------------------------
 
-LIB = ROOT / "lib"
+LIB = PENDING.parent.parent / "lib"
 PRESENT = re.compile(r"^coxtalk:liberty:(\S+)/(\S+)/present\s+left out:")
 
 
@@ -147,6 +107,9 @@ def test_every_held_file_has_its_rows():
 # ----------------------------------------------------------------------
 # CI sample
 # ----------------------------------------------------------------------
+
+ROOT = PENDING.parent.parent
+
 
 def sample_cells():
     match = re.search(r"^SAMPLE\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)

@@ -15,7 +15,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).parent / "cases" / "timed"
 TT     = ROOT / "lib" / "tt_025C_1v80"
 LIBS   = timed.library_files(TT)
-EBUFN  = TT / "sky130_fd_sc_hd__ebufn_2.lib"
+EBUFN  = TT / "held" / "sky130_fd_sc_hd__ebufn_2.lib"
 PATHS  = sorted(CASES.glob("*.toml"))
 REPORT = CASES / "ebufn_light_fall.txt"
 
