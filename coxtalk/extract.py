@@ -47,8 +47,32 @@ def subckt_header(path, cell):
     raise ExtractError(f"netlist {path} has no .subckt {cell}")
 
 
+INCLUDE = re.compile(r"""^\s*\.include\s+["']?([^"'\s]+)["']?\s*$""", re.IGNORECASE)
+
+
 def netlist_ports(path, cell):
-    return subckt_header(path, cell)[2]
+    """Ports of .subckt cell in a netlist or, where it has none, in the files that it
+    includes, as signoff's netlist of a bench includes the configured one."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"netlist {path} not found")
+    read, waiting = [], [(path.resolve(), None)]
+    while waiting:
+        current, includer = waiting.pop(0)
+        if current in read:
+            continue
+        if not current.is_file():
+            raise ExtractError(f"netlist {current}, included by {includer}, not found")
+        read.append(current)
+        try:
+            return subckt_header(current, cell)[2]
+        except ExtractError:
+            pass
+        for line in current.read_text().splitlines():
+            match = INCLUDE.match(line)
+            if match:
+                waiting.append(((current.parent / match.group(1)).resolve(), current))
+    raise ExtractError(f"no .subckt {cell} in {', '.join(str(name) for name in read)}")
 
 
 def kit_ports(cell, kit=None):

@@ -31,6 +31,7 @@ ENTRY_PS  = 2.0
 # transient bounds
 T0_NS          = 0.02
 SETTLE_NS      = 1.5
+MAX_SETTLE_NS  = 20.0            # bounds a run's step count before it runs
 STEPS_PER_EDGE = 100
 MAX_STEP_NS    = 0.002
 
@@ -254,10 +255,12 @@ def ramp(condition, edge, transition):
     return start, end, full
 
 
-def window(full):
-    """Step and stop of a run whose input ramp takes full ns."""
+def window(full, settle=SETTLE_NS):
+    """Step and stop of a run whose input ramp takes full ns, settle ns given after it."""
+    if not 0 < settle <= MAX_SETTLE_NS:
+        raise TimedError(f"settle time {settle!r} ns lies outside (0, {MAX_SETTLE_NS:g}] ns")
     step = min(full / STEPS_PER_EDGE, MAX_STEP_NS)
-    return step, T0_NS + full + SETTLE_NS
+    return step, T0_NS + full + settle
 
 
 def instance_lines(path, netlists):
@@ -398,9 +401,22 @@ def output_capacitance(lib, entry):
     return value * scale * CAPACITANCE_SCALE[unit] * 1e12
 
 
-def entry_deck(entry, points, condition, netlist):
+def setup_lines(condition, header=None):
+    """Models and temperature of a deck: the condition's, or a header that holds both, as
+    signoff gives its benches."""
+    if header is None:
+        return f'.lib "{condition.models}" {condition.process}\n.temp {condition.temp:g}'
+    return f'.include "{Path(header).resolve()}"'
+
+
+def entry_deck(entry, points, condition, netlist, header=None, settles=None):
     """A second deck of a table's entries at [(tin, load)]: the output starts at the far
-    rail by .ic and carries the external load, the index less the output's own capacitance."""
+    rail by .ic and carries the external load, the index less the output's own capacitance.
+    settles gives each point's ns after the input ramp (default SETTLE_NS)."""
+    if settles is None:
+        settles = [SETTLE_NS] * len(points)
+    if len(settles) != len(points):
+        raise TimedError(f"{len(settles)} settle times for {len(points)} points")
     cell = f"{LIBRARY}__{entry.cell}"
     try:
         ports = netlist_ports(netlist, cell)
@@ -427,9 +443,9 @@ def entry_deck(entry, points, condition, netlist):
                 "t_second": (out, entry.edge, level(condition, entry.edge, second))}
     start, end, _ = ramp(condition, entry.related_edge, points[0][0])
     commands = []
-    for tin, load in points:
+    for (tin, load), settle in zip(points, settles):
         _, _, full = ramp(condition, entry.related_edge, tin)
-        step, stop = window(full)
+        step, stop = window(full, settle)
         commands += [f"alterparam full={full:.9g}n", f"alterparam cl={load:.9g}p", "reset",
                      f"tran {step:.6g}n {stop:.9g}n 0 {step:.6g}n"]
         for name, (node, edge, volts) in measured.items():
@@ -438,7 +454,7 @@ def entry_deck(entry, points, condition, netlist):
         commands.append(f"meas tran v_end find v({out}) at={stop - step:.9g}n")
     values = {
         "cell": cell, "related": entry.related, "output": entry.output, "edge": entry.edge,
-        "models": condition.models, "process": condition.process, "temp": f"{condition.temp:g}",
+        "setup": setup_lines(condition, header),
         "vdd": f"{condition.vdd:g}", "netlist": str(Path(netlist).resolve()),
         "ramp": f"VIN {related} 0 PWL(0 {start} {{t0}} {start} {{t0+full}} {end})",
         "instance": f"XDUT {' '.join(nodes)} {cell}", "out": out,
@@ -480,7 +496,8 @@ def entry_figures(measures, entry, condition):
     return delay, transition
 
 
-def spice_entries(entry, points, capacitance, condition, netlist, folder):
+def spice_entries(entry, points, capacitance, condition, netlist, folder, header=None,
+                  settles=None):
     """[(delay ns, transition ns)] at [(tin, index)], each run with the index less the output
     capacitance, every point in one ngspice process."""
     if not points:
@@ -493,7 +510,7 @@ def spice_entries(entry, points, capacitance, condition, netlist, folder):
         loads.append((tin, index - capacitance))
     folder = fresh_folder(folder)
     deck = folder / "entry.sp"
-    deck.write_text(entry_deck(entry, loads, condition, netlist))
+    deck.write_text(entry_deck(entry, loads, condition, netlist, header, settles))
     try:
         _, log = run_batch(deck)
     except RunError as error:

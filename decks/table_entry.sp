@@ -3,9 +3,8 @@
 * table_entry.sp  Table entries, output started at the far rail
 * ----------------------------------------------------------------------
 
-.lib "$models" $process
+$setup
 .include "$netlist"
-.temp $temp
 
 * accuracy
 .option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol

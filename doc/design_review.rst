@@ -551,8 +551,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - *Cell drivers against the cells*, section 7, gives the seconds of
        one stepped run and of a point's full evaluation on one core beside
        the reference's seconds inside ngspice. After the cuts of row P30 the
-       share is 2.4%, 3.1% and 3.4% at 20, 200 and 4000 um (run of
-       2026-12-25 08:45 UTC, against the reference's run of 2026-12-24
+       share is 2.4%, 3.6% and 4.0% at 20, 200 and 4000 um (run of
+       2026-12-25 13:38 UTC, against the reference's run of 2026-12-24
        22:32 UTC), still over 1% (row R30), and the compiled loop is step 5a5 (pending
        row model:engine_share). The count is step 5c (pending row
        xtalk:benches). CI runs the stage build, the 200 um playback and the
@@ -598,13 +598,14 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - medium
      - The step loop is compiled with numba (section 5.4, R34, R35).
      - *Cell drivers against the cells*, section 7, gives the share of this
-       step's engine, 2.4%, 3.1% and 3.4% at 20, 200 and 4000 um after the
-       cuts of row P30 (run of 2026-12-25 08:45 UTC, against the reference's
+       step's engine, 2.4%, 3.6% and 4.0% at 20, 200 and 4000 um after the
+       cuts of row P30 (run of 2026-12-25 13:38 UTC, against the reference's
        run of 2026-12-24 22:32 UTC). Runs of 2026-12-24 21:45 and 23:07 UTC
-       put it at 3.5%, 5.9% and 6.8% (against the reference's run of
-       04:42 UTC on 7 workers) and at 1.6%, 2.0% and 2.4%. A full
-       evaluation took 7.2, 29.1 and 70.5 s, 2.2, 7.0 and 15.9 s, and 3.3,
-       10.8 and 22.6 s in the three runs, and the cause of these
+       and of 2026-12-25 08:45 UTC put it at 3.5%, 5.9% and 6.8% (against
+       the reference's run of 04:42 UTC on 7 workers), at 1.6%, 2.0% and
+       2.4%, and at 2.4%, 3.1% and 3.4%. A full evaluation took 7.2, 29.1
+       and 70.5 s, 2.2, 7.0 and 15.9 s, 3.3, 10.8 and 22.6 s, and 3.3,
+       12.6 and 26.8 s in the four runs, and the cause of these
        differences is not traced. The compiled loop is step 5a5, not built (pending row
        model:engine_share).
    * - R31
@@ -1105,12 +1106,12 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        budget, which fails the check. In the run of 2026-12-24 23:07 UTC
        the most was 14% of a fifth, the least same-direction rising delay
        at 200 um (18.93 against 18.98 ps), with one figure taken at a jump
-       of the crossing count (row P31). In the run of 2026-12-25 08:45 UTC
-       it was 58%, the least same-direction falling delay at 200 um (3.00
-       against 3.23 ps). The zero-current voltage takes one vectorised lookup a
-       stage.
+       of the crossing count (row P31). In the runs of 2026-12-25 08:45
+       and 13:38 UTC it was 58%, the least same-direction falling delay at
+       200 um (3.00 against 3.23 ps). The zero-current voltage takes one
+       vectorised lookup a stage.
      - *Cell drivers against the cells*, sections 5 and 7 (run of
-       2026-12-25 08:45 UTC). tests/test_driver_check.py,
+       2026-12-25 13:38 UTC). tests/test_driver_check.py,
        test_uncut_rows_just_inside_and_past_a_fifth and
        test_uncut_run_lacking_a_figure_fails. tests/test_engine.py,
        test_linear_stages_give_the_laplace_far_ends at 0.5 ps within 0.5 mV
@@ -1135,20 +1136,20 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
        and at the edge. No side within 2 ps fails the check.
      - The run of 2026-12-24 23:07 UTC of *Cell drivers against the
        cells*, section 7: -28.21 ps at the edge, -162.731 ps, against
-       -28.19 ps. In the page's run of 2026-12-25 08:45 UTC the search of
-       that figure ended at 3.00 ps, and no figure lay at a jump (row R27).
+       -28.19 ps. In the page's runs of 2026-12-25 08:45 and 13:38 UTC the
+       search of that figure ended at 3.00 ps, and no figure lay at a jump
+       (row R27).
        tests/test_driver_check.py,
        test_branch_edge_finds_the_edge_on_either_side,
        test_branch_edge_just_inside_and_past_its_steps and
        test_uncut_figure_at_a_jump_is_taken_at_the_edge.
    * - P32
-     - ebufn_2 tables took the index as Z's external load; OpenSTA adds
-       the 4.503 fF Z pin, so paths ran 24.6% slow.
+     - ebufn_2 tables took the index as Z's load; OpenSTA adds the
+       4.503 fF Z pin, so paths ran 24.6% slow.
      - high
-     - Simulated at the index less C(Z); signoff disagrees, so both arcs
-       are left out.
-     - tests/test_timed.py; tests/test_library.py lists ebufn_2's absence
-       as a miss.
+     - Run at the index less C(Z); the cell's bench stands in for
+       signoff's arcs.
+     - Bench ebufn_2; tests/test_timed.py; tests/test_library.py.
    * - P33
      - The README did not say that the nine files are read merged, that
        combinational edges start from the DC operating point, or which

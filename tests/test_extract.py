@@ -76,6 +76,28 @@ def test_missing_netlist_raises(tmp_path):
         netlist_ports(tmp_path / "absent.spice", NAND3)
 
 
+def test_ports_through_an_include(tmp_path):
+    """signoff's netlist of a bench includes the configured one."""
+    shutil.copy(CASES / "nand3_1_ports_shuffled.spice", tmp_path / "cell.spice")
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "cells.spice").write_text('* cells\n.include "../cell.spice"\n')
+    assert netlist_ports(tmp_path / "sub" / "cells.spice", NAND3) == \
+        ["VPB", "VNB", "VGND", "VPWR", "A", "B", "Y", "C"]
+
+
+def test_includes_without_subckt_raise(tmp_path):
+    (tmp_path / "a.spice").write_text(".include b.spice\n")
+    (tmp_path / "b.spice").write_text(".INCLUDE 'a.spice'\n")
+    with pytest.raises(ExtractError, match=f"no .subckt {NAND3} in .*a.spice, .*b.spice"):
+        netlist_ports(tmp_path / "a.spice", NAND3)
+
+
+def test_missing_include_raises(tmp_path):
+    (tmp_path / "a.spice").write_text('.include "gone.spice"\n')
+    with pytest.raises(ExtractError, match="gone.spice, included by .*a.spice, not found"):
+        netlist_ports(tmp_path / "a.spice", NAND3)
+
+
 # ----------------------------------------------------------------------
 # Cell area
 # ----------------------------------------------------------------------

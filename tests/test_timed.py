@@ -15,7 +15,7 @@ ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).parent / "cases" / "timed"
 TT     = ROOT / "lib" / "tt_025C_1v80"
 LIBS   = timed.library_files(TT)
-EBUFN  = TT / "held" / "sky130_fd_sc_hd__ebufn_2.lib"
+EBUFN  = TT / "sky130_fd_sc_hd__ebufn_2.lib"
 PATHS  = sorted(CASES.glob("*.toml"))
 REPORT = CASES / "ebufn_light_fall.txt"
 
@@ -249,6 +249,37 @@ def test_entry_deck_loads_index_less_capacitance(tmp_path):
     assert "XDUT vpwr te_b 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2" in text
     assert text.count("meas tran t_out when v(z)=0.9 rise=last") == 2
     assert text.count("meas tran t_first when v(z)=0.36 rise=last") == 2
+
+
+def test_entry_deck_with_header_and_settle_times(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__ebufn_2 A TE_B VGND VNB VPB VPWR Z\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    text = timed.entry_deck(ENABLE_RISE, [(0.01, 0.0014), (0.06, 0.02)], CORNER, netlist,
+                            header, settles=[1.5, 4.0])
+    assert f'.include "{header}"' in text and ".lib" not in text and ".temp" not in text
+    assert "tran 0.000166667n 1.53666667n 0 0.000166667n" in text
+    assert "tran 0.001n 4.12n 0 0.001n" in text
+    plain = timed.entry_deck(ENABLE_RISE, [(0.01, 0.0014)], CORNER, netlist)
+    assert '.lib "models.lib" tt\n.temp 25\n' in plain
+
+
+def test_entry_deck_of_unequal_settle_times_fails(tmp_path):
+    with pytest.raises(timed.TimedError, match="1 settle times for 2 points"):
+        timed.entry_deck(ENABLE_RISE, [(0.01, 0.0014), (0.06, 0.02)], CORNER, "cell.spice",
+                         settles=[1.5])
+
+
+@pytest.mark.parametrize("settle", [0.0, timed.MAX_SETTLE_NS * 1.001])
+def test_settle_time_past_its_bounds_fails(settle):
+    with pytest.raises(timed.TimedError, match="settle time"):
+        timed.window(0.1, settle)
+
+
+def test_settle_time_at_its_bound():
+    assert timed.window(0.1, timed.MAX_SETTLE_NS) == (0.001, timed.T0_NS + 0.1 +
+                                                      timed.MAX_SETTLE_NS)
 
 
 def test_path_deck_runs_every_case_once(tmp_path):

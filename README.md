@@ -1,6 +1,6 @@
 # coxtalk
 
-coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, with ebufn_2 left out (below), and Yosys maps a small combinational design and a four-bit counter with it alone. Its files share one library name, so OpenSTA and Yosys read them merged into one library (merge_written in coxtalk/liberty.py). Read as separate files, OpenSTA warns that the library already exists and Yosys's abc fails to map. tests/test_library.py requires buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2 and sdfxtp_1 in the tt library, and OpenSTA and Yosys to read it merged with no message. Its ebufn_2 case is a listed miss, an expected failure that names the cell's row in signoff/pending, while the cell is left out. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, and the engine steps the line as a four-port with the stage models at all four ports, drivers at the near ends and receivers at the far ends, held to that playback. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length, with the same engine beside it. The views are not built yet, and signoff/pending lists every part that is missing.
+coxtalk gives cells of the sky130_fd_sc_hd library a crosstalk datasheet. Each cell is re-extracted from the kit layout with Magic (capacitance only) and characterised in ngspice into NLDM Liberty on the kit's index grids, with every sensitizing side state simulated and the slowest one kept at each table entry. Edge midpoints and cell centres are simulated too, and points are added where bilinear interpolation misses by more than 2.5% or 1 ps, for at most four passes and 25 points per axis. The tt library holds buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2, sdfxtp_1, inv_1, nand2_1 and dfxtp_1, and Yosys maps a small combinational design and a four-bit counter with it alone. Its files share one library name, so OpenSTA and Yosys read them merged into one library (merge_written in coxtalk/liberty.py). Read as separate files, OpenSTA warns that the library already exists and Yosys's abc fails to map. tests/test_library.py requires buf_8, nand3_1, a221oi_1, mux2i_1, ebufn_2 and sdfxtp_1 in the tt library, and OpenSTA and Yosys to read it merged with no message. The per-um parameters of the coupled wire pair (R, Cg, Cc, L and M) are built for the three corners from the kit's technology files and Magic runs. The even and odd mode ABCD model of the pair, its time response with linear drivers, the skew search and the second paper's closed-form bound are built and checked against a converged ngspice ladder, and the second paper's 2π, 4π and 8π ladders are built in the same engine and checked against the same ladders in ngspice. Current-source stage models of the pair's cells, a current table and three charge tables each, are built from the extracted netlists and played back in ngspice against the cells, and the engine steps the line as a four-port with the stage models at all four ports, drivers at the near ends and receivers at the far ends, held to that playback. The transistor-level reference runs the victim path that OpenSTA writes with write_path_spice, with the coupled line and the aggressor put in, at one point per length, with the same engine beside it. The views are not built yet, and signoff/pending lists every part that is missing.
 
 Arcs are measured as follows.
 
@@ -15,7 +15,7 @@ Arcs are measured as follows.
 | setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value). The opposite state is stored by a clock pulse 1 ns high with 20 ps edges, and the measured edge comes at least 0.5 ns after the clock falls (later where the data edge needs 0.5 ns after the fall). A shorter low phase before the measured edge needs more hold than the tables give (sdfxtp_1 SCD and SCE at the fastest slews) |
 | min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
 
-signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs check puts the index itself on the output, so it times ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them, and in the CI run of commit b954dcd it found them 9.7% to 49.1% faster than its runs. Those two arcs therefore stand in signoff/pending by name with that error, in rows liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE that the characterisation reads, and it leaves them out of the library. A disable arc alone has no delay for signoff to run, so ebufn_2 is left out of the tt library whole (row coxtalk:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present). Every table of a cell with arcs left out is written into held/ beside the library (lib/tt_025C_1v80/held/sky130_fd_sc_hd__ebufn_2.lib), and CI rebuilds that file too. tests/test_timed.py runs each of the four tables of the two arcs from that file with the index less the Z capacitance on Z. Its deck is its own and starts Z at the far rail by an initial condition. The tables are run at a grid point, a point between grid points in both axes and a light load, within 5% or 2 ps. The same test times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA, with the held file added to the library, and in ngspice, within 10%.
+signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs deck puts a table's index itself on the output as its load, while the index of a three-state output counts the output pin, as OpenSTA's total_output_net_capacitance does. It would therefore time ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them. The cell's own bench stands in for signoff's logic and arcs checks of ebufn_2: a [[cell]] entry in signoff/coxtalk.toml names the bench ebufn_2 and that reason, and signoff runs `python -m coxtalk.three_state_bench` on the netlist and header that it gives ($SIGNOFF_NETLIST, $SIGNOFF_HEADER). The bench prints the figures of four binding [[spec]] rows at tt_025C_1v80. ebufn_2_function counts the vectors of A, TE_B and a 1 Mohm pull on Z whose Z settles more than 10% of the supply from its level, where Z follows A with TE_B low and follows the pull with TE_B high; it must be 0. ebufn_2_a_to_z_tables and ebufn_2_enable_tables give the worst error of the A to Z and three_state_enable delay and slew tables against ngspice, as a share of 5% or 2 ps, whichever is larger, at every grid point and every point midway between grid points in both axes; each must be at most 1. The deck is timed's (decks/table_entry.sp), with the index less the Z capacitance on Z and an enabled Z started at the far rail by an initial condition, and each run goes on three times the table's delay and slew past the input ramp. ebufn_2_z_capacitance gives Z's charge over swing with the driver off, from the small-signal capacitance at 37 levels of Z with A low and with A high, over the library's Z capacitance, within the factor of 1.35 of signoff's arcs check. The rows name only tt_025C_1v80, because the ss and ff libraries are not built. In the signoff run of 2026-12-25 13:42 UTC (`signoff run signoff/coxtalk.toml --only spec,logic,arcs,liberty,reference`) the four rows passed: no vector missed, the A to Z tables came to 0.45 of the allowance over 456 entries and the enable tables to 0.43 over 486, both worst at cell_rise at 0.4665 ns and 5.192 fF, a point between grid points (191.18 against 195.62 ps, and 182.81 against 186.86 ps), and Z's capacitance with the driver off came to 0.988 (A low) and 1.115 (A high) of the library's 4.503 fF. signoff reported ebufn_2's arcs as not compared, with the bench standing in, and judged the 177 arcs items of the other eight cells. tests/test_timed.py runs the same four tables at a grid point, a point between grid points and a light load, and times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA and in ngspice, within 10%. A cell whose arc stands in signoff/pending by name, in a row liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE, has that arc left out of the library by the characterisation, and every table of the cell is written into held/ beside the library; no arc stands there now.
 
 ## 1. Set-up
 
@@ -34,21 +34,21 @@ The project needs `signoff`, the sign-off command of this machine, run as `make 
 
 ## 2. Results at tt_025C_1v80
 
-The committed library lib/tt_025C_1v80/ was made by four runs of the characterisation, and its report.txt holds the lines of each. On 2026-12-22 the first run made nand3_1 and buf_8 on 8 workers, the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`), and the third made ebufn_2, sdfxtp_1 and dfxtp_1 on 8 workers (`python -m coxtalk.cli characterise ebufn_2 sdfxtp_1 dfxtp_1 --out build/lib_new/tt_025C_1v80 --runs build/runs_new`). On 2026-12-25 the fourth made ebufn_2 again, with the load index of Z counting the Z capacitance, on 2 workers (`python -m coxtalk.cli characterise ebufn_2 --workers 2 --out build/lib_ebufn2/tt_025C_1v80 --runs build/runs_ebufn2`). It left ebufn_2 out of the library by the arcs that signoff/pending leaves out, and its held file, with every table, replaced the third run's file. The table below gives the four runs.
+The committed library lib/tt_025C_1v80/ was made by four runs of the characterisation, and its report.txt holds the lines of each. On 2026-12-22 the first run made nand3_1 and buf_8 on 8 workers, the second made a221oi_1, mux2i_1, inv_1 and nand2_1 on 7 workers (`python -m coxtalk.cli characterise a221oi_1 mux2i_1 inv_1 nand2_1 --workers 7`), and the third made ebufn_2, sdfxtp_1 and dfxtp_1 on 8 workers (`python -m coxtalk.cli characterise ebufn_2 sdfxtp_1 dfxtp_1 --out build/lib_new/tt_025C_1v80 --runs build/runs_new`). On 2026-12-25 the fourth made ebufn_2 again, with the load index of Z counting the Z capacitance, on 2 workers (`python -m coxtalk.cli characterise ebufn_2 --workers 2 --out build/lib_ebufn2/tt_025C_1v80 --runs build/runs_ebufn2`). Its file replaced the third run's file. The table below gives the four runs.
 
 | figure | nand3_1, buf_8 | a221oi_1, mux2i_1, inv_1, nand2_1 | ebufn_2, sdfxtp_1, dfxtp_1 | ebufn_2 again |
 |---|---|---|---|---|
-| ngspice runs | 65 (4042 points) | 171 (20826 points) | 154 (6074 points and probes) | 20 (1632 points and probes) |
-| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers | 1622.5 s on 8 workers | 245.8 s on 2 workers |
-| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time | 12156.3 s, 94% of worker time | 479.4 s, 98% of worker time |
-| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) | 235.5 s (sdfxtp_1 D hold, fall, first clock transition) | 56.0 s (ebufn_2 A to Z rise, first pass) |
+| ngspice runs | 65 (4042 points) | 171 (20826 points) | 154 (6074 points and probes) | 20 (1632 points) |
+| wall time | 290.5 s on 8 workers | 1081.2 s on 7 workers | 1622.5 s on 8 workers | 294.1 s on 2 workers |
+| time inside ngspice | 1928.0 s, 83% of worker time | 7239.7 s, 96% of worker time | 12156.3 s, 94% of worker time | 567.2 s, 96% of worker time |
+| longest run | 73.3 s (buf_8 A to X rise, first pass) | 126.9 s (a221oi_1 A2 to Y fall, first pass) | 235.5 s (sdfxtp_1 D hold, fall, first clock transition) | 67.0 s (ebufn_2 TE_B to Z three_state_enable, A high, fall, first pass) |
 | passes | nand3_1 2, buf_8 3 | a221oi_1 2, mux2i_1 2, inv_1 3, nand2_1 2 | ebufn_2 2, sdfxtp_1 1, dfxtp_1 1 | ebufn_2 2 |
 
 Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
 
 The whole signoff run of the CI run of commit fa2e795, on the eight cells of the committed library with the CI sample rebuilt into build/lib/, passed 177 of 177 arcs items and ended with SIGNOFF OPEN, with ebufn_2 left out of the library. The kit median error (extracted) was 6.81% over 7170 entries against a limit of 10%, with nand3_1 furthest at 9.17%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
 
-Two timed paths through ebufn_2 are timed by OpenSTA on the committed library, merged into one with ebufn_2's held file, and run in ngspice on the extracted cells with a straight input ramp (`python -m coxtalk.timed tests/cases/timed/ebufn_light.toml tests/cases/timed/ebufn_wired.toml`). In ebufn_light the input drives inv_1, which drives A of ebufn_2 with TE_B tied low, and Z drives one inv_1, whose output ends the path and drives one more inv_1. ebufn_wired adds a second inv_1 and 5 fF of wire on Z. The run of 2026-12-25 07:00 UTC gave the figures below, against the 10% limit of a timed path.
+Two timed paths through ebufn_2 are timed by OpenSTA on the committed library, merged into one, and run in ngspice on the extracted cells with a straight input ramp (`python -m coxtalk.timed tests/cases/timed/ebufn_light.toml tests/cases/timed/ebufn_wired.toml`). In ebufn_light the input drives inv_1, which drives A of ebufn_2 with TE_B tied low, and Z drives one inv_1, whose output ends the path and drives one more inv_1. ebufn_wired adds a second inv_1 and 5 fF of wire on Z. The run of 2026-12-25 07:00 UTC gave the figures below, against the 10% limit of a timed path.
 
 | path | input edge | input transition (ns) | OpenSTA (ps) | ngspice (ps) | error |
 |---|---|---|---|---|---|
@@ -113,13 +113,13 @@ coxtalk/engine.py joins the stage models to the line (architecture section 5.4).
 
 coxtalk/point.py evaluates a point: the glitches, the quiet delays with the aggressor held low and high, and the least and greatest delay of each victim edge and aggressor direction, each searched over its own skew window with the probes of the four searches batched round by round (coxtalk/figures.py). A search that ends without an extremum keeps its message under its own row while the other figures stand (row P27). The driver check and the models beside the transistor-level reference call it. The checks of the ABCD model and the ladders still evaluate their points with linear drivers by the Laplace engine's superposition (coxtalk/xtalk.py), so the project has two point evaluations (row P29, pending row model:point_evaluation). No check module imports another (tests/test_layering.py).
 
-`python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-25 08:45 UTC (48 ngspice runs, 514.3 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 3.3, 10.8 and 22.6 s on one core at 20, 200 and 4000 um, 2.4%, 3.1% and 3.4% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The page's run of 2026-12-24 23:07 UTC, with the same engine, took 2.2, 7.0 and 15.9 s, and the cause of the difference is not traced. The same figures run again before the cuts moved by at most 58% of a fifth of their budget (row P30), the 200 um least same-direction falling delay (3.00 against 3.23 ps). In the run of 23:07 UTC the search of that figure ended at -28.19 ps instead, at a jump of the crossing count, where the figure before the cuts is taken at the edge of the cut run's side of the jump (row P31). The search does not find the same extremum of that figure in every run (row R27, step 5a4). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
+`python -m coxtalk.driver_check` rewrites *Cell drivers against the cells* (docs/drivers.md). At one point per length it sets the engine beside the extracted cells on the converged ladder, as a first look that gates nothing, with the holder and Thevenin figures of the run of 2026-12-23 22:48 UTC quoted beside it, and beside the playback of the same stage tables, its second simulation, which fails the run past a fifth of a budget (3 mV, 1% or 0.4 ps), as does the same run with the transform's terms doubled and the step halved. It gives the least and greatest voltage of the victim's near end and the receiver inputs at both ends of every skew window, and the seconds of a point's full evaluation on one core beside the reference's seconds inside ngspice. Its run of 2026-12-25 13:38 UTC (48 ngspice runs, 589.9 s inside ngspice on 2 workers) put every engine figure within 10% of a fifth of its budget from the playback, and the doubled run within 6%. Against the cells the only figure over half its budget is the 20 um falling quiet delay (51%), as it is for the playback itself (*Stage models against the cells*), where the holders and Thevenin drivers of the run of 2026-12-23 put 14 of 24 glitch and coupled-delay figures over half, up to 6.6 times. At 200 um the victim's near end reaches -0.790 V and 2.489 V at the ends of the skew windows, inside the tables' -1.8 to 3.6 V. A point's full evaluation took 3.3, 12.6 and 26.8 s on one core at 20, 200 and 4000 um, 2.4%, 3.6% and 4.0% of the reference's seconds inside ngspice in the run of 2026-12-24 22:32 UTC, after the step was cut from 0.5 to 2 ps and the Newton tolerance from 1e-9 to 1e-6 V. The page's runs of 2026-12-24 23:07 UTC and 2026-12-25 08:45 UTC, with the same engine, took 2.2, 7.0 and 15.9 s and 3.3, 10.8 and 22.6 s, and the cause of the differences is not traced. The same figures run again before the cuts moved by at most 58% of a fifth of their budget (row P30), the 200 um least same-direction falling delay (3.00 against 3.23 ps). In the run of 23:07 UTC the search of that figure ended at -28.19 ps instead, at a jump of the crossing count, where the figure before the cuts is taken at the edge of the cut run's side of the jump (row P31). The search does not find the same extremum of that figure in every run (row R27, step 5a4). The share is still over the 1% of architecture section 5.4, and the compiled step loop is step 5a5 (pending row model:engine_share).
 
 numpy vectorises the step loop over the runs of a batch, and scipy takes the FFTs of the kernels and the history. The step loop is not compiled yet (step 5a5).
 
 ## 10. Continuous integration
 
-.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, plays the stage models back (`make playback-ci`), runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. `make playback-ci` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices (which fails on a slice more than 0.1% from the operating point at half the supply), and plays back the 200 um glitch with nand3_1 held high and a falling buf_8 aggressor, every stage model that signoff/pending does not leave out (rows model:stage:CELL/ARC/USE) against the cells. It fails when the peak misses by more than 15 mV or the width by more than 5% or 2 ps, the larger. It then runs `python -m coxtalk.driver_check --ci`, which holds the engine with stage models to the ngspice playback of the same tables at one point per length, within a fifth of each budget, at the window centres of the engine's own runs, with the terms doubled and the step halved too, and fails when a victim near end or receiver input leaves its table at either end of a skew window. Its run of 2026-12-24 22:29 UTC on 2 workers (24 ngspice runs, 200.7 s inside ngspice, 124.4 s wall) put every engine figure within 10% of a fifth of its budget from the playback. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files (for ebufn_2 its held file) equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
+.ci/run builds the environment, runs `make test`, writes the wire tables of the three corners, re-extracts every cell of the library, re-characterises the CI sample afresh into build/lib/ on 2 workers, plays the stage models back (`make playback-ci`), runs `signoff run signoff/coxtalk.toml` whole, and draws the histograms of the kit comparison with `make histograms`. `make playback-ci` builds the stages of buf_8, nand3_1 and inv_1, takes their holders as stage slices (which fails on a slice more than 0.1% from the operating point at half the supply), and plays back the 200 um glitch with nand3_1 held high and a falling buf_8 aggressor, every stage model that signoff/pending does not leave out (rows model:stage:CELL/ARC/USE) against the cells. It fails when the peak misses by more than 15 mV or the width by more than 5% or 2 ps, the larger. It then runs `python -m coxtalk.driver_check --ci`, which holds the engine with stage models to the ngspice playback of the same tables at one point per length, within a fifth of each budget, at the window centres of the engine's own runs, with the terms doubled and the step halved too, and fails when a victim near end or receiver input leaves its table at either end of a skew window. Its run of 2026-12-24 22:29 UTC on 2 workers (24 ngspice runs, 200.7 s inside ngspice, 124.4 s wall) put every engine figure within 10% of a fifth of its budget from the playback. The sample is fixed by name in the Makefile (SAMPLE) as nand3_1, ebufn_2 and inv_1, and [[rebuilt]] holds each of their committed files equal to the rebuild. CI fails when signoff fails or when the counted budget is over 45 minutes on 2 cores.
 
 The sample leaves out a221oi_1, whose 21 side states took about 5,200 s inside ngspice (43 minutes on 2 cores), buf_8, whose long windows at 5 pF took most of the first run, the two flip-flops, whose constraint searches took 9693.7 s (sdfxtp_1) and 1826.4 s (dfxtp_1) inside ngspice, and mux2i_1. It keeps nand3_1, the three-state arcs of ebufn_2 and inv_1, which needs three refinement passes. The committed files of the cells left out, mux2i_1 among them, are still judged by signoff's arcs and reference checks, and their code by the tests (the non-unate select arc of mux2i_1 by tests/test_arcs.py, the clocked code by its own tests).
 

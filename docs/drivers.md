@@ -15,9 +15,9 @@ The run that made the figures is given in the table below.
 | item | value |
 |---|---|
 | command | `python -m coxtalk.driver_check --doc docs/drivers.md` |
-| date | 2026-12-25 08:45 UTC |
+| date | 2026-12-25 13:38 UTC |
 | ngspice | ngspice-45 : Circuit level simulation program |
-| ngspice runs | 48 runs, 514.3 s inside ngspice on 2 workers |
+| ngspice runs | 48 runs, 589.9 s inside ngspice on 2 workers |
 | engine | 4096 terms, 2 ps step, one process |
 | host | x86_64 |
 
@@ -49,7 +49,7 @@ Each figure of the engine is set beside the cells' run at the same skew in the t
 | intermediate | nand3_1 | delay, victim fall, aggressor opposite (ps) | 195.8 | 593.81 | 595.83 | -2.02 | 29.79 | 7% | 1, 1 | 480.74 | 395% |
 | global | buf_8 | glitch peak, victim low (mV) |  | 121.81 | 121.39 | 0.42 | 15.00 | 3% |  | 136.31 | 100% |
 | global | buf_8 | glitch width, victim low (ps) |  | 934.99 | 932.94 | 2.05 | 46.65 | 4% | 2, 2 | 728.18 | 438% |
-| global | buf_8 | glitch peak, victim high (mV) |  | 554.87 | 554.26 | 0.61 | 15.00 | 4% |  | 524.10 | 199% |
+| global | buf_8 | glitch peak, victim high (mV) |  | 554.87 | 554.27 | 0.61 | 15.00 | 4% |  | 524.10 | 199% |
 | global | buf_8 | glitch width, victim high (ps) |  | 582.08 | 582.00 | 0.07 | 29.10 | 0% | 2, 2 | 584.38 | 8% |
 | global | buf_8 | delay, victim rise, quiet (ps) |  | 518.01 | 519.25 | -1.24 | 25.96 | 5% | 1, 1 | 517.60 | 6% |
 | global | buf_8 | delay, victim fall, quiet (ps) |  | 299.59 | 301.03 | -1.44 | 15.05 | 10% | 1, 1 | 296.71 | 30% |
@@ -128,16 +128,16 @@ A point's full evaluation takes both glitches, the quiet delays with the aggress
 | level | engine runs | batches | search rounds | seconds a run | point (s, wall) | point (s, CPU) | reference (s) | share |
 |---|---|---|---|---|---|---|---|---|
 | local | 110 | 23 | 22 | 0.03 | 3.3 | 3.3 | 137.0 | 2.4% |
-| intermediate | 146 | 26 | 25 | 0.07 | 10.8 | 10.8 | 350.2 | 3.1% |
-| global | 119 | 25 | 24 | 0.19 | 22.6 | 22.6 | 671.0 | 3.4% |
+| intermediate | 146 | 26 | 25 | 0.09 | 12.6 | 12.6 | 350.2 | 3.6% |
+| global | 119 | 25 | 24 | 0.23 | 26.8 | 26.8 | 671.0 | 4.0% |
 
 Two cuts stand in these seconds: the step is 2 ps, where it was 0.5 ps, and a step's Newton iteration stops at an update of 1 uV, where it stopped at 0.001 uV. Every figure of the full evaluation is run again before the cuts, at its own skew (the skew of its extremum for a coupled delay), and may not move by a fifth of its budget. The table below gives, for each level, the figure that moved the most, and the engine's seconds for the same batches of runs with and without the cuts. The step alone is also halved, with the terms doubled, in section 5.
 
 | level | figure | cut | before the cuts | difference | allowed | share of the allowed | figures | batches cut (s) | batches before the cuts (s) |
 |---|---|---|---|---|---|---|---|---|---|
-| local | glitch width, victim high (ps) | 53.25 | 53.20 | 0.05 | 0.53 | 9% | 14 | 0.3 | 1.2 |
-| intermediate | least delay, victim fall, aggressor same (ps) | 3.00 | 3.23 | -0.23 | 0.40 | 58% | 12 | 1.0 | 4.7 |
-| global | least delay, victim fall, aggressor same (ps) | 141.52 | 141.54 | -0.02 | 1.42 | 1% | 14 | 2.0 | 10.2 |
+| local | glitch width, victim high (ps) | 53.25 | 53.20 | 0.05 | 0.53 | 9% | 14 | 0.3 | 1.4 |
+| intermediate | least delay, victim fall, aggressor same (ps) | 3.00 | 3.23 | -0.23 | 0.40 | 58% | 12 | 1.1 | 5.2 |
+| global | least delay, victim fall, aggressor same (ps) | 141.52 | 141.54 | -0.02 | 1.42 | 1% | 14 | 2.1 | 10.8 |
 
 The share is still over 1% at local, intermediate, global. The plan puts most of such time in numpy's overhead on arrays of a few runs and nodes inside each Newton iteration, while the arithmetic of a step is a few microseconds (architecture section 5.4), and the compiled step loop that it calls for is step 5a5.
 
@@ -163,9 +163,9 @@ A driver is used only where the line's load, its ground and coupling capacitance
 | mux2i_1 | local | 5.60 | 68.67 | yes |
 | mux2i_1 | intermediate | 32.89 | 68.67 | yes |
 | mux2i_1 | global | 513.25 | 68.67 | not applicable, load past max_capacitance |
-| ebufn_2 | local | 5.60 |  | not applicable, left out of the library |
-| ebufn_2 | intermediate | 32.89 |  | not applicable, left out of the library |
-| ebufn_2 | global | 513.25 |  | not applicable, left out of the library |
+| ebufn_2 | local | 5.60 | 129.94 | yes |
+| ebufn_2 | intermediate | 32.89 | 129.94 | yes |
+| ebufn_2 | global | 513.25 | 129.94 | not applicable, load past max_capacitance |
 | sdfxtp_1 | local | 5.60 | 162.97 | yes |
 | sdfxtp_1 | intermediate | 32.89 | 162.97 | yes |
 | sdfxtp_1 | global | 513.25 | 162.97 | not applicable, load past max_capacitance |
