@@ -40,8 +40,8 @@ from scipy.integrate import trapezoid
 
 from .extract import ExtractError, netlist_ports
 from .libread import LibertyError, own_table
-from .runs import RunError, fresh_folder, run_batch
-from .stimulus import DECKS
+from .runs import RunError, run_deck
+from .stimulus import ACCURACY, DECKS
 from .timed import (ENTRY_PCT, ENTRY_PS, LIBRARY, SETTLE_NS, SUPPLY_NETS, Entry, TimedError,
                     corner_of, output_capacitance, setup_lines, spice_entries, table_value)
 
@@ -142,7 +142,7 @@ def function_deck(netlist, header, vdd):
     values = {"cell": CELL, "setup": setup_lines(None, header),
               "netlist": str(Path(netlist).resolve()), "vdd": f"{vdd:g}",
               "pull": f"{PULL_OHMS:g}", "instance": instance_line(ports, nodes),
-              "commands": "\n".join(commands)}
+              "commands": "\n".join(commands), **ACCURACY}
     return Template((DECKS / "three_state_function.sp").read_text()).substitute(values)
 
 
@@ -193,7 +193,8 @@ def capacitance_deck(netlist, header, vdd):
                          f"print {name}"]
     values = {"cell": CELL, "setup": setup_lines(None, header),
               "netlist": str(Path(netlist).resolve()), "vdd": f"{vdd:g}",
-              "instance": instance_line(ports, nodes), "commands": "\n".join(commands)}
+              "instance": instance_line(ports, nodes), "commands": "\n".join(commands),
+              **ACCURACY}
     return Template((DECKS / "three_state_capacitance.sp").read_text()).substitute(values)
 
 
@@ -304,16 +305,16 @@ def instance_line(ports, nodes):
     return f"XDUT {' '.join(line)} {CELL}"
 
 
+def read_log(folder):
+    return (Path(folder) / "ngspice.log").read_text(errors="replace")
+
+
 def run_log(text, folder):
     """The log of a deck run in batch mode in its own fresh folder."""
-    folder = fresh_folder(folder)
-    deck = folder / "bench.sp"
-    deck.write_text(text)
     try:
-        _, log = run_batch(deck)
+        return run_deck(text, folder, reader=read_log, name="bench.sp").wave
     except RunError as error:
         raise BenchError(str(error)) from None
-    return log.read_text(errors="replace")
 
 
 # ----------------------------------------------------------------------

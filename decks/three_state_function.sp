@@ -6,6 +6,9 @@
 $setup
 .include "$netlist"
 
+* accuracy
+.option reltol=$reltol abstol=$abstol vntol=$vntol chgtol=$chgtol
+
 .param vdd=$vdd
 
 * supply

@@ -23,7 +23,7 @@ medium        a run stops, or a figure is weaker than the specification asks
 low           cost or clarity only
 ============  ================================================================
 
-Rows P1 to P33 are the project's own findings, seen while building steps 1 to 5a3
+Rows P1 to P34 are the project's own findings, seen while building steps 1 to 5a3
 and in the repairs after steps 2, 3 and 5a3.
 
 The review first gave the label B5 to two findings. The holder modelled as one
@@ -417,8 +417,8 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - The ss and ff corners (Liberty of the nine cells, driver files and
        the full validation set) are built before step 5c (section 13).
      - The ss and ff corner steps before step 5c, not built. Pending rows
-       coxtalk:liberty:ss_100C_1v60/present and
-       coxtalk:liberty:ff_n40C_1v95/present.
+       tool:signoff:corner_present:ss_100C_1v60 and
+       tool:signoff:corner_present:ff_n40C_1v95.
    * - R18
      - At 50 ohm on the 4000 um met5 pair the engine and the ladder differ
        by about 0.4 mV whatever the section count (593.84 against 594.23
@@ -536,7 +536,7 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - The comparison is reported with sourcing and sinking apart, not
        gated, and the pull-up's offset is named beside it.
      - The ff corner, step 7, not built (pending rows
-       coxtalk:liberty:ff_n40C_1v95/present and model:stages:kit_ccsn).
+       tool:signoff:corner_present:ff_n40C_1v95 and model:stages:kit_ccsn).
    * - R26
      - A 200 um delay bench with a full search takes 21 to 37 core-minutes
        a corner, 42 to 74 minutes on 2 cores over three corners with the
@@ -1157,6 +1157,13 @@ made by the project on this machine, at tt_025C_1v80 unless stated.
      - low
      - Three statements added.
      - README
+   * - P34
+     - .ci/run's timed wrapper returned its last line's status, so failed
+       tests, playback or signoff did not stop CI (run of b07df63: two
+       failed tests, the run went on).
+     - high
+     - timed returns its command's status.
+     - tests/test_ci.py
 
 3. Reading of the early drop
 ============================

@@ -3,7 +3,10 @@
 # ----------------------------------------------------------------------
 
 import re
+import tomllib
 from pathlib import Path
+
+import pytest
 
 PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
 GATES = re.compile(r":(arcs|reference)\b|accuracy|unseen|timed path|median", re.IGNORECASE)
@@ -118,7 +121,6 @@ def sample_cells():
 
 
 def test_sample_is_rebuilt_cell_by_cell():
-    import tomllib
     config = tomllib.loads((ROOT / "signoff" / "coxtalk.toml").read_text())
     pairs = {(entry["committed"], entry["built"]) for entry in config["rebuilt"]}
     expected = {(f"lib/tt_025C_1v80/sky130_fd_sc_hd__{cell}.lib",
@@ -139,3 +141,68 @@ def test_sample_holds_nand3_and_a_new_cell():
         name = f"sky130_fd_sc_hd__{cell}.lib"
         assert ((LIB / "tt_025C_1v80" / name).is_file()
                 or (LIB / "tt_025C_1v80" / "held" / name).is_file())
+
+
+# ----------------------------------------------------------------------
+# Corners of the specification not built
+# ----------------------------------------------------------------------
+# signoff run stops failing a corner with no lib once the configuration has
+# [[spec]] rows, so this check stands in for it (tool rows
+# tool:signoff:corner_present:CORNER).
+
+CORNER_ROW = re.compile(r"^(?:coxtalk:liberty:([^/\s]+)/present|"
+                        r"tool:signoff:corner_present:(\S+))\s")
+
+
+def corners_of(limits):
+    """Names of the [[corner]] entries of a limits file."""
+    data = tomllib.loads(Path(limits).read_text())
+    corners = data.get("corner")
+    if not corners or not all(isinstance(entry, dict) and entry.get("name") for entry in corners):
+        raise ValueError(f"{limits}: no named [[corner]] entries")
+    return [entry["name"] for entry in corners]
+
+
+def unlisted_corners(corners, lib_root, listed_rows):
+    """Corners with no library under lib_root that no row names as not built."""
+    named = set()
+    for row in listed_rows:
+        match = CORNER_ROW.match(row)
+        if match:
+            named.add(match[1] or match[2])
+    return [corner for corner in corners
+            if not list((Path(lib_root) / corner).glob("*.lib")) and corner not in named]
+
+
+def test_every_corner_without_library_is_listed():
+    corners = corners_of(ROOT / "signoff" / "coxtalk.limits.toml")
+    assert "tt_025C_1v80" in corners
+    assert not unlisted_corners(corners, LIB, rows())
+
+
+def test_corner_with_neither_library_nor_row_is_found(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "cell.lib").write_text("")
+    listed = ["tool:signoff:corner_present:ss  tool: not built",
+              "coxtalk:liberty:fx/present  not built"]
+    assert unlisted_corners(["tt", "ss", "fx", "ff"], tmp_path, listed) == ["ff"]
+    assert unlisted_corners(["ff", "tt"], tmp_path, listed) == ["ff"]
+
+
+def test_row_of_another_corner_does_not_count(tmp_path):
+    assert unlisted_corners(["ss"], tmp_path, ["tool:signoff:corner_present:ss_x  tool: x"]) \
+        == ["ss"]
+
+
+@pytest.mark.parametrize("text", ['kind = "models"\n', '[[corner]]\nvdd = 1.8\n',
+                                  '[[corner]\nname = "tt"\n'], ids=["none", "unnamed", "garbled"])
+def test_limits_without_named_corners_fail(tmp_path, text):
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text)
+    with pytest.raises(ValueError):
+        corners_of(limits)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        corners_of(tmp_path / "none.toml")

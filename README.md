@@ -30,7 +30,7 @@ The two commands below do all set-up on a fresh machine with the tools of the sk
 
 The Python packages are numpy, scipy, liberty-parser, matplotlib and pytest. scipy sums the inverse Laplace transform by FFT, and its matrix exponential checks the ABCD four-port in the tests. spicelib is not used to read the kit's model files, because its SpiceEditor (1.6.4) refuses a file without `.end` and does not resolve their quoted relative includes, so coxtalk/wires.py reads their `.param` and `.model` lines itself and evaluates the parameter expressions with Python's own parser.
 
-The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. `make study` repeats the study of extraction modes, *Extraction modes*, with R and C and plain libraries of the cells in STUDY_CELLS (all nine by default) under build/study/. Its run of the seven cells other than the flip-flops took 97 minutes on 6 cores. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library, and adds the plain libraries of the study by table where build/study/ holds them.
+The project needs `signoff`, the sign-off command of this machine, run as `make signoff`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason. signoff does not fail a corner of the specification that has no lib while its configuration has [[spec]] rows, even rows that name other corners, so the ss and ff corners, which are not built, stand in signoff/pending as tool rows (tool:signoff:corner_present:CORNER), tests/test_pending.py requires such a row for each corner with no library under lib/, and signoff's last line does not show them. No release is cut while signoff/pending holds a row. `make study` repeats the study of extraction modes, *Extraction modes*, with R and C and plain libraries of the cells in STUDY_CELLS (all nine by default) under build/study/. Its run of the seven cells other than the flip-flops took 97 minutes on 6 cores. `make histograms`, run after `make signoff`, draws the kit comparison of each arc class from signoff's files into build/histograms/, as *Kit error histograms at tt_025C_1v80* gives it for the committed library, and adds the plain libraries of the study by table where build/study/ holds them.
 
 ## 2. Results at tt_025C_1v80
 
