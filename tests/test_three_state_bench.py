@@ -255,3 +255,18 @@ def test_spec_rows_name_the_figures_that_the_bench_prints():
     figures = {row["figure"].split(".", 1)[1] for row in config["spec"]
                if row["figure"].startswith(f"{name}.")}
     assert figures == {"function_misses", *bench.ENTRIES, "z_capacitance_ratio"}
+
+
+def test_spec_rows_hold_the_limits():
+    """Function: no miss; tables: the whole allowance; capacitance: signoff's factor of
+    1.35 each way, the lower bound not below 1/1.35."""
+    config = tomllib.loads((ROOT / "signoff" / "coxtalk.toml").read_text())
+    bounds = {row["figure"].split(".", 1)[1]: (row.get("min"), row.get("max"))
+              for row in config["spec"] if row["figure"].startswith("ebufn_2.")}
+    assert bounds["function_misses"] == (None, 0)
+    assert bounds["a_to_z_share"] == bounds["enable_share"] == (None, 1)
+    low, high = bounds["z_capacitance_ratio"]
+    assert high == 1.35 and 1 / 1.35 <= low < 1 / 1.35 + 1e-6
+    for row in config["spec"]:
+        if row["figure"].startswith("ebufn_2."):
+            assert row["corners"] == ["tt_025C_1v80"] and not row.get("stretch")

@@ -15,7 +15,7 @@ Arcs are measured as follows.
 | setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value). The opposite state is stored by a clock pulse 1 ns high with 20 ps edges, and the measured edge comes at least 0.5 ns after the clock falls (later where the data edge needs 0.5 ns after the fall). A shorter low phase before the measured edge needs more hold than the tables give (sdfxtp_1 SCD and SCE at the fastest slews) |
 | min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
 
-signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs deck puts a table's index itself on the output as its load, while the index of a three-state output counts the output pin, as OpenSTA's total_output_net_capacitance does. It would therefore time ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them. The cell's own bench stands in for signoff's logic and arcs checks of ebufn_2: a [[cell]] entry in signoff/coxtalk.toml names the bench ebufn_2 and that reason, and signoff runs `python -m coxtalk.three_state_bench` on the netlist and header that it gives ($SIGNOFF_NETLIST, $SIGNOFF_HEADER). The bench prints the figures of four binding [[spec]] rows at tt_025C_1v80. ebufn_2_function counts the vectors of A, TE_B and a 1 Mohm pull on Z whose Z settles more than 10% of the supply from its level, where Z follows A with TE_B low and follows the pull with TE_B high; it must be 0. ebufn_2_a_to_z_tables and ebufn_2_enable_tables give the worst error of the A to Z and three_state_enable delay and slew tables against ngspice, as a share of 5% or 2 ps, whichever is larger, at every grid point and every point midway between grid points in both axes; each must be at most 1. The deck is timed's (decks/table_entry.sp), with the index less the Z capacitance on Z and an enabled Z started at the far rail by an initial condition, and each run goes on three times the table's delay and slew past the input ramp. ebufn_2_z_capacitance gives Z's charge over swing with the driver off, from the small-signal capacitance at 37 levels of Z with A low and with A high, over the library's Z capacitance, within the factor of 1.35 of signoff's arcs check. The rows name only tt_025C_1v80, because the ss and ff libraries are not built. In the signoff run of 2026-12-25 13:42 UTC (`signoff run signoff/coxtalk.toml --only spec,logic,arcs,liberty,reference`) the four rows passed: no vector missed, the A to Z tables came to 0.45 of the allowance over 456 entries and the enable tables to 0.43 over 486, both worst at cell_rise at 0.4665 ns and 5.192 fF, a point between grid points (191.18 against 195.62 ps, and 182.81 against 186.86 ps), and Z's capacitance with the driver off came to 0.988 (A low) and 1.115 (A high) of the library's 4.503 fF. signoff reported ebufn_2's arcs as not compared, with the bench standing in, and judged the 177 arcs items of the other eight cells. tests/test_timed.py runs the same four tables at a grid point, a point between grid points and a light load, and times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA and in ngspice, within 10%. A cell whose arc stands in signoff/pending by name, in a row liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE, has that arc left out of the library by the characterisation, and every table of the cell is written into held/ beside the library; no arc stands there now.
+signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs deck puts a table's index itself on the output as its load, while the index of a three-state output counts the output pin, as OpenSTA's total_output_net_capacitance does. It would therefore time ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them. The cell's own bench stands in for signoff's logic and arcs checks of ebufn_2: a [[cell]] entry in signoff/coxtalk.toml names the bench ebufn_2 and that reason, and signoff runs `python -m coxtalk.three_state_bench` on the netlist and header that it gives ($SIGNOFF_NETLIST, $SIGNOFF_HEADER). The bench prints the figures of four binding [[spec]] rows at tt_025C_1v80. ebufn_2_function counts the vectors of A, TE_B and a 1 Mohm pull on Z whose Z settles more than 10% of the supply from its level, where Z follows A with TE_B low and follows the pull with TE_B high; it must be 0. ebufn_2_a_to_z_tables and ebufn_2_enable_tables give the worst error of the A to Z and three_state_enable delay and slew tables against ngspice, as a share of 5% or 2 ps, whichever is larger, at every grid point and every point midway between grid points in both axes; each must be at most 1. The deck is timed's (decks/table_entry.sp), with the index less the Z capacitance on Z and an enabled Z started at the far rail by an initial condition, and each run goes on three times the table's delay and slew past the input ramp. ebufn_2_z_capacitance gives Z's charge over swing with the driver off, from the small-signal capacitance at 37 levels of Z with A low and with A high, over the library's Z capacitance, within the factor of 1.35 of signoff's arcs check. The rows name only tt_025C_1v80, because the ss and ff libraries are not built. In the whole signoff run of the CI run of commit 465a6e6 the four rows passed: no vector missed, the A to Z tables came to 0.45 of the allowance over 456 entries and the enable tables to 0.43 over 486, both worst at cell_rise at 0.4665 ns and 5.192 fF, a point between grid points (191.18 against 195.62 ps, and 182.81 against 186.86 ps), and Z's capacitance with the driver off came to 0.988 (A low) and 1.115 (A high) of the library's 4.503 fF. signoff reported ebufn_2's arcs as not compared, with the bench standing in, and judged the 177 arcs items of the other eight cells. tests/test_timed.py runs the same four tables at a grid point, a point between grid points and a light load, and times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA and in ngspice, within 10%. A cell whose arc stands in signoff/pending by name, in a row liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE, has that arc left out of the library by the characterisation, and every table of the cell is written into held/ beside the library; no arc stands there now.
 
 ## 1. Set-up
 
@@ -46,7 +46,7 @@ The committed library lib/tt_025C_1v80/ was made by four runs of the characteris
 
 Of the third run's time inside ngspice, sdfxtp_1 took 9693.7 s, dfxtp_1 1826.4 s and ebufn_2 636.3 s. The setup, hold and pulse width searches take most of it, at about 15 probes a grid point.
 
-The whole signoff run of the CI run of commit fa2e795, on the eight cells of the committed library with the CI sample rebuilt into build/lib/, passed 177 of 177 arcs items and ended with SIGNOFF OPEN, with ebufn_2 left out of the library. The kit median error (extracted) was 6.81% over 7170 entries against a limit of 10%, with nand3_1 furthest at 9.17%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The liberty check is open only on the ss and ff corners, which are not built yet. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
+The whole signoff run of the CI run of commit 465a6e6, on the nine cells of the committed library with the CI sample rebuilt into build/lib/, passed 177 of 177 arcs items, those of the eight cells other than ebufn_2, passed the four spec rows of ebufn_2's bench (above), and ended with SIGNOFF PASS, which does not cover the ss and ff corners (section 1). The kit median error (extracted) was 7.13% over 7642 entries against a limit of 10%, with ebufn_2 furthest at 13.4%, and the median of the 156 constraint entries was 10.93%, a figure that is reported and not gated. The error of each arc class is given in *Kit error histograms at tt_025C_1v80*. signoff's reference file holds no three_state_disable rows, so the disable tables of ebufn_2 are compared with the kit only in *coxtalk design review*, row P3. Six of the combinational cells characterised from R and C netlists gave a kit median of 18.2%, so the library stays on the capacitance-only netlists, and seven cells from the kit's schematic netlists, with no parasitics, gave 9.4%. The rise arcs are slower than the kit's against the fall arcs in both the extracted and the plain libraries, which places that offset in the device models (*Extraction modes*, sections 3 and 4).
 
 Two timed paths through ebufn_2 are timed by OpenSTA on the committed library, merged into one, and run in ngspice on the extracted cells with a straight input ramp (`python -m coxtalk.timed tests/cases/timed/ebufn_light.toml tests/cases/timed/ebufn_wired.toml`). In ebufn_light the input drives inv_1, which drives A of ebufn_2 with TE_B tied low, and Z drives one inv_1, whose output ends the path and drives one more inv_1. ebufn_wired adds a second inv_1 and 5 fF of wire on Z. The run of 2026-12-25 07:00 UTC gave the figures below, against the 10% limit of a timed path.
 
@@ -127,20 +127,20 @@ The budget is counted as runs times the measured seconds per run divided by the 
 
 mux2i_1 left the sample and signoff moved to the 2-worker count after a clean clone of commit cf28b31, run while other work loaded the machine, counted 44.7 minutes, 0.3 under the limit (tests 4.1, characterisation 30.9 and signoff 7.4 minutes counted serially), before steps 4 to 5b add their tests and step 5c its benches and faults, which the plan puts at about 20 minutes on 2 cores (*Design review of the architecture*, finding R15). In the run of commit 06b0228, mux2i_1 took 1622.9 of the sample's 3447.3 s inside ngspice, about 13.5 minutes on 2 cores. If the measured count of step 5c is over 45 minutes, nand3_1 leaves the sample too (about 7 minutes on 2 cores in that run); inv_1 and ebufn_2 stay, for the refinement passes and the three-state arcs.
 
-The count of the CI run on a clean clone of commit fa2e795, with an empty HOME and 8 cores, is given below. That run passed 1285 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones (for ebufn_2 its held file), passed 177 of 177 arcs items and all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, held the engine within 10% of a fifth of each budget of the playback, and ended with SIGNOFF OPEN after about 26 minutes of wall time. signoff took 513.2 s of CPU in 127.4 s of wall time, counted as 4.3 minutes on 2 cores. The stage playback (`make playback-ci`: the stages of three cells, 78.1 s inside ngspice, their holders as slices, the two playback runs, 10.6 s inside ngspice, and `driver_check --ci`, 24 runs, 350.8 s inside ngspice and 211.7 s of wall time) took 297.0 s of wall time, counted whole as 4.9 minutes. The tests took 5.8 minutes against 3.9 in the run of cae9bc4 (step 5a3), with the timed paths and table entries of tests/test_timed.py added.
+The count of the CI run on a clean clone of commit 465a6e6, with an empty HOME and 8 cores, is given below. That run passed 1349 tests with one listed miss (the met1 LEF resistance, an expected failure), rebuilt the three files of the sample byte for byte equal to the committed ones, passed 177 of 177 arcs items, the four spec rows of ebufn_2's bench and all four faults, played the 200 um glitch back within 16% of the peak limit and 0% of the width limit, held the engine within 10% of a fifth of each budget of the playback, and ended with SIGNOFF PASS after about 32 minutes of wall time. signoff took 808.9 s of CPU in 225.0 s of wall time, counted as 6.7 minutes on 2 cores, against 4.3 minutes in the run of fa2e795, with ebufn_2's bench (68 s of wall time beside the logic check) added. The stage playback (`make playback-ci`: the stages of three cells, 110.8 s inside ngspice, their holders as slices, the two playback runs, 16.7 s inside ngspice, and `driver_check --ci`, 24 runs, 430.1 s inside ngspice and 264.4 s of wall time) took 392.0 s of wall time, counted whole as 6.5 minutes. The tests took 7.6 minutes against 5.8 in the run of fa2e795.
 
 | stage | runs | s/run | workers | minutes |
 |---|---|---|---|---|
-| setup | 1 | 26.18 | 1 | 0.4 |
-| tests | 1 | 346.01 | 1 | 5.8 |
-| wires | 69 | 0.38 | 2 | 0.2 |
-| extract | 9 | 1.95 | 2 | 0.1 |
-| characterise | 46 | 25.10 | 2 | 9.6 |
-| lib-setup | 1 | 5.22 | 1 | 0.1 |
-| playback | 1 | 296.99 | 1 | 4.9 |
-| signoff | 1 | 513.16 | 2 | 4.3 |
-| total | | | 2 | 25.5 |
+| setup | 1 | 39.23 | 1 | 0.7 |
+| tests | 1 | 457.64 | 1 | 7.6 |
+| wires | 69 | 0.56 | 2 | 0.3 |
+| extract | 9 | 2.80 | 2 | 0.2 |
+| characterise | 46 | 33.21 | 2 | 12.7 |
+| lib-setup | 1 | 6.03 | 1 | 0.1 |
+| playback | 1 | 391.99 | 1 | 6.5 |
+| signoff | 1 | 808.86 | 2 | 6.7 |
+| total | | | 2 | 34.9 |
 
-In the run of fa2e795 the characterisation of the sample spent 462.9 s inside ngspice on nand3_1, 536.2 s on ebufn_2 and 155.3 s on inv_1, 1154.4 s in all, with 588.1 s of wall time. In the run of cae9bc4 it spent 342.1 s inside ngspice on nand3_1, 338.2 s on ebufn_2 and 113.9 s on inv_1, 794.3 s in all, with 408.3 s of wall time. In the run of ced0a16 it spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
+In the run of 465a6e6 the characterisation of the sample spent 657.0 s inside ngspice on nand3_1, 649.5 s on ebufn_2 and 221.0 s on inv_1, 1527.5 s in all, with 788.7 s of wall time, and in the run of fa2e795 462.9, 536.2 and 155.3 s, 1154.4 s in all, with 588.1 s of wall time. In the run of cae9bc4 it spent 342.1 s inside ngspice on nand3_1, 338.2 s on ebufn_2 and 113.9 s on inv_1, 794.3 s in all, with 408.3 s of wall time. In the run of ced0a16 it spent 496.9 s inside ngspice on nand3_1, 509.8 s on ebufn_2 and 148.4 s on inv_1, 1155.2 s in all, with 596.8 s of wall time, against 1218.3 s (511.8, 547.9 and 158.6 s) and 626.5 s of wall time in the run of 6d93790 and 1160.5 s (490.6, 517.0 and 152.9 s) and 592.4 s in the run of 8caa23f. In the run of commit e56d0db, whose count was 12.0 minutes (tests 2.2, characterisation 6.9 and signoff 2.0 minutes), the sample spent 346.4 s on nand3_1, 369.9 s on ebufn_2 and 116.3 s on inv_1, 832.5 s in all.
 
 The same three cells took 1115.3 s inside ngspice in the run of commit 581b392 (474.2, 500.6 and 140.4 s) and 1824.4 s in the run of commit 06b0228 (788.8, 802.3 and 233.3 s), 2.2 times as long, and the tests took 143.8 to 183.0 s in the runs of step 3 against 131.1 s in the run of e56d0db with the ladder tests added, so the count moves with the load on the machine. At the seconds of the run of 06b0228, the characterisation would count 15.2 minutes and the whole run about 23 minutes, and at those of the loaded run of cf28b31, with its 7.4 minutes of signoff CPU counted over 2 workers and mux2i_1's share of the characterisation (47% in the run of 06b0228) taken out, about 26.5 minutes. With the 3.9 minutes of tests that step 5a added in the run of 8caa23f, the 0.6 minutes that step 5b1 added in the run of 6d93790 and the 1.4 minutes of stage playback that step 5a2 added in the run of ced0a16, the slowest of these comes to about 32.4 minutes, which leaves about 12.6 minutes for the benches of step 5c against the 20 minutes that the plan gives them, so nand3_1 is likely to leave the sample in step 5c (*coxtalk architecture*, section 11).
