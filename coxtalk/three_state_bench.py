@@ -42,8 +42,8 @@ from .extract import ExtractError, netlist_ports
 from .libread import LibertyError, own_table
 from .runs import RunError, run_deck
 from .stimulus import ACCURACY, DECKS
-from .timed import (ENTRY_PCT, ENTRY_PS, LIBRARY, SETTLE_NS, SUPPLY_NETS, Entry, TimedError,
-                    corner_of, output_capacitance, setup_lines, spice_entries, table_value)
+from .timed import (LIBRARY, SETTLE_NS, SUPPLY_NETS, Entry, TimedError, allowance, corner_of,
+                    output_capacitance, setup_lines, spice_entries, table_value)
 
 CELL   = f"{LIBRARY}__ebufn_2"
 OUTPUT = "Z"
@@ -238,7 +238,7 @@ def entry_share(table, spice):
     """|table - ngspice| over the allowance, 5% of ngspice or 2 ps, whichever is larger."""
     if not spice > 0:
         raise BenchError(f"ngspice value {spice!r} ns is not positive")
-    return abs(table - spice) / max(ENTRY_PCT / 100 * spice, ENTRY_PS / 1000)
+    return abs(table - spice) / allowance(spice)
 
 
 def worst(rows):

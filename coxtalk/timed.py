@@ -533,9 +533,14 @@ def path_within(sta, spice):
     return abs(path_error_pct(sta, spice)) <= PATH_PCT
 
 
+def allowance(spice):
+    """ns that a table entry may lie from ngspice: 5% or 2 ps, whichever is larger."""
+    return max(ENTRY_PCT / 100 * abs(spice), ENTRY_PS / 1000)
+
+
 def entry_within(table, spice):
     """Within 5% or 2 ps of ngspice, whichever is larger."""
-    return abs(table - spice) <= max(ENTRY_PCT / 100 * abs(spice), ENTRY_PS / 1000)
+    return abs(table - spice) <= allowance(spice)
 
 
 # ----------------------------------------------------------------------

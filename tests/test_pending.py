@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+ROOT    = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
 GATES = re.compile(r":(arcs|reference)\b|accuracy|unseen|timed path|median", re.IGNORECASE)
 
 
@@ -29,7 +30,7 @@ def test_no_gate_stands_pending():
 # Cells left out of a committed library
 # ----------------------------------------------------------------------
 
-LIB = PENDING.parent.parent / "lib"
+LIB = ROOT / "lib"
 PRESENT = re.compile(r"^coxtalk:liberty:(\S+)/(\S+)/present\s+left out:")
 
 
@@ -110,9 +111,6 @@ def test_every_held_file_has_its_rows():
 # ----------------------------------------------------------------------
 # CI sample
 # ----------------------------------------------------------------------
-
-ROOT = PENDING.parent.parent
-
 
 def sample_cells():
     match = re.search(r"^SAMPLE\s*:=\s*(.+)$", (ROOT / "Makefile").read_text(), re.M)

@@ -15,7 +15,7 @@ Arcs are measured as follows.
 | setup_rising, hold_rising | bisection on the data-to-clock offset at the least load, with every probe sorted into pass or fail (wrong Q, no Q crossing, or clock-to-Q over 10% above the relaxed value). The opposite state is stored by a clock pulse 1 ns high with 20 ps edges, and the measured edge comes at least 0.5 ns after the clock falls (later where the data edge needs 0.5 ns after the fall). A shorter low phase before the measured edge needs more hold than the tables give (sdfxtp_1 SCD and SCE at the fastest slews) |
 | min_pulse_width | the same bisection on the clock pulse, starting from the ramp's full swing time |
 
-signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs deck puts a table's index itself on the output as its load, while the index of a three-state output counts the output pin, as OpenSTA's total_output_net_capacitance does. It would therefore time ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them. The cell's own bench stands in for signoff's logic and arcs checks of ebufn_2: a [[cell]] entry in signoff/coxtalk.toml names the bench ebufn_2 and that reason, and signoff runs `python -m coxtalk.three_state_bench` on the netlist and header that it gives ($SIGNOFF_NETLIST, $SIGNOFF_HEADER). The bench prints the figures of four binding [[spec]] rows at tt_025C_1v80. ebufn_2_function counts the vectors of A, TE_B and a 1 Mohm pull on Z whose Z settles more than 10% of the supply from its level, where Z follows A with TE_B low and follows the pull with TE_B high; it must be 0. ebufn_2_a_to_z_tables and ebufn_2_enable_tables give the worst error of the A to Z and three_state_enable delay and slew tables against ngspice, as a share of 5% or 2 ps, whichever is larger, at every grid point and every point midway between grid points in both axes; each must be at most 1. The deck is timed's (decks/table_entry.sp), with the index less the Z capacitance on Z and an enabled Z started at the far rail by an initial condition, and each run goes on three times the table's delay and slew past the input ramp. ebufn_2_z_capacitance gives Z's charge over swing with the driver off, from the small-signal capacitance at 37 levels of Z with A low and with A high, over the library's Z capacitance, within the factor of 1.35 of signoff's arcs check. The rows name only tt_025C_1v80, because the ss and ff libraries are not built. In the whole signoff run of the CI run of commit 465a6e6 the four rows passed: no vector missed, the A to Z tables came to 0.45 of the allowance over 456 entries and the enable tables to 0.43 over 486, both worst at cell_rise at 0.4665 ns and 5.192 fF, a point between grid points (191.18 against 195.62 ps, and 182.81 against 186.86 ps), and Z's capacitance with the driver off came to 0.988 (A low) and 1.115 (A high) of the library's 4.503 fF. signoff reported ebufn_2's arcs as not compared, with the bench standing in, and judged the 177 arcs items of the other eight cells. tests/test_timed.py runs the same four tables at a grid point, a point between grid points and a light load, and times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA and in ngspice, within 10%. A cell whose arc stands in signoff/pending by name, in a row liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE, has that arc left out of the library by the characterisation, and every table of the cell is written into held/ beside the library; no arc stands there now.
+signoff does not simulate three_state_disable entries, so one disable point is compared with an independent ngspice deck (tests/test_three_state.py) and the item stands in signoff/pending as a tool row. signoff's arcs deck puts a table's index itself on the output as its load, while the index of a three-state output counts the output pin, as OpenSTA's total_output_net_capacitance does. It would therefore time ebufn_2's A to Z and three_state_enable tables 4.503 fF heavier than OpenSTA reads them. The cell's own bench stands in for signoff's logic and arcs checks of ebufn_2: a [[cell]] entry in signoff/coxtalk.toml names the bench ebufn_2 and that reason, and signoff runs `python -m coxtalk.three_state_bench` on the netlist and header that it gives ($SIGNOFF_NETLIST, $SIGNOFF_HEADER). The bench prints the figures of four binding [[spec]] rows at tt_025C_1v80. ebufn_2_function counts the vectors of A, TE_B and a 1 Mohm pull on Z whose Z settles more than 10% of the supply from its level, where Z follows A with TE_B low and follows the pull with TE_B high; it must be 0. ebufn_2_a_to_z_tables and ebufn_2_enable_tables give the worst error of the A to Z and three_state_enable delay and slew tables against ngspice, as a share of 5% or 2 ps, whichever is larger, at every grid point and every point midway between grid points in both axes; each must be at most 1. The deck is timed's (decks/table_entry.sp), with the index less the Z capacitance on Z and an enabled Z started at the far rail by an initial condition, and each run goes on three times the table's delay and slew past the input ramp. ebufn_2_z_capacitance gives Z's charge over swing with the driver off, from the small-signal capacitance at 37 levels of Z with A low and with A high, over the library's Z capacitance, within the factor of 1.35 of signoff's arcs check. The rows name only tt_025C_1v80, because the ss and ff libraries are not built. No check compares the capacitance of A and TE_B with ngspice while the bench stands in, and that stands in signoff/pending (liberty:ebufn_2_input_capacitance). In the whole signoff run of the CI run of commit 465a6e6 the four rows passed: no vector missed, the A to Z tables came to 0.45 of the allowance over 456 entries and the enable tables to 0.43 over 486, both worst at cell_rise at 0.4665 ns and 5.192 fF, a point between grid points (191.18 against 195.62 ps, and 182.81 against 186.86 ps), and Z's capacitance with the driver off came to 0.988 (A low) and 1.115 (A high) of the library's 4.503 fF. signoff reported ebufn_2's arcs as not compared, with the bench standing in, and judged the 177 arcs items of the other eight cells. tests/test_timed.py runs the same four tables at a grid point, a point between grid points and a light load, and times two paths through ebufn_2 (tests/cases/timed/) in OpenSTA and in ngspice, within 10%. A cell whose arc stands in signoff/pending by name, in a row liberty:arc:CELL/CORNER/RELATED-OUTPUT/TIMING_TYPE, has that arc left out of the library by the characterisation, and every table of the cell is written into held/ beside the library; no arc stands there now.
 
 ## 1. Set-up
 
